@@ -1,0 +1,92 @@
+from dataclasses import dataclass
+
+from purl_tiles import tech
+
+# Diffusion length from a gate edge to the end of its junction, as drawn:
+# a contact on the cell boundary or between two gates is split at its centre,
+# a contact at a diffusion end carries the end enclosure.
+SHARED = tech.LICON_GATE_SPACE + tech.LICON_SIZE // 2
+END = tech.LICON_GATE_SPACE + tech.LICON_SIZE + tech.LICON_DIFF_ENCLOSURE_END
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    drain_length: int = SHARED   # nm
+    source_length: int = SHARED  # nm
+
+    @property
+    def polarity(self):
+        return "p" if self.bulk == "VDD" else "n"
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    ports: tuple
+    devices: tuple
+
+    @property
+    def device_names(self):
+        return tuple(device.name for device in self.devices)
+
+    @property
+    def polarities(self):
+        return {device.name: device.polarity for device in self.devices}
+
+
+# TOPOLOGY TABLES
+BITCELL_5T = Topology(
+    name="bitcell_5t",
+    ports=("BL", "BLB", "RWL", "WWL", "VDD", "VSS"),
+    devices=(
+        Transistor("M1", "Q", "QB", "VSS", "VSS"),
+        Transistor("M2", "BL", "RWL", "Q", "VSS"),
+        Transistor("M3", "Q", "QB", "VDD", "VDD", drain_length=END),
+        Transistor("M4", "BLB", "WWL", "QB", "VSS"),
+        Transistor("M5", "QB", "Q", "VDD", "VDD", drain_length=END),
+    ),
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (BITCELL_5T,)}
+
+
+# WRITER
+def _junction(w_um, length_nm):
+    length = tech.um(length_nm)
+    return w_um * length, 2 * (w_um + length)
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def device_line(device, size):
+    ad, pd = _junction(size.w, device.drain_length)
+    as_, ps = _junction(size.w, device.source_length)
+    fields = [
+        f"X{device.name}", device.drain, device.gate, device.source, device.bulk, size.model,
+        f"w={_number(size.w)}", f"l={_number(size.l)}",
+        f"ad={_number(ad)}", f"as={_number(as_)}", f"pd={_number(pd)}", f"ps={_number(ps)}",
+    ]
+    return " ".join(fields)
+
+
+def subckt(topology, sizing, ports=None):
+    """Text of one leaf subcircuit. ports may reorder the .subckt line."""
+    ports = topology.ports if ports is None else tuple(ports)
+    lines = [f".subckt {topology.name} {' '.join(ports)}"]
+    for device in topology.devices:
+        lines.append(device_line(device, sizing[device.name]))
+    lines.append(f".ends {topology.name}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_file(topology, sizing, sizing_name):
+    header = (f"* {topology.name}: written by purl_tiles.netlist from its topology table "
+              f"and {sizing_name}\n")
+    return header + subckt(topology, sizing)

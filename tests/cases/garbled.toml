@@ -1,0 +1,3 @@
+[M1
+type = "nfet_01v8"
+w = 0.42

@@ -1,0 +1,63 @@
+# purl-tiles
+
+purl-tiles draws and signs off low-voltage SRAM tiles in SKY130 for
+microcontroller teams who want dense, low-leakage memory without the
+foundry's bitcell rules. The first release is built around an asymmetric 5T
+bitcell (single-ended read on RWL, differential write with RWL and WWL, no
+right pull-down, a double-width LVT right access device and HVT pull-ups),
+with our own 6T cell as the peer.
+
+Every layout is drawn with klayout.db from a sizing file in `sizing/`, and
+every netlist is written from a topology table, never from the layout. Each
+cell has its own module in `purl_tiles/cells/` and its own GDS. The tiler
+places the leaf cells into arrays, and the arrays are the blocks that are
+signed off.
+
+## Set-up
+
+The library needs Python 3.11 with the `klayout` module, `pytest` for the
+tests, and the SKY130A process kit under `$PDK_ROOT` with Magic, Netgen and
+ngspice on the path.
+
+| command | what it does |
+|---|---|
+| `make` | builds the default views (GDS in `build/gds`, SPICE in `build/spice`) |
+| `make check` | builds, runs the tests and then the sign-off |
+
+`make check` is the test command that CI runs (`.ci/run`).
+
+## Sign-off
+
+The project needs the `signoff` tool: `make check` runs
+`signoff run signoff/sram.toml`, which runs DRC, LVS, extraction, the
+specification rows, the locked limits and the planted faults on what `make`
+has just built. Only a last line of `SIGNOFF PASS` is signed off. A last line
+of `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`,
+which lists every row that is not met yet and every part of the
+specification that is not built yet.
+
+`signoff/sram.limits.toml` is an unchanged copy of the locked limits and is
+never edited here.
+
+## Leaf cells and DRC
+
+Leaf cells carry no taps. Magic's full rules flag nwell.4, LU.2 and LU.3 on
+any lone cell without taps, so leaf cells are DRC-checked inside the
+signed-off arrays and never alone. The arrays place every leaf in all four
+orientations (as drawn, mirrored in X, mirrored in Y and rotated by 180
+degrees), so each abutment that a larger array can form is checked.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `purl_tiles/tech.py` | layers and rule values, each with its rule name |
+| `purl_tiles/primitives/` | transistor, contacts and shapes |
+| `purl_tiles/cells/` | one module per cell |
+| `purl_tiles/tiler.py` | recipes, arrays and array netlists |
+| `purl_tiles/netlist.py` | topology tables and the SPICE writer |
+| `purl_tiles/sizing.py` | the sizing reader |
+| `sizing/` | sizing files |
+| `signoff/` | `sram.toml`, the locked `sram.limits.toml` and `pending` |
+| `tests/` | tests, `tests/cases` (own inputs), `tests/faults` (planted bugs) |
+| `doc/` | design notes and the project's design review |
