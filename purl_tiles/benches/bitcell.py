@@ -1,0 +1,474 @@
+"""The bitcell bench: hold, read disturb, write, half-select and leakage of the
+addressed cell xr0c0 of array_2x2_5t, on the netlist that signoff gives.
+
+signoff runs it once for each corner and sample, from the project's root, with
+SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_SEED set
+(the seed is empty at the nominal point). Every deck of a run goes through one
+libngspice in this process, with one thread. The figures are printed as
+'name = number' only after every measurement of the run has finished; any
+failure prints no figure and exits with status 1.
+
+Cell state 1 is Q high and QB low; state 0 is Q low and QB high. The hold
+bias is RWL = WWL = 0, BL at VDD and BLB at 0 (Architecture, Operation).
+"""
+
+import math
+import os
+import sys
+
+from . import timing
+from .rewrite import RewriteError, rewrite
+from .spice import Ngspice, SpiceError, checked
+
+ARRAY = "array_2x2_5t"
+ADDRESSED = "xr0c0"
+OTHERS = ("xr0c1", "xr1c0", "xr1c1")
+OPTIONS = ".option abstol=1e-15"
+
+# LIMITS BY COUNT
+SWEEP_STEP_V = 0.0005    # butterfly and forced-QB sweeps: VDD / 0.5 mV points
+FLIP_COARSE_V = 0.002    # flip search: first sweep step
+FLIP_BISECTIONS = 8      # flip search: halvings of the coarse bracket
+DUTY_BISECTIONS = 30     # half-select: halvings of the BLB duty bracket
+RETENTION_STEPS = 100    # retention check: continuation steps from the end state
+ROTATED_POINTS = 4001    # butterfly: points on the rotated axis
+DEADBAND_V = 1e-5        # butterfly: distances this small count as touching
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NETLIST
+def subckt_text(netlist, name):
+    """The lines of subcircuit NAME, continuation lines included."""
+    lines, inside = [], False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not inside and len(words) >= 2 and words[0].lower() == ".subckt" \
+                and words[1].lower() == name.lower():
+            inside = True
+        if inside:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(lines) + "\n"
+    if inside:
+        raise BenchError(f"subcircuit {name} has no .ends line")
+    raise BenchError(f"no subcircuit {name} in the netlist")
+
+
+def _top_node(port):
+    lowered = port.lower()
+    for prefix in ("blb", "bl", "rwl", "wwl"):
+        if lowered.startswith(prefix + "[") and lowered.endswith("]"):
+            return prefix + lowered[len(prefix) + 1:-1]
+    named = {"vdd": "vdd", "vss": "vss", "qin": "qin", "qbin": "qbin", "vdd_cell": "vddc",
+             "vss_cell": "vssc", "bl_cell": "blc", "blb_cell": "blbc",
+             f"{ADDRESSED}_q": "q", f"{ADDRESSED}_qb": "qb"}
+    if lowered not in named:
+        raise BenchError(f"port {port} of the bench subcircuit has no node in the bench")
+    return named[lowered]
+
+
+# BUTTERFLY
+def snm_from_curves(x, f1, f2):
+    """Rotated-axis SNM of both lobes, in volts: (state 0, state 1).
+
+    f1[i] is Q with QB gates at x[i]; f2[i] is QB with Q gates at x[i]. In the
+    plane of Q across and QB up, curve 2 is (x, f2) and curve 1 is (f1, x).
+    Along u = (Q - QB)/sqrt(2) the largest square of a lobe has its diagonal
+    on v = (Q + QB)/sqrt(2), so a lobe's SNM is its largest v gap over
+    sqrt(2). Curve 2 lies above curve 1 in the state-0 lobe. A lost state has
+    no lobe and gets the negative of its closest approach.
+    """
+    import numpy as np
+
+    x, f1, f2 = (np.asarray(checked(name, values)) for name, values
+                 in (("x", x), ("f1", f1), ("f2", f2)))
+    if not len(x) == len(f1) == len(f2) or len(x) < 3:
+        raise BenchError(f"butterfly: curves of {len(x)}, {len(f1)} and {len(f2)} points")
+    root = math.sqrt(2.0)
+    u2, v2 = (x - f2) / root, (x + f2) / root
+    u1, v1 = (f1 - x) / root, (f1 + x) / root
+    order1 = np.argsort(u1)
+    u1, v1 = u1[order1], v1[order1]
+    if np.any(np.diff(u2) <= 0) or np.any(np.diff(u1) <= 0):
+        raise BenchError("butterfly: a transfer curve is not monotonic on the rotated axis")
+    low, high = max(u1[0], u2[0]), min(u1[-1], u2[-1])
+    if not high > low:
+        raise BenchError("butterfly: the two curves do not overlap on the rotated axis")
+    u = np.linspace(low, high, ROTATED_POINTS)
+    gap = np.interp(u, u2, v2) - np.interp(u, u1, v1)
+    signs = np.where(gap > DEADBAND_V, 1, np.where(gap < -DEADBAND_V, -1, 0))
+    marked = [(index, sign) for index, sign in enumerate(signs) if sign]
+    down = [(a, b) for (a, sa), (b, sb) in zip(marked, marked[1:]) if sa > 0 > sb]
+    up = [(a, b) for (a, sa), (b, sb) in zip(marked, marked[1:]) if sa < 0 < sb]
+    if len(down) == 1:
+        split = down[0][1]
+        left, right = gap[:split], gap[split:]
+        return float(left.max()) / root, float((-right).max()) / root
+    if not down and len(up) == 1:
+        split = up[0][1]
+        q_at = (u[split] + np.interp(u[split], u2, v2)) / root
+        side = gap[:split] if q_at > (x[0] + x[-1]) / 2 else gap[split:]
+        return float(side.max()) / root, float((-side).max()) / root
+    if not down and not up and marked:
+        # One state only, its stable point at the end of the axis: the gap keeps
+        # one sign, positive for a cell that holds only 0.
+        return float(gap.max()) / root, float((-gap).max()) / root
+    raise BenchError(f"butterfly undecided: {len(down)} metastable and {len(up)} "
+                     f"stable crossings of the curves")
+
+
+def last_crossing(times, values, start):
+    """The last time at or after START where VALUES changes sign, or None."""
+    found = None
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        a, b = values[index - 1], values[index]
+        if (a < 0 <= b) or (a > 0 >= b) or (a >= 0 > b) or (a <= 0 < b):
+            if a == b:
+                continue
+            found = times[index - 1] + (times[index] - times[index - 1]) * a / (a - b)
+    return found
+
+
+def at_time(times, values, when):
+    for index in range(1, len(times)):
+        if times[index] >= when:
+            t0, t1 = times[index - 1], times[index]
+            if t1 == t0:
+                return values[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (when - t0) / (t1 - t0)
+    raise BenchError(f"the transient ends at {times[-1]:g} s, before {when:g} s")
+
+
+def first_equilibrium(x, current, end=None):
+    """The first x before END where the current into QB goes from positive to
+    negative: a stable rest of QB. END is the index where the cell has left
+    state 1, so a rest of the flipped cell is never taken for one of state 1."""
+    for index in range(1, len(x) if end is None else end):
+        a, b = current[index - 1], current[index]
+        if a > 0 >= b:
+            return x[index - 1] + (x[index] - x[index - 1]) * a / (a - b)
+    return None
+
+
+def duty_limit(x, phase_a, phase_b, end=None, bisections=DUTY_BISECTIONS):
+    """The largest fraction of time in phase A that still leaves QB a rest in state 1."""
+    def average(duty):
+        return [duty * a + (1 - duty) * b for a, b in zip(phase_a, phase_b)]
+    if first_equilibrium(x, average(1.0), end) is not None:
+        return 1.0
+    if first_equilibrium(x, average(0.0), end) is None:
+        return 0.0
+    low, high = 0.0, 1.0
+    for _ in range(bisections):
+        middle = (low + high) / 2
+        if first_equilibrium(x, average(middle), end) is None:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
+# BENCH
+class Bench:
+    """Decks around the rewritten array, run in the process's ngspice."""
+
+    def __init__(self, header, netlist, vdd, ngspice=None, log=None):
+        self.header = header
+        self.vdd = float(vdd)
+        self.sub = rewrite(subckt_text(netlist, ARRAY), cell=ADDRESSED, column=0)
+        self.ng = ngspice if ngspice is not None else Ngspice()
+        self.log = log if log is not None else sys.stderr
+        line = next(line for line in self.sub.splitlines() if line.lower().startswith(".subckt"))
+        ports = line.split()[2:]
+        self.instance = "Xdut " + " ".join(_top_node(port) for port in ports) + f" {ARRAY}_bench"
+
+    # DECKS
+    def _deck(self, title, sources, loop, nodeset, analysis_lines=()):
+        lines = [f"* bitcell bench: {title}", f".include {self.header}", OPTIONS, self.sub,
+                 self.instance,
+                 f"Vvdd vdd 0 {self.vdd}", "Vvss vss 0 0",
+                 "Vlvdd vdd vddc 0", "Vlvss vss vssc 0", "Vlbl bl0 blc 0", "Vlblb blb0 blbc 0",
+                 ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+                 "Spch bl0 bldrv pch 0 bench_switch"]
+        bias = self.hold()
+        bias.update(sources)
+        for node, value in bias.items():
+            lines.append(f"V{node} {node} 0 {value}")
+        lines += loop
+        if nodeset:
+            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}"
+                                                for node, value in nodeset.items()))
+        lines += list(analysis_lines)
+        self.ng.load("\n".join(lines) + "\n.end\n")
+
+    def hold(self):
+        vdd = self.vdd
+        return {"bldrv": vdd, "pch": 1, "bl1": vdd, "blb0": 0, "blb1": 0,
+                "rwl0": 0, "rwl1": 0, "wwl0": 0, "wwl1": 0}
+
+    @staticmethod
+    def closed(sign_q=0, sign_qb=0):
+        return [f"Eq qin q vn 0 {sign_q}", f"Eqb qbin qb vn 0 {sign_qb}", "Vn vn 0 0"]
+
+    def state(self, stored, others=None):
+        """Nodesets for the addressed cell in STORED and the others storing 1."""
+        vdd = self.vdd
+        nodes = {"q": vdd if stored else 0.0, "qb": 0.0 if stored else vdd}
+        for cell in OTHERS:
+            q, qb = (others or {}).get(cell, (vdd, 0.0))
+            nodes[f"xdut.{cell}_q"], nodes[f"xdut.{cell}_qb"] = q, qb
+        return nodes
+
+    def _others_end(self):
+        return {cell: (self.ng.vector(f"xdut.{cell}_q")[-1], self.ng.vector(f"xdut.{cell}_qb")[-1])
+                for cell in OTHERS}
+
+    # HOLD
+    def butterfly(self):
+        self._deck("butterfly", {}, ["Vqin qin x 0", "Vqbin qbin x 0", "Vx x 0 0"],
+                   self.state(1))
+        points = round(self.vdd / SWEEP_STEP_V)
+        self.ng.command(f"dc vx 0 {self.vdd} {self.vdd / points}")
+        x = self.ng.vector("x")
+        snm0, snm1 = snm_from_curves(x, self.ng.vector("q"), self.ng.vector("qb"))
+        return 1000 * snm0, 1000 * snm1
+
+    def _flip_held(self, stored, end, steps):
+        self.ng.command(f"dc vn 0 {end} {end / steps}")
+        q, qb = self.ng.vector("q"), self.ng.vector("qb")
+        sign = 1 if stored else -1
+        return [sign * (a - b) > 0 for a, b in zip(q, qb)]
+
+    def flip_search(self, stored):
+        """DC noise-source flip search on the closed loop, in mV.
+
+        QIN = Q + s*Vn and QBIN = QB - s*Vn with s pushing the cell out of its
+        state. One coarse sweep brackets the flip; FLIP_BISECTIONS sweeps from
+        zero, each to the middle of the bracket, halve it. A cell that has no
+        solution in the state even without noise (the butterfly has no lobe
+        there) has a margin of 0.
+        """
+        sign = -1 if stored else 1
+        self._deck(f"flip search, state {stored}", {}, self.closed(sign, -sign), self.state(stored))
+        coarse = round(self.vdd / FLIP_COARSE_V)
+        held = self._flip_held(stored, self.vdd, coarse)
+        if not held[0]:
+            print(f"flip search: no solution in state {stored} without noise; margin 0",
+                  file=self.log)
+            return 0.0
+        if all(held):
+            raise BenchError(f"flip search: state {stored} held up to a noise of VDD")
+        lost = held.index(False)
+        low, high = (lost - 1) * FLIP_COARSE_V, lost * FLIP_COARSE_V
+        for _ in range(FLIP_BISECTIONS):
+            middle = (low + high) / 2
+            steps = max(1, math.ceil(middle / FLIP_COARSE_V))
+            if self._flip_held(stored, middle, steps)[-1]:
+                low = middle
+            else:
+                high = middle
+        return 1000 * (low + high) / 2
+
+    # RETENTION
+    def retention(self, q, qb, others):
+        """Q and QB of the DC solution at the hold bias, solved from an end state.
+
+        A plain operating point from a nodeset can land on the metastable
+        solution when the end state lies between the two. The loop is
+        therefore closed by continuation: the gates first see the end state
+        (QIN = Q_end, QBIN = QB_end, one solution), and RETENTION_STEPS DC
+        steps of LAM from 1 to 0 move them to QIN = Q, QBIN = QB. Each step
+        starts from the last, so the solution follows the end state's branch
+        and drops to the other stable state only where that branch ends.
+        """
+        nodes = {"q": q, "qb": qb}
+        for cell, (cq, cqb) in others.items():
+            nodes[f"xdut.{cell}_q"], nodes[f"xdut.{cell}_qb"] = cq, cqb
+        loop = [f"Bq qin 0 V = v(lam)*{q:.9g} + (1-v(lam))*v(q)",
+                f"Bqb qbin 0 V = v(lam)*{qb:.9g} + (1-v(lam))*v(qb)", "Vlam lam 0 1"]
+        self._deck("retention check", {}, loop, nodes)
+        self.ng.command(f"dc vlam 1 0 {-1 / RETENTION_STEPS}")
+        lam = self.ng.vector("lam")
+        if abs(lam[-1]) > 1e-9:
+            raise BenchError(f"retention check: the continuation ended at lam = {lam[-1]}")
+        return self.ng.vector("q")[-1], self.ng.vector("qb")[-1]
+
+    def held(self, stored, q, qb, others):
+        rq, rqb = self.retention(q, qb, others)
+        return 1000 * ((rq - rqb) if stored else (rqb - rq))
+
+    # READ DISTURB
+    def read_disturb(self, stored):
+        """(held differential, highest rise of Q) in mV after a 10 us RWL pulse."""
+        vdd, edge = self.vdd, timing.EDGE_NS
+        start = 1.0
+        stop = start + edge + timing.READ_DISTURB_NS
+        end = stop + edge + 5.0
+        rwl = _pwl([(0, 0), (start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)])
+        self._deck(f"read disturb, state {stored}", {"rwl0": rwl}, self.closed(),
+                   self.state(stored))
+        self.ng.command(f"tran 1n {end}n")
+        q, qb = self.ng.vector("q"), self.ng.vector("qb")
+        bump = 1000 * (max(q) - q[0])
+        return self.held(stored, q[-1], qb[-1], self._others_end()), bump
+
+    # WRITE
+    def write(self, value):
+        """Write time in ns, or the end of the observation window if the write fails."""
+        vdd, edge = self.vdd, timing.EDGE_NS
+        bl_level, blb_level = (0.0, vdd) if value == 0 else (vdd, 0.0)
+        t_data = 1.0
+        t_wl = t_data + edge + timing.DATA_SETUP_NS
+        t_wl_mid = t_wl + edge / 2
+        t_wl_fall = t_wl + timing.WL_PULSE_NS
+        t_release = t_wl_fall + edge + timing.DATA_HOLD_NS
+        t_read = t_release + edge + timing.PRECHARGE_NS
+        t_strobe = t_read + edge / 2 + timing.STROBE_NS
+        t_read_fall = t_strobe + 1.0
+        t_end = t_read_fall + edge + 1.0
+        word = _pwl([(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd),
+                     (t_wl_fall + edge, 0)])
+        read_word = _pwl([(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd),
+                          (t_wl_fall + edge, 0), (t_read, 0), (t_read + edge, vdd),
+                          (t_read_fall, vdd), (t_read_fall + edge, 0)])
+        sources = {
+            "bldrv": _pwl([(0, vdd), (t_data, vdd), (t_data + edge, bl_level),
+                           (t_release, bl_level), (t_release + edge, vdd)]),
+            "blb0": _pwl([(0, 0), (t_data, 0), (t_data + edge, blb_level),
+                          (t_release, blb_level), (t_release + edge, 0)]),
+            "rwl0": read_word, "wwl0": word,
+            "pch": _pwl([(0, 1), (t_read, 1), (t_read + 0.01, 0)]),
+        }
+        self._deck(f"write {value}", sources, self.closed(), self.state(1 - value))
+        self.ng.command(f"tran 0.05n {t_end}n")
+        times = [1e9 * t for t in self.ng.vector("time")]
+        q, qb, bl = self.ng.vector("q"), self.ng.vector("qb"), self.ng.vector("bl0")
+        window = t_end - t_wl_mid
+        crossing = last_crossing(times, [a - b for a, b in zip(q, qb)], t_wl)
+        bl_strobe = at_time(times, bl, t_strobe)
+        read_ok = read_value(bl_strobe, vdd) == value
+        held = self.held(value, q[-1], qb[-1], self._others_end())
+        ok = crossing is not None and read_ok and held > 0
+        print(f"write {value}: crossing {crossing} ns, BL at strobe {bl_strobe:.4f} V, "
+              f"read {'right' if read_ok else 'wrong'}, held {held:.1f} mV", file=self.log)
+        return (crossing - t_wl_mid) if ok else window
+
+    # HALF-SELECT
+    def _forced_qb(self, sources, title):
+        points = round(self.vdd / SWEEP_STEP_V)
+        self._deck(title, sources, self.closed() + ["Vf qb 0 0"], self.state(1))
+        self.ng.command(f"dc vf 0 {self.vdd} {self.vdd / points}")
+        return self.ng.vector("qb"), self.ng.vector("q"), self.ng.vector("i(vf)")
+
+    def halfselect(self):
+        """A hold-1 cell whose column takes back-to-back write-0 cycles on row 1.
+
+        QB moves by picoamps on a femtofarad, far slower than a cycle, so it
+        settles where its cycle-averaged current is zero: phase A (BL low,
+        BLB high, row 1 selected) for timing.blb_high_duty() of the shortest
+        cycle and the hold bias for the rest. The retention check starts from
+        that equilibrium, or from a lost state if there is none. Returns the
+        held differential and QB at the equilibrium in mV, and the largest
+        BLB-high fraction of a cycle that still has an equilibrium.
+        """
+        vdd = self.vdd
+        x, q_a, current_a = self._forced_qb({"bldrv": 0.0, "blb0": vdd, "rwl1": vdd, "wwl1": vdd},
+                                          "half-select, phase A")
+        x_b, q_b, current_b = self._forced_qb({}, "half-select, phase B (hold)")
+        if len(x) != len(x_b):
+            raise BenchError("half-select: the two forced-QB sweeps differ in length")
+        # i(vf) is the current from QB into the forcing source: the cells' current into QB.
+        # State 1 holds while Q is above QB in both phases; past that the cell has flipped.
+        end = next((index for index, (qb, qa, qh) in enumerate(zip(x, q_a, q_b))
+                    if min(qa, qh) <= qb), len(x))
+        duty = timing.blb_high_duty()
+        average = [duty * a + (1 - duty) * b for a, b in zip(current_a, current_b)]
+        qb_eq = first_equilibrium(x, average, end)
+        others = {cell: (vdd, 0.0) for cell in OTHERS}
+        if qb_eq is None:
+            held = self.held(1, 0.0, vdd, others)
+            qb_eq = vdd
+        else:
+            q_eq = at_time(x_b, q_b, qb_eq)
+            held = self.held(1, q_eq, qb_eq, others)
+        return held, 1000 * qb_eq, duty_limit(x, current_a, current_b, end)
+
+    # LEAKAGE
+    def leakage(self, stored):
+        """Power-supply leakage of the addressed cell in pA: the current that
+        its terminals at VDD (VDD and BL) draw at the hold bias."""
+        self._deck(f"leakage, state {stored}", {}, self.closed(), self.state(stored))
+        self.ng.command("op")
+        return 1e12 * (self.ng.vector("i(vlvdd)")[0] + self.ng.vector("i(vlbl)")[0])
+
+
+def read_value(bl, vdd):
+    """The value that a read returns from BL at the strobe: 0 below VDD/2 by at
+    least the read margin, 1 above it by at least the margin, else None."""
+    margin = timing.READ_MARGIN_MV / 1000
+    if bl < vdd / 2 - margin:
+        return 0
+    if bl > vdd / 2 + margin:
+        return 1
+    return None
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
+
+
+# FIGURES
+def measure(bench, nominal, log=sys.stderr):
+    """Every figure of one run, as (name, value) pairs in print order."""
+    figures = []
+    snm0, snm1 = bench.butterfly()
+    figures += [("snm0_mv", snm0), ("snm1_mv", snm1)]
+    if nominal:
+        search0, search1 = bench.flip_search(0), bench.flip_search(1)
+        figures += [("snm0_search_mv", search0), ("snm1_search_mv", search1),
+                    ("snm_gap_mv", max(abs(search0 - snm0), abs(search1 - snm1)))]
+    else:
+        print("flip search left out: in a Monte Carlo sample no row reads snm_gap_mv", file=log)
+    for stored in (0, 1):
+        held, bump = bench.read_disturb(stored)
+        figures.append((f"read_held{stored}_mv", held))
+        if stored == 0:
+            figures.append(("read_bump_mv", bump))
+    figures += [("write0_ns", bench.write(0)), ("write1_ns", bench.write(1))]
+    held, qb_eq, duty_max = bench.halfselect()
+    figures += [("halfselect_held1_mv", held), ("halfselect_qb_mv", qb_eq),
+                ("halfselect_duty_max", duty_max)]
+    figures += [("leak_q0_pa", bench.leakage(0)), ("leak_q1_pa", bench.leakage(1))]
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is {value}")
+    return figures
+
+
+def main(environ=None, ngspice=None, out=sys.stdout, log=sys.stderr):
+    environ = os.environ if environ is None else environ
+    try:
+        missing = [key for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError(f"not set: {', '.join(missing)}")
+        with open(environ["SIGNOFF_NETLIST"]) as handle:
+            netlist = handle.read()
+        os.chdir(environ["SIGNOFF_DIR"])
+        bench = Bench(environ["SIGNOFF_HEADER"], netlist, environ["SIGNOFF_VDD"], ngspice, log)
+        figures = measure(bench, nominal=not environ.get("SIGNOFF_SEED"), log=log)
+    except (BenchError, SpiceError, RewriteError, OSError, ValueError) as error:
+        print(f"bitcell bench failed: {error}", file=log)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}", file=out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

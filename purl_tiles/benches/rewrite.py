@@ -1,0 +1,220 @@
+BENCH_PORTS = ("QIN", "QBIN", "VDD_CELL", "VSS_CELL", "BL_CELL", "BLB_CELL")
+
+
+class RewriteError(ValueError):
+    pass
+
+
+# READER
+def _blank(line):
+    stripped = line.strip()
+    return not stripped or stripped.startswith("*")
+
+
+def _statements(text):
+    items, pending, statement = [], [], None
+    for number, line in enumerate(text.splitlines(), 1):
+        if _blank(line):
+            pending.append(line)
+        elif line.lstrip().startswith("+"):
+            if statement is None:
+                raise RewriteError(f"line {number}: continuation line with nothing to continue")
+            # Comments between a statement and its continuation stay inside it, in place.
+            statement += pending + [line]
+            pending = []
+        else:
+            items += [[comment] for comment in pending]
+            pending, statement = [], [line]
+            items.append(statement)
+    return items + [[comment] for comment in pending]
+
+
+def _fields(item):
+    if _blank(item[0]):
+        return []
+    words = []
+    for line in item:
+        if not _blank(line):
+            words += line.lstrip().removeprefix("+").split()
+    return words
+
+
+def _keyword(item):
+    fields = _fields(item)
+    return fields[0].lower() if fields else ""
+
+
+def _device(fields):
+    name, rest = fields[0], fields[1:]
+    if len(rest) < 5:
+        raise RewriteError(
+            f"device {name}: {len(rest)} fields after the name, "
+            f"expected drain gate source bulk model: {' '.join(fields)}")
+    if any("=" in word for word in rest[:5]):
+        raise RewriteError(
+            f"device {name}: a parameter stands where drain gate source bulk model "
+            f"are expected: {' '.join(fields)}")
+    return name, rest[:4], rest[4:]
+
+
+def _is_device(fields):
+    return bool(fields) and fields[0][0] in "XxMm"
+
+
+# REWRITER
+def rewrite(text, cell="xr0c0", column=0):
+    """Bench copy of an extracted array subcircuit with one cell's loop broken.
+
+    Gates on the cell's q and qb nets move to QIN and QBIN, and the cell's own
+    supply and bit-line terminals move to VDD_CELL, VSS_CELL, BL_CELL and
+    BLB_CELL. The new subcircuit NAME_bench has the old ports, then QIN, QBIN,
+    VDD_CELL, VSS_CELL, BL_CELL, BLB_CELL and the cell's q and qb nets, so that
+    a bench can close the loop through sources of its own. Every other line is
+    kept as written.
+    """
+    items = _statements(text)
+    keywords = [_keyword(item) for item in items]
+
+    # SUBCIRCUIT BOUNDS
+    starts = [index for index, keyword in enumerate(keywords) if keyword == ".subckt"]
+    ends = [index for index, keyword in enumerate(keywords) if keyword == ".ends"]
+    if not starts:
+        raise RewriteError("no .subckt line in the netlist")
+    if len(starts) > 1:
+        raise RewriteError(f"{len(starts)} .subckt lines in the netlist, expected exactly one")
+    if not ends:
+        raise RewriteError("no .ends line in the netlist")
+    if len(ends) > 1 or ends[0] < starts[0]:
+        raise RewriteError("expected exactly one .ends line, after the .subckt line")
+    start, end = starts[0], ends[0]
+
+    # PORTS
+    header = _fields(items[start])
+    if len(header) < 2:
+        raise RewriteError(".subckt line has no subcircuit name")
+    name = header[1]
+    ports = []
+    for word in header[2:]:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    tail = header[2 + len(ports):]
+    moves = {
+        "vdd": "VDD_CELL",
+        "vss": "VSS_CELL",
+        f"bl[{column}]": "BL_CELL",
+        f"blb[{column}]": "BLB_CELL",
+    }
+    lowered_ports = {port.lower() for port in ports}
+    missing = [net.upper() for net in moves if net not in lowered_ports]
+    if missing:
+        raise RewriteError(f"port list of {name} lacks {', '.join(missing)}")
+
+    # DEVICES AND NETS
+    body = items[start + 1:end]
+    nets = set(lowered_ports)
+    devices = {}
+    for index, item in enumerate(body):
+        fields = _fields(item)
+        if _is_device(fields):
+            devices[index] = _device(fields)
+            nets.update(terminal.lower() for terminal in devices[index][1])
+        else:
+            nets.update(word.lower() for word in fields[1:] if "=" not in word)
+
+    # CELL NETS
+    q, qb = f"{cell}_q", f"{cell}_qb"
+    for net in (q, qb):
+        if net.lower() not in nets:
+            raise RewriteError(f"net {net} not found in {name}")
+    gates = {q.lower(): "QIN", qb.lower(): "QBIN"}
+    driven = {terminals[1].lower() for _, terminals, _ in devices.values()}
+    for net in (q, qb):
+        if net.lower() not in driven:
+            raise RewriteError(f"no device in {name} has its gate on {net}")
+    clashes = [port for port in BENCH_PORTS if port.lower() in nets]
+    if clashes:
+        raise RewriteError(f"{name} already uses net names {', '.join(clashes)}")
+
+    # REWRITE
+    lines = [line for item in items[:start] for line in item]
+    lines.append(" ".join([header[0], f"{name}_bench", *ports, *BENCH_PORTS, q, qb, *tail]))
+    for index, item in enumerate(body):
+        if index not in devices:
+            lines += item
+            continue
+        device, terminals, rest = devices[index]
+        if not {terminal.lower() for terminal in terminals} & set(gates):
+            lines += item
+            continue
+        drain, gate, source, bulk = terminals
+        drain, source, bulk = (moves.get(net.lower(), net) for net in (drain, source, bulk))
+        gate = gates.get(gate.lower(), gate)
+        lines.append(" ".join([device, drain, gate, source, bulk, *rest]))
+        lines += [line for line in item if _blank(line)]
+    lines.append(f"{_fields(items[end])[0]} {name}_bench")
+    lines += [line for item in items[end + 1:] for line in item]
+    return "\n".join(lines) + "\n"
+
+
+# FLATTENER
+def flatten(text, top):
+    """The subcircuit TOP of a hierarchical netlist as one flat subcircuit.
+
+    Every instance of a subcircuit defined in TEXT is replaced by that
+    subcircuit's lines, with the instance's nets on the ports and the inner
+    nets named INSTANCE_NET in lower case (xr0c0_q), as Magic names them in
+    an extracted netlist. Device names become INSTANCE_DEVICE. Lines that
+    instantiate nothing defined in TEXT (the kit's devices) are kept. This is
+    how a bench runs on the schematic netlist that the build writes.
+    """
+    items = _statements(text)
+    subckts, current = {}, None
+    for item in items:
+        fields = _fields(item)
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise RewriteError(f"subcircuit {fields[1]} starts inside {current[0]}")
+            ports = [word for word in fields[2:] if "=" not in word]
+            current = (fields[1], ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise RewriteError(".ends line outside a subcircuit")
+            subckts[current[0].lower()] = current
+            current = None
+        elif current is not None and fields:
+            current[2].append(fields)
+    if current is not None:
+        raise RewriteError(f"subcircuit {current[0]} has no .ends line")
+    if top.lower() not in subckts:
+        raise RewriteError(f"no subcircuit {top} in the netlist")
+
+    def expand(name, nets, prefix, depth):
+        if depth > 20:
+            raise RewriteError(f"subcircuit {name} nests more than 20 deep")
+        _, ports, body = subckts[name.lower()]
+        if len(nets) != len(ports):
+            raise RewriteError(f"{prefix or top}: {len(nets)} nets for the {len(ports)} ports "
+                               f"of {name}")
+        mapping = {port.lower(): net for port, net in zip(ports, nets)}
+        lines = []
+        for fields in body:
+            if not _is_device(fields):
+                raise RewriteError(f"{name}: cannot flatten the line {' '.join(fields)}")
+            words = [word for word in fields[1:] if "=" not in word]
+            params = fields[1 + len(words):]
+            model = words[-1]
+            inner = [mapping.get(net.lower()) or (f"{prefix}_{net}".lower() if prefix else net)
+                     for net in words[:-1]]
+            device = f"{prefix}_{fields[0]}".lower() if prefix else fields[0]
+            if model.lower() in subckts:
+                lines += expand(model, inner, device.lower(), depth + 1)
+            else:
+                lines.append(" ".join([device if device[0] in "Xx" else "X" + device,
+                                       *inner, model, *params]))
+        return lines
+
+    _, ports, _ = subckts[top.lower()]
+    body = expand(top, ports, "", 0)
+    return "\n".join([f".subckt {top} {' '.join(ports)}", *body, f".ends {top}"]) + "\n"

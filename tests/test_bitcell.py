@@ -1,0 +1,292 @@
+"""Tests of the bitcell bench: its SNM against a hand calculation, its cases
+that must fail, its leakage against a second simulation, and its failures.
+
+The closed form. inv_q of tests/cases/ideal_inverters.spice holds Q at VDD
+while QB is below a = trip_q and falls linearly to 0 at a + w; inv_qb does
+the same for QB against Q with c = trip_qb. The slope is g = VDD / w. The
+lobe of state 0 (Q low) has room P = c along Q and V = VDD - a - w along QB,
+that of state 1 has room a along QB and VDD - c - w along Q. The largest
+square in a lobe whose rooms are m <= M has the side m + (M - m) / (1 + g):
+it fills the smaller room and reaches into the slope of the other inverter
+until its far corner meets that slope.
+"""
+
+import dataclasses
+import io
+import math
+import os
+from pathlib import Path
+
+import pytest
+
+from purl_tiles import netlist, sizing, tiler
+from purl_tiles.benches import bitcell, timing
+from purl_tiles.benches.rewrite import flatten
+from purl_tiles.benches.spice import Ngspice, SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+VDD, W = 0.8, 0.1
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def lobe(m, big):
+    m, big = min(m, big), max(m, big)
+    return m + (big - m) / (1 + VDD / W)
+
+
+def closed_form(trip_q, trip_qb):
+    """(SNM of state 0, SNM of state 1) in mV."""
+    s0 = lobe(trip_qb, VDD - trip_q - W)
+    s1 = lobe(trip_q, VDD - trip_qb - W)
+    return 1000 * s0, 1000 * s1
+
+
+def pwl_inverter(trip, x):
+    if x <= trip:
+        return VDD
+    if x >= trip + W:
+        return 0.0
+    return VDD * (trip + W - x) / W
+
+
+# CLOSED FORM, BY HAND
+def test_closed_form_by_hand():
+    # a = 0.2, c = 0.3: lobe 0 has rooms 0.3 and 0.5, lobe 1 has 0.2 and 0.4
+    assert closed_form(0.2, 0.3) == pytest.approx((300 + 200 / 9, 200 + 200 / 9))
+    assert closed_form(0.4, 0.3) == pytest.approx((300, 400))
+
+
+# ROTATED-AXIS BUTTERFLY ON ANALYTIC CURVES
+@pytest.mark.parametrize("trip_q, trip_qb", [(0.2, 0.3), (0.4, 0.3), (0.35, 0.35)])
+def test_snm_from_curves_matches_the_closed_form(trip_q, trip_qb):
+    x = [VDD * index / 1600 for index in range(1601)]
+    f1 = [pwl_inverter(trip_q, value) for value in x]       # Q with QB gates at x
+    f2 = [pwl_inverter(trip_qb, value) for value in x]      # QB with Q gates at x
+    s0, s1 = bitcell.snm_from_curves(x, f1, f2)
+    want0, want1 = closed_form(trip_q, trip_qb)
+    assert 1000 * s0 == pytest.approx(want0, abs=0.5)
+    assert 1000 * s1 == pytest.approx(want1, abs=0.5)
+
+
+def test_a_lost_state_is_negative_and_the_other_kept():
+    # inv_q falls before QB rises: only state 0 is left, and the lost state 1 gets
+    # the negative of its closest approach, which is zero where the curves touch
+    x = [VDD * index / 800 for index in range(801)]
+    f1 = [pwl_inverter(-0.05, value) for value in x]
+    f2 = [pwl_inverter(0.3, value) for value in x]
+    s0, s1 = bitcell.snm_from_curves(x, f1, f2)
+    assert s0 > 0.2 and s1 <= 0
+
+
+@pytest.mark.parametrize("f1, message", [
+    ([0.8, float("nan"), 0.0], "not a finite number"),
+    ([0.8, 0.0], "points"),
+])
+def test_snm_from_garbled_curves_fails(f1, message):
+    with pytest.raises((SpiceError, bitcell.BenchError), match=message):
+        bitcell.snm_from_curves([0.0, 0.4, 0.8], f1, [0.8, 0.4, 0.0])
+
+
+# ONE READ, ONE EQUILIBRIUM
+@pytest.mark.parametrize("bl, value", [(0.299, 0), (0.301, None), (0.499, None), (0.501, 1)])
+def test_a_read_needs_the_margin_on_either_side_of_half_vdd(bl, value):
+    assert timing.READ_MARGIN_MV == 100
+    assert bitcell.read_value(bl, VDD) == value
+
+
+def test_last_crossing_is_the_last_of_several():
+    times = [0, 1, 2, 3, 4, 5]
+    assert bitcell.last_crossing(times, [1, -1, 1, 1, -1, -1], 0) == pytest.approx(3.5)
+    assert bitcell.last_crossing(times, [-1, 1, -1, -1, -1, -1], 0) == pytest.approx(1.5)
+    assert bitcell.last_crossing(times, [1, 1, 1, 1, 1, 1], 0) is None
+
+
+def test_first_equilibrium_takes_the_first_of_two_and_stops_at_the_flip():
+    x = [0.0, 0.1, 0.2, 0.3, 0.4, 0.5]
+    current = [1.0, -1.0, 1.0, -1.0, 1.0, -1.0]
+    assert bitcell.first_equilibrium(x, current) == pytest.approx(0.05)
+    assert bitcell.first_equilibrium(x, [1.0, 1.0, 1.0, -1.0, 1.0, -1.0]) == pytest.approx(0.25)
+    assert bitcell.first_equilibrium(x, [1.0, 1.0, 1.0, -1.0, 1.0, -1.0], end=3) is None
+
+
+def test_duty_limit_is_where_the_averaged_current_loses_its_zero():
+    x = [0.0, 0.1, 0.2, 0.3]
+    # phase A pushes QB up by 3, phase B pulls it down by 1 past x = 0.05:
+    # the average has a zero while 3d - (1 - d) < 0, so for d < 0.25
+    phase_a = [3.0, 3.0, 3.0, 3.0]
+    phase_b = [1.0, -1.0, -1.0, -1.0]
+    limit = bitcell.duty_limit(x, phase_a, phase_b)
+    assert limit == pytest.approx(0.25, abs=1e-6)
+    # the other order: phase B alone pushes up, and no duty keeps a rest
+    assert bitcell.duty_limit(x, phase_b, phase_a) == 1.0
+    assert bitcell.duty_limit(x, phase_a, phase_a) == 0.0
+
+
+# IDEAL INVERTERS THROUGH NGSPICE
+def ideal_bench(tmp_path, trip_q, trip_qb):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param trip_q={trip_q} trip_qb={trip_qb}\n"
+                      f".include {CASES / 'ideal_inverters.spice'}\n")
+    array = (CASES / "ideal_array_2x2.spice").read_text()
+    return bitcell.Bench(str(header), array, VDD, Ngspice(), io.StringIO())
+
+
+@pytest.mark.parametrize("trip_q, trip_qb, smaller", [(0.2, 0.3, 1), (0.4, 0.3, 0)])
+def test_butterfly_and_flip_search_match_the_closed_form(tmp_path, trip_q, trip_qb, smaller):
+    bench = ideal_bench(tmp_path, trip_q, trip_qb)
+    want0, want1 = closed_form(trip_q, trip_qb)
+    snm0, snm1 = bench.butterfly()
+    assert snm0 == pytest.approx(want0, abs=2)
+    assert snm1 == pytest.approx(want1, abs=2)
+    assert bench.flip_search(0) == pytest.approx(want0, abs=2)
+    assert bench.flip_search(1) == pytest.approx(want1, abs=2)
+    assert (snm0, snm1)[smaller] < (snm0, snm1)[1 - smaller]
+
+
+# THE KIT'S DEVICES
+def kit_bench(tmp_path, corner, **changes):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "kit_header.spice").read_text()
+                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", corner))
+    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    for name, change in changes.items():
+        sized[name] = dataclasses.replace(sized[name], **change)
+    flat = flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
+    return bitcell.Bench(str(header), flat, VDD, Ngspice(), io.StringIO())
+
+
+MINIMUM = {"M1": {"w": 0.42}, "M2": {"w": 0.42}, "M3": {"w": 0.42},
+           "M4": {"w": 0.84}, "M5": {"w": 0.42, "l": 0.15}}
+
+
+def test_minimum_cell_at_fs_fails_hold_and_read_of_a_1(tmp_path):
+    bench = kit_bench(tmp_path, "fs", **MINIMUM)
+    _, snm1 = bench.butterfly()
+    held1, _ = bench.read_disturb(1)
+    assert snm1 < 60
+    assert held1 <= 0
+
+
+def extracted_bench(tmp_path, corner, text):
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "kit_header.spice").read_text()
+                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", corner))
+    return bitcell.Bench(str(header), text, VDD, Ngspice(), io.StringIO())
+
+
+def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
+    # On the schematic, the shipped cell with a 1.0 um M5 still writes at ss;
+    # the extracted cell does not, because the bit line's wiring and QB's
+    # coupling add charge. So this case runs on the extracted array, drawn
+    # with that M5.
+    bench = extracted_bench(tmp_path, "ss", extracted(M5={"l": 1.0}))
+    figure = bench.write(0)
+    assert figure > 50
+    assert "read wrong" in bench.log.getvalue()
+
+
+def test_shipped_cell_at_tt_writes_both_values(tmp_path):
+    bench = kit_bench(tmp_path, "tt")
+    assert bench.write(0) < 50 and bench.write(1) < 50
+    assert "read wrong" not in bench.log.getvalue()
+
+
+def standalone_leakage(tmp_path, stored):
+    """Second simulation: the leaf cell alone at the hold bias, in pA."""
+    header = tmp_path / "header.spice"
+    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    q, qb = (VDD, 0.0) if stored else (0.0, VDD)
+    deck = "\n".join([
+        "* standalone bitcell_5t leakage", f".include {header}",
+        netlist.subckt(netlist.BITCELL_5T, sized),
+        "Xcell bl blb rwl wwl vdd 0 bitcell_5t",
+        f"Vdd vdd 0 {VDD}", f"Vbl bl 0 {VDD}", "Vblb blb 0 0", "Vrwl rwl 0 0", "Vwwl wwl 0 0",
+        f".nodeset v(xcell.q)={q} v(xcell.qb)={qb}", ".end"])
+    spice = Ngspice()
+    spice.load(deck)
+    spice.command("op")
+    assert (spice.vector("xcell.q")[0] > spice.vector("xcell.qb")[0]) == bool(stored)
+    return -1e12 * (spice.vector("i(vdd)")[0] + spice.vector("i(vbl)")[0])
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_leakage_matches_the_cell_alone(tmp_path, stored):
+    bench = kit_bench(tmp_path, "tt")
+    alone = standalone_leakage(tmp_path, stored)
+    assert alone > 0
+    assert bench.leakage(stored) == pytest.approx(alone, rel=0.10)
+
+
+# FAILURES
+class FakeSpice:
+    """Stands in for ngspice: every vector is VALUES, or the named step fails."""
+
+    def __init__(self, values=None, fail_on=None):
+        self.values, self.fail_on = values, fail_on
+
+    def load(self, deck):
+        if self.fail_on == "load":
+            raise SpiceError("ngspice exited with status 1 during loading the deck")
+
+    def command(self, text):
+        if self.fail_on == "command":
+            raise SpiceError(f"{text}: doAnalyses: TRAN: Timestep too small")
+
+    def vector(self, name):
+        if self.values is None:
+            raise SpiceError(f"no vector {name} in the current plot")
+        from purl_tiles.benches.spice import checked
+        return checked(name, self.values)
+
+
+def schematic():
+    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    return flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
+
+
+def environ(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(schematic())
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": "0.8", "SIGNOFF_SEED": "3"}
+
+
+@pytest.mark.parametrize("fake", [FakeSpice(values=[0.1, float("nan"), 0.3]),
+                                  FakeSpice(values=None),
+                                  FakeSpice(values=[0.1, 0.2], fail_on="command"),
+                                  FakeSpice(values=[0.1, 0.2], fail_on="load")],
+                         ids=["garbled", "missing", "crashed analysis", "crashed load"])
+def test_a_failed_run_prints_no_figure(tmp_path, fake):
+    out, log = io.StringIO(), io.StringIO()
+    cwd = os.getcwd()
+    try:
+        assert bitcell.main(environ(tmp_path), fake, out, log) == 1
+    finally:
+        os.chdir(cwd)
+    assert out.getvalue() == ""
+    assert "bitcell bench failed" in log.getvalue()
+
+
+@pytest.mark.parametrize("key", ["SIGNOFF_NETLIST", "SIGNOFF_VDD"])
+def test_a_missing_setting_fails(tmp_path, key):
+    settings = environ(tmp_path)
+    del settings[key]
+    out, log = io.StringIO(), io.StringIO()
+    assert bitcell.main(settings, FakeSpice(values=[0.0]), out, log) == 1
+    assert out.getvalue() == "" and key in log.getvalue()
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    settings = environ(tmp_path)
+    Path(settings["SIGNOFF_NETLIST"]).write_text(
+        schematic().replace("xr0c0_q", "xr9c9_q"))
+    out, log = io.StringIO(), io.StringIO()
+    cwd = os.getcwd()
+    try:
+        assert bitcell.main(settings, FakeSpice(values=[0.0]), out, log) == 1
+    finally:
+        os.chdir(cwd)
+    assert out.getvalue() == "" and "xr0c0_q" in log.getvalue()
