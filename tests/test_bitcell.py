@@ -176,11 +176,9 @@ def extracted_bench(tmp_path, corner, text):
 
 
 def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
-    # On the schematic, the shipped cell with a 1.0 um M5 still writes at ss;
-    # the extracted cell does not, because the bit line's wiring and QB's
-    # coupling add charge. So this case runs on the extracted array, drawn
-    # with that M5.
-    bench = extracted_bench(tmp_path, "ss", extracted(M5={"l": 1.0}))
+    # The starting cell's M5 (0.42 um wide) drawn 1.0 um long, on the extracted
+    # array. At the shipped width of 1.2 um even this length still writes at ss.
+    bench = extracted_bench(tmp_path, "ss", extracted(M5={"w": 0.42, "l": 1.0}))
     figure = bench.write(0)
     assert figure > 50
     assert "read wrong" in bench.log.getvalue()
