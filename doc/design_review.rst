@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, strap_5t and array_2x2_5t are built, and signoff passes DRC, LVS and extraction (pex) of array_2x2_5t.
+At present bitcell_5t, strap_5t and array_2x2_5t are built, signoff passes DRC, LVS and extraction (pex) of array_2x2_5t, and the bitcell bench meets every hold, read, write and half-select row of the 5T on the extracted array (Bitcell sizing, section Attempts, gives the run).
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -19,7 +19,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A row written with 0 and read 5 ns later returns 1, because M5 needs about 1 us to finish lifting QB.
      - serious
      - A write counts only when a read of the same row one precharge interval later returns the written value with 100 mV of swing and the retention check holds it. The pattern test reads each row right after writing it, and the sizer uses the same criterion.
-     - Open. The bitcell bench (rows write_t0 and write_t1), its test with a long M5 that must fail write_t0, and the pattern bench.
+     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. At the shipped M5 width of 1.2 um even a 1.0 um length still writes at ss. Open is the pattern bench.
    * - R2
      - A single dummy cell with its word lines tied to VSS, placed in a dummy column, shorts every live RWL and WWL to VSS.
      - serious
@@ -29,12 +29,12 @@ An entry marked open names the part that will cover the case once that part is b
      - The planted single-width M4 fault is refused by the sizing check, so it never builds, and when built it is caught only with a short M5.
      - serious
      - The sizing reader checks device types, minimum sizes, missing devices and parse errors, but no longer the rule that M4 is lvt at twice the width of M2. That rule belongs to the sizer and to a test of the shipped sizing. A fault that escapes stays listed as a miss.
-     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule. Open are the fault "right access single width" (row hold_snm1) and the sizer with its recorded cases.
+     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs). Open is the sizer with its recorded cases.
    * - R4
      - A command bench with no cell cannot run in kind analog, so a separate area bench would leave area_ratio failing.
      - serious
      - The bitcell bench holds both 2x2 arrays and reads the boundaries of both leaf cells.
-     - Open. The bitcell bench (row area_ratio).
+     - Open. The bitcell bench prints no area_ratio until bitcell_6t is built.
    * - R5
      - Swapping BL and BLB in the leaf's subcircuit line reaches no signed-off block, because arrays were written flat and netgen matches ports by name.
      - serious
@@ -44,7 +44,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A bench started from .ic shows a held 1 on a minimum cell at fs that in fact flips after 9.6 ms.
      - serious
      - Benches start from an operating point. Every held figure ends with a retention check, which is a DC solution from the end state with the word lines low. read_bump_mv gives the disturb margin during the pulse.
-     - Open. The bitcell bench (rows read_held0, read_held1, write_t0, write_t1 and halfselect_held1) and its test on the minimum cell at fs, which must fail.
+     - The bitcell bench (rows read_held0, read_held1, write_t0, write_t1 and halfselect_held1, all met) and its test on the minimum cell at fs, which fails hold_snm1 and read_held1 as it must.
    * - R7
      - Mismatch is drawn once when the models load and survives alterparam and reset, so the sizer's Monte Carlo has no spread.
      - serious
@@ -54,7 +54,7 @@ An entry marked open names the part that will cover the case once that part is b
      - Holding BLB high for the whole time WE is high removes the hold-1 margin of the other cells in the column.
      - serious
      - The BLB driver acts only inside the write pulse of the selected row. Row halfselect_held1 checks a hold-1 cell after back-to-back write-0 cycles on another row.
-     - Open. The BLB driver and the bitcell bench (row halfselect_held1).
+     - Row halfselect_held1 (met) and the project row halfselect_duty. Open is the BLB driver.
    * - R9
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
@@ -64,7 +64,7 @@ An entry marked open names the part that will cover the case once that part is b
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
      - The area budget of the plan (the architecture plan, Area budget) folds M4 into two gate slots, keeps M5 short enough (about 0.36 um) for a one-gate column and saves 0.07 um more of width by placement. The sizer holds the drawn ratio, and three recorded topologies come before area_ratio may stand unmet.
-     - Open. The bitcell bench (row area_ratio) once bitcell_6t is built. Attempt 1 of the three is bitcell_5t as drawn with the starting sizing (M4 in two fingers, M5 0.30 um long). It is 4.130 um wide and 1.030 um tall (4.254 um2) against a 5T budget of 2.94 um2.
+     - Open. The bitcell bench (row area_ratio) once bitcell_6t is built. The shipped bitcell_5t (sizing attempt 3) is 5.350 um wide and 0.960 um tall (5.136 um2) against a 5T budget of 2.94 um2. The stability and write rows set its size, and the layout topologies of R10 are still to be tried.
    * - m1
      - The specification's wording on BLB contradicts the paper's write description and would make the leaky state hold 1.
      - minor
@@ -74,7 +74,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A BLB clamp that returns before WWL falls rewrites a fresh 0 as 1 within a nanosecond.
      - minor
      - BL and BLB hold their write levels until both word lines are low, in the driver and in every bench.
-     - Open. The BLB driver and the bitcell and pattern benches.
+     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. Open are the BLB driver and the pattern bench.
    * - m3
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
@@ -84,17 +84,17 @@ An entry marked open names the part that will cover the case once that part is b
      - The supply current of a 2x2 array is mostly its dummies and periphery, not the addressed cells.
      - minor
      - Leakage is taken per addressed cell from zero-volt sources that the bench inserts.
-     - Open. The bitcell bench (row leak_hold1_vs_6t) and the comparison with a simulation of the cell on its own.
+     - The bitcell bench prints leak_q0_pa and leak_q1_pa, and its test compares both with a simulation of the cell on its own. Open is row leak_hold1_vs_6t, which needs the 6T.
    * - m5
      - A failed write prints no figure, and a missing sample does not clearly count as a failure.
      - minor
      - The write figure is the last crossing, or the end of the observation window when the write does not hold.
-     - Open. The bitcell bench (rows write_t0 and write_t1).
+     - Rows write_t0 and write_t1, and the bench's tests, in which a crashed run, garbled output and a missing measurement print no figure.
    * - m6
      - sigma/mean over the absolute mean passes a negative mean with a small sigma.
      - minor
      - A second row per state bounds the mean at 0 or more, and the limit 0.1666666 keeps the bound strict.
-     - Open. The bitcell bench. Rows hold_snm0_mc_mean and hold_snm1_mc_mean are in the locked limits.
+     - Rows hold_snm0_mc_mean and hold_snm1_mc_mean of the locked limits, both met by the bitcell bench.
    * - m7
      - A row with samples and no corners list runs at tt only.
      - minor
@@ -104,7 +104,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A signed snm_gap can pass its maximum by going negative.
      - minor
      - snm_gap_mv is the larger absolute difference of the two methods.
-     - Open. The bitcell bench (row snm_crosscheck) and the cross-check test against a hand calculation.
+     - Row snm_crosscheck (met) and the test of both methods against a hand calculation on two ideal inverters.
    * - m9
      - The fs corner has the slowest nfet, but bl_swing names only tt and ss.
      - minor
@@ -114,7 +114,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The default gmin of 1e-12 puts 0.8 pA on every junction, as much as the leakage of M4.
      - minor
      - gmin is 1e-15 in every bench, and every netlist carries junction areas.
-     - The signoff configuration sets gmin=1e-15, and the netlists of bitcell_5t and array_2x2_5t carry ad, as, pd and ps. The benches that use gmin are open.
+     - The signoff configuration sets gmin=1e-15 for every run, and the netlists of bitcell_5t and array_2x2_5t carry ad, as, pd and ps.
    * - m11
      - A lone leaf cell without taps fails Magic's nwell.4, LU.2 and LU.3.
      - minor
@@ -124,22 +124,39 @@ An entry marked open names the part that will cover the case once that part is b
      - At 0.6 V and fs a written 0 returns to 1, and BL moves only 25 to 44 mV in 20 ns.
      - minor
      - The 0.6 V stretch rows are measured and printed, and the pattern bench scales its read window with the supply.
-     - Open. The bitcell bench (the low_* rows) and the pattern bench (row pattern_0v6).
+     - The bitcell bench prints the low_* stretch rows. At 0.6 V the shipped cell meets all of them but low_write0, which it misses at every corner. Open is the pattern bench (row pattern_0v6).
    * - m13
      - With M1 at 0.84 um the 5T leaks 2.3 times as much as the 6T at tt, against a limit of 0.5.
      - minor
      - Left to the sizer, and the stretch row prints the ratio.
-     - Open. The sizer and the bitcell bench (row leak_hold1_vs_6t).
+     - Open. The sizer and row leak_hold1_vs_6t, which needs the 6T. The bench prints the 5T leakage (leak_q1_pa 0.049 pA at tt).
 
 Second review of the plan
 -------------------------
 
-The cases from a second review of the plan are entered below as they are worked.
+A second review of the plan gives three cases. We ran the shortest simulation that shows each where the part exists.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 30 10 30 25
 
    * - case
      - finding
      - status
+     - fix
      - covered by
+   * - 1
+     - A hold-1 cell under sustained write-0 traffic in its column loses its 1 over milliseconds, but a bench of a few cycles barely moves QB, and a retention check that solves with BLB at 0 restores the 1. The review's own example (M5 at 0.35 um, fs) keeps its 1 on our extracted cell even with BLB held high, so its numbers do not carry over. The mechanism does. With M5 at 0.84/0.20 um, fs and sample 21, 100 write-0 cycles leave QB near 50 mV and the retention check holds the 1, while the cell has no rest state at the shortest cycle.
+     - fixed
+     - The bench solves QB for its cycle-averaged current at the shortest write cycle (56.7 ns, BLB high for 51.7 ns) and starts the retention check from that rest state. It also prints the largest BLB-high fraction that keeps a rest state (halfselect_duty_max), and the project row halfselect_duty holds it above the shortest cycle's 0.91182 at every corner and sample.
+     - Row halfselect_held1 and the project row halfselect_duty. The test on the M5 at 0.84/0.20 um cell (test_averaged_half_select_loses_a_1_that_100_cycles_keep) and the duty-limit test against a hand calculation.
+   * - 2
+     - The read after a write had no interval or strobe, a 100 mV drop of BL still reads as 1 against VDD/2, and a 16-row column gives a weak write far less swing than the 2x2 array, so array_16x16_5t could return the old value with every row met.
+     - partly fixed, rest not built yet
+     - One set of cycle times serves every bench and view (5 ns precharge, strobe 40 ns after RWL), and a read returns a value only with BL at least 100 mV on the right side of VDD/2. The write-then-read on array_16x2_5t at all five corners is a project row.
+     - Rows write_t0 and write_t1 and the read-margin test. Open is the pending row purl:bench:write_read_16x2.
+   * - 3
+     - The drivers act while WE is high, so WE held as a level with DIN at 0 keeps BLB at VDD, and WE dropped just before the word lines lets the clamp return while WWL is high and turns a fresh 0 into a 1.
+     - not built yet
+     - WE is a pulse of at most 51.7 ns with at least 5 ns low between pulses. It rises with the data and falls only after both word lines are low. The rule is in the description of blb_driver, the datasheet and the Verilog model on the pending list.
+     - Open. The pending rows purl:cell:blb_driver, purl:view:datasheet and purl:view:verilog.

@@ -184,6 +184,35 @@ def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
     assert "read wrong" in bench.log.getvalue()
 
 
+def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted):
+    # Second review, case 1, on a cell with M5 at 0.84/0.20 um, extracted, at fs
+    # in Monte Carlo sample 21. The cycle-averaged bench finds no rest for QB
+    # at the shortest write cycle, so the 1 is lost. 100 such cycles followed
+    # by a retention check with BLB at 0 still hold it.
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "kit_header.spice").read_text()
+                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", "fs")
+                      .replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=21"))
+    bench = bitcell.Bench(str(header), extracted(M5={"w": 0.84, "l": 0.2}), VDD, Ngspice(),
+                          io.StringIO())
+    held, _, duty_max = bench.halfselect()
+    assert duty_max < timing.blb_high_duty()
+    assert held < 0
+
+    edge, period = timing.EDGE_NS, timing.write_cycle_ns()
+    high = timing.blb_high_ns() - 2 * edge
+    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
+           f"{timing.WL_PULSE_NS - edge}n {period}n)"
+    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
+               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
+               "rwl1": word, "wwl1": word}
+    bench._deck("100 write-0 cycles on row 1", sources, bench.closed(), bench.state(1))
+    bench.ng.command(f"tran 0.5n {100 * period}n")
+    q, qb = bench.ng.vector("q")[-1], bench.ng.vector("qb")[-1]
+    assert qb < 0.1
+    assert bench.held(1, q, qb, bench._others_end()) > 0
+
+
 def test_shipped_cell_at_tt_writes_both_values(tmp_path):
     bench = kit_bench(tmp_path, "tt")
     assert bench.write(0) < 50 and bench.write(1) < 50
