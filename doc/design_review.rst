@@ -59,7 +59,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. The budget is judged again as each bench arrives.
+     - The CI script logs its CPU and wall time and the time of each signoff check. The whole sign-off with the bitcell bench took 21 CPU minutes (1262 s user, 3 min 3 s wall on 8 cores, ``signoff run signoff/sram.toml`` at commit 283b583), about 6 CPU seconds per bench run. The budget is judged again as each bench arrives.
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
@@ -146,10 +146,10 @@ A second review of the plan gives three cases. We ran the shortest simulation th
      - fix
      - covered by
    * - 1
-     - A hold-1 cell under sustained write-0 traffic in its column loses its 1 over milliseconds, but a bench of a few cycles barely moves QB, and a retention check that solves with BLB at 0 restores the 1. The review's own example (M5 at 0.35 um, fs) keeps its 1 on our extracted cell even with BLB held high, so its numbers do not carry over. The mechanism does. With M5 at 0.84/0.20 um, fs and sample 21, 100 write-0 cycles leave QB near 50 mV and the retention check holds the 1, while the cell has no rest state at the shortest cycle.
+     - A hold-1 cell under sustained write-0 traffic in its column loses its 1 over milliseconds, but a bench of a few cycles barely moves QB, and a retention check that solves with BLB at 0 restores the 1. The review's own example (the starting cell with M5 at 0.42/0.35 um, fs) has a duty limit of 1.0 on our extracted cell, so it keeps its 1 even with BLB held high, and its numbers do not carry over. The mechanism does. On attempt 3 with M5 at 0.84/0.20 um, at fs in sample 21, 100 write-0 cycles leave QB under 100 mV and the retention check holds the 1, while the cell has no rest state at the shortest cycle.
      - fixed
      - The bench solves QB for its cycle-averaged current at the shortest write cycle (56.7 ns, BLB high for 51.7 ns) and starts the retention check from that rest state. It also prints the largest BLB-high fraction that keeps a rest state (halfselect_duty_max), and the project row halfselect_duty holds it above the shortest cycle's 0.91182 at every corner and sample.
-     - Row halfselect_held1 and the project row halfselect_duty. The test on the M5 at 0.84/0.20 um cell (test_averaged_half_select_loses_a_1_that_100_cycles_keep) and the duty-limit test against a hand calculation.
+     - Row halfselect_held1 and the project row halfselect_duty. The test on the M5 at 0.84/0.20 um cell (test_averaged_half_select_loses_a_1_that_100_cycles_keep, commit b7c7f5d), the duty-limit test against a hand calculation, and the sweep of the review's example (``python3 -m purl_tiles.benches.sweep --set M1.w=0.42 --set M2.w=0.42 --set M4.w=0.84 --set M5.w=0.42 --set M5.l=0.35 --seeds 2 halfselect_duty@fs``, commit b7c7f5d).
    * - 2
      - The read after a write had no interval or strobe, a 100 mV drop of BL still reads as 1 against VDD/2, and a 16-row column gives a weak write far less swing than the 2x2 array, so array_16x16_5t could return the old value with every row met.
      - partly fixed, rest not built yet

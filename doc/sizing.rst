@@ -1,0 +1,253 @@
+Bitcell sizing
+==============
+
+The 5T cell has no pull-down under QB. In the hold-1 state QB is held low only because M4 leaks more into BLB (at 0 V) than M5 and its drain junction leak into QB. Writing a 0 works the other way. M2 pulls Q low through BL, M4 lifts QB only to about VDD minus its threshold, and M5 must finish lifting QB once Q has fallen. M5 is therefore the device that trades hold-1 stability against the write of a 0. A stronger M5 (wider for its length, or shorter) writes faster but leaks more into QB in hold 1.
+
+Every figure below was measured by the bitcell bench on the extracted array_2x2_5t, with the kit's five process corners at 0.8 V and 27 C and the kit's mismatch models.
+
+Attempts
+--------
+
+Three sizings were carried through the whole specification. Each was run with the sizing file of the attempt copied over ``sizing/bitcell_5t.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - M1, M2 (nfet_01v8)
+     - M3 (pfet_01v8_hvt)
+     - M4 (nfet_01v8_lvt)
+     - M5 (pfet_01v8_hvt)
+     - drawn W x H (um)
+     - area (um2)
+   * - 1
+     - 0.42/0.15
+     - 0.42/0.15
+     - 0.84/0.15
+     - 0.42/0.30
+     - 4.130 x 1.030
+     - 4.254
+   * - 2
+     - 0.84/0.15
+     - 0.42/0.15
+     - 1.68/0.15
+     - 0.42/0.25
+     - 4.970 x 0.980
+     - 4.871
+   * - 3 (shipped)
+     - 0.64/0.15
+     - 0.42/0.15
+     - 1.28/0.15
+     - 1.20/0.22
+     - 5.350 x 0.960
+     - 5.136
+
+Sizes are W/L in um. M4 is drawn as two fingers of half its width. The cell width grows with the widths of M1 and M5, and the height is set by the two gate rows.
+
+The worst figure of each row over the five corners (200 runs for the rows with 40 samples) is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - attempt 1
+     - attempt 2
+     - attempt 3
+   * - hold_snm0 (at least 60 mV)
+     - 271.6 (sf)
+     - 299.5 (sf)
+     - 309.1 (fs)
+   * - hold_snm1 (at least 60 mV)
+     - 117.4 (fs)
+     - 118.6 (fs)
+     - 138.9 (fs)
+   * - hold_snm0_mc (at most 0.1666666)
+     - 0.1249 (fs)
+     - 0.0707 (sf)
+     - 0.0655 (fs)
+   * - hold_snm1_mc (at most 0.1666666)
+     - 0.1493 (sf)
+     - 0.1680 (fs), missed
+     - 0.0920 (fs)
+   * - hold_snm0_mc_mean, hold_snm1_mc_mean (at least 0 mV)
+     - 267.4, 121.3
+     - 296.3, 121.7
+     - 309.2, 138.9
+   * - snm_crosscheck (at most 5 mV)
+     - 0.013
+     - 0.012
+     - 0.012
+   * - read_held0 (at least 0 mV)
+     - 799.86 (sf, sample 26)
+     - 799.91 (sf, sample 11)
+     - 799.97 (sf, sample 14)
+   * - read_held1 (at least 0 mV)
+     - 791.4 (fs, sample 8)
+     - 792.5 (fs, sample 27)
+     - 794.8 (fs, sample 2)
+   * - write_t0 (at most 50 ns)
+     - 37 of 200 fail (33 at ss, 4 at fs, 1 at sf)
+     - 15 of 200 fail (14 at ss, 1 at sf)
+     - 5.72 ns (fs, sample 26)
+   * - write_t1 (at most 50 ns)
+     - 0.61 ns (fs, sample 8)
+     - 0.26 ns (fs, sample 2)
+     - 0.49 ns (fs, sample 2)
+   * - halfselect_held1 (at least 0 mV)
+     - 791.4 (fs, sample 8)
+     - 792.5 (fs, sample 27)
+     - 794.8 (fs, sample 2)
+   * - halfselect_duty (at least 0.9119)
+     - 0.954 (fs)
+     - 0.917 (fs)
+     - 0.975 (fs, sample 38)
+
+A failed write prints the end of the observation window (98.3 ns). In every failed write 0 of the samples above, Q and QB crossed, but the read one precharge interval later did not return 0, because QB was still too low for M1 to pull BL under the read threshold by the strobe. In two samples of attempt 1 the retention check then lost the 0 as well.
+
+Attempt 1 is the starting sizing. It missed write_t0 at ss in 33 of 40 samples and also without mismatch.
+
+Attempt 2 doubled M1, M2 and M4 and shortened M5 to 0.25 um. The write improved but still failed in 14 samples at ss, and the spread of SNM1 at fs rose to 0.1680 of its mean.
+
+Attempt 3 meets every row. The sweep below showed that at a fixed length a wider M5 raises SNM1 at fs and narrows its spread, while the write still finishes. We did not trace this to a model parameter (the kit bins the pfet by width). A width of 1.2 um at 0.22 um gave margin in both directions.
+
+Leakage per addressed cell without mismatch is given below (the ratio row waits for the 6T).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - leak_q0_pa at tt
+     - leak_q1_pa at tt
+   * - 1
+     - 0.742
+     - 0.0168
+   * - 2
+     - 1.596
+     - 0.0735
+   * - 3
+     - 1.194
+     - 0.0493
+
+Sweeps
+------
+
+The sweep measures a few figures of one sizing over the same fixed seeds as signoff (sample N is seed N). Each line is one run of ``python3 -m purl_tiles.benches.sweep`` with the changes given against attempt 3, and the figures snm1@fs, write0@ss and halfselect_duty@fs over 40 samples. "Fails" counts the samples past the row's limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1, M2 / M4
+     - M5
+     - SNM1 at fs, nominal (mV)
+     - SNM1 sigma/mean at fs
+     - write 0 fails at ss
+     - least duty limit at fs
+   * - 0.84 / 1.68
+     - 0.42/0.25
+     - 118.6
+     - 0.1680
+     - 14
+     - 0.917
+   * - 0.84 / 1.68
+     - 0.55/0.25
+     - 155.1
+     - 0.0981
+     - 30
+     - 0.989
+   * - 0.84 / 1.68
+     - 0.64/0.25
+     - 162.5
+     - 0.0706
+     - 32
+     - 0.993
+   * - 0.84 / 1.68
+     - 0.84/0.20
+     - 110.1
+     - 0.1297
+     - 0
+     - 0.898
+   * - 0.84 / 1.68
+     - 0.84/0.22
+     - 139.8
+     - 0.1172
+     - 0
+     - 0.968
+   * - 0.84 / 1.68
+     - 1.00/0.22
+     - 142.2
+     - 0.0948
+     - 0
+     - 0.982
+   * - 0.84 / 1.68
+     - 1.20/0.22
+     - 152.7
+     - 0.0886
+     - 0
+     - 0.985
+   * - 0.64 / 1.28
+     - 0.84/0.20
+     - 96.4
+     - 0.1733
+     - 0
+     - 0.863
+   * - 0.64 / 1.28
+     - 0.84/0.22
+     - 125.8
+     - 0.1334
+     - 1
+     - 0.956
+   * - 0.64 / 1.28
+     - 1.00/0.21
+     - 113.9
+     - 0.1300
+     - 0
+     - 0.922
+   * - 0.64 / 1.28
+     - 1.00/0.22
+     - 128.2
+     - 0.1128
+     - 0
+     - 0.949
+   * - 0.64 / 1.28
+     - 1.20/0.22 (attempt 3)
+     - 138.9
+     - 0.0920
+     - 0
+     - 0.975
+   * - 0.42 / 0.84
+     - 1.20/0.22
+     - 113.1
+     - 0.1218
+     - 2
+     - 0.894
+
+A duty limit under 0.9119 means that some sample loses its 1 under back-to-back write-0 cycles in its column, which the row halfselect_duty does not allow.
+
+Because attempt 3 was chosen on the seeds that signoff also uses, its write 0 at ss was run again over 400 samples. None failed, and the slowest took 4.59 ns (sample 174). The same run with M5 at 1.0/0.22 um failed one of 400 (sample 64, BL still at 0.423 V at the strobe).
+
+Still open
+----------
+
+- The cell is 5.136 um2 against a 5T budget of 2.94 um2 (design review R10). Area was not traded against the rows here, and the folded layout topologies of the plan are still to be tried. The sizer is open.
+- At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - command
+     - commit
+   * - attempt 3, every row and the fault
+     - ``make && signoff run signoff/sram.toml``
+     - 283b583
+   * - attempts 1 and 2
+     - ``cp sizing/attempts/bitcell_5t_attemptN.toml sizing/bitcell_5t.toml && make && signoff run signoff/sram.toml --only pex,spec``
+     - 956ac59
+   * - sweeps
+     - ``python3 -m purl_tiles.benches.sweep --tag TAG --set DEVICE.FIELD=VALUE ... snm1@fs write0@ss halfselect_duty@fs``, and ``--seeds 400 write0@ss`` for the two runs of 400 samples
+     - b7c7f5d
+
+The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.

@@ -39,6 +39,22 @@ specification that is not built yet.
 `signoff/sram.limits.toml` is an unchanged copy of the locked limits and is
 never edited here.
 
+## Benches
+
+The bitcell bench (`purl_tiles/benches/bitcell.py`) measures the 5T cell's
+hold, read-disturb, write, half-select and leakage figures on the extracted
+array_2x2_5t. signoff runs it once for each corner and Monte Carlo sample,
+and each run is one ngspice process with one thread. The cycle times that
+every bench uses are set once in `purl_tiles/benches/timing.py`.
+
+While sizing, the sweep measures a few of these figures for a changed sizing
+file over the same fixed seeds, without touching the shipped file:
+
+    python3 -m purl_tiles.benches.sweep --set M5.w=1.0 --set M5.l=0.22 snm1@fs write0@ss
+
+The sizings tried so far and their figures are in the bitcell sizing notes
+(`doc/sizing.rst`).
+
 ## Leaf cells and DRC
 
 Leaf cells carry no taps. Magic's full rules flag nwell.4, LU.2 and LU.3 on
@@ -57,7 +73,8 @@ degrees), so each abutment that a larger array can form is checked.
 | `purl_tiles/tiler.py` | recipes, arrays and array netlists |
 | `purl_tiles/netlist.py` | topology tables and the SPICE writer |
 | `purl_tiles/sizing.py` | the sizing reader |
-| `sizing/` | sizing files |
+| `purl_tiles/benches/` | the bitcell bench, netlist rewriting, cycle times and the sizing sweep |
+| `sizing/` | sizing files, and in `sizing/attempts` the earlier sizings kept to repeat their runs |
 | `signoff/` | `sram.toml`, the locked `sram.limits.toml` and `pending` |
 | `tests/` | tests, `tests/cases` (own inputs), `tests/faults` (planted bugs) |
 | `doc/` | design notes and the project's design review |
