@@ -1,5 +1,6 @@
 """Tests of the bitcell bench: its SNM against a hand calculation, its cases
-that must fail, its leakage against a second simulation, and its failures.
+that must fail, its leakage, write time, read disturb and half-select rest
+against second simulations, and its failures.
 
 The closed form. inv_q of tests/cases/ideal_inverters.spice holds Q at VDD
 while QB is below a = trip_q and falls linearly to 0 at a + w; inv_qb does
@@ -243,6 +244,94 @@ def test_leakage_matches_the_cell_alone(tmp_path, stored):
     alone = standalone_leakage(tmp_path, stored)
     assert alone > 0
     assert bench.leakage(stored) == pytest.approx(alone, rel=0.10)
+
+
+# SECOND SIMULATIONS OF THE TIMED FIGURES
+def standalone(tmp_path, sources, stored, analysis):
+    """The leaf cell alone under SOURCES, from STORED, after ANALYSIS; returns ngspice."""
+    header = tmp_path / "header.spice"
+    header.write_text((CASES / "kit_header.spice").read_text()
+                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", "tt"))
+    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    bias = {"bl": VDD, "blb": 0, "rwl": 0, "wwl": 0, **sources}
+    q, qb = (VDD, 0.0) if stored else (0.0, VDD)
+    deck = ["* standalone bitcell_5t", f".include {header}", ".option abstol=1e-15",
+            netlist.subckt(netlist.BITCELL_5T, sized),
+            "Xcell bl blb rwl wwl vdd 0 bitcell_5t", f"Vdd vdd 0 {VDD}"]
+    deck += [f"V{node} {node} 0 {value}" for node, value in bias.items()]
+    deck += [f".nodeset v(xcell.q)={q} v(xcell.qb)={qb}", ".end"]
+    spice = Ngspice()
+    spice.load("\n".join(deck))
+    for line in analysis:
+        spice.command(line)
+    return spice
+
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_write_time_matches_a_crossing_measured_by_ngspice(tmp_path, value):
+    # The same write pulse on the cell alone, with the crossing taken by .meas
+    edge = timing.EDGE_NS
+    t_wl = 1.0 + edge + timing.DATA_SETUP_NS
+    t_fall = t_wl + timing.WL_PULSE_NS
+    t_release = t_fall + edge + timing.DATA_HOLD_NS
+    bl_level, blb_level = (0.0, VDD) if value == 0 else (VDD, 0.0)
+    word = f"PWL(0 0 {t_wl}n 0 {t_wl + edge}n {VDD} {t_fall}n {VDD} {t_fall + edge}n 0)"
+    sources = {"bl": f"PWL(0 {VDD} 1n {VDD} {1 + edge}n {bl_level} {t_release}n {bl_level} "
+                     f"{t_release + edge}n {VDD})",
+               "blb": f"PWL(0 0 1n 0 {1 + edge}n {blb_level} {t_release}n {blb_level} "
+                      f"{t_release + edge}n 0)",
+               "rwl": word, "wwl": word}
+    spice = standalone(tmp_path, sources, 1 - value,
+                       [f"tran 0.05n {t_release + 5}n",
+                        "meas tran tcross when v(xcell.q)=v(xcell.qb) cross=last"])
+    alone = 1e9 * spice.vector("tcross")[0] - (t_wl + edge / 2)
+    bench = kit_bench(tmp_path, "tt")
+    assert bench.write(value) == pytest.approx(alone, rel=0.10)
+
+
+def test_read_disturb_matches_a_long_transient(tmp_path):
+    # A 10 us read of a stored 0, then 1 ms with the word lines low in place
+    # of the retention check. The highest rise of Q comes from a short run.
+    edge, start = timing.EDGE_NS, 1.0
+    stop = start + edge + timing.READ_DISTURB_NS
+    rwl = f"PWL(0 0 {start}n 0 {start + edge}n {VDD} {stop}n {VDD} {stop + edge}n 0)"
+    spice = standalone(tmp_path, {"rwl": rwl}, 0,
+                       [f"tran 1n {stop + 20}n 0 1n"])
+    q = spice.vector("xcell.q")
+    bump = 1000 * (max(q) - q[0])
+    spice = standalone(tmp_path, {"rwl": rwl}, 0, ["tran 1n 1000000n 0 1000n"])
+    held = 1000 * (spice.vector("xcell.qb")[-1] - spice.vector("xcell.q")[-1])
+    bench_held, bench_bump = kit_bench(tmp_path, "tt").read_disturb(0)
+    assert bench_held == pytest.approx(held, abs=10)
+    assert bench_bump == pytest.approx(bump, rel=0.10)
+
+
+def write0_cycles_on_row_1(bench, qb, cycles):
+    """QB after CYCLES back-to-back write-0 cycles on row 1, started with QB at QB volts."""
+    edge, period = timing.EDGE_NS, timing.write_cycle_ns()
+    high = timing.blb_high_ns() - 2 * edge
+    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
+           f"{timing.WL_PULSE_NS - edge}n {period}n)"
+    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
+               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
+               "rwl1": word, "wwl1": word}
+    bench._deck(f"{cycles} write-0 cycles on row 1", sources, bench.closed(), bench.state(1),
+                [f".ic v(qb)={qb}"])
+    bench.ng.command(f"tran 0.5n {cycles * period}n")
+    return bench.ng.vector("qb")[0], bench.ng.vector("qb")[-1]
+
+
+def test_half_select_rest_matches_the_drift_of_a_transient(tmp_path):
+    # Started 40 mV under and over the bench's rest value, the real cycles
+    # move QB towards it from both sides.
+    bench = kit_bench(tmp_path, "tt")
+    held, qb_rest, _ = bench.halfselect()
+    assert held > 0
+    rest = qb_rest / 1000
+    start, end = write0_cycles_on_row_1(bench, rest - 0.04, 200)
+    assert end > start
+    start, end = write0_cycles_on_row_1(bench, rest + 0.04, 200)
+    assert end < start
 
 
 # FAILURES

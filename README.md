@@ -52,8 +52,8 @@ file over the same fixed seeds, without touching the shipped file:
 
     python3 -m purl_tiles.benches.sweep --set M5.w=1.0 --set M5.l=0.22 snm1@fs write0@ss
 
-The sizings tried so far and their figures are in the bitcell sizing notes
-(`doc/sizing.rst`).
+The sizings tried so far and their figures are in the design note Bitcell
+sizing, section Attempts.
 
 ## Leaf cells and DRC
 
