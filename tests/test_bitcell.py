@@ -185,6 +185,23 @@ def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
     assert "read wrong" in bench.log.getvalue()
 
 
+def write0_cycles_on_row_1(bench, cycles, qb=None):
+    """Q and QB at the start and end of CYCLES back-to-back write-0 cycles on
+    row 1, from the operating point or with QB started at QB volts."""
+    edge, period = timing.EDGE_NS, timing.write_cycle_ns()
+    high = timing.blb_high_ns() - 2 * edge
+    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
+           f"{timing.WL_PULSE_NS - edge}n {period}n)"
+    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
+               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
+               "rwl1": word, "wwl1": word}
+    bench._deck(f"{cycles} write-0 cycles on row 1", sources, bench.closed(), bench.state(1),
+                [] if qb is None else [f".ic v(qb)={qb}"])
+    bench.ng.command(f"tran 0.5n {cycles * period}n")
+    q, qb = bench.ng.vector("q"), bench.ng.vector("qb")
+    return (q[0], qb[0]), (q[-1], qb[-1])
+
+
 def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted):
     # Second review, case 1, on a cell with M5 at 0.84/0.20 um, extracted, at fs
     # in Monte Carlo sample 21. The cycle-averaged bench finds no rest for QB
@@ -200,16 +217,7 @@ def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted
     assert duty_max < timing.blb_high_duty()
     assert held < 0
 
-    edge, period = timing.EDGE_NS, timing.write_cycle_ns()
-    high = timing.blb_high_ns() - 2 * edge
-    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
-           f"{timing.WL_PULSE_NS - edge}n {period}n)"
-    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
-               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
-               "rwl1": word, "wwl1": word}
-    bench._deck("100 write-0 cycles on row 1", sources, bench.closed(), bench.state(1))
-    bench.ng.command(f"tran 0.5n {100 * period}n")
-    q, qb = bench.ng.vector("q")[-1], bench.ng.vector("qb")[-1]
+    _, (q, qb) = write0_cycles_on_row_1(bench, 100)
     assert qb < 0.1
     assert bench.held(1, q, qb, bench._others_end()) > 0
 
@@ -306,21 +314,6 @@ def test_read_disturb_matches_a_long_transient(tmp_path):
     assert bench_bump == pytest.approx(bump, rel=0.10)
 
 
-def write0_cycles_on_row_1(bench, qb, cycles):
-    """QB after CYCLES back-to-back write-0 cycles on row 1, started with QB at QB volts."""
-    edge, period = timing.EDGE_NS, timing.write_cycle_ns()
-    high = timing.blb_high_ns() - 2 * edge
-    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
-           f"{timing.WL_PULSE_NS - edge}n {period}n)"
-    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
-               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
-               "rwl1": word, "wwl1": word}
-    bench._deck(f"{cycles} write-0 cycles on row 1", sources, bench.closed(), bench.state(1),
-                [f".ic v(qb)={qb}"])
-    bench.ng.command(f"tran 0.5n {cycles * period}n")
-    return bench.ng.vector("qb")[0], bench.ng.vector("qb")[-1]
-
-
 def test_half_select_rest_matches_the_drift_of_a_transient(tmp_path):
     # Started 40 mV under and over the bench's rest value, the real cycles
     # move QB towards it from both sides.
@@ -328,9 +321,9 @@ def test_half_select_rest_matches_the_drift_of_a_transient(tmp_path):
     held, qb_rest, _ = bench.halfselect()
     assert held > 0
     rest = qb_rest / 1000
-    start, end = write0_cycles_on_row_1(bench, rest - 0.04, 200)
+    (_, start), (_, end) = write0_cycles_on_row_1(bench, 200, rest - 0.04)
     assert end > start
-    start, end = write0_cycles_on_row_1(bench, rest + 0.04, 200)
+    (_, start), (_, end) = write0_cycles_on_row_1(bench, 200, rest + 0.04)
     assert end < start
 
 
