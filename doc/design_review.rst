@@ -159,4 +159,71 @@ A second review of the plan gives three cases. We ran the shortest simulation th
      - The drivers act while WE is high, so WE held as a level with DIN at 0 keeps BLB at VDD, and WE dropped just before the word lines lets the clamp return while WWL is high and turns a fresh 0 into a 1.
      - not built yet
      - WE is a pulse of at most 51.7 ns with at least 5 ns low between pulses. It rises with the data and falls only after both word lines are low. The rule is in the description of blb_driver, the datasheet and the Verilog model on the pending list.
-     - Open. The pending rows purl:cell:blb_driver, purl:view:datasheet and purl:view:verilog.
+     - Open. The pending rows purl:cell:blb_driver, purl:view:datasheet and purl:view:verilog, which also carry the further checks of the write-timing review (W3 to W6).
+
+Review of the write-timing plan
+-------------------------------
+
+The fixes for cases 1 to 3 change the plan's operation, so they went to a reviewer who had no part in them and got only the specification and the plan of the change. The plan gave the one set of cycle times, WE as a pulse of at most 51.7 ns that falls only after both word lines are low, and the cycle-averaged half-select bench with its duty row. The reviewer ran schematic ngspice on the shipped cell netlist at 27 C and at the hotter and colder points named below, and reasoned the rest. The figures are the reviewer's, from schematic runs, not from the signed-off extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - W1
+     - The flipped state (QB at VDD) is an equilibrium at every duty, so a duty limit taken as the largest fraction with any equilibrium is 1.0 even for a broken cell.
+     - serious
+     - Track only the rest of the hold-1 branch, below the point where Q falls under QB.
+     - Already handled. The bench takes the first stable rest before the flip and the duty limit on that branch only. The equilibrium and duty-limit tests cover it, and the case-1 test shows a lost cell with a limit of 0.863.
+   * - W2
+     - The duty limit falls with temperature. At fs it is 0.993 at 27 C, 0.944 at 85 C and 0.798 at 125 C, where a transient of back-to-back write-0 cycles flipped the cell after about 250 us. The specification's corners are all at 27 C.
+     - serious
+     - Run half-select at fs at the datasheet's top temperature, and rate the duty limit or a longer WE low time for it (13.1 ns at fs and 125 C).
+     - Open. The pending rows purl:study:crossings and purl:view:datasheet.
+   * - W3
+     - WE high during a read (RWL only, DIN at 0) drives BL low and writes 0 into a stored 1 through M2, 2 to 9 ns after RWL rises at tt, ss, ff and sf.
+     - serious
+     - The Verilog model flags RWL high while WE is high and WWL low, and the datasheet allows WE only around a write.
+     - Open. The pending row purl:view:verilog.
+   * - W4
+     - WWL high while WE is low gives the write-1 bias through the clamp and the precharged BL. A stored 0 became 1 within 0.2 ns at all five corners.
+     - serious
+     - The Verilog model flags WWL high while WE is low and a WE setup under 0.5 ns.
+     - Open. The pending row purl:view:verilog.
+   * - W5
+     - DIN changing while WE and WWL are high is an early release. BL at VDD and BLB at 0 for 0.3 ns before WWL falls rewrote a fresh 0 as 1 at all five corners.
+     - serious
+     - The Verilog model flags DIN changing while WE is high, and the datasheet says so.
+     - Open. The pending row purl:view:verilog.
+   * - W6
+     - The 51.7 ns maximum leaves no slack for slower word-line edges or skew between RWL and WWL, so the word line would have to be shorter than the 50 ns at which the write rows are met.
+     - serious
+     - State every time at 50% points with a maximum edge and skew, and size the WE maximum and the bench's duty for them (52.6 ns and 0.91319 for 1 ns edges).
+     - Open. The pending row purl:cell:blb_driver.
+   * - W7
+     - The bench's BLB-high fraction comes from the WE numbers, but the driver's rise and fall delays will differ.
+     - minor
+     - Take the fraction from the driver's simulated output at the widest WE.
+     - Open. The pending row purl:cell:blb_driver.
+   * - W8
+     - At ss and -40 C, gmin of 1e-15 puts about 0.8 fA on QB's junctions, more than the device currents, and the hold-1 rest vanishes. It is present at gmin 1e-18.
+     - minor
+     - Repeat the hold and half-select solutions at cold corners at a lower gmin and require agreement.
+     - Open. The pending row purl:study:crossings.
+   * - W9
+     - PCHG_B is free while WE is high, so precharge can fight the BL driver, and the read cycle has no RWL width or precharge time after a read.
+     - minor
+     - Give the read cycle, and flag PCHG_B low while WE is high or while RWL is high after release.
+     - Open. The pending rows purl:view:datasheet and purl:view:verilog.
+   * - W10
+     - The read rule (BL at least 100 mV from VDD/2) differs from the write figure's 100 mV of BL swing and from bl_swing (100 mV drop in 20 ns).
+     - minor
+     - Let the stricter rule govern every bench.
+     - Already handled for the write rows, whose read-back uses the stricter rule (BL at most 0.3 V for a 0 at 0.8 V). bl_swing is a locked row of its own figure and is kept as written.
+
+The reviewer found these parts sound. Releasing BL and BLB at or after the 50% fall of WWL kept a fresh 0 at all five corners, so the 1.0 ns hold is margin. The cycle-averaged QB agreed with long transients within 9 mV (0.206 V predicted and 0.198 V settled at fs and 85 C). Write-1 traffic, read cycles, the 5 ns gap and a floating BL during idle keep BLB low or give the hold bias.
