@@ -21,14 +21,13 @@ from pathlib import Path
 import pytest
 
 from purl_tiles import netlist, sizing, tiler
-from purl_tiles.benches import bitcell, timing
+from purl_tiles.benches import bitcell, sweep, timing
 from purl_tiles.benches.rewrite import flatten
 from purl_tiles.benches.spice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 VDD, W = 0.8, 0.1
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 
 
 def lobe(m, big):
@@ -146,15 +145,27 @@ def test_butterfly_and_flip_search_match_the_closed_form(tmp_path, trip_q, trip_
 
 
 # THE KIT'S DEVICES
-def kit_bench(tmp_path, corner, **changes):
+def kit_header(tmp_path, corner, seed=0):
+    """The kit's models at CORNER (mismatch of SEED, none for 0) in tmp_path/header.spice."""
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
     header = tmp_path / "header.spice"
-    header.write_text((CASES / "kit_header.spice").read_text()
-                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", corner))
+    header.write_text(sweep.kit_header(pdk_root, corner, seed))
+    return header
+
+
+def schematic(**changes):
+    """The flat schematic netlist of array_2x2_5t, with CHANGES to the shipped sizing."""
     sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
     for name, change in changes.items():
         sized[name] = dataclasses.replace(sized[name], **change)
-    flat = flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
-    return bitcell.Bench(str(header), flat, VDD, Ngspice(), io.StringIO())
+    return flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
+
+
+def kit_bench(tmp_path, corner, **changes):
+    return bitcell.Bench(str(kit_header(tmp_path, corner)), schematic(**changes), VDD, Ngspice(),
+                         io.StringIO())
 
 
 MINIMUM = {"M1": {"w": 0.42}, "M2": {"w": 0.42}, "M3": {"w": 0.42},
@@ -169,11 +180,9 @@ def test_minimum_cell_at_fs_fails_hold_and_read_of_a_1(tmp_path):
     assert held1 <= 0
 
 
-def extracted_bench(tmp_path, corner, text):
-    header = tmp_path / "header.spice"
-    header.write_text((CASES / "kit_header.spice").read_text()
-                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", corner))
-    return bitcell.Bench(str(header), text, VDD, Ngspice(), io.StringIO())
+def extracted_bench(tmp_path, corner, text, seed=0):
+    return bitcell.Bench(str(kit_header(tmp_path, corner, seed)), text, VDD, Ngspice(),
+                         io.StringIO())
 
 
 def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
@@ -207,12 +216,7 @@ def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted
     # in Monte Carlo sample 21. The cycle-averaged bench finds no rest for QB
     # at the shortest write cycle, so the 1 is lost. 100 such cycles followed
     # by a retention check with BLB at 0 still hold it.
-    header = tmp_path / "header.spice"
-    header.write_text((CASES / "kit_header.spice").read_text()
-                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", "fs")
-                      .replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1").replace("seed=1", "seed=21"))
-    bench = bitcell.Bench(str(header), extracted(M5={"w": 0.84, "l": 0.2}), VDD, Ngspice(),
-                          io.StringIO())
+    bench = extracted_bench(tmp_path, "fs", extracted(M5={"w": 0.84, "l": 0.2}), seed=21)
     held, _, duty_max = bench.halfselect()
     assert duty_max < timing.blb_high_duty()
     assert held < 0
@@ -230,18 +234,7 @@ def test_shipped_cell_at_tt_writes_both_values(tmp_path):
 
 def standalone_leakage(tmp_path, stored):
     """Second simulation: the leaf cell alone at the hold bias, in pA."""
-    header = tmp_path / "header.spice"
-    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
-    q, qb = (VDD, 0.0) if stored else (0.0, VDD)
-    deck = "\n".join([
-        "* standalone bitcell_5t leakage", f".include {header}",
-        netlist.subckt(netlist.BITCELL_5T, sized),
-        "Xcell bl blb rwl wwl vdd 0 bitcell_5t",
-        f"Vdd vdd 0 {VDD}", f"Vbl bl 0 {VDD}", "Vblb blb 0 0", "Vrwl rwl 0 0", "Vwwl wwl 0 0",
-        f".nodeset v(xcell.q)={q} v(xcell.qb)={qb}", ".end"])
-    spice = Ngspice()
-    spice.load(deck)
-    spice.command("op")
+    spice = standalone(tmp_path, {}, stored, ["op"])
     assert (spice.vector("xcell.q")[0] > spice.vector("xcell.qb")[0]) == bool(stored)
     return -1e12 * (spice.vector("i(vdd)")[0] + spice.vector("i(vbl)")[0])
 
@@ -257,9 +250,7 @@ def test_leakage_matches_the_cell_alone(tmp_path, stored):
 # SECOND SIMULATIONS OF THE TIMED FIGURES
 def standalone(tmp_path, sources, stored, analysis):
     """The leaf cell alone under SOURCES, from STORED, after ANALYSIS; returns ngspice."""
-    header = tmp_path / "header.spice"
-    header.write_text((CASES / "kit_header.spice").read_text()
-                      .replace("{pdk_root}", PDK_ROOT).replace("{corner}", "tt"))
+    header = kit_header(tmp_path, "tt")
     sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
     bias = {"bl": VDD, "blb": 0, "rwl": 0, "wwl": 0, **sources}
     q, qb = (VDD, 0.0) if stored else (0.0, VDD)
@@ -347,11 +338,6 @@ class FakeSpice:
             raise SpiceError(f"no vector {name} in the current plot")
         from purl_tiles.benches.spice import checked
         return checked(name, self.values)
-
-
-def schematic():
-    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
-    return flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
 
 
 def environ(tmp_path):

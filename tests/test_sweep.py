@@ -66,3 +66,27 @@ def test_the_header_switches_mismatch_with_the_seed():
     assert "MC_MM_SWITCH=0" in sweep.kit_header("/pdk", "tt", 0)
     header = sweep.kit_header("/pdk", "fs", 7)
     assert "MC_MM_SWITCH=1" in header and "seed=7" in header and "corners/fs.spice" in header
+
+
+@pytest.mark.parametrize("printed, bound", [
+    ("snm1_mv", {"min": 60}), ("write0_ns", {"max": 50}), ("read_held1_mv", {"min": 0}),
+    ("halfselect_duty_max", {"min": 0.9119})])
+def test_bounds_come_from_the_rows(printed, bound):
+    assert sweep.bounds(printed) == bound
+
+
+def test_the_tighter_of_two_rows_bounds_a_figure(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    rows = ['[[spec]]\nname = "a"\nfigure = "bitcell.x_mv"\nmin = {}\n'.format(value)
+            for value in (60, 70)]
+    for name, row in zip(sweep.CONFIGURATIONS, rows):
+        (tmp_path / name).write_text(row)
+    assert sweep.bounds("x_mv", tmp_path) == {"min": 70}
+    for name, row in zip(sweep.CONFIGURATIONS, reversed(rows)):
+        (tmp_path / name).write_text(row)
+    assert sweep.bounds("x_mv", tmp_path) == {"min": 70}
+
+
+def test_a_figure_without_a_row_fails():
+    with pytest.raises(sweep.SweepError, match="no row"):
+        sweep.bounds("snm2_mv")

@@ -16,6 +16,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 from . import timing
 from .rewrite import RewriteError, rewrite
 from .spice import Ngspice, SpiceError, checked
@@ -81,8 +83,6 @@ def snm_from_curves(x, f1, f2):
     sqrt(2). Curve 2 lies above curve 1 in the state-0 lobe. A lost state has
     no lobe and gets the negative of its closest approach.
     """
-    import numpy as np
-
     x, f1, f2 = (np.asarray(checked(name, values)) for name, values
                  in (("x", x), ("f1", f1), ("f2", f2)))
     if not len(x) == len(f1) == len(f2) or len(x) < 3:
@@ -127,9 +127,7 @@ def last_crossing(times, values, start):
         if times[index] < start:
             continue
         a, b = values[index - 1], values[index]
-        if (a < 0 <= b) or (a > 0 >= b) or (a >= 0 > b) or (a <= 0 < b):
-            if a == b:
-                continue
+        if (a < 0) != (b < 0):
             found = times[index - 1] + (times[index] - times[index - 1]) * a / (a - b)
     return found
 

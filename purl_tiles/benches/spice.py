@@ -12,7 +12,6 @@ import math
 import os
 
 LIBRARY = "libngspice.so.0"
-SEARCH = ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu")
 
 
 class SpiceError(RuntimeError):
@@ -42,11 +41,10 @@ ERROR_WORDS = ("error", "singular", "timestep too small", "no convergence", "abo
 
 def _load():
     os.environ["OMP_NUM_THREADS"] = "1"
-    for folder in SEARCH:
-        path = os.path.join(folder, LIBRARY)
-        if os.path.exists(path):
-            return ctypes.CDLL(path)
-    raise SpiceError(f"{LIBRARY} not found in {', '.join(SEARCH)}")
+    try:
+        return ctypes.CDLL(LIBRARY)
+    except OSError as error:
+        raise SpiceError(f"{LIBRARY} cannot be loaded: {error}") from error
 
 
 class Ngspice:

@@ -24,33 +24,47 @@ import sys
 import tomllib
 from pathlib import Path
 
-from . import bitcell, timing
+from . import bitcell
 
 ROOT = Path(__file__).resolve().parents[2]
 SOURCES = ["purl_tiles", "sizing", "signoff", "Makefile", "pyproject.toml"]
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VDD = 0.8
 
+# figure: (the name the bench prints, how to measure it)
 FIGURES = {
-    "snm0": lambda bench: bench.butterfly()[0],
-    "snm1": lambda bench: bench.butterfly()[1],
-    "read_held0": lambda bench: bench.read_disturb(0)[0],
-    "read_held1": lambda bench: bench.read_disturb(1)[0],
-    "write0": lambda bench: bench.write(0),
-    "write1": lambda bench: bench.write(1),
-    "halfselect_held1": lambda bench: bench.halfselect()[0],
-    "halfselect_duty": lambda bench: bench.halfselect()[2],
+    "snm0": ("snm0_mv", lambda bench: bench.butterfly()[0]),
+    "snm1": ("snm1_mv", lambda bench: bench.butterfly()[1]),
+    "read_held0": ("read_held0_mv", lambda bench: bench.read_disturb(0)[0]),
+    "read_held1": ("read_held1_mv", lambda bench: bench.read_disturb(1)[0]),
+    "write0": ("write0_ns", lambda bench: bench.write(0)),
+    "write1": ("write1_ns", lambda bench: bench.write(1)),
+    "halfselect_held1": ("halfselect_held1_mv", lambda bench: bench.halfselect()[0]),
+    "halfselect_duty": ("halfselect_duty_max", lambda bench: bench.halfselect()[2]),
 }
-
-
-# A sample counts as past its row when it is under "min" or over "max".
-BOUNDS = {"snm0": {"min": 60}, "snm1": {"min": 60}, "read_held0": {"min": 0},
-          "read_held1": {"min": 0}, "write0": {"max": 50}, "write1": {"max": 50},
-          "halfselect_held1": {"min": 0}, "halfselect_duty": {"min": timing.blb_high_duty()}}
+CONFIGURATIONS = ("signoff/sram.limits.toml", "signoff/sram.toml")
 
 
 class SweepError(RuntimeError):
     pass
+
+
+def bounds(printed, root=ROOT):
+    """The tightest min and max that the configuration's rows put on every
+    sample of bitcell.PRINTED at 0.8 V (stretch rows and statistics left out)."""
+    bound = {}
+    for name in CONFIGURATIONS:
+        for row in tomllib.loads((root / name).read_text()).get("spec", []):
+            if row.get("figure") != f"bitcell.{printed}" or row.get("stretch") \
+                    or "at" in row or "statistic" in row:
+                continue
+            if "min" in row:
+                bound["min"] = max(bound.get("min", -math.inf), row["min"])
+            if "max" in row:
+                bound["max"] = min(bound.get("max", math.inf), row["max"])
+    if not bound:
+        raise SweepError(f"no row of {', '.join(CONFIGURATIONS)} bounds bitcell.{printed}")
+    return bound
 
 
 # ARGUMENTS
@@ -148,7 +162,7 @@ def sample(job):
     log = io.StringIO()
     try:
         bench = bitcell.Bench(str(header), Path(netlist).read_text(), VDD, log=log)
-        value = FIGURES[figure](bench)
+        value = FIGURES[figure][1](bench)
     except Exception as error:   # reported by the parent, which fails the sweep
         return figure, corner, seed, None, f"{type(error).__name__}: {error}"
     (run / "bench.log").write_text(log.getvalue())
@@ -208,7 +222,7 @@ def main(argv=None, out=sys.stdout):
         for figure, corner in runs:
             values = {seed: value for f, c, seed, value, _ in results
                       if (f, c) == (figure, corner)}
-            row = summary(values, BOUNDS[figure])
+            row = summary(values, bounds(FIGURES[figure][0]))
             print(f"{figure + '@' + corner:24s} {row['nominal']:9.4g} {row['mean']:9.4g} "
                   f"{row['sigma']:8.3g} {row['ratio']:7.4f} {row['min']:9.4g} "
                   f"{row['min_seed']:4d} {row['max']:9.4g} {row['max_seed']:4d} {row['past']:4d}",
