@@ -62,9 +62,9 @@ def test_a_crashed_sample_is_reported(tmp_path, monkeypatch):
     assert value is None and "array_2x2_5t" in error
 
 
-def test_the_header_switches_mismatch_with_the_seed():
-    assert "MC_MM_SWITCH=0" in sweep.kit_header("/pdk", "tt", 0)
-    header = sweep.kit_header("/pdk", "fs", 7)
+def test_the_header_switches_mismatch_with_the_seed(tmp_path):
+    assert "MC_MM_SWITCH=0" in sweep.kit_header(str(tmp_path), "tt", 0)
+    header = sweep.kit_header(str(tmp_path), "fs", 7)
     assert "MC_MM_SWITCH=1" in header and "seed=7" in header and "corners/fs.spice" in header
 
 
