@@ -5,10 +5,11 @@ from pathlib import Path
 import klayout.db as db
 
 from purl_tiles import netlist, sizing, tech, tiler
-from purl_tiles.cells import bitcell_5t, strap_5t
+from purl_tiles.cells import bitcell_5t, bitcell_6t, strap_5t, strap_6t
 
-SIZING = {"bitcell_5t": "sizing/bitcell_5t.toml"}
-LEAVES = (bitcell_5t, strap_5t)
+# Each bitcell, its sizing file and the leaves drawn from that sizing
+SIZING = {"bitcell_5t": "sizing/bitcell_5t.toml", "bitcell_6t": "sizing/bitcell_6t.toml"}
+LEAVES = {"bitcell_5t": (bitcell_5t, strap_5t), "bitcell_6t": (bitcell_6t, strap_6t)}
 
 
 def new_layout():
@@ -17,26 +18,32 @@ def new_layout():
     return layout
 
 
+def read_sizings(root="."):
+    return {name: sizing.read(Path(root) / path, netlist.TOPOLOGIES[name].polarities)
+            for name, path in SIZING.items()}
+
+
 def build(out, root="."):
     root, out = Path(root), Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
     (out / "spice").mkdir(parents=True, exist_ok=True)
-    sizing_name = SIZING["bitcell_5t"]
-    sized = sizing.read(root / sizing_name, netlist.BITCELL_5T.polarities)
+    sized = read_sizings(root)
 
-    for leaf in LEAVES:
-        layout = new_layout()
-        leaf.draw(layout, sized)
-        layout.write(str(out / "gds" / f"{leaf.NAME}.gds"))
-    (out / "spice" / "bitcell_5t.spice").write_text(
-        netlist.cell_file(netlist.BITCELL_5T, sized, sizing_name))
+    for name, leaves in LEAVES.items():
+        for leaf in leaves:
+            layout = new_layout()
+            leaf.draw(layout, sized[name])
+            layout.write(str(out / "gds" / f"{leaf.NAME}.gds"))
+        (out / "spice" / f"{name}.spice").write_text(
+            netlist.cell_file(netlist.TOPOLOGIES[name], sized[name], SIZING[name]))
 
     for recipe in tiler.RECIPES.values():
+        name = recipe.bitcell.NAME
         layout = new_layout()
-        tiler.draw(layout, recipe, sized)
+        tiler.draw(layout, recipe, sized[name])
         layout.write(str(out / "gds" / f"{recipe.name}.gds"))
         (out / "spice" / f"{recipe.name}.spice").write_text(
-            tiler.spice(recipe, sized, sizing_name))
+            tiler.spice(recipe, sized[name], SIZING[name]))
 
 
 def main(argv=None):

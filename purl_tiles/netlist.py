@@ -52,7 +52,20 @@ BITCELL_5T = Topology(
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (BITCELL_5T,)}
+BITCELL_6T = Topology(
+    name="bitcell_6t",
+    ports=("BL", "BLB", "WL", "VDD", "VSS"),
+    devices=(
+        Transistor("M1", "Q", "QB", "VSS", "VSS"),
+        Transistor("M2", "BL", "WL", "Q", "VSS"),
+        Transistor("M3", "Q", "QB", "VDD", "VDD", drain_length=END),
+        Transistor("M4", "BLB", "WL", "QB", "VSS"),
+        Transistor("M5", "QB", "Q", "VDD", "VDD", drain_length=END),
+        Transistor("M6", "QB", "Q", "VSS", "VSS"),
+    ),
+)
+
+TOPOLOGIES = {topology.name: topology for topology in (BITCELL_5T, BITCELL_6T)}
 
 
 # WRITER

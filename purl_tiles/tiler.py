@@ -3,13 +3,16 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_5t, strap_5t
+from purl_tiles.cells import bitcell_5t, bitcell_6t, strap_5t, strap_6t, tap_row, thin_cell
 from purl_tiles.primitives import boundary, label
 
 # Nets of one bitcell instance in the order the array wires it. The array's
 # X lines follow this order, not the leaf's own .subckt line, so a leaf whose
 # port list changes no longer matches what the array meant.
 BITCELL_5T_PINS = ("BL", "BLB", "RWL", "WWL", "VDD", "VSS")
+BITCELL_6T_PINS = ("BL", "BLB", "WL", "VDD", "VSS")
+COLUMN_PINS = ("BL", "BLB")
+SUPPLY_PINS = ("VDD", "VSS")
 
 
 @dataclass(frozen=True)
@@ -28,6 +31,10 @@ class Recipe:
         if self.tap_pitch < 2 or self.tap_pitch % 2:
             raise ValueError(f"{self.name}: the tap pitch must be an even number of rows")
 
+    @property
+    def wordlines(self):
+        return tuple(pin for pin in self.pins if pin not in COLUMN_PINS + SUPPLY_PINS)
+
     def tap_rows(self):
         """Row indices before which a tap row sits, and a last one after the array."""
         return list(range(0, self.rows, self.tap_pitch)) + [self.rows]
@@ -35,6 +42,8 @@ class Recipe:
 
 RECIPES = {
     "array_2x2_5t": Recipe("array_2x2_5t", rows=2, columns=2, tap_pitch=2),
+    "array_2x2_6t": Recipe("array_2x2_6t", rows=2, columns=2, tap_pitch=2,
+                           bitcell=bitcell_6t, strap=strap_6t, pins=BITCELL_6T_PINS),
 }
 
 
@@ -101,9 +110,9 @@ def draw(layout, recipe, sizing):
 
 
 def _label_ports(top, recipe, placements, cell, strap):
-    line = recipe.bitcell.MET1_LINE // 2
-    wordline = recipe.bitcell.MET2_LINE // 2
-    rail = recipe.strap.RAIL // 2
+    line = thin_cell.MET1_LINE // 2
+    wordline = thin_cell.MET2_LINE // 2
+    rail = tap_row.RAIL // 2
     for placement in placements:
         if placement.kind == "bitcell" and placement.row == 0:
             for name in ("BL", "BLB"):
@@ -112,7 +121,7 @@ def _label_ports(top, recipe, placements, cell, strap):
                 label(top, tech.MET1, f"{name}[{placement.column}]", x, y,
                       (x - line, y - line, x + line, y + line))
         if placement.kind == "bitcell" and placement.column == 0:
-            for name, y_local in (("RWL", cell.y_rwl), ("WWL", cell.y_wwl)):
+            for name, y_local in cell.wordlines.items():
                 y = placement.y + _local_y(y_local, cell.height, placement.mirror_y)
                 x = cell.width // 2
                 label(top, tech.MET2, f"{name}[{placement.row}]", x, y,
@@ -144,8 +153,8 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
              f".subckt {recipe.name} {' '.join(ports)}"]
     for row in range(recipe.rows):
         for column in range(recipe.columns):
-            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "RWL": f"RWL[{row}]",
-                    "WWL": f"WWL[{row}]", "VDD": "VDD", "VSS": "VSS"}
+            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "VDD": "VDD", "VSS": "VSS"}
+            nets.update({name: f"{name}[{row}]" for name in recipe.wordlines})
             wired = " ".join(nets[pin] for pin in recipe.pins)
             lines.append(f"Xr{row}c{column} {wired} {topology.name}")
     lines.append(f".ends {recipe.name}")
@@ -156,6 +165,6 @@ def array_ports(recipe):
     ports = []
     ports += [f"BL[{c}]" for c in range(recipe.columns)]
     ports += [f"BLB[{c}]" for c in range(recipe.columns)]
-    ports += [f"RWL[{r}]" for r in range(recipe.rows)]
-    ports += [f"WWL[{r}]" for r in range(recipe.rows)]
+    for name in recipe.wordlines:
+        ports += [f"{name}[{r}]" for r in range(recipe.rows)]
     return ports + ["VDD", "VSS"]

@@ -18,9 +18,10 @@ import math
 import os
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from purl_tiles import netlist, sizing, tiler
+from purl_tiles import build, netlist, sizing, tech, tiler
 from purl_tiles.benches import bitcell, sweep, timing
 from purl_tiles.benches.rewrite import flatten
 from purl_tiles.benches.spice import Ngspice, SpiceError
@@ -156,16 +157,24 @@ def kit_header(tmp_path, corner, seed=0):
 
 
 def schematic(**changes):
-    """The flat schematic netlist of array_2x2_5t, with CHANGES to the shipped sizing."""
+    """The flat schematic netlists of array_2x2_5t, with CHANGES to the shipped
+    sizing, and of array_2x2_6t."""
     sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
     for name, change in changes.items():
         sized[name] = dataclasses.replace(sized[name], **change)
-    return flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
+    peer = sizing.read(ROOT / "sizing" / "bitcell_6t.toml", netlist.BITCELL_6T.device_names)
+    return (flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
+            + flatten(tiler.spice(tiler.RECIPES["array_2x2_6t"], peer, "test"), "array_2x2_6t"))
 
 
 def kit_bench(tmp_path, corner, **changes):
     return bitcell.Bench(str(kit_header(tmp_path, corner)), schematic(**changes), VDD, Ngspice(),
                          io.StringIO())
+
+
+def peer_bench(tmp_path, corner, spice=None):
+    return bitcell.PeerBench(str(kit_header(tmp_path, corner)), schematic(), VDD,
+                             spice or Ngspice(), io.StringIO())
 
 
 MINIMUM = {"M1": {"w": 0.42}, "M2": {"w": 0.42}, "M3": {"w": 0.42},
@@ -232,11 +241,14 @@ def test_shipped_cell_at_tt_writes_both_values(tmp_path):
     assert "read wrong" not in bench.log.getvalue()
 
 
-def standalone_leakage(tmp_path, stored):
-    """Second simulation: the leaf cell alone at the hold bias, in pA."""
-    spice = standalone(tmp_path, {}, stored, ["op"])
+def standalone_leakage(tmp_path, stored, name="bitcell_5t"):
+    """Second simulation: the leaf cell alone at the hold bias, in pA, drawn
+    from every source that sits at VDD."""
+    spice = standalone(tmp_path, {}, stored, ["op"], name)
     assert (spice.vector("xcell.q")[0] > spice.vector("xcell.qb")[0]) == bool(stored)
-    return -1e12 * (spice.vector("i(vdd)")[0] + spice.vector("i(vbl)")[0])
+    at_vdd = ["i(vdd)"] + [f"i(v{node})" for node, value in HOLD_ALONE[name].items()
+                           if value == VDD]
+    return -1e12 * sum(spice.vector(name)[0] for name in at_vdd)
 
 
 @pytest.mark.parametrize("stored", [0, 1])
@@ -247,16 +259,32 @@ def test_leakage_matches_the_cell_alone(tmp_path, stored):
     assert bench.leakage(stored) == pytest.approx(alone, rel=0.10)
 
 
+def test_leak_ratio_matches_both_cells_alone(tmp_path):
+    peer = [standalone_leakage(tmp_path, stored, "bitcell_6t") for stored in (0, 1)]
+    alone = standalone_leakage(tmp_path, 1) / (sum(peer) / 2)
+    bench = kit_bench(tmp_path, "tt").leakage(1)
+    peer_bench_ = peer_bench(tmp_path, "tt")
+    mean = (peer_bench_.leakage(0) + peer_bench_.leakage(1)) / 2
+    assert min(peer) > 0
+    assert bench / mean == pytest.approx(alone, rel=0.10)
+
+
 # SECOND SIMULATIONS OF THE TIMED FIGURES
-def standalone(tmp_path, sources, stored, analysis):
-    """The leaf cell alone under SOURCES, from STORED, after ANALYSIS; returns ngspice."""
+HOLD_ALONE = {"bitcell_5t": {"bl": VDD, "blb": 0, "rwl": 0, "wwl": 0},
+              "bitcell_6t": {"bl": VDD, "blb": VDD, "wl": 0}}
+
+
+def standalone(tmp_path, sources, stored, analysis, name="bitcell_5t"):
+    """The leaf cell NAME alone under SOURCES, from STORED, after ANALYSIS; returns ngspice."""
     header = kit_header(tmp_path, "tt")
-    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
-    bias = {"bl": VDD, "blb": 0, "rwl": 0, "wwl": 0, **sources}
+    topology = netlist.TOPOLOGIES[name]
+    sized = sizing.read(ROOT / "sizing" / f"{name}.toml", topology.device_names)
+    bias = {**HOLD_ALONE[name], **sources}
     q, qb = (VDD, 0.0) if stored else (0.0, VDD)
-    deck = ["* standalone bitcell_5t", f".include {header}", ".option abstol=1e-15",
-            netlist.subckt(netlist.BITCELL_5T, sized),
-            "Xcell bl blb rwl wwl vdd 0 bitcell_5t", f"Vdd vdd 0 {VDD}"]
+    pins = " ".join(pin.lower() if pin not in ("VDD", "VSS") else {"VDD": "vdd", "VSS": "0"}[pin]
+                    for pin in topology.ports)
+    deck = [f"* standalone {name}", f".include {header}", ".option abstol=1e-15",
+            netlist.subckt(topology, sized), f"Xcell {pins} {name}", f"Vdd vdd 0 {VDD}"]
     deck += [f"V{node} {node} 0 {value}" for node, value in bias.items()]
     deck += [f".nodeset v(xcell.q)={q} v(xcell.qb)={qb}", ".end"]
     spice = Ngspice()
@@ -286,6 +314,47 @@ def test_write_time_matches_a_crossing_measured_by_ngspice(tmp_path, value):
     alone = 1e9 * spice.vector("tcross")[0] - (t_wl + edge / 2)
     bench = kit_bench(tmp_path, "tt")
     assert bench.write(value) == pytest.approx(alone, rel=0.10)
+
+
+class Recorder:
+    """Passes every call to ngspice and keeps each deck with the commands run on it."""
+
+    def __init__(self, spice):
+        self.spice, self.runs = spice, []
+
+    def load(self, deck):
+        self.runs.append((deck, []))
+        self.spice.load(deck)
+
+    def command(self, text):
+        self.runs[-1][1].append(text)
+        self.spice.command(text)
+
+    def vector(self, name):
+        return self.spice.vector(name)
+
+
+@pytest.mark.parametrize("corner", ["tt", "fs"])
+def test_peer_write_time_matches_a_meas_on_the_same_deck(tmp_path, corner):
+    # fs has the slowest nfet, where the peer's write takes about 12 ns
+    recorder = Recorder(Ngspice())
+    figure = peer_bench(tmp_path, corner, recorder).write(0)
+    deck, commands = next(run for run in recorder.runs if "bitcell bench: write 0" in run[0])
+    spice = Ngspice()
+    spice.load(deck)
+    for command in commands:
+        spice.command(command)
+    t_wl = 1.0 + timing.EDGE_NS + timing.DATA_SETUP_NS
+    spice.command(f"meas tran tcross when v(q)=v(qb) cross=last from={t_wl}n")
+    assert figure < 50
+    assert figure == pytest.approx(1e9 * spice.vector("tcross")[0] - (t_wl + timing.EDGE_NS / 2),
+                                   abs=0.01)
+
+
+def test_peer_at_tt_writes_and_reads_back_both_values(tmp_path):
+    bench = peer_bench(tmp_path, "tt")
+    assert bench.write(0) < 50 and bench.write(1) < 50
+    assert "read wrong" not in bench.log.getvalue()
 
 
 def test_read_disturb_matches_a_long_transient(tmp_path):
@@ -341,6 +410,8 @@ class FakeSpice:
 
 
 def environ(tmp_path):
+    """Settings of a bench run in TMP_PATH, whose build/gds holds the leaves."""
+    build.build(tmp_path / "build", root=ROOT)
     header = tmp_path / "header.spice"
     header.write_text("* empty\n")
     cells = tmp_path / "cells.spice"
@@ -349,39 +420,114 @@ def environ(tmp_path):
             "SIGNOFF_NETLIST": str(cells), "SIGNOFF_VDD": "0.8", "SIGNOFF_SEED": "3"}
 
 
+def run_main(tmp_path, settings, fake):
+    """bitcell.main from TMP_PATH as the project root; (status, printed, log)."""
+    out, log = io.StringIO(), io.StringIO()
+    cwd = os.getcwd()
+    os.chdir(tmp_path)
+    try:
+        status = bitcell.main(settings, fake, out, log)
+    finally:
+        os.chdir(cwd)
+    return status, out.getvalue(), log.getvalue()
+
+
 @pytest.mark.parametrize("fake", [FakeSpice(values=[0.1, float("nan"), 0.3]),
                                   FakeSpice(values=None),
                                   FakeSpice(values=[0.1, 0.2], fail_on="command"),
                                   FakeSpice(values=[0.1, 0.2], fail_on="load")],
                          ids=["garbled", "missing", "crashed analysis", "crashed load"])
 def test_a_failed_run_prints_no_figure(tmp_path, fake):
-    out, log = io.StringIO(), io.StringIO()
-    cwd = os.getcwd()
-    try:
-        assert bitcell.main(environ(tmp_path), fake, out, log) == 1
-    finally:
-        os.chdir(cwd)
-    assert out.getvalue() == ""
-    assert "bitcell bench failed" in log.getvalue()
+    status, out, log = run_main(tmp_path, environ(tmp_path), fake)
+    assert status == 1 and out == ""
+    assert "bitcell bench failed" in log
 
 
 @pytest.mark.parametrize("key", ["SIGNOFF_NETLIST", "SIGNOFF_VDD"])
 def test_a_missing_setting_fails(tmp_path, key):
     settings = environ(tmp_path)
     del settings[key]
-    out, log = io.StringIO(), io.StringIO()
-    assert bitcell.main(settings, FakeSpice(values=[0.0]), out, log) == 1
-    assert out.getvalue() == "" and key in log.getvalue()
+    status, out, log = run_main(tmp_path, settings, FakeSpice(values=[0.0]))
+    assert status == 1 and out == "" and key in log
 
 
-def test_a_netlist_without_the_cell_fails(tmp_path):
+@pytest.mark.parametrize("array", ["array_2x2_5t", "array_2x2_6t"])
+def test_a_netlist_without_the_addressed_cell_fails(tmp_path, array):
     settings = environ(tmp_path)
-    Path(settings["SIGNOFF_NETLIST"]).write_text(
-        schematic().replace("xr0c0_q", "xr9c9_q"))
-    out, log = io.StringIO(), io.StringIO()
-    cwd = os.getcwd()
-    try:
-        assert bitcell.main(settings, FakeSpice(values=[0.0]), out, log) == 1
-    finally:
-        os.chdir(cwd)
-    assert out.getvalue() == "" and "xr0c0_q" in log.getvalue()
+    text = schematic()
+    start = text.index(f".subckt {array}")
+    end = text.index(".ends", start)
+    text = text[:start] + text[start:end].replace("xr0c0_q", "xr9c9_q") + text[end:]
+    Path(settings["SIGNOFF_NETLIST"]).write_text(text)
+    status, out, log = run_main(tmp_path, settings, FakeSpice(values=[0.0]))
+    assert status == 1 and out == "" and "xr0c0_q" in log and array in log
+
+
+def test_a_netlist_without_the_6t_array_fails(tmp_path):
+    settings = environ(tmp_path)
+    text = schematic()
+    Path(settings["SIGNOFF_NETLIST"]).write_text(text[:text.index(".subckt array_2x2_6t")])
+    status, out, log = run_main(tmp_path, settings, FakeSpice(values=[0.0]))
+    assert status == 1 and out == "" and "no subcircuit array_2x2_6t" in log
+
+
+@pytest.mark.parametrize("leaf", ["bitcell_5t", "bitcell_6t"])
+def test_a_missing_leaf_gds_fails(tmp_path, leaf):
+    settings = environ(tmp_path)
+    (tmp_path / "build" / "gds" / f"{leaf}.gds").unlink()
+    status, out, log = run_main(tmp_path, settings, FakeSpice(values=[0.0]))
+    assert status == 1 and out == "" and leaf in log
+
+
+# AREA
+def leaf_gds(path, name, width, height, boxes=1):
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    cell = layout.create_cell(name)
+    for index in range(boxes):
+        cell.shapes(layout.layer(*tech.BOUNDARY)).insert(
+            db.Box(index, 0, tech.nm(width) + index, tech.nm(height)))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("size_5t, size_6t, ratio", [
+    ((4.0, 1.0), (2.0, 1.0), 2.0),      # 5T larger: 4.0 um2 over 2.0 um2
+    ((2.0, 0.5), (2.0, 1.0), 0.5),      # 5T smaller: 1.0 um2 over 2.0 um2
+])
+def test_area_ratio_by_hand_in_both_orders(tmp_path, size_5t, size_6t, ratio):
+    leaf_gds(tmp_path / "bitcell_5t.gds", "bitcell_5t", *size_5t)
+    leaf_gds(tmp_path / "bitcell_6t.gds", "bitcell_6t", *size_6t)
+    area_5t, area_6t, got = bitcell.areas(tmp_path)
+    assert (area_5t, area_6t) == pytest.approx((size_5t[0] * size_5t[1], size_6t[0] * size_6t[1]))
+    assert got == pytest.approx(ratio)
+    assert (got > 1) == (area_5t > area_6t)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing", "cannot be read"), ("garbled", "cannot be read"),
+    ("other cell", "no cell bitcell_5t"), ("two boxes", "2 boundary shapes")])
+def test_a_bad_leaf_gds_fails(tmp_path, case, message):
+    path = tmp_path / "bitcell_5t.gds"
+    if case == "garbled":
+        path.write_bytes(b"not a layout")
+    elif case == "other cell":
+        leaf_gds(path, "bitcell_6t", 1.0, 1.0)
+    elif case == "two boxes":
+        leaf_gds(path, "bitcell_5t", 1.0, 1.0, boxes=2)
+    with pytest.raises(bitcell.BenchError, match=message):
+        bitcell.leaf_area_um2(path, "bitcell_5t")
+
+
+def test_leaf_areas_match_the_array_pitch(tmp_path):
+    # The pitch of each bitcell in its array, from the array's outline less its tap rows
+    build.build(tmp_path, root=ROOT)
+    area_5t, area_6t, _ = bitcell.areas(tmp_path / "gds")
+    for recipe, area in ((tiler.RECIPES["array_2x2_5t"], area_5t),
+                         (tiler.RECIPES["array_2x2_6t"], area_6t)):
+        layout = db.Layout()
+        layout.read(str(tmp_path / "gds" / f"{recipe.name}.gds"))
+        outline = layout.cell(recipe.name).dbbox_per_layer(layout.layer(*tech.BOUNDARY))
+        strap = layout.cell(recipe.strap.NAME).dbbox_per_layer(layout.layer(*tech.BOUNDARY))
+        taps = len(recipe.tap_rows()) * strap.height()
+        pitch = (outline.width() / recipe.columns) * ((outline.height() - taps) / recipe.rows)
+        assert area == pytest.approx(pitch, abs=1e-9)

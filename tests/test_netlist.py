@@ -5,7 +5,7 @@ import pytest
 from purl_tiles import netlist, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-EXPECTED = Path(__file__).resolve().parent / "cases" / "bitcell_5t.spice"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def tokens(text):
@@ -27,10 +27,12 @@ def matches(got, want):
         return got == want
 
 
-def test_bitcell_subckt_matches_hand_netlist():
-    sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
-    written = tokens(netlist.subckt(netlist.BITCELL_5T, sized))
-    expected = tokens(EXPECTED.read_text())
+@pytest.mark.parametrize("name", ["bitcell_5t", "bitcell_6t"])
+def test_bitcell_subckt_matches_hand_netlist(name):
+    topology = netlist.TOPOLOGIES[name]
+    sized = sizing.read(ROOT / "sizing" / f"{name}.toml", topology.device_names)
+    written = tokens(netlist.subckt(topology, sized))
+    expected = tokens((CASES / f"{name}.spice").read_text())
     assert len(written) == len(expected)
     for index, (got, want) in enumerate(zip(written, expected)):
         assert matches(got, want), f"token {index}: {got!r} != {want!r}"

@@ -151,3 +151,37 @@ def test_nfet_in_a_pfet_place_fails():
 
 def test_shipped_polarities_pass():
     assert set(sizing.check(shipped_table(), netlist.BITCELL_5T.polarities)) == set(DEVICES)
+
+
+# THE 6T PEER
+PEER = ROOT / "sizing" / "bitcell_6t.toml"
+
+
+def peer_table():
+    table = {name: entry("nfet_01v8", 0.42, 0.15) for name in ("M1", "M2", "M4", "M6")}
+    table.update({name: entry("pfet_01v8_hvt", 0.42, 0.15) for name in ("M3", "M5")})
+    return table
+
+
+def test_shipped_peer_reads_with_its_polarities():
+    sized = sizing.read(PEER, netlist.BITCELL_6T.polarities)
+    assert sorted(sized) == ["M1", "M2", "M3", "M4", "M5", "M6"]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("M6"), "device M6 is missing"),
+    (lambda table: table.update(M6=entry("pfet_01v8_hvt", 0.42, 0.15)), "M6.*n-channel"),
+    (lambda table: table.update(M5=entry("nfet_01v8", 0.42, 0.15)), "M5.*p-channel"),
+    (lambda table: table.update(M4=entry("nokit", 0.42, 0.15)), "M4 .*'nokit'"),
+    (lambda table: table.update(M6=entry("nfet_01v8", 0.415, 0.15)), "M6 w = 0.415 um"),
+])
+def test_a_bad_peer_table_fails(change, message):
+    table = peer_table()
+    change(table)
+    with pytest.raises(sizing.SizingError, match=message):
+        sizing.check(table, netlist.BITCELL_6T.polarities)
+
+
+def test_a_garbled_peer_file_fails():
+    with pytest.raises(sizing.SizingError, match="does not parse"):
+        sizing.read(CASES / "garbled.toml", netlist.BITCELL_6T.polarities)

@@ -4,28 +4,35 @@ import klayout.db as db
 import pytest
 
 from purl_tiles import netlist, sizing, tech, tiler
-from purl_tiles.cells import bitcell_5t
 
 ROOT = Path(__file__).resolve().parents[1]
 RECIPE = tiler.RECIPES["array_2x2_5t"]
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 
+def read_sizing(recipe):
+    name = recipe.bitcell.NAME
+    return sizing.read(ROOT / "sizing" / f"{name}.toml", netlist.TOPOLOGIES[name].device_names)
+
+
 @pytest.fixture(scope="module")
 def sized():
-    return sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    return read_sizing(RECIPE)
 
 
-@pytest.fixture(scope="module")
-def drawn(sized, tmp_path_factory):
+@pytest.fixture(scope="module", params=sorted(tiler.RECIPES))
+def tiled(request, tmp_path_factory):
+    """(recipe, sizing, layout read back from GDS) of each shipped array."""
+    recipe = tiler.RECIPES[request.param]
+    sized = read_sizing(recipe)
     layout = db.Layout()
     layout.dbu = tech.DBU_UM
-    tiler.draw(layout, RECIPE, sized)
-    path = tmp_path_factory.mktemp("gds") / "array.gds"
+    tiler.draw(layout, recipe, sized)
+    path = tmp_path_factory.mktemp("gds") / f"{recipe.name}.gds"
     layout.write(str(path))
     readback = db.Layout()
     readback.read(str(path))
-    return readback
+    return recipe, sized, readback
 
 
 def boundary_box(layout, name):
@@ -85,31 +92,48 @@ def test_swapped_leaf_ports_move_bl_to_m4(sized):
     assert reaches(text, RECIPE.name, "BL[0]") == {("Xr0c0/XM4", "drain"), ("Xr1c0/XM4", "drain")}
 
 
+def test_6t_bit_lines_reach_both_access_devices_and_wl_both_gates():
+    recipe = tiler.RECIPES["array_2x2_6t"]
+    text = tiler.spice(recipe, read_sizing(recipe), "sizing/bitcell_6t.toml")
+    assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain")}
+    assert reaches(text, recipe.name, "BLB[1]") == {("Xr0c1/XM4", "drain"),
+                                                     ("Xr1c1/XM4", "drain")}
+    assert reaches(text, recipe.name, "WL[1]") == {("Xr1c0/XM2", "gate"), ("Xr1c0/XM4", "gate"),
+                                                   ("Xr1c1/XM2", "gate"), ("Xr1c1/XM4", "gate")}
+    assert tiler.array_ports(recipe) == ["BL[0]", "BL[1]", "BLB[0]", "BLB[1]", "WL[0]", "WL[1]",
+                                         "VDD", "VSS"]
+
+
 # GEOMETRY
-def test_leaf_geometry_matches_boundary(sized, drawn):
-    geometry = bitcell_5t.geometry(sized)
-    assert boundary_box(drawn, "bitcell_5t") == db.Box(0, 0, geometry.width, geometry.height)
+def test_leaf_geometry_matches_boundary(tiled):
+    recipe, sized, drawn = tiled
+    geometry = recipe.bitcell.geometry(sized)
+    assert boundary_box(drawn, recipe.bitcell.NAME) == db.Box(0, 0, geometry.width,
+                                                              geometry.height)
 
 
-def test_array_size_matches_leaves(sized, drawn):
-    cell = boundary_box(drawn, "bitcell_5t")
-    strap = boundary_box(drawn, "strap_5t")
-    width = RECIPE.columns * cell.width()
-    height = RECIPE.rows * cell.height() + 2 * strap.height()
+def test_array_size_matches_leaves(tiled):
+    recipe, sized, drawn = tiled
+    cell = boundary_box(drawn, recipe.bitcell.NAME)
+    strap = boundary_box(drawn, recipe.strap.NAME)
+    width = recipe.columns * cell.width()
+    height = recipe.rows * cell.height() + 2 * strap.height()
 
-    _, size = tiler.floorplan(RECIPE, sized)
+    _, size = tiler.floorplan(recipe, sized)
     assert size == (width, height)
-    assert boundary_box(drawn, RECIPE.name) == db.Box(0, 0, width, height)
-    top = drawn.cell(RECIPE.name)
+    assert boundary_box(drawn, recipe.name) == db.Box(0, 0, width, height)
+    top = drawn.cell(recipe.name)
     assert top.bbox_per_layer(drawn.layer(*tech.BOUNDARY)) == db.Box(0, 0, width, height)
 
 
-def test_placements_tile_array(sized, drawn):
-    boxes = {"bitcell": boundary_box(drawn, "bitcell_5t"), "strap": boundary_box(drawn, "strap_5t")}
-    placements, (width, height) = tiler.floorplan(RECIPE, sized)
+def test_placements_tile_array(tiled):
+    recipe, sized, drawn = tiled
+    boxes = {"bitcell": boundary_box(drawn, recipe.bitcell.NAME),
+             "strap": boundary_box(drawn, recipe.strap.NAME)}
+    placements, (width, height) = tiler.floorplan(recipe, sized)
 
     # floorplan against the leaf boundaries
-    for column in range(RECIPE.columns):
+    for column in range(recipe.columns):
         y = 0
         stacked = sorted((p for p in placements if p.column == column), key=lambda p: p.y)
         for placement in stacked:
@@ -120,7 +144,7 @@ def test_placements_tile_array(sized, drawn):
     # drawn instances against the floorplan
     layer = drawn.layer(*tech.BOUNDARY)
     placed = [instance.cell.bbox_per_layer(layer).transformed(instance.trans)
-              for instance in drawn.cell(RECIPE.name).each_inst()]
+              for instance in drawn.cell(recipe.name).each_inst()]
     planned = [db.Box(p.x, p.y, p.x + boxes[p.kind].width(), p.y + boxes[p.kind].height())
                for p in placements]
     assert sorted(map(corners, placed)) == sorted(map(corners, planned))

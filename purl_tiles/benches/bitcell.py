@@ -1,28 +1,18 @@
-"""The bitcell bench: hold, read disturb, write, half-select and leakage of the
-addressed cell xr0c0 of array_2x2_5t, on the netlist that signoff gives.
-
-signoff runs it once for each corner and sample, from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_SEED set
-(the seed is empty at the nominal point). Every deck of a run goes through one
-libngspice in this process, with one thread. The figures are printed as
-'name = number' only after every measurement of the run has finished; any
-failure prints no figure and exits with status 1.
-
-Cell state 1 is Q high and QB low; state 0 is Q low and QB high. The hold
-bias is RWL = WWL = 0, BL at VDD and BLB at 0 (Architecture, Operation).
-"""
-
 import math
 import os
 import sys
 
+import klayout.db as db
 import numpy as np
+
+from purl_tiles import tech
 
 from . import timing
 from .rewrite import RewriteError, rewrite
 from .spice import Ngspice, SpiceError, checked
 
 ARRAY = "array_2x2_5t"
+PEER_ARRAY = "array_2x2_6t"
 ADDRESSED = "xr0c0"
 OTHERS = ("xr0c1", "xr1c0", "xr1c1")
 OPTIONS = ".option abstol=1e-15"
@@ -61,7 +51,7 @@ def subckt_text(netlist, name):
 
 def _top_node(port):
     lowered = port.lower()
-    for prefix in ("blb", "bl", "rwl", "wwl"):
+    for prefix in ("blb", "bl", "rwl", "wwl", "wl"):
         if lowered.startswith(prefix + "[") and lowered.endswith("]"):
             return prefix + lowered[len(prefix) + 1:-1]
     named = {"vdd": "vdd", "vss": "vss", "qin": "qin", "qbin": "qbin", "vdd_cell": "vddc",
@@ -173,17 +163,29 @@ def duty_limit(x, phase_a, phase_b, end=None, bisections=DUTY_BISECTIONS):
 
 # BENCH
 class Bench:
-    """Decks around the rewritten array, run in the process's ngspice."""
+    """Decks around the rewritten array_2x2_5t, run in the process's ngspice.
+
+    Cell state 1 is Q high and QB low. The hold bias is RWL = WWL = 0, BL
+    at VDD through the precharge switch and BLB at 0.
+    """
+
+    ARRAY = ARRAY
+    # BL is driven through the precharge switch, so that it floats in a read
+    DRIVERS = ("Spch bl0 bldrv pch 0 bench_switch",)
+    BLB_SOURCE = "blb0"
+    # The addressed cell's terminals that sit at VDD in hold
+    SUPPLY = ("i(vlvdd)", "i(vlbl)")
 
     def __init__(self, header, netlist, vdd, ngspice=None, log=None):
         self.header = header
         self.vdd = float(vdd)
-        self.sub = rewrite(subckt_text(netlist, ARRAY), cell=ADDRESSED, column=0)
+        self.sub = rewrite(subckt_text(netlist, self.ARRAY), cell=ADDRESSED, column=0)
         self.ng = ngspice if ngspice is not None else Ngspice()
         self.log = log if log is not None else sys.stderr
         line = next(line for line in self.sub.splitlines() if line.lower().startswith(".subckt"))
         ports = line.split()[2:]
-        self.instance = "Xdut " + " ".join(_top_node(port) for port in ports) + f" {ARRAY}_bench"
+        self.instance = ("Xdut " + " ".join(_top_node(port) for port in ports)
+                         + f" {self.ARRAY}_bench")
 
     # DECKS
     def _deck(self, title, sources, loop, nodeset, analysis_lines=()):
@@ -191,8 +193,7 @@ class Bench:
                  self.instance,
                  f"Vvdd vdd 0 {self.vdd}", "Vvss vss 0 0",
                  "Vlvdd vdd vddc 0", "Vlvss vss vssc 0", "Vlbl bl0 blc 0", "Vlblb blb0 blbc 0",
-                 ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
-                 "Spch bl0 bldrv pch 0 bench_switch"]
+                 ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15", *self.DRIVERS]
         bias = self.hold()
         bias.update(sources)
         for node, value in bias.items():
@@ -208,6 +209,16 @@ class Bench:
         vdd = self.vdd
         return {"bldrv": vdd, "pch": 1, "bl1": vdd, "blb0": 0, "blb1": 0,
                 "rwl0": 0, "rwl1": 0, "wwl0": 0, "wwl1": 0}
+
+    def read_sources(self, word):
+        return {"rwl0": word}
+
+    def write_sources(self, bl, blb, word, read_word):
+        return {"bldrv": bl, self.BLB_SOURCE: blb, "rwl0": read_word, "wwl0": word}
+
+    def read_back(self, times, strobe):
+        """The value that the read after a write returns, or None."""
+        return read_value(at_time(times, self.ng.vector("bl0"), strobe), self.vdd)
 
     @staticmethod
     def closed(sign_q=0, sign_qb=0):
@@ -308,7 +319,7 @@ class Bench:
         stop = start + edge + timing.READ_DISTURB_NS
         end = stop + edge + 5.0
         rwl = _pwl([(0, 0), (start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)])
-        self._deck(f"read disturb, state {stored}", {"rwl0": rwl}, self.closed(),
+        self._deck(f"read disturb, state {stored}", self.read_sources(rwl), self.closed(),
                    self.state(stored))
         self.ng.command(f"tran 1n {end}n")
         q, qb = self.ng.vector("q"), self.ng.vector("qb")
@@ -334,26 +345,27 @@ class Bench:
         read_word = _pwl([(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd),
                           (t_wl_fall + edge, 0), (t_read, 0), (t_read + edge, vdd),
                           (t_read_fall, vdd), (t_read_fall + edge, 0)])
-        sources = {
-            "bldrv": _pwl([(0, vdd), (t_data, vdd), (t_data + edge, bl_level),
-                           (t_release, bl_level), (t_release + edge, vdd)]),
-            "blb0": _pwl([(0, 0), (t_data, 0), (t_data + edge, blb_level),
-                          (t_release, blb_level), (t_release + edge, 0)]),
-            "rwl0": read_word, "wwl0": word,
-            "pch": _pwl([(0, 1), (t_read, 1), (t_read + 0.01, 0)]),
-        }
+        blb_rest = self.hold()[self.BLB_SOURCE]
+        sources = self.write_sources(
+            _pwl([(0, vdd), (t_data, vdd), (t_data + edge, bl_level),
+                  (t_release, bl_level), (t_release + edge, vdd)]),
+            _pwl([(0, blb_rest), (t_data, blb_rest), (t_data + edge, blb_level),
+                  (t_release, blb_level), (t_release + edge, blb_rest)]),
+            word, read_word)
+        sources["pch"] = _pwl([(0, 1), (t_read, 1), (t_read + 0.01, 0)])
         self._deck(f"write {value}", sources, self.closed(), self.state(1 - value))
         self.ng.command(f"tran 0.05n {t_end}n")
         times = [1e9 * t for t in self.ng.vector("time")]
-        q, qb, bl = self.ng.vector("q"), self.ng.vector("qb"), self.ng.vector("bl0")
+        q, qb = self.ng.vector("q"), self.ng.vector("qb")
         window = t_end - t_wl_mid
         crossing = last_crossing(times, [a - b for a, b in zip(q, qb)], t_wl)
-        bl_strobe = at_time(times, bl, t_strobe)
-        read_ok = read_value(bl_strobe, vdd) == value
+        bl_strobe = at_time(times, self.ng.vector("bl0"), t_strobe)
+        read_ok = self.read_back(times, t_strobe) == value
         held = self.held(value, q[-1], qb[-1], self._others_end())
         ok = crossing is not None and read_ok and held > 0
-        print(f"write {value}: crossing {crossing} ns, BL at strobe {bl_strobe:.4f} V, "
-              f"read {'right' if read_ok else 'wrong'}, held {held:.1f} mV", file=self.log)
+        print(f"{self.ARRAY} write {value}: crossing {crossing} ns, BL at strobe "
+              f"{bl_strobe:.4f} V, read {'right' if read_ok else 'wrong'}, held {held:.1f} mV",
+              file=self.log)
         return (crossing - t_wl_mid) if ok else window
 
     # HALF-SELECT
@@ -399,10 +411,38 @@ class Bench:
     # LEAKAGE
     def leakage(self, stored):
         """Power-supply leakage of the addressed cell in pA: the current that
-        its terminals at VDD (VDD and BL) draw at the hold bias."""
+        its terminals at VDD draw at the hold bias."""
         self._deck(f"leakage, state {stored}", {}, self.closed(), self.state(stored))
         self.ng.command("op")
-        return 1e12 * (self.ng.vector("i(vlvdd)")[0] + self.ng.vector("i(vlbl)")[0])
+        return 1e12 * sum(self.ng.vector(name)[0] for name in self.SUPPLY)
+
+
+class PeerBench(Bench):
+    """The same decks around the rewritten array_2x2_6t. Its hold bias is
+    WL = 0 with BL and BLB both at VDD through precharge switches, and a read
+    raises WL with both lines precharged."""
+
+    ARRAY = PEER_ARRAY
+    DRIVERS = ("Spch bl0 bldrv pch 0 bench_switch", "Spchb blb0 blbdrv pch 0 bench_switch")
+    BLB_SOURCE = "blbdrv"
+    SUPPLY = ("i(vlvdd)", "i(vlbl)", "i(vlblb)")
+
+    def hold(self):
+        vdd = self.vdd
+        return {"bldrv": vdd, "blbdrv": vdd, "pch": 1, "bl1": vdd, "blb1": vdd,
+                "wl0": 0, "wl1": 0}
+
+    def read_sources(self, word):
+        return {"wl0": word}
+
+    def write_sources(self, bl, blb, word, read_word):
+        return {"bldrv": bl, self.BLB_SOURCE: blb, "wl0": read_word}
+
+    def read_back(self, times, strobe):
+        """A differential read returns a value only when BL and BLB each give it."""
+        bl = read_value(at_time(times, self.ng.vector("bl0"), strobe), self.vdd)
+        blb = read_value(at_time(times, self.ng.vector("blb0"), strobe), self.vdd)
+        return bl if bl is not None and blb == 1 - bl else None
 
 
 def read_value(bl, vdd):
@@ -420,8 +460,34 @@ def _pwl(points):
     return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
 
 
+# AREA
+def leaf_area_um2(path, name):
+    """Area of the one boundary box of cell NAME in the GDS file PATH."""
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise BenchError(f"{path} cannot be read as GDS: {error}") from error
+    if not layout.has_cell(name):
+        raise BenchError(f"{path} has no cell {name}")
+    cell = layout.cell(name)
+    layer = layout.find_layer(*tech.BOUNDARY)
+    shapes = [] if layer is None else list(cell.shapes(layer).each())
+    if len(shapes) != 1 or not shapes[0].is_box():
+        raise BenchError(f"{name} in {path} has {len(shapes)} boundary shapes, not one box")
+    box = shapes[0].dbox
+    return box.width() * box.height()
+
+
+def areas(folder="build/gds"):
+    """(area_5t_um2, area_6t_um2, area_ratio) from the two leaf boundaries."""
+    area_5t = leaf_area_um2(f"{folder}/bitcell_5t.gds", "bitcell_5t")
+    area_6t = leaf_area_um2(f"{folder}/bitcell_6t.gds", "bitcell_6t")
+    return area_5t, area_6t, area_5t / area_6t
+
+
 # FIGURES
-def measure(bench, nominal, log=sys.stderr):
+def measure(bench, peer, area, nominal, log=sys.stderr):
     """Every figure of one run, as (name, value) pairs in print order."""
     figures = []
     snm0, snm1 = bench.butterfly()
@@ -441,7 +507,26 @@ def measure(bench, nominal, log=sys.stderr):
     held, qb_eq, duty_max = bench.halfselect()
     figures += [("halfselect_held1_mv", held), ("halfselect_qb_mv", qb_eq),
                 ("halfselect_duty_max", duty_max)]
-    figures += [("leak_q0_pa", bench.leakage(0)), ("leak_q1_pa", bench.leakage(1))]
+    leak_q1 = bench.leakage(1)
+    figures += [("leak_q0_pa", bench.leakage(0)), ("leak_q1_pa", leak_q1)]
+
+    # THE 6T PEER
+    if nominal:
+        peer_snm0, peer_snm1 = peer.butterfly()
+        figures += [("peer_snm0_mv", peer_snm0), ("peer_snm1_mv", peer_snm1)]
+        for stored in (0, 1):
+            figures.append((f"peer_read_held{stored}_mv", peer.read_disturb(stored)[0]))
+        figures += [("peer_write0_ns", peer.write(0)), ("peer_write1_ns", peer.write(1))]
+    else:
+        print("6T hold, read and write left out: in a Monte Carlo sample no row reads them",
+              file=log)
+    peer_leak = (peer.leakage(0) + peer.leakage(1)) / 2
+    if not peer_leak > 0:
+        raise BenchError(f"the 6T's mean leakage is {peer_leak} pA, so no ratio can be formed")
+    figures += [("peer_leak_pa", peer_leak), ("leak_ratio_q1", leak_q1 / peer_leak)]
+
+    area_5t, area_6t, ratio = area
+    figures += [("area_5t_um2", area_5t), ("area_6t_um2", area_6t), ("area_ratio", ratio)]
     for name, value in figures:
         if not math.isfinite(value):
             raise BenchError(f"{name} is {value}")
@@ -457,9 +542,12 @@ def main(environ=None, ngspice=None, out=sys.stdout, log=sys.stderr):
             raise BenchError(f"not set: {', '.join(missing)}")
         with open(environ["SIGNOFF_NETLIST"]) as handle:
             netlist = handle.read()
+        area = areas()
         os.chdir(environ["SIGNOFF_DIR"])
-        bench = Bench(environ["SIGNOFF_HEADER"], netlist, environ["SIGNOFF_VDD"], ngspice, log)
-        figures = measure(bench, nominal=not environ.get("SIGNOFF_SEED"), log=log)
+        header, vdd = environ["SIGNOFF_HEADER"], environ["SIGNOFF_VDD"]
+        bench = Bench(header, netlist, vdd, ngspice, log)
+        peer = PeerBench(header, netlist, vdd, ngspice, log)
+        figures = measure(bench, peer, area, nominal=not environ.get("SIGNOFF_SEED"), log=log)
     except (BenchError, SpiceError, RewriteError, OSError, ValueError) as error:
         print(f"bitcell bench failed: {error}", file=log)
         return 1

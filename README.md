@@ -9,15 +9,23 @@ with our own 6T cell as the peer.
 
 Every layout is drawn with klayout.db from a sizing file in `sizing/`, and
 every netlist is written from a topology table, never from the layout. Each
-cell has its own module in `purl_tiles/cells/` and its own GDS. The tiler
-places the leaf cells into arrays, and the arrays are the blocks that are
-signed off.
+cell has its own module in `purl_tiles/cells/` and its own GDS. Both
+bitcells are thin cells drawn by the same geometry code
+(`purl_tiles/cells/thin_cell.py`), so that the area ratio of the two compares
+like with like. The tiler places the leaf cells into arrays, and the arrays
+are the blocks that are signed off.
+
+| block | contents |
+|---|---|
+| array_2x2_5t | four bitcell_5t and their tap rows (strap_5t) |
+| array_2x2_6t | four bitcell_6t, the 6T peer, and their tap rows (strap_6t) |
 
 ## Set-up
 
-The library needs Python 3.11 with the `klayout` module, `pytest` for the
-tests, and the SKY130A process kit under `$PDK_ROOT` with Magic, Netgen and
-ngspice on the path.
+The library needs Python 3.11 and the SKY130A process kit under `$PDK_ROOT`
+with Magic, Netgen, ngspice (with libngspice) and `signoff` on the path. `make`
+makes a virtual environment in `.venv` and installs the Python packages that
+the project imports (klayout and numpy, and pytest for the tests).
 
 | command | what it does |
 |---|---|
@@ -43,8 +51,10 @@ never edited here.
 
 The bitcell bench (`purl_tiles/benches/bitcell.py`) measures the 5T cell's
 hold, read-disturb, write, half-select and leakage figures on the extracted
-array_2x2_5t. signoff runs it once for each corner and Monte Carlo sample,
-and each run is one ngspice process with one thread. The cycle times that
+array_2x2_5t, the same hold, read, write and leakage figures of the 6T peer on
+the extracted array_2x2_6t, and the area of both leaf cells from their
+boundaries in `build/gds`. signoff runs it once for each corner and Monte
+Carlo sample, and each run is one ngspice process with one thread. The cycle times that
 every bench uses are set once in `purl_tiles/benches/timing.py`.
 
 While sizing, the sweep measures a few of these figures for a changed sizing
