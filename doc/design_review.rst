@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, strap_5t and array_2x2_5t are built, signoff passes DRC, LVS and extraction (pex) of array_2x2_5t, and the bitcell bench meets every hold, read, write and half-select row of the 5T on the extracted array (Bitcell sizing, section Attempts, gives the run).
+At present bitcell_5t, bitcell_6t, their tap rows and array_2x2_5t and array_2x2_6t are built, signoff passes DRC, LVS and extraction (pex) of both arrays, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted arrays (Bitcell sizing, sections Attempts and The 6T peer, give the runs).
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -34,7 +34,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A command bench with no cell cannot run in kind analog, so a separate area bench would leave area_ratio failing.
      - serious
      - The bitcell bench holds both 2x2 arrays and reads the boundaries of both leaf cells.
-     - Open. The bitcell bench prints no area_ratio until bitcell_6t is built.
+     - Row area_ratio, printed by the bitcell bench from the boundaries of bitcell_5t and bitcell_6t at every corner and sample (1.368, not met), and the test that compares both areas with the bitcell pitch of their arrays.
    * - R5
      - Swapping BL and BLB in the leaf's subcircuit line reaches no signed-off block, because arrays were written flat and netgen matches ports by name.
      - serious
@@ -59,12 +59,12 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. The whole sign-off with the bitcell bench took 21 CPU minutes (1262 s user, 3 min 3 s wall on 8 cores, ``signoff run signoff/sram.toml`` at commit 283b583), about 6 CPU seconds per bench run. The budget is judged again as each bench arrives.
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the 6T peer in the bitcell bench, ``signoff run signoff/sram.toml`` at commit 0ad0dc9 took 11 min 20 s of wall time and 76 CPU minutes on 8 cores (spec 578 s, faults 100 s). The peer's transients run only at the ten nominal points, but every bench run now costs about 20 CPU seconds, most of it in model loads, one for each deck. This leaves 14 CPU minutes of the budget for the column and pattern benches, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives.
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
      - The area budget of the plan (the architecture plan, Area budget) folds M4 into two gate slots, keeps M5 short enough (about 0.36 um) for a one-gate column and saves 0.07 um more of width by placement. The sizer holds the drawn ratio, and three recorded topologies come before area_ratio may stand unmet.
-     - Open. The bitcell bench (row area_ratio) once bitcell_6t is built. The shipped bitcell_5t (sizing attempt 3) is 5.350 um wide and 0.960 um tall (5.136 um2) against a 5T budget of 2.94 um2. The stability and write rows set its size, and the layout topologies of R10 are still to be tried.
+     - Open. Row area_ratio is printed and missed (1.368). The peer is 3.910 x 0.960 um (3.754 um2), so the 5T budget is 3.941 um2 against the shipped 5.136 um2 (5.350 x 0.960 um, sizing attempt 3). The stability and write rows set its size, and the layout topologies of R10 are still to be tried. The lvt-to-hvt spacing is now drawn only where an lvt gate faces an hvt gate, with a test that a 5T with an nfet_01v8 M4 is 220 nm narrower.
    * - m1
      - The specification's wording on BLB contradicts the paper's write description and would make the leaky state hold 1.
      - minor
@@ -79,12 +79,12 @@ An entry marked open names the part that will cover the case once that part is b
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
      - The 6T arrays get their own precharge of both lines and a differential write driver.
-     - Open. precharge_6t, write_driver_6t and the peer rows.
+     - The bitcell bench reads the 6T with both bit lines precharged, writes it differentially and never clamps BLB (peer rows, all met at the five corners). Open are precharge_6t and write_driver_6t.
    * - m4
      - The supply current of a 2x2 array is mostly its dummies and periphery, not the addressed cells.
      - minor
      - Leakage is taken per addressed cell from zero-volt sources that the bench inserts.
-     - The bitcell bench prints leak_q0_pa and leak_q1_pa, and its test compares both with a simulation of the cell on its own. Open is row leak_hold1_vs_6t, which needs the 6T.
+     - The bitcell bench prints leak_q0_pa, leak_q1_pa and the 6T's peer_leak_pa, and its tests compare them and leak_ratio_q1 with simulations of each cell on its own.
    * - m5
      - A failed write prints no figure, and a missing sample does not clearly count as a failure.
      - minor
@@ -119,7 +119,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A lone leaf cell without taps fails Magic's nwell.4, LU.2 and LU.3.
      - minor
      - Leaf cells are DRC-checked only inside the arrays, in all four orientations. array_2x2_5t places bitcell_5t in R0, MX, MY and R180.
-     - DRC of array_2x2_5t, and the note in the README.
+     - DRC of array_2x2_5t and array_2x2_6t, and the note in the README.
    * - m12
      - At 0.6 V and fs a written 0 returns to 1, and BL moves only 25 to 44 mV in 20 ns.
      - minor
@@ -129,7 +129,7 @@ An entry marked open names the part that will cover the case once that part is b
      - With M1 at 0.84 um the 5T leaks 2.3 times as much as the 6T at tt, against a limit of 0.5.
      - minor
      - Left to the sizer, and the stretch row prints the ratio.
-     - Open. The sizer and row leak_hold1_vs_6t, which needs the 6T. The bench prints the 5T leakage (leak_q1_pa 0.049 pA at tt).
+     - Open. The sizer. Row leak_hold1_vs_6t is printed and met only at fs (means of 40 samples from 0.07 at fs to 4.34 at ss, Bitcell sizing, section The 6T peer).
 
 Second review of the plan
 -------------------------

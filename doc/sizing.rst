@@ -225,10 +225,85 @@ A duty limit under 0.9119 means that some sample loses its 1 under back-to-back 
 
 Because attempt 3 was chosen on the seeds that signoff also uses, its write 0 at ss was run again over 400 samples. None failed, and the slowest took 4.59 ns (sample 174). The same run with M5 at 1.0/0.22 um failed one of 400 (sample 64, BL still at 0.423 V at the strobe).
 
+The 6T peer
+-----------
+
+The peer is the 6T cell that row area_ratio compares the 5T with. It is drawn by the same thin-cell code as bitcell_5t (one n column on each side, two p columns in one n-well strip, the Q and QB pads between the p columns). The right n column holds M6 in the lower gate slot, where its gate shares the Q line of M5, and M4 in the upper slot. Both access gates reach one met2 word line WL.
+
+Every device is at the kit minimum (0.42/0.15 um, nfet_01v8 pull-downs and access devices, pfet_01v8_hvt pull-ups), and no peer row fails there, so no device was made larger. The drawn cell is 3.910 x 0.960 um (3.754 um2). Its width and height are the sums of rule values given in the test of the cell geometry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - peer_snm0 and peer_snm1 (at least 60 mV)
+     - 345.0
+     - 347.9
+     - 341.7
+     - 236.3
+     - 271.8
+   * - peer_read_held0 and peer_read_held1 (at least 0 mV)
+     - 800.0
+     - 800.0
+     - 800.0
+     - 800.0
+     - 800.0
+   * - peer_write0 (at most 50 ns)
+     - 0.56
+     - 1.74
+     - 0.27
+     - 0.17
+     - 11.82
+   * - peer_write1 (at most 50 ns)
+     - 0.57
+     - 1.75
+     - 0.28
+     - 0.17
+     - 11.81
+
+Both states give the same SNM because the extracted cell is symmetric in its devices and the parasitics are capacitances only. The peer's read holds both bit lines at VDD through the 10 us word-line pulse. This is the hardest case of a read with both lines precharged, because a line that floats can only fall and so eases the disturb. The write is slowest at fs, which has the slowest nfet. The peer's hold, read and write figures are taken at the nominal points only, because no row reads them in a Monte Carlo sample.
+
+The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 1 with the mean of both 6T states in the same sample. Means over 40 samples are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - leak_q1_pa, 5T storing 1
+     - 0.088
+     - 0.032
+     - 0.426
+     - 0.727
+     - 0.017
+   * - peer_leak_pa, 6T
+     - 0.093
+     - 0.008
+     - 0.886
+     - 1.924
+     - 0.273
+   * - leak_ratio_q1 (at most 0.5)
+     - 1.98
+     - 4.34
+     - 0.96
+     - 0.93
+     - 0.07
+
+The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction.
+
 Still open
 ----------
 
-- The cell is 5.136 um2 against a 5T budget of 2.94 um2 (design review R10). Area was not traded against the rows here, and the folded layout topologies of the plan are still to be tried. The sizer is open.
+- The cell is 5.136 um2 against a 5T budget of 3.941 um2, 1.05 times the peer's 3.754 um2 (design review R10). Its area_ratio is 1.368. Area was not traded against the rows here, and the folded layout topologies of the plan are still to be tried. The sizer is open.
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs
@@ -249,5 +324,8 @@ Runs
    * - sweeps
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --set DEVICE.FIELD=VALUE ... snm1@fs write0@ss halfselect_duty@fs``, and ``--seeds 400 write0@ss`` for the two runs of 400 samples
      - b7c7f5d
+   * - the 6T peer, area_ratio and the leakage ratio
+     - ``make && signoff run signoff/sram.toml``
+     - 0ad0dc9
 
 The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.
