@@ -225,6 +225,192 @@ A duty limit under 0.9119 means that some sample loses its 1 under back-to-back 
 
 Because attempt 3 was chosen on the seeds that signoff also uses, its write 0 at ss was run again over 400 samples. None failed, and the slowest took 4.59 ns (sample 174). The same run with M5 at 1.0/0.22 um failed one of 400 (sample 64, BL still at 0.423 V at the strobe).
 
+Area
+----
+
+Row area_ratio holds bitcell_5t to at most 1.05 times bitcell_6t, which is 3.910 x 0.960 um (3.754 um2). The 5T may therefore cover 3.941 um2, or 4.105 um of width at the common height of 0.960 um.
+
+Both cells are thin cells of one topology. From left to right they hold the left n column (M2 under M1), the left p column (M3), the gap with the Q and QB pads, the right p column (M5) and the right n column (M6 under M4 in the 6T, the two fingers of M4 in the 5T). Each dimension is a sum of rule values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the width
+     - rules
+     - 6T (nm)
+     - 5T (nm)
+   * - cell edge to the left n column, with the RWL or WL pad on the edge
+     - licon.14 plus half a licon
+     - 275
+     - 275
+   * - left n column
+     - width of M2 and M1
+     - 420
+     - w(M2)
+   * - left n column to the left p column
+     - difftap.9 plus difftap.8
+     - 520
+     - 520
+   * - left p column
+     - width of M3
+     - 420
+     - w(M3)
+   * - pad gap between the p columns
+     - licon.9 plus psdm.5a on each side, and a licon
+     - 640
+     - 640
+   * - right p column
+     - width of M5
+     - 420
+     - w(M5)
+   * - right p column to the right n column
+     - difftap.8 plus difftap.9 in the 6T, lvtn.9 where the lvt M4 faces the hvt M5
+     - 520
+     - 740
+   * - right n column
+     - one finger of M4 (half its width) in the 5T
+     - 420
+     - w(M4)/2
+   * - right n column to the cell edge, with the WWL or WL pad on the edge
+     - licon.14 plus half a licon
+     - 275
+     - 275
+
+The height of both cells is two pad pitches, 2 x (270 + 210) = 960 nm, because the Q and QB pads stand one above the other in the pad gap and each keeps poly.2 to the pad of the cell mirrored across its edge. It stays at 960 nm while M5 is at most 0.235 um long and M1 and M3 are at most 0.15 um long.
+
+At the kit minimum the 5T is 4.130 um wide, 220 nm more than the 6T, all of it from lvtn.9. Its area ratio is then 1.056, already over the row, before M5 is made wide enough to hold a 1 at fs and to finish a write of 0 at ss. M4 must be twice as wide as M2, so every nanometre of M2 costs two of cell width.
+
+Attempts on area
+~~~~~~~~~~~~~~~~
+
+Three more sizings were carried through ``signoff run signoff/sram.toml``, each with its file in ``sizing/attempts`` copied over ``sizing/bitcell_5t.toml`` at the commit named in the table of runs. Attempt 4 is the area floor of the topology. Attempts 5 and 6 were chosen with the sweeps given after the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - M1, M2
+     - M4 (lvt)
+     - M5
+     - drawn W x H (um)
+     - area (um2)
+     - area_ratio
+     - worst hold_snm1 (fs)
+     - worst write_t0
+     - least halfselect_duty (fs)
+     - rows 1 to 3 and halfselect_duty
+   * - 3
+     - 0.64/0.15
+     - 1.28/0.15
+     - 1.20/0.22
+     - 5.350 x 0.960
+     - 5.136
+     - 1.368
+     - 138.9 mV
+     - 5.72 ns (fs, sample 26)
+     - 0.975 (sample 38)
+     - all met
+   * - 4
+     - 0.42/0.15
+     - 0.84/0.15
+     - 0.42/0.22
+     - 4.130 x 0.960
+     - 3.965
+     - 1.056
+     - 50.7 mV
+     - 98.3 ns, window end (ss, sample 22; 6 of 200 fail)
+     - 0 (sample 10; 33 of 200 fail)
+     - hold_snm1, hold_snm1_mc (0.376), read_held1, write_t0, write_t1, halfselect_held1 and halfselect_duty missed
+   * - 5
+     - 0.55/0.15
+     - 1.10/0.15
+     - 1.00/0.22
+     - 4.970 x 0.960
+     - 4.771
+     - 1.271
+     - 119.7 mV
+     - 98.3 ns, window end (ss, sample 30; 1 of 200 fails)
+     - 0.933 (sample 33)
+     - write_t0 missed
+   * - 6 (shipped)
+     - 0.55/0.15
+     - 1.10/0.15
+     - 1.10/0.22
+     - 5.070 x 0.960
+     - 4.867
+     - 1.297
+     - 125.7 mV
+     - 23.9 ns (fs, sample 15)
+     - 0.963 (sample 32)
+     - all met
+
+M3 is 0.42/0.15 um in every attempt. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
+
+Attempt 4 has no hold-1 state left at fs in sample 10 and loses the 1 under write-0 traffic in its column in 33 of 200 runs. Its nominal hold_snm1 at fs is 50.7 mV. The narrow M5 leaks about as much as the minimum M4 can sink (7.6 fA against about 6.7 fA in the device probes), so the floor of the topology fails the rows before it fails row 5. Attempt 5 misses one write of a 0 at ss (sample 30), where BL is still at 0.53 V at the strobe of the read after the write. Attempt 6 gives M5 0.1 um more width and meets every row. It is shipped as ``sizing/bitcell_5t.toml`` and is 0.269 um2 (5.2 percent) smaller than attempt 3. The planted single-width M4 still fails hold_snm1 on it (4.2 mV at fs, ``signoff sim signoff/sram.toml bitcell --corner fs --samples 0`` on a copy with the fault's patch applied, commit 6f1f17f with the shipped sizing of attempt 6).
+
+The sweeps behind attempts 5 and 6 are given below, with the changes against attempt 3 and the counts of samples past a limit over 40 samples. A sweep measures only the three figures shown, so each chosen sizing was then carried through the whole sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1, M2 / M4
+     - M5
+     - SNM1 at fs, nominal (mV)
+     - SNM1 sigma/mean at fs
+     - write 0 fails at ss
+     - least duty limit at fs
+   * - 0.42 / 0.84
+     - 0.42/0.22
+     - 50.7
+     - 0.3756
+     - 5
+     - 0 (33 fail)
+   * - 0.64 / 1.28
+     - 0.90/0.22
+     - 127.3
+     - 0.1458
+     - 2
+     - 0.890 (1 fails)
+   * - 0.55 / 1.10
+     - 1.00/0.22
+     - 119.7
+     - 0.1212
+     - 1
+     - 0.933
+   * - 0.60 / 1.20
+     - 1.00/0.22
+     - 124.7
+     - 0.1250
+     - 0
+     - 0.938
+   * - 0.55 / 1.10
+     - 1.10/0.22
+     - 125.7
+     - 0.0967
+     - 0
+     - 0.963
+   * - 0.50 / 1.00
+     - 1.20/0.22
+     - 124.6
+     - 0.1327
+     - 1
+     - 0.943
+
+The sizings at 0.60 / 1.20 with M5 1.0 um and at 0.55 / 1.10 with M5 1.1 um have the same drawn width (5.070 um), because M4 follows M2 and so a nanometre of M2 costs two of cell width. The second has the larger margins and was chosen. The 0.50 um column fails a write at the same width. M1 and M2 discharge BL in the read after a write, so a narrower column needs a still stronger M5.
+
+A cell that meets rows 1 to 3 thus needs about 1.1 um of M5 at 0.22 um and M1 and M2 of about 0.55 um, 1.12 um more width than the floor of attempt 4.
+
+Other topologies
+~~~~~~~~~~~~~~~~
+
+Three other arrangements were worked through from the rule values. None was drawn, because each has an area floor above that of the thin cell.
+
+- M4 at the left edge, with the M1 and M2 column between it and the hvt columns. This removes lvtn.9, and the p column of M5 ends the cell against its mirrored neighbour (135 nm to the edge). The RWL pad then has to stand in the gap between M4 and the M1 and M2 column, 750 nm wide (poly.8 endcap of M4, poly.2, half a pad, licon.14 and half a licon). QB has to reach M4 from the M1 and M3 gate line through a second pad in the same gap, and the li from that pad to the middle contact of M4 has to clear the li of the RWL pad, which lifts that contact to 580 nm and the cell to 1.010 um. The floor is 4.000 x 1.010 um (4.040 um2), a ratio of 1.076.
+- The pad gap merged with the lvtn.9 gap, so that M3 and M5 stand side by side (270 nm apart) and the pads sit in one 795 nm gap before M4 (lvtn.9 would allow 740 nm, but the pads keep licon.9 to M5 and poly.2 to the endcaps of M4). This saves 315 nm of width, but Q must then cross the column of M5 between its VDD and QB contacts. There is no room for an li track there, and both met2 tracks that 0.960 um allows carry the word lines (a line with a via1 on it needs 260 nm plus 140 nm of space). Crossing in poly under M3 instead needs a pad in the 520 nm gap between the n and p columns, where a pad needs 595 nm, and lifts the cell to at least 0.940 um with a 0.15 um M5. No sizing that holds a 1 at fs fits.
+- M5 folded into both gate slots of its column. The kit bins pfet_01v8_hvt by finger width, so two 0.42 um fingers at 0.22 um leak as two narrow devices (7.6 fA each at fs, against 1.8 fA for one 0.84 um device in the device probes), and the QB contact between the fingers, which must reach the QB pad under the VDD contact on the top edge, lifts the cell to at least 1.080 um.
+
+Row area_ratio therefore stands unmet. Its best figure among the attempts that meet rows 1 to 3 is 1.297 (attempt 6), and the limit stays at 1.05.
+
 The 6T peer
 -----------
 
@@ -268,7 +454,7 @@ Every device is at the kit minimum (0.42/0.15 um, nfet_01v8 pull-downs and acces
 
 Both states give the same SNM because the extracted cell is symmetric in its devices and the parasitics are capacitances only. The peer's read holds both bit lines at VDD through the 10 us word-line pulse. This is the hardest case of a read with both lines precharged, because a line that floats can only fall and so eases the disturb. The write is slowest at fs, which has the slowest nfet. The peer's hold, read and write figures are taken at the nominal points only, because no row reads them in a Monte Carlo sample.
 
-The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 1 with the mean of both 6T states in the same sample. Means over 40 samples are given below.
+The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 1 with the mean of both 6T states in the same sample. Means over 40 samples with the 5T of attempt 3 are given below.
 
 .. list-table::
    :header-rows: 1
@@ -298,12 +484,12 @@ The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 
      - 0.93
      - 0.07
 
-The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction.
+The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction. With the shipped attempt 6 the means of leak_ratio_q1 are 0.958 at tt, 1.888 at ss, 0.210 at ff, 0.560 at sf and 0.046 at fs (the run of attempts 4 to 6), so the row is met at ff and fs.
 
 Still open
 ----------
 
-- The cell is 5.136 um2 against a 5T budget of 3.941 um2, 1.05 times the peer's 3.754 um2 (design review R10). Its area_ratio is 1.368. Area was not traded against the rows here, and the folded layout topologies of the plan are still to be tried. The sizer is open.
+- Row area_ratio is missed. The shipped cell (attempt 6) is 4.867 um2 against a 5T budget of 3.941 um2, a ratio of 1.297. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs
@@ -327,5 +513,11 @@ Runs
    * - the 6T peer, area_ratio and the leakage ratio
      - ``make && signoff run signoff/sram.toml``
      - 0ad0dc9
+   * - attempts 4, 5 and 6
+     - ``cp sizing/attempts/bitcell_5t_attemptN.toml sizing/bitcell_5t.toml && make && signoff run signoff/sram.toml``
+     - 6f1f17f
+   * - sweeps of section Area
+     - ``python3 -m purl_tiles.benches.sweep --tag TAG --set DEVICE.FIELD=VALUE ... snm1@fs write0@ss halfselect_duty@fs``
+     - a23f93a
 
 The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.

@@ -196,7 +196,7 @@ def extracted_bench(tmp_path, corner, text, seed=0):
 
 def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
     # The starting cell's M5 (0.42 um wide) drawn 1.0 um long, on the extracted
-    # array. At the shipped width of 1.2 um even this length still writes at ss.
+    # array. With the 1.2 um wide M5 of sizing attempt 3 even this length still wrote at ss.
     bench = extracted_bench(tmp_path, "ss", extracted(M5={"w": 0.42, "l": 1.0}))
     figure = bench.write(0)
     assert figure > 50
@@ -221,11 +221,12 @@ def write0_cycles_on_row_1(bench, cycles, qb=None):
 
 
 def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted):
-    # Second review, case 1, on a cell with M5 at 0.84/0.20 um, extracted, at fs
-    # in Monte Carlo sample 21. The cycle-averaged bench finds no rest for QB
-    # at the shortest write cycle, so the 1 is lost. 100 such cycles followed
-    # by a retention check with BLB at 0 still hold it.
-    bench = extracted_bench(tmp_path, "fs", extracted(M5={"w": 0.84, "l": 0.2}), seed=21)
+    # Second review, case 1, on sizing attempt 3 with M5 at 0.84/0.20 um,
+    # extracted, at fs in Monte Carlo sample 21. The cycle-averaged bench finds
+    # no rest for QB at the shortest write cycle, so the 1 is lost. 100 such
+    # cycles followed by a retention check with BLB at 0 still hold it.
+    attempt3 = extracted(M1={"w": 0.64}, M2={"w": 0.64}, M4={"w": 1.28}, M5={"w": 0.84, "l": 0.2})
+    bench = extracted_bench(tmp_path, "fs", attempt3, seed=21)
     held, _, duty_max = bench.halfselect()
     assert duty_max < timing.blb_high_duty()
     assert held < 0

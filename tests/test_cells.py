@@ -38,7 +38,7 @@ def test_5t_size_is_the_sum_of_its_rules():
              + tech.LVT_HVT_FET_SPACE + w["M4"] // 2 + EDGE_TO_NDIFF)
     geometry = bitcell_5t.geometry(sized)
     assert (geometry.width, geometry.height) == (width, 2 * (PAD + tech.POLY_SPACE))
-    assert width == 5350
+    assert width == 5070
 
 
 def test_5t_with_a_standard_m4_drops_the_lvt_spacing():
