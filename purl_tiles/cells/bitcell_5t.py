@@ -1,9 +1,6 @@
-import klayout.db as db
-
 from purl_tiles import tech
 from purl_tiles.cells import thin_cell
 from purl_tiles.netlist import BITCELL_5T
-from purl_tiles.primitives import boundary
 
 NAME = "bitcell_5t"
 TOPOLOGY = BITCELL_5T
@@ -36,16 +33,4 @@ def geometry(sizing):
 
 
 def draw(layout, sizing):
-    g = geometry(sizing)
-    cell = layout.create_cell(NAME)
-    thin_cell.draw(cell, g, columns(sizing))
-    boundary(cell, g.width, g.height)
-    return cell
-
-
-def write(path, sizing):
-    layout = db.Layout()
-    layout.dbu = tech.DBU_UM
-    draw(layout, sizing)
-    layout.write(str(path))
-    return layout
+    return thin_cell.new_cell(layout, NAME, columns(sizing), WORDLINES)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from purl_tiles import tech
-from purl_tiles.primitives import Gate, box, mcon, poly_contact, stack, via1
+from purl_tiles.primitives import Gate, box, boundary, mcon, poly_contact, stack, via1
 
 HALF_LICON = tech.LICON_SIZE // 2
 CONTACT_TO_GATE = HALF_LICON + tech.LICON_GATE_SPACE
@@ -298,3 +298,12 @@ def draw(cell, g, columns):
     npc = HALF_LICON + tech.NPC_ENCLOSURE
     for x in (0, g.x_pad, W):
         box(cell, tech.NPC, x - npc, 0, x + npc, H)
+
+
+def new_cell(layout, name, columns, wordlines):
+    """The thin cell NAME drawn in LAYOUT, with its boundary."""
+    g = geometry(columns, wordlines)
+    cell = layout.create_cell(name)
+    draw(cell, g, columns)
+    boundary(cell, g.width, g.height)
+    return cell
