@@ -283,7 +283,7 @@ At the kit minimum the 5T is 4.130 um wide, 220 nm more than the 6T, all of it f
 Attempts on area
 ~~~~~~~~~~~~~~~~
 
-Three more sizings were carried through ``signoff run signoff/sram.toml``, each with its file in ``sizing/attempts`` copied over ``sizing/bitcell_5t.toml`` at the commit named in the table of runs. Attempt 4 is the area floor of the topology. Attempts 5 and 6 were chosen with the sweeps given after the results.
+Four more sizings were carried through ``signoff run signoff/sram.toml``, each with its file in ``sizing/attempts`` copied over ``sizing/bitcell_5t.toml`` at the commit named in the table of runs. Attempt 4 is the area floor of the topology. Attempts 5 and 6 were chosen with the sweeps given after the results, and attempt 7 with the sweeps of 400 samples in section Write yield.
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +343,19 @@ Three more sizings were carried through ``signoff run signoff/sram.toml``, each 
      - 23.9 ns (fs, sample 15)
      - 0.963 (sample 32)
      - all met
+   * - 7
+     - 0.55/0.15
+     - 1.10/0.15
+     - 1.10/0.22
+     - 5.070 x 0.980
+     - 4.969
+     - 1.324
+     - 124.3 mV
+     - 21.3 ns (fs, sample 15)
+     - 0.962 (sample 22)
+     - all met
 
-M3 is 0.42/0.15 um in every attempt. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
+M3 is 0.42/0.15 um in attempts 3 to 6 and 0.42/0.18 um in attempt 7. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
 
 Attempt 4 has no hold-1 state left at fs in sample 10 and loses the 1 under write-0 traffic in its column in 33 of 200 runs. Its nominal hold_snm1 at fs is 50.7 mV. The narrow M5 leaks about as much as the minimum M4 can sink (7.6 fA against about 6.7 fA in the device probes), so the floor of the topology fails the rows before it fails row 5. Attempt 5 misses one write of a 0 at ss (sample 30), where BL is still at 0.53 V at the strobe of the read after the write. Attempt 6 gives M5 0.1 um more width and meets every row. It is shipped as ``sizing/bitcell_5t.toml`` and is 0.269 um2 (5.2 percent) smaller than attempt 3. The planted single-width M4 still fails hold_snm1 on it (4.2 mV at fs, ``signoff sim signoff/sram.toml bitcell --corner fs --samples 0`` on a copy with the fault's patch applied, commit 912c33f).
 
@@ -399,6 +410,54 @@ The sweeps behind attempts 5 and 6 are given below, with the changes against att
 The sizings at 0.60 / 1.20 with M5 1.0 um and at 0.55 / 1.10 with M5 1.1 um have the same drawn width (5.070 um), because M4 follows M2 and so a nanometre of M2 costs two of cell width. The second has the larger margins and was chosen. The 0.50 um column fails a write at the same width. M1 and M2 discharge BL in the read after a write, so a narrower column needs a still stronger M5.
 
 A cell that meets rows 1 to 3 thus needs about 1.1 um of M5 at 0.22 um and M1 and M2 of about 0.55 um, 1.12 um more width than the floor of attempt 4.
+
+Write yield over 400 samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows hold every sample of 40 fixed seeds. A sweep of 400 samples of write 0 at ss and fs is a score, not a gate, and it shows how much margin each sizing keeps beyond those 40. A write that is missed prints the end of the window (98.3 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - drawn W x H (um)
+     - write 0 missed at ss
+     - write 0 missed at fs
+     - slowest write 0 at fs that counts
+   * - attempt 3
+     - 5.350 x 0.960
+     - 0 of 400
+     - 0 of 400
+     - 16.1 ns (fs, sample 174)
+   * - attempt 6 (shipped)
+     - 5.070 x 0.960
+     - 1 of 400 (sample 306)
+     - 2 of 400 (samples 122 and 306)
+     - not printed (the sweep gives the largest figure, a miss)
+   * - attempt 6 with M1 and M2 at 0.60 um, M4 at 1.20 um, M5 at 1.0/0.22 um
+     - 5.070 x 0.960
+     - 1 of 400 (sample 99)
+     - 0 of 400
+     - 10.8 ns (fs, sample 397)
+   * - attempt 6 with M3 at 0.42/0.22 um
+     - 5.070 x 0.980
+     - 2 of 400 (one is sample 176)
+     - 0 of 400
+     - 9.9 ns (fs, sample 75)
+   * - the two changes above together
+     - 5.070 x 0.980
+     - 3 of 400 (one is sample 72)
+     - 0 of 400
+     - 11.5 ns (fs, sample 75)
+   * - attempt 7 (attempt 6 with M3 at 0.42/0.18 um)
+     - 5.070 x 0.980
+     - 1 of 400 (sample 306)
+     - 0 of 400
+     - 28.6 ns (fs, sample 122)
+
+At fs the cell of attempt 6 is not written in samples 122 and 306 (Q and QB have not crossed when the word lines fall, or cross back after), so a weaker M3 (longer) or a stronger M2 (wider) removes these misses. At ss in sample 306 the write completes (crossing 9.8 ns after the word lines rise, and the retention check holds the 0), but BL is still at 0.667 V at the strobe of the read one precharge interval later, because M5 lifts QB slowly at ss and M1 then conducts weakly. A wider M5 helps there, which attempt 3 has and which costs width. M3 cannot be made longer than 0.15 um without lifting the QB pad row, because the pad row above the M1 and M3 gate line is set by licon.14 and poly.2, so every length of M3 over 0.15 um costs 20 nm of height. The pfet_01v8_hvt at 0.42 um changes smoothly from L = 0.15 to 0.25 um in the device probes, so attempt 7 does not sit on a broken bin.
+
+Attempt 7 was carried through the whole sign-off and meets every row (table of attempts above). It is not shipped, because it is larger than attempt 6 and both meet rows 1 to 3 over the fixed seeds. The misses of attempt 6 in samples beyond the fixed 40 stay listed in the pending list as a weakness of the shipped cell.
 
 Other topologies
 ~~~~~~~~~~~~~~~~
@@ -490,6 +549,7 @@ Still open
 ----------
 
 - Row area_ratio is missed. The shipped cell (attempt 6) is 4.867 um2 against a 5T budget of 3.941 um2, a ratio of 1.297. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
+- Over 400 samples the shipped cell misses write 0 once at ss and twice at fs, where attempt 3 misses none (section Write yield). The rows hold over the fixed 40 seeds, so this is a score and not a failed row, and it is listed as a weakness in the pending list.
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs
@@ -519,5 +579,11 @@ Runs
    * - sweeps of section Area
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --set DEVICE.FIELD=VALUE ... snm1@fs write0@ss halfselect_duty@fs``
      - a23f93a
+   * - sweeps of 400 samples (section Write yield)
+     - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 400 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
+     - 978e409
+   * - attempt 7
+     - ``cp sizing/attempts/bitcell_5t_attempt7.toml sizing/bitcell_5t.toml && make && signoff run signoff/sram.toml``
+     - 978e409
 
 The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.
