@@ -5,11 +5,10 @@ from pathlib import Path
 import klayout.db as db
 
 from purl_tiles import netlist, sizing, tech, tiler
-from purl_tiles.cells import bitcell_5t, bitcell_6t, strap_5t, strap_6t
 
 # Each bitcell, its sizing file and the leaves drawn from that sizing
 SIZING = {"bitcell_5t": "sizing/bitcell_5t.toml", "bitcell_6t": "sizing/bitcell_6t.toml"}
-LEAVES = {"bitcell_5t": (bitcell_5t, strap_5t), "bitcell_6t": (bitcell_6t, strap_6t)}
+LEAVES = {"bitcell_5t": tiler.LEAVES_5T, "bitcell_6t": tiler.LEAVES_6T}
 
 
 def new_layout():
@@ -30,12 +29,12 @@ def build(out, root="."):
     sized = read_sizings(root)
 
     for name, leaves in LEAVES.items():
-        for leaf in leaves:
-            layout = new_layout()
-            leaf.draw(layout, sized[name])
-            layout.write(str(out / "gds" / f"{leaf.NAME}.gds"))
-        (out / "spice" / f"{name}.spice").write_text(
-            netlist.cell_file(netlist.TOPOLOGIES[name], sized[name], SIZING[name]))
+        layout = new_layout()
+        for cell in tiler.draw_leaves(layout, leaves, sized[name]).values():
+            cell.write(str(out / "gds" / f"{cell.name}.gds"))
+        for leaf in (leaves.bitcell, leaves.dummy_row, leaves.dummy_col):
+            (out / "spice" / f"{leaf.NAME}.spice").write_text(
+                netlist.cell_file(leaf.TOPOLOGY, sized[name], SIZING[name]))
 
     for recipe in tiler.RECIPES.values():
         name = recipe.bitcell.NAME

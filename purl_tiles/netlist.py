@@ -65,7 +65,31 @@ BITCELL_6T = Topology(
     ),
 )
 
-TOPOLOGIES = {topology.name: topology for topology in (BITCELL_5T, BITCELL_6T)}
+
+
+def tied(topology, name, ties):
+    """A dummy of TOPOLOGY with the nets in TIES moved onto supplies and
+    dropped from its ports."""
+    def net(value):
+        return ties.get(value, value)
+    devices = tuple(
+        Transistor(d.name, net(d.drain), net(d.gate), net(d.source), d.bulk,
+                   d.drain_length, d.source_length)
+        for d in topology.devices)
+    ports = tuple(port for port in topology.ports if port not in ties)
+    return Topology(name=name, ports=ports, devices=devices)
+
+
+# Dummy rows hold their word lines at VSS. Dummy columns keep their word
+# lines live and tie their bit lines to the supply lines beside them in the
+# layout. Every dummy has Q on VSS, so that it holds a 0.
+DUMMY_ROW_5T = tied(BITCELL_5T, "dummy_row_5t", {"RWL": "VSS", "WWL": "VSS", "Q": "VSS"})
+DUMMY_COL_5T = tied(BITCELL_5T, "dummy_col_5t", {"BL": "VSS", "BLB": "VDD", "Q": "VSS"})
+DUMMY_ROW_6T = tied(BITCELL_6T, "dummy_row_6t", {"WL": "VSS", "Q": "VSS"})
+DUMMY_COL_6T = tied(BITCELL_6T, "dummy_col_6t", {"BL": "VSS", "BLB": "VSS", "Q": "VSS"})
+
+TOPOLOGIES = {topology.name: topology for topology in (
+    BITCELL_5T, BITCELL_6T, DUMMY_ROW_5T, DUMMY_COL_5T, DUMMY_ROW_6T, DUMMY_COL_6T)}
 
 
 # WRITER

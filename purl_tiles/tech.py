@@ -1,11 +1,7 @@
-"""SKY130 layers and the rule values that the drawing code uses.
-
-Values are in nanometres (one database unit of 1 nm). Each carries the rule
-name of the kit's Magic tech file (sky130A.tech, DRC style "full") or of its
-KLayout deck (sky130A_mr.drc) where the two agree.
-"""
-
+# Values in nanometres (one database unit of 1 nm). Each rule value carries
+# its rule name in the kit's Magic tech file (DRC style full) or KLayout deck.
 DBU_UM = 0.001
+GRID = 5                      # manufacturing grid, nm
 
 # LAYERS (GDS layer, datatype)
 NWELL = (64, 20)

@@ -3,7 +3,9 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_5t, bitcell_6t, strap_5t, strap_6t, tap_row, thin_cell
+from purl_tiles.cells import (bitcell_5t, bitcell_6t, dummy_col_5t, dummy_col_6t, dummy_row_5t,
+                              dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, strap_5t, strap_6t,
+                              tap_row, thin_cell)
 from purl_tiles.primitives import boundary, label
 
 # Nets of one bitcell instance in the order the array wires it. The array's
@@ -13,72 +15,155 @@ BITCELL_5T_PINS = ("BL", "BLB", "RWL", "WWL", "VDD", "VSS")
 BITCELL_6T_PINS = ("BL", "BLB", "WL", "VDD", "VSS")
 COLUMN_PINS = ("BL", "BLB")
 SUPPLY_PINS = ("VDD", "VSS")
+# Magic's latch-up rules (LU.2, LU.3): every diffusion within 15 um of a tap
+LATCHUP_REACH = 15000
+# Row and column labels of the dummies
+BOTTOM, TOP, LEFT, RIGHT = "b", "t", "l", "r"
 
 
 @dataclass(frozen=True)
-class Recipe:
-    name: str
-    rows: int
-    columns: int
-    tap_pitch: int        # bitcell rows between two tap rows, even
-    bitcell: object = bitcell_5t
-    strap: object = strap_5t
-    pins: tuple = BITCELL_5T_PINS
-
-    def __post_init__(self):
-        if not (2 <= self.rows <= 16 and 2 <= self.columns <= 16):
-            raise ValueError(f"{self.name}: rows and columns must lie from 2 to 16")
-        if self.tap_pitch < 2 or self.tap_pitch % 2:
-            raise ValueError(f"{self.name}: the tap pitch must be an even number of rows")
+class Leaves:
+    """The leaf cells of one bitcell's arrays."""
+    bitcell: object
+    strap: object
+    dummy_row: object
+    dummy_col: object
+    edge: object
+    pins: tuple
 
     @property
     def wordlines(self):
         return tuple(pin for pin in self.pins if pin not in COLUMN_PINS + SUPPLY_PINS)
 
+
+LEAVES_5T = Leaves(bitcell_5t, strap_5t, dummy_row_5t, dummy_col_5t, edge_5t, BITCELL_5T_PINS)
+LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, BITCELL_6T_PINS)
+
+
+@dataclass(frozen=True)
+class Recipe:
+    """An array of ROWS x COLUMNS bitcells with one dummy row and column on
+    each side, a tap row under the bottom dummy row, over the top one and
+    after every TAP_PITCH rows, edge cells on both sides and the guard ring."""
+    name: str
+    rows: int
+    columns: int
+    tap_pitch: int        # bitcell rows between two tap rows
+    leaves: Leaves = LEAVES_5T
+
+    def __post_init__(self):
+        if not (2 <= self.rows <= 16 and 2 <= self.columns <= 16):
+            raise ValueError(f"{self.name}: rows and columns must lie from 2 to 16")
+        if self.tap_pitch < 1:
+            raise ValueError(f"{self.name}: the tap pitch must be one row or more")
+
+    @property
+    def bitcell(self):
+        return self.leaves.bitcell
+
+    @property
+    def strap(self):
+        return self.leaves.strap
+
+    @property
+    def pins(self):
+        return self.leaves.pins
+
+    @property
+    def wordlines(self):
+        return self.leaves.wordlines
+
+    def row_labels(self):
+        """Bitcell rows from the bottom: the dummy rows b and t around 0 to rows - 1."""
+        return [BOTTOM, *range(self.rows), TOP]
+
+    def column_labels(self):
+        return [LEFT, *range(self.columns), RIGHT]
+
     def tap_rows(self):
-        """Row indices before which a tap row sits, and a last one after the array."""
-        return list(range(0, self.rows, self.tap_pitch)) + [self.rows]
+        """The rows under which a tap row sits, and None for the one over the top."""
+        return [BOTTOM, *range(self.tap_pitch, self.rows, self.tap_pitch), None]
+
+    def cell_kind(self, row, column):
+        if row in (BOTTOM, TOP):
+            return "dummy_row"
+        if column in (LEFT, RIGHT):
+            return "dummy_col"
+        return "bitcell"
 
 
-RECIPES = {
-    "array_2x2_5t": Recipe("array_2x2_5t", rows=2, columns=2, tap_pitch=2),
-    "array_2x2_6t": Recipe("array_2x2_6t", rows=2, columns=2, tap_pitch=2,
-                           bitcell=bitcell_6t, strap=strap_6t, pins=BITCELL_6T_PINS),
-}
+RECIPES = {recipe.name: recipe for recipe in (
+    Recipe("array_2x2_5t", rows=2, columns=2, tap_pitch=8),
+    Recipe("array_2x2_6t", rows=2, columns=2, tap_pitch=8, leaves=LEAVES_6T),
+    Recipe("array_16x2_5t", rows=16, columns=2, tap_pitch=8),
+    Recipe("array_8x8_5t", rows=8, columns=8, tap_pitch=8),
+    Recipe("array_8x8_6t", rows=8, columns=8, tap_pitch=8, leaves=LEAVES_6T),
+    Recipe("array_16x16_5t", rows=16, columns=16, tap_pitch=8),
+    Recipe("array_3x5_5t", rows=3, columns=5, tap_pitch=8),
+)}
 
 
 @dataclass(frozen=True)
 class Placement:
-    kind: str             # bitcell or strap
-    row: int              # bitcell row, or the row the tap row precedes
-    column: int
+    kind: str             # bitcell, dummy_row, dummy_col, strap, edge_side, edge_tap
+    row: object           # row label; for a tap row and its edges, the row above it
+    column: object        # column label; LEFT or RIGHT edge for an edge cell
     x: int                # lower left of the abutment box
     y: int
     mirror_x: bool        # mirrored about the vertical axis
     mirror_y: bool        # mirrored about the horizontal axis
 
 
-def floorplan(recipe, sizing):
-    """Placements and the array's abutment box (width, height)."""
+def _index(label, count):
+    """Position of a row or column label among COUNT live ones."""
+    return {BOTTOM: -1, LEFT: -1, TOP: count, RIGHT: count}.get(label, label)
+
+
+def latchup_distance(recipe, sizing):
+    """The farthest that a diffusion of a tap pitch's rows can lie from a tap
+    of the rows around them, in nm: half of the pitch and one dummy row, and
+    the way from a tap row's edge into its farther tap. Magic grows the taps
+    by squares, and each column has its own taps, so the rows set the reach."""
     cell = recipe.bitcell.geometry(sizing)
     strap = recipe.strap.geometry(sizing)
+    centres = (strap.y_ntap, strap.y_ptap)
+    to_tap = max(max(y, strap.height - y) for y in centres) - tap_row.TAP_HEIGHT // 2
+    return (recipe.tap_pitch + 1) * cell.height // 2 + to_tap
+
+
+def floorplan(recipe, sizing):
+    """Placements and the array's abutment box (width, height)."""
+    distance = latchup_distance(recipe, sizing)
+    if distance > LATCHUP_REACH:
+        raise ValueError(f"{recipe.name}: a tap pitch of {recipe.tap_pitch} rows leaves a "
+                         f"diffusion {distance} nm from a tap, over the latch-up reach of "
+                         f"{LATCHUP_REACH} nm")
+    cell = recipe.bitcell.geometry(sizing)
+    strap = recipe.strap.geometry(sizing)
+    columns = recipe.column_labels()
+    right = edge.WIDTH + len(columns) * cell.width
     taps = recipe.tap_rows()
     placements = []
-    y = 0
-    for row in range(recipe.rows + 1):
+
+    def row_of(kind, side_kind, row, y, mirror_y):
+        for column in columns:
+            x = edge.WIDTH + (_index(column, recipe.columns) + 1) * cell.width
+            placements.append(Placement(kind(column), row, column, x, y,
+                                        _index(column, recipe.columns) % 2 == 1, mirror_y))
+        placements.append(Placement(side_kind, row, LEFT, 0, y, False, mirror_y))
+        placements.append(Placement(side_kind, row, RIGHT, right, y, True, mirror_y))
+
+    y = edge.MARGIN
+    for row in recipe.row_labels() + [None]:
         if row in taps:
-            # A tap row faces its neighbours the way they face each other
-            for column in range(recipe.columns):
-                placements.append(Placement("strap", row, column, column * cell.width, y,
-                                            column % 2 == 1, row == recipe.rows))
+            row_of(lambda column: "strap", "edge_tap", row, y, row is None)
             y += strap.height
-        if row == recipe.rows:
+        if row is None:
             break
-        for column in range(recipe.columns):
-            placements.append(Placement("bitcell", row, column, column * cell.width, y,
-                                        column % 2 == 1, row % 2 == 1))
+        row_of(lambda column: recipe.cell_kind(row, column), "edge_side", row, y,
+               _index(row, recipe.rows) % 2 == 1)
         y += cell.height
-    return placements, (recipe.columns * cell.width, y)
+    return placements, (right + edge.WIDTH, y + edge.MARGIN)
 
 
 def _trans(placement, width, height):
@@ -91,20 +176,34 @@ def _trans(placement, width, height):
     return db.Trans(placement.x, placement.y)
 
 
-def draw(layout, recipe, sizing):
-    leaf = recipe.bitcell.draw(layout, sizing)
-    strap = recipe.strap.draw(layout, sizing)
-    cell_geometry = recipe.bitcell.geometry(sizing)
-    strap_geometry = recipe.strap.geometry(sizing)
+def draw_leaves(layout, leaves, sizing):
+    """Each of LEAVES drawn once into LAYOUT, by placement kind."""
+    side, tap = leaves.edge.draw(layout, sizing)
+    return {
+        "bitcell": leaves.bitcell.draw(layout, sizing),
+        "dummy_row": leaves.dummy_row.draw(layout, sizing),
+        "dummy_col": leaves.dummy_col.draw(layout, sizing),
+        "strap": leaves.strap.draw(layout, sizing),
+        "edge_side": side,
+        "edge_tap": tap,
+    }
+
+
+def draw(layout, recipe, sizing, placements=None):
+    """RECIPE drawn into LAYOUT; PLACEMENTS may replace the floorplan's own."""
+    cells = draw_leaves(layout, recipe.leaves, sizing)
+    planned, (width, height) = floorplan(recipe, sizing)
+    placements = planned if placements is None else placements
     top = layout.create_cell(recipe.name)
-    placements, (width, height) = floorplan(recipe, sizing)
     for placement in placements:
-        if placement.kind == "bitcell":
-            child, size = leaf, (cell_geometry.width, cell_geometry.height)
-        else:
-            child, size = strap, (strap_geometry.width, strap_geometry.height)
-        top.insert(db.CellInstArray(child.cell_index(), _trans(placement, *size)))
-    _label_ports(top, recipe, placements, cell_geometry, strap_geometry)
+        child = cells[placement.kind]
+        size = child.bbox_per_layer(layout.layer(*tech.BOUNDARY))
+        top.insert(db.CellInstArray(child.cell_index(),
+                                    _trans(placement, size.width(), size.height())))
+    ring = guard_ring.draw(layout, f"{recipe.name}_ring", width, height)
+    top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    _label_ports(top, recipe, placements, recipe.bitcell.geometry(sizing),
+                 recipe.strap.geometry(sizing))
     boundary(top, width, height)
     return top
 
@@ -113,6 +212,7 @@ def _label_ports(top, recipe, placements, cell, strap):
     line = thin_cell.MET1_LINE // 2
     wordline = thin_cell.MET2_LINE // 2
     rail = tap_row.RAIL // 2
+    x_edge = edge.RING_CENTRE
     for placement in placements:
         if placement.kind == "bitcell" and placement.row == 0:
             for name in ("BL", "BLB"):
@@ -120,16 +220,17 @@ def _label_ports(top, recipe, placements, cell, strap):
                 y = placement.y + cell.height // 2
                 label(top, tech.MET1, f"{name}[{placement.column}]", x, y,
                       (x - line, y - line, x + line, y + line))
-        if placement.kind == "bitcell" and placement.column == 0:
+        if placement.kind == "edge_side" and placement.column == LEFT \
+                and placement.row not in (BOTTOM, TOP):
             for name, y_local in cell.wordlines.items():
                 y = placement.y + _local_y(y_local, cell.height, placement.mirror_y)
-                x = cell.width // 2
-                label(top, tech.MET2, f"{name}[{placement.row}]", x, y,
-                      (x - wordline, y - wordline, x + wordline, y + wordline))
-        if placement.kind == "strap" and placement.row == 0 and placement.column == 0:
+                label(top, tech.MET2, f"{name}[{placement.row}]", x_edge, y,
+                      (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
+        if placement.kind == "edge_tap" and placement.row == BOTTOM \
+                and placement.column == LEFT:
             for name, y_local in (("VSS", strap.y_ptap), ("VDD", strap.y_ntap)):
                 y = placement.y + _local_y(y_local, strap.height, placement.mirror_y)
-                x = cell.width // 2
+                x = edge.WIDTH // 2
                 label(top, tech.MET2, name, x, y, (x - rail, y - rail, x + rail, y + rail))
 
 
@@ -141,22 +242,45 @@ def _local_y(y, height, mirrored):
     return height - y if mirrored else y
 
 
+def instance_name(row, column):
+    return f"Xr{row}c{column}"
+
+
 def spice(recipe, sizing, sizing_name, leaf_ports=None):
-    """The array's netlist: the leaf subcircuit, then the array that places it
-    by position. leaf_ports may reorder the leaf's .subckt line."""
-    topology = netlist.TOPOLOGIES[recipe.bitcell.NAME]
+    """The array's netlist: the leaf subcircuits, then the array that places
+    them by position. leaf_ports may reorder the bitcell's .subckt line."""
+    leaves = recipe.leaves
+    topology = netlist.TOPOLOGIES[leaves.bitcell.NAME]
+    dummy_row = leaves.dummy_row.TOPOLOGY
+    dummy_col = leaves.dummy_col.TOPOLOGY
     ports = array_ports(recipe)
     lines = [f"* {recipe.name}: written by purl_tiles.tiler from its recipe, the "
-             f"{topology.name} topology table and {sizing_name}",
+             f"{topology.name}, {dummy_row.name} and {dummy_col.name} topology tables "
+             f"and {sizing_name}",
              netlist.subckt(topology, sizing, leaf_ports).rstrip("\n"),
              "",
+             netlist.subckt(dummy_row, sizing).rstrip("\n"),
+             "",
+             netlist.subckt(dummy_col, sizing).rstrip("\n"),
+             "",
              f".subckt {recipe.name} {' '.join(ports)}"]
-    for row in range(recipe.rows):
-        for column in range(recipe.columns):
-            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "VDD": "VDD", "VSS": "VSS"}
+    ties = {line: "VSS" if supply.startswith("VSS") else "VDD"
+            for line, supply in leaves.dummy_col.TIES.items()}
+    for row in recipe.row_labels():
+        for column in recipe.column_labels():
+            nets = {"VDD": "VDD", "VSS": "VSS"}
+            if column in (LEFT, RIGHT):
+                nets.update(ties)
+            else:
+                nets.update({"BL": f"BL[{column}]", "BLB": f"BLB[{column}]"})
             nets.update({name: f"{name}[{row}]" for name in recipe.wordlines})
-            wired = " ".join(nets[pin] for pin in recipe.pins)
-            lines.append(f"Xr{row}c{column} {wired} {topology.name}")
+            kind = recipe.cell_kind(row, column)
+            if kind == "bitcell":
+                wired, model = [nets[pin] for pin in recipe.pins], topology.name
+            else:
+                tied = dummy_row if kind == "dummy_row" else dummy_col
+                wired, model = [nets[pin] for pin in tied.ports], tied.name
+            lines.append(f"{instance_name(row, column)} {' '.join(wired)} {model}")
     lines.append(f".ends {recipe.name}")
     return "\n".join(lines) + "\n"
 

@@ -1,13 +1,3 @@
-"""Shared fixture: the extracted array_2x2_5t of a sizing, made in a copy.
-
-The extracted netlist is never committed. extracted(changes) copies the
-project's sources into a temporary folder, writes CHANGES ({device: {field:
-value}}) into the copy's sizing file, builds the views there and runs the
-project's extraction (`signoff run signoff/sram.toml --only pex`), then
-returns the extracted netlist of array_2x2_5t. A missing tool or a failed
-step fails the test.
-"""
-
 import pytest
 
 from purl_tiles.benches import sweep
@@ -15,6 +5,9 @@ from purl_tiles.benches import sweep
 
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
+    """extracted(**changes): the extracted array_2x2_5t of the shipped sizing
+    with CHANGES ({device: {field: value}}), built and extracted in a copy of
+    the sources. A missing tool or a failed step fails the test."""
     made = {}
 
     def extract(**changes):

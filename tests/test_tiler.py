@@ -4,6 +4,8 @@ import klayout.db as db
 import pytest
 
 from purl_tiles import netlist, sizing, tech, tiler
+from purl_tiles.cells import edge
+from purl_tiles.primitives import guard_ring
 
 ROOT = Path(__file__).resolve().parents[1]
 RECIPE = tiler.RECIPES["array_2x2_5t"]
@@ -83,83 +85,180 @@ def reaches(text, top, net):
 
 def test_bl_reaches_m2_drains(sized):
     text = tiler.spice(RECIPE, sized, "sizing/bitcell_5t.toml")
-    assert reaches(text, RECIPE.name, "BL[0]") == {("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain")}
+    assert reaches(text, RECIPE.name, "BL[0]") == {
+        ("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain"),
+        ("Xrbc0/XM2", "drain"), ("Xrtc0/XM2", "drain")}
 
 
 def test_swapped_leaf_ports_move_bl_to_m4(sized):
     ports = ("BLB", "BL", "RWL", "WWL", "VDD", "VSS")
     text = tiler.spice(RECIPE, sized, "sizing/bitcell_5t.toml", leaf_ports=ports)
-    assert reaches(text, RECIPE.name, "BL[0]") == {("Xr0c0/XM4", "drain"), ("Xr1c0/XM4", "drain")}
+    assert {("Xr0c0/XM4", "drain"), ("Xr1c0/XM4", "drain")} <= reaches(text, RECIPE.name, "BL[0]")
+    assert not {("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain")} & reaches(text, RECIPE.name,
+                                                                             "BL[0]")
 
 
 def test_6t_bit_lines_reach_both_access_devices_and_wl_both_gates():
     recipe = tiler.RECIPES["array_2x2_6t"]
     text = tiler.spice(recipe, read_sizing(recipe), "sizing/bitcell_6t.toml")
-    assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain")}
+    dummies = {(f"Xr{row}c1/XM{device}", "drain") for row in "bt" for device in (2, 4)}
+    assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain"),
+                                                   *[d for d in dummies if "XM2" in d[0]]}
     assert reaches(text, recipe.name, "BLB[1]") == {("Xr0c1/XM4", "drain"),
-                                                     ("Xr1c1/XM4", "drain")}
-    assert reaches(text, recipe.name, "WL[1]") == {("Xr1c0/XM2", "gate"), ("Xr1c0/XM4", "gate"),
-                                                   ("Xr1c1/XM2", "gate"), ("Xr1c1/XM4", "gate")}
+                                                    ("Xr1c1/XM4", "drain"),
+                                                    *[d for d in dummies if "XM4" in d[0]]}
+    assert reaches(text, recipe.name, "WL[1]") == {
+        (f"Xr1c{column}/XM{device}", "gate") for column in ("l", 0, 1, "r") for device in (2, 4)}
     assert tiler.array_ports(recipe) == ["BL[0]", "BL[1]", "BLB[0]", "BLB[1]", "WL[0]", "WL[1]",
                                          "VDD", "VSS"]
+
+
+@pytest.mark.parametrize("name", sorted(tiler.RECIPES))
+def test_dummy_columns_keep_off_the_bit_lines(name):
+    recipe = tiler.RECIPES[name]
+    text = tiler.spice(recipe, read_sizing(recipe), "test")
+    for column in range(recipe.columns):
+        for line in ("BL", "BLB"):
+            reached = {instance.split("/")[0] for instance, _ in
+                       reaches(text, recipe.name, f"{line}[{column}]")}
+            assert not {name for name in reached if name.endswith(("cl", "cr"))}
+            assert reached == {f"Xr{row}c{column}" for row in recipe.row_labels()}
+
+
+@pytest.mark.parametrize("name", sorted(tiler.RECIPES))
+def test_dummy_rows_hold_their_word_gates_on_vss(name):
+    recipe = tiler.RECIPES[name]
+    text = tiler.spice(recipe, read_sizing(recipe), "test")
+    on_vss = reaches(text, recipe.name, "VSS")
+    for row in ("b", "t"):
+        for column in recipe.column_labels():
+            for device in (2, 4):
+                assert (f"Xr{row}c{column}/XM{device}", "gate") in on_vss
+    # the live word lines reach no dummy row
+    for word in recipe.wordlines:
+        for row in range(recipe.rows):
+            reached = reaches(text, recipe.name, f"{word}[{row}]")
+            assert {instance.split("/")[0] for instance, _ in reached} == {
+                f"Xr{row}c{column}" for column in recipe.column_labels()}
 
 
 # GEOMETRY
 def test_leaf_geometry_matches_boundary(tiled):
     recipe, sized, drawn = tiled
     geometry = recipe.bitcell.geometry(sized)
-    assert boundary_box(drawn, recipe.bitcell.NAME) == db.Box(0, 0, geometry.width,
-                                                              geometry.height)
+    for leaf in (recipe.bitcell, recipe.leaves.dummy_row, recipe.leaves.dummy_col):
+        assert boundary_box(drawn, leaf.NAME) == db.Box(0, 0, geometry.width, geometry.height)
 
 
-def test_array_size_matches_leaves(tiled):
-    recipe, sized, drawn = tiled
-    cell = boundary_box(drawn, recipe.bitcell.NAME)
-    strap = boundary_box(drawn, recipe.strap.NAME)
-    width = recipe.columns * cell.width()
-    height = recipe.rows * cell.height() + 2 * strap.height()
+# Hand counts: columns and rows with their dummies, tap rows at a pitch of 8
+@pytest.mark.parametrize("name, columns, rows, taps", [
+    ("array_3x5_5t", 7, 5, 2),
+    ("array_16x16_5t", 18, 18, 3),
+    ("array_2x2_6t", 4, 4, 2),
+])
+def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
+    recipe = tiler.RECIPES[name]
+    sized = read_sizing(recipe)
+    layout = db.Layout()
+    layout.dbu = tech.DBU_UM
+    tiler.draw(layout, recipe, sized)
+    cell = boundary_box(layout, recipe.bitcell.NAME)
+    strap = boundary_box(layout, recipe.strap.NAME)
+    side = boundary_box(layout, recipe.leaves.edge.SIDE)
+    ring = layout.cell(f"{name}_ring").bbox_per_layer(layout.layer(*tech.TAP))
 
-    _, size = tiler.floorplan(recipe, sized)
-    assert size == (width, height)
-    assert boundary_box(drawn, recipe.name) == db.Box(0, 0, width, height)
-    top = drawn.cell(recipe.name)
-    assert top.bbox_per_layer(drawn.layer(*tech.BOUNDARY)) == db.Box(0, 0, width, height)
+    # Edge columns on both sides; above and below, the ring's tap and its gap
+    # to the outer tap rows
+    margin = ring.bottom + guard_ring.RING_TAP + edge.END_GAP
+    width = 2 * side.width() + columns * cell.width()
+    height = 2 * margin + rows * cell.height() + taps * strap.height()
+    assert boundary_box(layout, name) == db.Box(0, 0, width, height)
+    assert tiler.floorplan(recipe, sized)[1] == (width, height)
+    assert ring == db.Box(tech.IMPLANT_ENCLOSURE, tech.IMPLANT_ENCLOSURE,
+                          width - tech.IMPLANT_ENCLOSURE, height - tech.IMPLANT_ENCLOSURE)
+
+
+def test_3x5_and_16x16_in_nanometres():
+    # 5.070 x 0.960 um bitcells, 1.620 um tap rows, 0.695 um edges, 0.505 um margins
+    sized = read_sizing(RECIPE)
+    assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
+        2 * 695 + 7 * 5070, 2 * 505 + 5 * 960 + 2 * 1620)
+    assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
+        2 * 695 + 18 * 5070, 2 * 505 + 18 * 960 + 3 * 1620)
 
 
 def test_placements_tile_array(tiled):
     recipe, sized, drawn = tiled
-    boxes = {"bitcell": boundary_box(drawn, recipe.bitcell.NAME),
-             "strap": boundary_box(drawn, recipe.strap.NAME)}
+    names = {"bitcell": recipe.bitcell.NAME, "dummy_row": recipe.leaves.dummy_row.NAME,
+             "dummy_col": recipe.leaves.dummy_col.NAME, "strap": recipe.strap.NAME,
+             "edge_side": recipe.leaves.edge.SIDE, "edge_tap": recipe.leaves.edge.TAP}
+    boxes = {kind: boundary_box(drawn, name) for kind, name in names.items()}
     placements, (width, height) = tiler.floorplan(recipe, sized)
 
-    # floorplan against the leaf boundaries
-    for column in range(recipe.columns):
-        y = 0
-        stacked = sorted((p for p in placements if p.column == column), key=lambda p: p.y)
+    # every column, bottom to top, from the lower margin to the upper one
+    for column in ["l", *range(recipe.columns), "r"]:
+        stacked = sorted((p for p in placements if p.column == column
+                          and not p.kind.startswith("edge")), key=lambda p: p.y)
+        y = edge.MARGIN
         for placement in stacked:
-            assert (placement.x, placement.y) == (column * boxes["bitcell"].width(), y)
+            assert placement.y == y
             y += boxes[placement.kind].height()
-        assert y == height
+        assert y == height - edge.MARGIN
 
-    # drawn instances against the floorplan
+    # drawn instances against the floorplan, the ring aside
     layer = drawn.layer(*tech.BOUNDARY)
     placed = [instance.cell.bbox_per_layer(layer).transformed(instance.trans)
-              for instance in drawn.cell(recipe.name).each_inst()]
+              for instance in drawn.cell(recipe.name).each_inst()
+              if not instance.cell.name.endswith("_ring")]
     planned = [db.Box(p.x, p.y, p.x + boxes[p.kind].width(), p.y + boxes[p.kind].height())
                for p in placements]
     assert sorted(map(corners, placed)) == sorted(map(corners, planned))
 
-    # no gaps, no overlaps
-    outline = db.Region(db.Box(0, 0, width, height))
-    assert sum(tile.area() for tile in placed) == width * height
-    assert (db.Region(placed) ^ outline).is_empty()
+    # no gaps, no overlaps between the margins
+    core = db.Region(db.Box(0, edge.MARGIN, width, height - edge.MARGIN))
+    assert sum(tile.area() for tile in placed) == core.area()
+    assert (db.Region(placed) ^ core).is_empty()
+
+
+def test_dummies_sit_where_the_recipe_names_them():
+    recipe = tiler.RECIPES["array_3x5_5t"]
+    placements, _ = tiler.floorplan(recipe, read_sizing(recipe))
+    kinds = {(p.row, p.column): p.kind for p in placements
+             if p.kind in ("bitcell", "dummy_row", "dummy_col")}
+    assert {place for place, kind in kinds.items() if kind == "dummy_row"} == {
+        (row, column) for row in "bt" for column in ["l", 0, 1, 2, 3, 4, "r"]}
+    assert {place for place, kind in kinds.items() if kind == "dummy_col"} == {
+        (row, column) for row in range(3) for column in "lr"}
+    assert len(kinds) == 5 * 7
+
+
+def test_tap_rows_at_the_pitch():
+    recipe = tiler.RECIPES["array_16x16_5t"]
+    placements, _ = tiler.floorplan(recipe, read_sizing(recipe))
+    rows = sorted({(p.y, p.row) for p in placements if p.kind == "strap"})
+    assert [row for _, row in rows] == ["b", 8, None]
 
 
 # RECIPE CHECKS
-@pytest.mark.parametrize("pitch", [1, 3, 5])
-def test_odd_tap_pitch_rejected(pitch):
+# A pitch of P rows leaves P + 1 rows (one a dummy) between two tap rows.
+# With 0.960 um rows and 0.955 um from a tap row's edge into its farther
+# tap, 29 rows reach 14.875 um and 30 rows 15.355 um.
+@pytest.mark.parametrize("pitch, fits", [(28, True), (29, False), (27, True)])
+def test_tap_pitch_against_the_latchup_reach(pitch, fits):
+    recipe = tiler.Recipe("reach", rows=16, columns=2, tap_pitch=pitch)
+    sized = read_sizing(recipe)
+    assert tiler.latchup_distance(recipe, sized) == 29 * 480 + 955 + (pitch - 28) * 480
+    if fits:
+        tiler.floorplan(recipe, sized)
+    else:
+        with pytest.raises(ValueError, match="latch-up reach"):
+            tiler.floorplan(recipe, sized)
+
+
+@pytest.mark.parametrize("pitch", [0, -2])
+def test_tap_pitch_under_one_row_rejected(pitch):
     with pytest.raises(ValueError, match="tap pitch"):
-        tiler.Recipe("odd", rows=4, columns=4, tap_pitch=pitch)
+        tiler.Recipe("none", rows=4, columns=4, tap_pitch=pitch)
 
 
 @pytest.mark.parametrize("rows, columns", [(1, 2), (2, 1), (17, 2), (2, 17), (0, 0)])

@@ -25,6 +25,11 @@ DUTY_BISECTIONS = 30     # half-select: halvings of the BLB duty bracket
 RETENTION_STEPS = 100    # retention check: continuation steps from the end state
 ROTATED_POINTS = 4001    # butterfly: points on the rotated axis
 DEADBAND_V = 1e-5        # butterfly: distances this small count as touching
+# Largest time steps. The read pulse is 10 us of settled cell between two
+# edges, and the solver keeps its own small steps at the edges, where the
+# figures are made.
+READ_STEP_NS = 5.0
+WRITE_STEP_NS = 0.2
 
 
 class BenchError(RuntimeError):
@@ -321,7 +326,7 @@ class Bench:
         rwl = _pwl([(0, 0), (start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)])
         self._deck(f"read disturb, state {stored}", self.read_sources(rwl), self.closed(),
                    self.state(stored))
-        self.ng.command(f"tran 1n {end}n")
+        self.ng.command(f"tran 1n {end}n 0 {READ_STEP_NS}n")
         q, qb = self.ng.vector("q"), self.ng.vector("qb")
         bump = 1000 * (max(q) - q[0])
         return self.held(stored, q[-1], qb[-1], self._others_end()), bump
@@ -354,7 +359,7 @@ class Bench:
             word, read_word)
         sources["pch"] = _pwl([(0, 1), (t_read, 1), (t_read + 0.01, 0)])
         self._deck(f"write {value}", sources, self.closed(), self.state(1 - value))
-        self.ng.command(f"tran 0.05n {t_end}n")
+        self.ng.command(f"tran 0.05n {t_end}n 0 {WRITE_STEP_NS}n")
         times = [1e9 * t for t in self.ng.vector("time")]
         q, qb = self.ng.vector("q"), self.ng.vector("qb")
         window = t_end - t_wl_mid

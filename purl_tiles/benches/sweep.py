@@ -1,17 +1,3 @@
-"""Sizing sweep: bitcell figures of one sizing over fixed mismatch seeds.
-
-    python3 -m purl_tiles.benches.sweep --set M5.w=1.2 --set M5.l=0.22 \\
-        --seeds 40 snm1@fs write0@ss
-
-The project's sources are copied into build/sweep/TAG, the sizing changes
-are written into the copy, the views are built and extracted there
-(`signoff run signoff/sram.toml --only pex`), and each FIGURE@CORNER is
-measured by the bitcell bench on the extracted array_2x2_5t without mismatch
-(seed 0) and in samples 1 to SEEDS. One ngspice process, with one thread and
-its own folder, runs each sample. Any failed build, extraction or sample
-fails the sweep; nothing is skipped.
-"""
-
 import argparse
 import io
 import math
@@ -190,7 +176,22 @@ def summary(values, bound=None):
 
 
 def main(argv=None, out=sys.stdout):
-    parser = argparse.ArgumentParser(prog="python3 -m purl_tiles.benches.sweep")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m purl_tiles.benches.sweep",
+        formatter_class=argparse.RawDescriptionHelpFormatter,
+        description="""Bitcell figures of a changed sizing over fixed mismatch seeds.
+
+The project's sources are copied into build/sweep/TAG, the sizing changes
+are written into the copy, the views are built and extracted there
+(signoff run signoff/sram.toml --only pex), and each FIGURE@CORNER is
+measured by the bitcell bench on the extracted array_2x2_5t without mismatch
+(seed 0) and in samples 1 to SEEDS. One ngspice process, with one thread and
+its own folder, runs each sample. Any failed build, extraction or sample
+fails the sweep; nothing is skipped.
+
+example:
+  python3 -m purl_tiles.benches.sweep --set M5.w=1.2 --set M5.l=0.22 \\
+      --seeds 40 snm1@fs write0@ss""")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.FIELD=VALUE")
     parser.add_argument("--seeds", type=int, default=40)
     parser.add_argument("--jobs", type=int, default=os.cpu_count())

@@ -24,6 +24,7 @@ class Geometry:
     y_band: int           # boundary between the nsdm band below and the psdm band above
     ptaps: tuple          # (x from, x to, VSS line) of each P+ tap
     ntap: tuple           # x from, x to
+    edge_zone: int = EDGE_ZONE
 
 
 def geometry(cell):
@@ -35,9 +36,12 @@ def geometry(cell):
     y_ptap = y_band + BAND // 2
     nwell_left, nwell_right = cell.nwell
     ptaps = [(cell.x_nleft, nwell_left - tech.PTAP_NWELL_SPACE, "VSS")]
-    if "VSS_R" in cell.met1:
-        ptaps.append((nwell_right + tech.PTAP_NWELL_SPACE, cell.x_nright + cell.w_nright,
-                      "VSS_R"))
+    # Every n column gets a P+ tap, so that the tap rows reach each p channel
+    # between the wells. Without a VSS line over the right one, its li runs
+    # under the BLB line to a via stack on the cell edge, shared with the
+    # mirrored neighbour.
+    right = (nwell_right + tech.PTAP_NWELL_SPACE, cell.x_nright + cell.w_nright)
+    ptaps.append((*right, "VSS_R" if "VSS_R" in cell.met1 else None))
     ntap = (nwell_left + tech.NWELL_NTAP_ENCLOSURE, nwell_right - tech.NWELL_NTAP_ENCLOSURE)
     return Geometry(cell.width, height, y_ntap, y_ptap, y_band, tuple(ptaps), ntap)
 
@@ -52,7 +56,14 @@ def draw(layout, name, cell_geometry):
 
     # TAPS: P+ to the substrate beside the n columns, N+ across the n-well strip
     for x1, x2, line in g.ptaps:
-        x_ptap = (x1 + x2) // 2
+        x_ptap = (x1 + x2) // 2 // tech.GRID * tech.GRID
+        if line is None:
+            tap(cell, x1, g.y_ptap - half, x2, g.y_ptap + half, [(x_ptap, g.y_ptap)], "p")
+            box(cell, tech.LI, x_ptap - reach, g.y_ptap - HALF_LICON, W + reach,
+                g.y_ptap + HALF_LICON)
+            mcon(cell, W, g.y_ptap, vertical=False)
+            via1(cell, W, g.y_ptap, vertical=False, met2=False)
+            continue
         tap(cell, x1, g.y_ptap - half, x2, g.y_ptap + half, [(x_ptap, g.y_ptap)], "p")
         x_line = lines[line]
         box(cell, tech.LI, min(x_ptap - reach, x_line - HALF_LICON), g.y_ptap - HALF_LICON,

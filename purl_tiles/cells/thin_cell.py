@@ -300,10 +300,39 @@ def draw(cell, g, columns):
         box(cell, tech.NPC, x - npc, 0, x + npc, H)
 
 
-def new_cell(layout, name, columns, wordlines):
-    """The thin cell NAME drawn in LAYOUT, with its boundary."""
+def tie_q(cell, g):
+    """Dummy: the Q li drops onto the VSS line that crosses it, so that every
+    dummy stores 0 (QB high) and loads its lines the same way."""
+    mcon(cell, g.met1["VSS"], g.y_q, plate=False)
+
+
+def tie_wordlines(cell, g):
+    """Dummy row: every met2 word line drops to the VSS line."""
+    for y in g.wordlines.values():
+        via1(cell, g.met1["VSS"], y, vertical=False)
+
+
+def tie_lines(cell, g, ties):
+    """Dummy column: each bit line joins its neighbouring supply line over
+    the cell's full height, so that no access drain reaches a live bit line."""
+    half_line = MET1_LINE // 2
+    for line, supply in ties.items():
+        low, high = sorted((g.met1[line], g.met1[supply]))
+        box(cell, tech.MET1, low - half_line, 0, high + half_line, g.height)
+
+
+def new_cell(layout, name, columns, wordlines, ties=None, tied_wordlines=False):
+    """The thin cell NAME drawn in LAYOUT, with its boundary. TIES joins bit
+    lines to supply lines (a dummy column); TIED_WORDLINES puts the word lines
+    on VSS (a dummy row). Either makes a dummy, whose Q is tied to VSS."""
     g = geometry(columns, wordlines)
     cell = layout.create_cell(name)
     draw(cell, g, columns)
+    if ties:
+        tie_lines(cell, g, ties)
+    if tied_wordlines:
+        tie_wordlines(cell, g)
+    if ties or tied_wordlines:
+        tie_q(cell, g)
     boundary(cell, g.width, g.height)
     return cell
