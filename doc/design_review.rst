@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, bitcell_6t, their tap rows and array_2x2_5t and array_2x2_6t are built, signoff passes DRC, LVS and extraction (pex) of both arrays, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted arrays (Bitcell sizing, sections Attempts and The 6T peer, give the runs).
+At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery is not built yet.
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -24,7 +24,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A single dummy cell with its word lines tied to VSS, placed in a dummy column, shorts every live RWL and WWL to VSS.
      - serious
      - Dummy rows tie their word lines to VSS. Dummy columns pass them through live and keep the access drains off the bit lines. The tap rule checks which variant sits where.
-     - Open. The dummy cells, LVS of every array that holds them, and a tap rule test with the wrong variant placed. array_2x2_5t has no dummies yet.
+     - LVS of the seven arrays, which all hold dummy rows and columns (design note Arrays), the array netlist tests, which find no dummy access drain on a live bit line and every dummy-row word gate on VSS, and the tap rule's tests, in which a row dummy placed in a dummy column and a column dummy placed in a dummy row are each found by place.
    * - R3
      - The planted single-width M4 fault is refused by the sizing check, so it never builds, and when built it is caught only with a short M5.
      - serious
@@ -118,8 +118,8 @@ An entry marked open names the part that will cover the case once that part is b
    * - m11
      - A lone leaf cell without taps fails Magic's nwell.4, LU.2 and LU.3.
      - minor
-     - Leaf cells are DRC-checked only inside the arrays, in all four orientations. array_2x2_5t places bitcell_5t in R0, MX, MY and R180.
-     - DRC of array_2x2_5t and array_2x2_6t, and the note in the README.
+     - Leaf cells are DRC-checked only inside the arrays, in all four orientations. Every array places its bitcells and dummies in R0, MX, MY and R180, its tap rows both ways up, and its edge cells on both sides.
+     - DRC of the seven arrays, and the note in the README.
    * - m12
      - At 0.6 V and fs a written 0 returns to 1, and BL moves only 25 to 44 mV in 20 ns.
      - minor

@@ -1,0 +1,193 @@
+Arrays
+======
+
+The tiler (``purl_tiles/tiler.py``) builds every array from a recipe. A recipe names the shape (2 to 16 rows and columns), the tap pitch and the leaf cells of one bitcell. From the bottom up, an array holds a tap row, a dummy row, the bitcell rows with a tap row after every tap pitch, a dummy row and a tap row. Each row has a dummy column on both sides, and edge cells close the rows on the left and right. A P+ guard ring to VSS runs around the whole array. Rows alternate in mirroring from the bottom dummy row up, and columns from the left dummy column, so that neighbours share the contacts on their common edge.
+
+Dummies
+-------
+
+The dummies are the bitcell drawn by the same geometry code, with metal ties added, so they abut the bitcell exactly and look the same to lithography.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - where it sits
+     - ties
+   * - dummy_row_5t, dummy_row_6t
+     - the bottom and top rows, corners included
+     - Each word line drops to the VSS line through a via1. Q drops to VSS through an mcon.
+   * - dummy_col_5t, dummy_col_6t
+     - the left and right columns of the bitcell rows
+     - The word lines pass through live. The BL line joins the VSS line beside it. The BLB line joins VDD_R in the 5T and VSS_R in the 6T. Q drops to VSS.
+
+A dummy row thus loads every live BL and BLB with two access drains, one at each end of the column, and a dummy column loads every live word line with one more set of access gates at each end. No dummy access drain reaches a live bit line, and no dummy row touches a live word line (design review R2). The corners belong to the dummy rows, whose word lines are not live.
+
+Q is tied to VSS in every dummy, so each dummy holds a 0 and its QB sits at VDD. A dummy with a free state gave the bitcell bench twelve more bistable cells with no known state. ngspice then failed to find the operating point from the nodesets and fell back to source stepping, which lost the addressed cell's stored 0. A dummy that stores 0 is also the worst case for a read of a 1, because its access device leaks BL towards VSS.
+
+Tap rows
+--------
+
+A tap row (strap_5t, strap_6t) carries an N+ tap across each n well and a P+ tap beside each n column, with the VDD and VSS rails on met2. In the 6T the right P+ tap sits under the VSS_R line. The 5T has no VSS line on its right, so the right P+ tap reaches the VSS rail through li under the BLB line and a via stack on the cell edge, shared with the mirrored neighbour. Each p channel between two n wells thus has its own taps in every tap row. Magic's latch-up reach cannot cross an n well, which its rules grow through in steps narrower than a well, so without these taps the M4 columns of the 5T were tapped only from the ends of the array.
+
+Magic grows the taps by squares, and each column has its own taps, so the reach that counts is the vertical one. With the tap pitch P, P + 1 bitcell rows (one a dummy) lie between two tap rows, and a diffusion in the middle of them lies (P + 1) x 0.480 um from the nearer tap row's edge. The farther tap of a tap row lies 0.955 um inside its edge. The recipe refuses a pitch whose reach exceeds 15 um, so 28 rows is the largest pitch (14.875 um) and 29 rows is refused (15.355 um). Every shipped recipe uses a pitch of 8.
+
+Edges and guard ring
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - contents
+     - size
+   * - edge_side_5t, edge_side_6t
+     - beside each bitcell row, the met2 word lines carried over the guard ring to the array's edge, where they are labelled
+     - 0.695 um wide
+   * - edge_tap_5t, edge_tap_6t
+     - beside each tap row, the VDD and VSS rails carried to the edge, a via1 and a met1 bar from the VSS rail onto the ring, and the row's psdm band joined to the ring's
+     - 0.695 um wide
+   * - guard ring
+     - a P+ tap 0.25 um wide with licons, li, mcons and met1 all the way round, in psdm 0.125 um past the tap on both sides
+     - drawn for any size, as the cell ARRAY_ring
+   * - margin
+     - between the outer tap rows and the ring's top and bottom sides
+     - 0.505 um
+
+The side edges are set by the word-line pads, which hang over the core's edge. The pad's licon keeps licon.9 (0.11 um to psdm) to the ring's implant, so the ring's tap starts 0.320 um from the core. The top and bottom are set by difftap.11 from the outer tap rows' n wells and met1.2 from the ends of the met1 lines, 0.130 um. The corners of the ring lie beside the outer tap rows, whose edge_tap cells close the corners of the core. The n wells end at the outer edge of the outer tap rows, where the ring keeps its spacing from them.
+
+The tap rule
+------------
+
+R-C extraction cannot see a lost tap row, a dummy of the wrong kind or a missing side of the guard ring, and Magic's latch-up rules see a lost tap row only when a diffusion then lies more than 15 um from a tap. A 16-row array without its middle tap row still has every diffusion within 9.6 um of a tap. The tap rule (``purl_tiles/rules/tap.py``) therefore compares each array's GDS with its recipe.
+
+The rule takes what belongs where from the recipe alone (row and column labels, tap rows and the cell kind of each place), never from the tiler's floorplan, so a fault in the drawing code cannot change what the rule expects. It groups the array's instances into rows by their boundary boxes and lines the rows up with the recipe's from the bottom, at the least count of differing cells. A lost tap row thus gives one finding even though every row above it has moved down. Each of the ring's four sides must be covered by tap, carry licons no more than one licon pitch apart, and be on the net labelled VSS (KLayout's LayoutToNetlist from tap up to met2).
+
+signoff runs the rule as the bench ``taps`` over the seven arrays (no corners, because it reads layout only), and the row ``tap_rule`` holds the count of findings at 0. The fault ``tap_row_missing`` leaves out the tap row under row 8 of array_16x16_5t in a copy of the tiler, and must fail that row.
+
+Sizes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - W x H (um)
+     - area (um2)
+     - area per bit (um2)
+     - tap rows
+   * - array_2x2_5t
+     - 21.670 x 8.090
+     - 175.31
+     - 43.83
+     - 2
+   * - array_2x2_6t
+     - 17.030 x 8.090
+     - 137.77
+     - 34.44
+     - 2
+   * - array_16x2_5t
+     - 21.670 x 23.150
+     - 501.66
+     - 15.68
+     - 3
+   * - array_8x8_5t
+     - 52.090 x 13.850
+     - 721.45
+     - 11.27
+     - 2
+   * - array_8x8_6t
+     - 40.490 x 13.850
+     - 560.79
+     - 8.76
+     - 2
+   * - array_16x16_5t
+     - 92.650 x 23.150
+     - 2144.85
+     - 8.38
+     - 3
+   * - array_3x5_5t
+     - 36.880 x 9.050
+     - 333.76
+     - 22.25
+     - 2
+
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). With dummies, tap rows, edges and ring a bit costs 43.83 um2 in a 2x2 and 8.38 um2 in a 16x16, against the bitcell's own 4.867 um2.
+
+Bitcell rows on the new 2x2 arrays
+----------------------------------
+
+The bitcell bench now measures the addressed cell with a dummy row at each end of its column and a dummy column at each end of its row. The worst figure of each row before (the arrays without dummies, commit 7597cba) and after (commit acbf778) is given below. At the same commit the bench's read and write transients took larger largest steps (5 ns in the 10 us read pulse and 0.2 ns in the write, where the solver still takes its own small steps at the edges), which cut the CPU time of a Monte Carlo run on the new arrays from 21.5 s to 15.2 s. Ten of the 15.2 s are the sixteen loads of the deck, one for each analysis, each of which expands the kit's binned models for every device of the array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - before
+     - after
+   * - hold_snm0
+     - 298.86 mV (fs)
+     - 298.86 mV (fs)
+   * - hold_snm1
+     - 125.70 mV (fs)
+     - 125.70 mV (fs)
+   * - hold_snm0_mc (sigma/mean)
+     - 0.0656 (fs)
+     - 0.0770 (fs)
+   * - hold_snm0_mc_mean
+     - 294.09 mV (fs)
+     - 298.79 mV (fs)
+   * - hold_snm1_mc (sigma/mean)
+     - 0.0967 (fs)
+     - 0.1092 (fs)
+   * - hold_snm1_mc_mean
+     - 126.34 mV (fs)
+     - 123.74 mV (fs)
+   * - snm_crosscheck
+     - 0.0134 mV (sf)
+     - 0.0134 mV (sf)
+   * - read_held0
+     - 799.96 mV (sf, sample 14)
+     - 799.97 mV (sf, sample 30)
+   * - read_held1
+     - 793.00 mV (fs, sample 32)
+     - 793.93 mV (fs, sample 28)
+   * - write_t0
+     - 23.92 ns (fs, sample 15)
+     - 12.32 ns (fs, sample 13)
+   * - write_t1
+     - 0.538 ns (fs, sample 32)
+     - 0.541 ns (fs, sample 35)
+   * - halfselect_held1
+     - 793.00 mV (fs, sample 32)
+     - 793.93 mV (fs, sample 28)
+   * - halfselect_duty
+     - 0.9634 (fs, sample 32)
+     - 0.9609 (fs, sample 10)
+   * - peer_write0 (stretch)
+     - 11.82 ns (fs)
+     - 11.90 ns (fs)
+   * - leak_hold1_vs_6t, mean (stretch)
+     - 1.888 (ss)
+     - 2.272 (ss)
+
+The nominal hold figures do not move, because the dummies hold fixed states and draw nothing from the addressed cell's nodes at DC. The Monte Carlo figures are a new draw. The kit draws mismatch for each device instance as the netlist loads, so the same seed gives the addressed cell other values once the dummies stand in the netlist, and the worst samples change. The peer's write at fs is 0.08 ns slower, from the two dummy access drains on each bit line. Every row is still met.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - figures
+     - command
+     - commit
+   * - sizes, DRC, LVS, extraction, the tap rule, the rows after and the faults
+     - ``make views && signoff run signoff/sram.toml``
+     - acbf778
+   * - the rows before
+     - ``make views && signoff run signoff/sram.toml --only pex,spec``
+     - 7597cba
+   * - CPU of one Monte Carlo run of the bitcell bench
+     - the bench's ``measure`` on the extracted array_2x2_5t at tt, sample 1, under Python's process timer on an idle machine, with and without the largest steps
+     - acbf778

@@ -15,10 +15,29 @@ bitcells are thin cells drawn by the same geometry code
 like with like. The tiler places the leaf cells into arrays, and the arrays
 are the blocks that are signed off.
 
-| block | contents |
+Each array is built by the tiler from a recipe: the bitcells, one dummy row
+and one dummy column on each side, a tap row under and over the dummy rows
+and after every eight rows, edge cells on both sides and a P+ guard ring to
+VSS around it all.
+
+| block | rows x columns | use |
+|---|---|---|
+| array_2x2_5t | 2 x 2 | the bitcell bench |
+| array_2x2_6t | 2 x 2 | the 6T peer in the same bench |
+| array_16x2_5t | 16 x 2 | bit-line development on a 16-row column |
+| array_8x8_5t | 8 x 8 | the pattern test |
+| array_8x8_6t | 8 x 8 | the peer's array area |
+| array_16x16_5t | 16 x 16 | the largest shape |
+| array_3x5_5t | 3 x 5 | an odd shape |
+
+| leaf cell | contents |
 |---|---|
-| array_2x2_5t | four bitcell_5t and their tap rows (strap_5t) |
-| array_2x2_6t | four bitcell_6t, the 6T peer, and their tap rows (strap_6t) |
+| bitcell_5t, bitcell_6t | the storage cells |
+| strap_5t, strap_6t | tap rows: P+ taps beside every n column, N+ taps in the n wells, VDD and VSS rails |
+| dummy_row_5t, dummy_row_6t | bitcells of the dummy rows: word lines on VSS, Q on VSS |
+| dummy_col_5t, dummy_col_6t | bitcells of the dummy columns: word lines live, bit lines tied to the supply lines, Q on VSS |
+| edge_side_5t, edge_side_6t | beside each bitcell row: the word lines carried over the guard ring to the array's edge |
+| edge_tap_5t, edge_tap_6t | beside each tap row: the rails carried to the edge and VSS dropped onto the guard ring |
 
 ## Set-up
 
@@ -46,6 +65,13 @@ specification that is not built yet.
 
 `signoff/sram.limits.toml` is an unchanged copy of the locked limits and is
 never edited here.
+
+Extraction cannot see a lost tap row, a dummy of the wrong kind or a missing
+side of the guard ring, and Magic's latch-up rules see a lost tap row only
+when it leaves a diffusion more than 15 um from a tap. The tap rule
+(`python3 -m purl_tiles.rules.tap`) therefore reads each array's GDS against
+its recipe and counts what the recipe names but the layout lacks. signoff
+runs it as the bench `taps`, and the row `tap_rule` holds the count at 0.
 
 ## Benches
 
@@ -78,12 +104,13 @@ degrees), so each abutment that a larger array can form is checked.
 | path | contents |
 |---|---|
 | `purl_tiles/tech.py` | layers and rule values, each with its rule name |
-| `purl_tiles/primitives/` | transistor, contacts and shapes |
+| `purl_tiles/primitives/` | transistor, contacts, shapes and the guard ring |
 | `purl_tiles/cells/` | one module per cell |
 | `purl_tiles/tiler.py` | recipes, arrays and array netlists |
 | `purl_tiles/netlist.py` | topology tables and the SPICE writer |
 | `purl_tiles/sizing.py` | the sizing reader |
 | `purl_tiles/benches/` | the bitcell bench, netlist rewriting, cycle times and the sizing sweep |
+| `purl_tiles/rules/` | the tap rule |
 | `sizing/` | sizing files, and in `sizing/attempts` the earlier sizings kept to repeat their runs |
 | `signoff/` | `sram.toml`, the locked `sram.limits.toml` and `pending` |
 | `tests/` | tests, `tests/cases` (own inputs), `tests/faults` (planted bugs) |
