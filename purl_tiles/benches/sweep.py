@@ -13,7 +13,7 @@ from pathlib import Path
 from . import bitcell
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = ["purl_tiles", "sizing", "signoff", "Makefile", "pyproject.toml"]
+SOURCES = ["purl_tiles", "sizing", "signoff", "benches", "Makefile", "pyproject.toml"]
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 VDD = 0.8
 

@@ -1,0 +1,110 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+from purl_tiles import tiler
+from purl_tiles.benches import sweep, timing
+from purl_tiles.benches.spice import Ngspice
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import column  # noqa: E402
+
+CORNER = "fs"     # the slowest nfet, where BL is still moving at the strobe
+
+
+@pytest.fixture(scope="module")
+def extracted_column(tmp_path_factory):
+    """The extracted array_16x2_5t of the shipped sizing, made in a copy."""
+    try:
+        netlist = sweep.prepare(tmp_path_factory.mktemp("column") / "copy", [])
+    except sweep.SweepError as error:
+        pytest.fail(f"the extracted netlist cannot be made: {error}")
+    return (netlist.parent / f"{column.RECIPE.name}.spice").read_text()
+
+
+def header(corner):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
+    return sweep.kit_header(pdk_root, corner, 0)
+
+
+def flat_names(deck):
+    """Inner nets as Magic names them in the flat extracted netlist."""
+    return re.sub(r"\.xr(\w+?)c(\w+?)\.(qb|q)\)", r".xr\1c\2_\3)", deck)
+
+
+def run_deck(deck, netlist, corner=CORNER):
+    """The deck's measurements, as ngspice prints them."""
+    lines = deck.splitlines()
+    text = "\n".join([lines[0], header(corner), netlist, *lines[1:]])
+    spice = Ngspice()
+    spice.load(text)
+    start = len(spice.lines)
+    spice.command("run")
+    found = {}
+    for line in spice.lines[start:]:
+        match = re.match(r"(?:stdout\s+)?(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def test_shipped_deck_is_the_generators_output():
+    assert (ROOT / "benches" / "column.sp").read_text() == column.deck()
+
+
+def test_bl_swing_matches_a_second_simulation(extracted_column):
+    # One copy of the column, BL precharged by a source through a switch that
+    # opens as RWL starts to rise, and the drop read off the BL vector
+    bench = run_deck(flat_names(column.deck()), extracted_column)["bl_swing_mv"]
+
+    edge, start = timing.EDGE_NS, column.START_NS
+    strobe = start + edge / 2 + column.SWING_AFTER_NS
+    nets = {"BL[0]": "bl", "BL[1]": "bl1", "BLB[0]": "0", "BLB[1]": "0", "VDD": "vdd", "VSS": "0"}
+    rows = column.RECIPE.rows
+    nets.update({f"RWL[{r}]": ("rwl" if r == rows - 1 else "0") for r in range(rows)})
+    nets.update({f"WWL[{r}]": "0" for r in range(rows)})
+    ports = " ".join(nets[port] for port in tiler.array_ports(column.RECIPE))
+    states = [f"v(xcol.xr{r}c0_q)={0 if r == rows - 1 else 0.8} "
+              f"v(xcol.xr{r}c0_qb)={0.8 if r == rows - 1 else 0}" for r in range(rows)]
+    deck = "\n".join([
+        "* second simulation of the column",
+        header(CORNER), extracted_column,
+        "Vvdd vdd 0 0.8", "Vpre pre 0 0.8", "Vbl1 bl1 0 0.8",
+        f"Vopen open 0 PWL(0 1 {start}n 1 {start + 0.01}n 0)",
+        ".model closed sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        "Spre bl pre open 0 closed",
+        f"Vrwl rwl 0 PWL(0 0 {start}n 0 {start + edge}n 0.8)",
+        f"Xcol {ports} {column.RECIPE.name}",
+        ".nodeset " + " ".join(states),
+        ".end"])
+    spice = Ngspice()
+    spice.load(deck)
+    spice.command(f"tran 0.05n {strobe + 1}n 0 0.05n")
+    times = [1e9 * t for t in spice.vector("time")]
+    bl = spice.vector("bl")
+    after = next(index for index, t in enumerate(times) if t >= strobe)
+    t0, t1 = times[after - 1], times[after]
+    at_strobe = bl[after - 1] + (bl[after] - bl[after - 1]) * (strobe - t0) / (t1 - t0)
+    alone = 1000 * (0.8 - at_strobe)
+    assert 100 < alone < 790           # BL still moving: a test that can see the timing
+    assert bench == pytest.approx(alone, rel=0.01)
+
+
+def test_the_benchs_patterns_are_the_hard_ones(extracted_column):
+    # Other cells storing 0 leak BL down through their access devices, so a
+    # read of 0 swings further and a read of 1 droops further with them
+    shipped = run_deck(flat_names(column.deck()), extracted_column)
+    flipped = run_deck(flat_names(column.deck(swing_others=0, droop_others=1)), extracted_column)
+    assert flipped["bl_swing_mv"] > shipped["bl_swing_mv"]
+    assert shipped["bl_droop1_mv"] > flipped["bl_droop1_mv"]
+
+
+@pytest.mark.parametrize("figure", ["bl_swing_mv", "bl_droop1_mv"])
+def test_deck_prints_each_figure_once(figure):
+    assert column.deck().count(f".meas tran {figure} ") == 1
