@@ -83,6 +83,11 @@ boundaries in `build/gds`. signoff runs it once for each corner and Monte
 Carlo sample, and each run is one ngspice process with one thread. The cycle times that
 every bench uses are set once in `purl_tiles/benches/timing.py`.
 
+The column bench (`benches/column.sp`, typed out by `benches/column.py`) is
+a plain ngspice deck on the extracted array_16x2_5t. It reads a 0 from the
+row farthest from the periphery with the other cells storing 1, and a 1 with
+the others storing 0, and prints bl_swing_mv and bl_droop1_mv.
+
 While sizing, the sweep measures a few of these figures for a changed sizing
 file over the same fixed seeds, without touching the shipped file:
 
