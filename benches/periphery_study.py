@@ -1,0 +1,129 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from purl_tiles import tiler                        # noqa: E402
+from purl_tiles.benches import sweep, timing        # noqa: E402
+from purl_tiles.benches.spice import Ngspice        # noqa: E402
+
+RECIPE = tiler.RECIPES["array_16x2_5t"]
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+WIDTHS_UM = (0.84, 1.68, 2.52, 4.32)     # total width, drawn as fingers of at most 2.16 um
+FINGER_UM = 2.16
+SETTLE_MV = 10.0                         # a line counts as at its rail within this much
+START_NS = 1.0
+END_NS = 12.0
+
+# line driven: (device, the rail it pulls to, the level the line starts from)
+DRIVES = {
+    "precharge BL": ("pfet_01v8", "BL[0]", "vdd", 0.0),
+    "raise BLB": ("pfet_01v8", "BLB[0]", "vdd", 0.0),
+    "pull BL down": ("nfet_01v8", "BL[0]", "0", 1.0),
+}
+
+
+def fingers(width):
+    count = -(-round(width * 100) // round(FINGER_UM * 100))
+    return [width / count] * count
+
+
+def deck(netlist, header, drive, width, vdd, recipe=RECIPE):
+    """The extracted column with every cell holding its state (the last row a 0,
+    the rest 1), the word lines low, and one device of WIDTH that starts
+    driving its line at START_NS; the line is held at its start level until then."""
+    device, line, rail, start_level = DRIVES[drive]
+    nets = {"BL[0]": "bl", "BL[1]": "vdd", "BLB[0]": "blb", "BLB[1]": "0", "VDD": "vdd",
+            "VSS": "0"}
+    nets.update({f"RWL[{row}]": "0" for row in range(recipe.rows)})
+    nets.update({f"WWL[{row}]": "0" for row in range(recipe.rows)})
+    node = nets[line]
+    other = "blb" if node == "bl" else "bl"
+    rest = {"bl": vdd, "blb": 0.0}[other]
+    gate_on, gate_off = (0.0, vdd) if device.startswith("p") else (vdd, 0.0)
+    lines = [f"* periphery study: {drive}, {width} um", header, netlist,
+             f"Vvdd vdd 0 {vdd}", f"V{other} {other} 0 {rest}",
+             f"Vgate gate 0 PWL(0 {gate_off} {START_NS}n {gate_off} "
+             f"{START_NS + timing.EDGE_NS}n {gate_on})",
+             f"Vhold hold 0 PWL(0 1 {START_NS}n 1 {START_NS + 0.01}n 0)",
+             ".model release sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+             f"Vstart start 0 {start_level * vdd}",
+             f"Shold {node} start hold 0 release",
+             "X" + recipe.name + " " + " ".join(nets[port] for port in tiler.array_ports(recipe))
+             + f" {recipe.name}"]
+    bulk = "vdd" if device.startswith("p") else "0"
+    for index, finger in enumerate(fingers(width)):
+        lines.append(f"Xdrive{index} {node} gate {rail} {bulk} sky130_fd_pr__{device} "
+                     f"w={finger:.3f} l=0.15")
+    states = []
+    for row in range(recipe.rows):
+        for column in (0, 1):
+            stored = 0 if (row == recipe.rows - 1 and column == 0) else 1
+            q, qb = (vdd, 0.0) if stored else (0.0, vdd)
+            states.append(f"v(x{recipe.name}.xr{row}c{column}_q)={q} "
+                          f"v(x{recipe.name}.xr{row}c{column}_qb)={qb}")
+    lines.append(".nodeset " + " ".join(states))
+    lines.append(".end")
+    return "\n".join(lines), node
+
+
+def settle_ns(times, values, target, rising):
+    """The last time the line crosses into the band around TARGET, from START_NS."""
+    band = SETTLE_MV / 1000
+    inside = [(abs(v - target) <= band) for v in values]
+    if not inside[-1]:
+        return None
+    index = len(inside) - 1
+    while index > 0 and inside[index - 1]:
+        index -= 1
+    return times[index] - START_NS
+
+
+def half_ns(times, values, level):
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if t0 >= START_NS and (v0 - level) * (v1 - level) <= 0 and v0 != v1:
+            return t0 + (t1 - t0) * (level - v0) / (v1 - v0) - START_NS
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 benches/periphery_study.py",
+        description="Schematic study of the column periphery's device widths on the "
+                    "extracted array_16x2_5t: for each corner, each drive (BL precharge, "
+                    "BLB raised for a write 0, BL pulled down for a write 0) and each "
+                    "width, the time from the gate's edge to the line's 50 percent point "
+                    "and to within 10 mV of its rail. Prints a table.")
+    parser.add_argument("--netlist", default="build/signoff/sram/netlists/array_16x2_5t.spice",
+                        help="the extracted array_16x2_5t (signoff run ... --only pex)")
+    args = parser.parse_args(argv)
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("periphery study: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    netlist = Path(args.netlist).read_text()
+    vdd = sweep.VDD
+    spice = Ngspice()
+    print(f"{'corner':6s} {'drive':14s} {'W um':>5s} {'to 50% ns':>10s} {'to rail ns':>11s}")
+    for corner in CORNERS:
+        header = sweep.kit_header(pdk_root, corner, 0)
+        for drive in DRIVES:
+            for width in WIDTHS_UM:
+                text, node = deck(netlist, header, drive, width, vdd)
+                spice.load(text)
+                spice.command(f"tran 0.01n {END_NS}n 0 0.05n")
+                times = [1e9 * t for t in spice.vector("time")]
+                values = spice.vector(node)
+                rail = vdd if DRIVES[drive][2] == "vdd" else 0.0
+                half = half_ns(times, values, vdd / 2)
+                full = settle_ns(times, values, rail, rail > 0)
+                shown = [f"{x:10.3f}" if x is not None else f"{'none':>10s}" for x in (half, full)]
+                print(f"{corner:6s} {drive:14s} {width:5.2f} {shown[0]} {shown[1]:>11s}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
