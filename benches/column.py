@@ -13,7 +13,8 @@ START_NS = 1.0
 
 
 def instance(name, bl0, bl1):
-    nets = {"BL[0]": bl0, "BL[1]": bl1, "BLB[0]": "0", "BLB[1]": "0", "VDD": "vdd", "VSS": "0"}
+    nets = {"BL[0]": bl0, "BL[1]": bl1, "BLB[0]": "0", "BLB[1]": "0", "PCHG_B": "pchg_b",
+            "VDD": "vdd", "VSS": "0"}
     nets.update({f"RWL[{row}]": "rwl" if row == ADDRESSED else "0" for row in range(RECIPE.rows)})
     nets.update({f"WWL[{row}]": "0" for row in range(RECIPE.rows)})
     return f"X{name} " + " ".join(nets[port] for port in tiler.array_ports(RECIPE)) \
@@ -40,17 +41,14 @@ def deck(swing_others=1, droop_others=0):
     lines = [
         f"* column bench: bit-line development on {RECIPE.name}",
         "* Written by benches/column.py. Copy swing reads a 0 from the row farthest",
-        "* from the periphery, copy droop reads a 1 there; BL floats from the",
-        "* moment RWL starts to rise, after a full precharge.",
+        "* from the periphery, copy droop reads a 1 there. The array's precharge",
+        "* row holds BL at VDD until PCHG_B rises with RWL.",
         ".param vsup={vdd}",
         "Vdd vdd 0 {vsup}",
         f"Vrwl rwl 0 PWL(0 0 {START_NS}n 0 {START_NS + edge}n {{vsup}})",
-        f"Vpch pch 0 PWL(0 1 {START_NS}n 1 {START_NS + 0.01}n 0)",
-        ".model pchg sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+        f"Vpchg pchg_b 0 PWL(0 0 {START_NS}n 0 {START_NS + edge}n {{vsup}})",
     ]
     for name in ("swing", "droop"):
-        for column in (0, 1):
-            lines.append(f"S{name}{column} bl{name}{column} vdd pch 0 pchg")
         lines.append(instance(name, f"bl{name}0", f"bl{name}1"))
     lines.append(".nodeset")
     lines += states("swing", 0, swing_others)

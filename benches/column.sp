@@ -1,18 +1,13 @@
 * column bench: bit-line development on array_16x2_5t
 * Written by benches/column.py. Copy swing reads a 0 from the row farthest
-* from the periphery, copy droop reads a 1 there; BL floats from the
-* moment RWL starts to rise, after a full precharge.
+* from the periphery, copy droop reads a 1 there. The array's precharge
+* row holds BL at VDD until PCHG_B rises with RWL.
 .param vsup={vdd}
 Vdd vdd 0 {vsup}
 Vrwl rwl 0 PWL(0 0 1.0n 0 1.1n {vsup})
-Vpch pch 0 PWL(0 1 1.0n 1 1.01n 0)
-.model pchg sw vt=0.5 vh=0.1 ron=1 roff=1e15
-Sswing0 blswing0 vdd pch 0 pchg
-Sswing1 blswing1 vdd pch 0 pchg
-Xswing blswing0 blswing1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 array_16x2_5t
-Sdroop0 bldroop0 vdd pch 0 pchg
-Sdroop1 bldroop1 vdd pch 0 pchg
-Xdroop bldroop0 bldroop1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 array_16x2_5t
+Vpchg pchg_b 0 PWL(0 0 1.0n 0 1.1n {vsup})
+Xswing blswing0 blswing1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b vdd 0 array_16x2_5t
+Xdroop bldroop0 bldroop1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b vdd 0 array_16x2_5t
 .nodeset
 + v(xswing.xr0c0.q)={vsup} v(xswing.xr0c0.qb)=0
 + v(xswing.xr0c1.q)={vsup} v(xswing.xr0c1.qb)=0

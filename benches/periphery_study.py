@@ -18,8 +18,10 @@ SETTLE_MV = 10.0                         # a line counts as at its rail within t
 START_NS = 1.0
 END_NS = 12.0
 
-# line driven: (device, the rail it pulls to, the level the line starts from)
+# line driven: (device, the rail it pulls to, the level the line starts from);
+# the array's own precharge row drives when no width is given
 DRIVES = {
+    "precharge row": ("pfet_01v8", "BL[0]", "vdd", 0.0),
     "precharge BL": ("pfet_01v8", "BL[0]", "vdd", 0.0),
     "raise BLB": ("pfet_01v8", "BLB[0]", "vdd", 0.0),
     "pull BL down": ("nfet_01v8", "BL[0]", "0", 1.0),
@@ -33,11 +35,14 @@ def fingers(width):
 
 def deck(netlist, header, drive, width, vdd, recipe=RECIPE):
     """The extracted column with every cell holding its state (the last row a 0,
-    the rest 1), the word lines low, and one device of WIDTH that starts
-    driving its line at START_NS; the line is held at its start level until then."""
+    the rest 1), the word lines low, and one device of WIDTH (or, with no
+    WIDTH, the array's own precharge row) that starts driving its line at
+    START_NS; the line is held at its start level until then. A device of
+    WIDTH drives beside the precharge row, which PCHG_B holds off."""
     device, line, rail, start_level = DRIVES[drive]
-    nets = {"BL[0]": "bl", "BL[1]": "vdd", "BLB[0]": "blb", "BLB[1]": "0", "VDD": "vdd",
-            "VSS": "0"}
+    own = width is None
+    nets = {"BL[0]": "bl", "BL[1]": "vdd", "BLB[0]": "blb", "BLB[1]": "0",
+            "PCHG_B": "gate" if own else "vdd", "VDD": "vdd", "VSS": "0"}
     nets.update({f"RWL[{row}]": "0" for row in range(recipe.rows)})
     nets.update({f"WWL[{row}]": "0" for row in range(recipe.rows)})
     node = nets[line]
@@ -55,7 +60,7 @@ def deck(netlist, header, drive, width, vdd, recipe=RECIPE):
              "X" + recipe.name + " " + " ".join(nets[port] for port in tiler.array_ports(recipe))
              + f" {recipe.name}"]
     bulk = "vdd" if device.startswith("p") else "0"
-    for index, finger in enumerate(fingers(width)):
+    for index, finger in enumerate([] if own else fingers(width)):
         lines.append(f"Xdrive{index} {node} gate {rail} {bulk} sky130_fd_pr__{device} "
                      f"w={finger:.3f} l=0.15")
     states = []
@@ -92,8 +97,9 @@ def half_ns(times, values, level):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 benches/periphery_study.py",
-        description="Schematic study of the column periphery's device widths on the "
-                    "extracted array_16x2_5t: for each corner, each drive (BL precharge, "
+        description="Study of the column periphery's device widths on the extracted "
+                    "array_16x2_5t: for each corner, each drive (BL precharged by the "
+                    "array's own precharge row, and by a device of each width beside it, "
                     "BLB raised for a write 0, BL pulled down for a write 0) and each "
                     "width, the time from the gate's edge to the line's 50 percent point "
                     "and to within 10 mV of its rail. Prints a table.")
@@ -111,7 +117,7 @@ def main(argv=None):
     for corner in CORNERS:
         header = sweep.kit_header(pdk_root, corner, 0)
         for drive in DRIVES:
-            for width in WIDTHS_UM:
+            for width in (None,) if drive == "precharge row" else WIDTHS_UM:
                 text, node = deck(netlist, header, drive, width, vdd)
                 spice.load(text)
                 spice.command(f"tran 0.01n {END_NS}n 0 0.05n")
@@ -121,7 +127,8 @@ def main(argv=None):
                 half = half_ns(times, values, vdd / 2)
                 full = settle_ns(times, values, rail, rail > 0)
                 shown = [f"{x:10.3f}" if x is not None else f"{'none':>10s}" for x in (half, full)]
-                print(f"{corner:6s} {drive:14s} {width:5.2f} {shown[0]} {shown[1]:>11s}")
+                size = "row" if width is None else f"{width:5.2f}"
+                print(f"{corner:6s} {drive:14s} {size:>5s} {shown[0]} {shown[1]:>11s}")
     return 0
 
 

@@ -1,7 +1,7 @@
 Arrays
 ======
 
-The tiler (``purl_tiles/tiler.py``) builds every array from a recipe. A recipe names the shape (2 to 16 rows and columns), the tap pitch and the leaf cells of one bitcell. From the bottom up, an array holds a tap row, a dummy row, the bitcell rows with a tap row after every tap pitch, a dummy row and a tap row. Each row has a dummy column on both sides, and edge cells close the rows on the left and right. A P+ guard ring to VSS runs around the whole array. Rows alternate in mirroring from the bottom dummy row up, and columns from the left dummy column, so that neighbours share the contacts on their common edge.
+The tiler (``purl_tiles/tiler.py``) builds every array from a recipe. A recipe names the shape (2 to 16 rows and columns), the tap pitch and the leaf cells of one bitcell. From the bottom up, an array holds the precharge row, a tap row, a dummy row, the bitcell rows with a tap row after every tap pitch, a dummy row and a tap row. Each row has a dummy column on both sides, and edge cells close the rows on the left and right. A P+ guard ring to VSS runs around the whole array. Rows alternate in mirroring from the bottom dummy row up, and columns from the left dummy column, so that neighbours share the contacts on their common edge.
 
 Dummies
 -------
@@ -31,6 +31,11 @@ Tap rows
 A tap row (strap_5t, strap_6t) carries an N+ tap across each n well and a P+ tap beside each n column, with the VDD and VSS rails on met2. In the 6T the right P+ tap sits under the VSS_R line. The 5T has no VSS line on its right, so the right P+ tap reaches the VSS rail through li under the BLB line and a via stack on the cell edge, shared with the mirrored neighbour. Each p channel between two n wells thus has its own taps in every tap row. Magic's latch-up reach cannot cross an n well, which its rules grow through in steps narrower than a well, so without these taps the M4 columns of the 5T were tapped only from the ends of the array.
 
 Magic grows the taps by squares, and each column has its own taps, so the reach that counts is the vertical one. With the tap pitch P, P + 1 bitcell rows (one a dummy) lie between two tap rows, and a diffusion in the middle of them lies (P + 1) x 0.480 um from the nearer tap row's edge. The farther tap of a tap row lies 0.955 um inside its edge. The recipe refuses a pitch whose reach exceeds 15 um, so 28 rows is the largest pitch (14.875 um) and 29 rows is refused (15.355 um). Every shipped recipe uses a pitch of 8.
+
+Precharge row
+-------------
+
+The precharge row sits under the bottom tap row, in the n-well strips that the tap row taps. precharge_5t holds one pfet_01v8 diffusion across the n-well strip of its column (2.16 um wide, all the strip allows) with two PCHG_B gates, whose drains share the BL contact row and whose sources sit on VDD_L and VDD_R. precharge_6t holds four such gates, two on BL and two on BLB, on one diffusion of 1.48 um. The gates join a poly stub beside the diffusion, which runs down to a poly bus along the bottom of the row. The bus is contacted up to the met2 line PCHG_B only in the fillers of the dummy columns (precharge_fill_5t, precharge_fill_6t), where no met1 line runs, and the edge cells beside the row carry the line to the array's edge. The dummy columns get no precharge device, because their bit lines are tied to the supplies. The row's psdm runs down into the guard ring's, since two psdm areas 5 nm apart would break psdm.1.
 
 Edges and guard ring
 --------------------
@@ -77,42 +82,42 @@ Sizes
      - area per bit (um2)
      - tap rows
    * - array_2x2_5t
-     - 21.670 x 8.090
-     - 175.31
-     - 43.83
+     - 21.670 x 9.590
+     - 207.82
+     - 51.95
      - 2
    * - array_2x2_6t
-     - 17.030 x 8.090
-     - 137.77
-     - 34.44
+     - 17.030 x 10.450
+     - 177.96
+     - 44.49
      - 2
    * - array_16x2_5t
-     - 21.670 x 23.150
-     - 501.66
-     - 15.68
+     - 21.670 x 24.650
+     - 534.17
+     - 16.69
      - 3
    * - array_8x8_5t
-     - 52.090 x 13.850
-     - 721.45
-     - 11.27
+     - 52.090 x 15.350
+     - 799.58
+     - 12.49
      - 2
    * - array_8x8_6t
-     - 40.490 x 13.850
-     - 560.79
-     - 8.76
+     - 40.490 x 16.210
+     - 656.34
+     - 10.26
      - 2
    * - array_16x16_5t
-     - 92.650 x 23.150
-     - 2144.85
-     - 8.38
+     - 92.650 x 24.650
+     - 2283.82
+     - 8.92
      - 3
    * - array_3x5_5t
-     - 36.880 x 9.050
-     - 333.76
-     - 22.25
+     - 36.880 x 10.550
+     - 389.08
+     - 25.94
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). With dummies, tap rows, edges and ring a bit costs 43.83 um2 in a 2x2 and 8.38 um2 in a 16x16, against the bitcell's own 4.867 um2.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a bit costs 51.95 um2 in a 2x2 and 8.92 um2 in a 16x16, against the bitcell's own 4.867 um2. The blb_driver and the 6T write driver will add their own rows.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------
@@ -173,6 +178,34 @@ The bitcell bench now measures the addressed cell with a dummy row at each end o
 
 The nominal hold figures do not move, because the dummies hold fixed states and draw nothing from the addressed cell's nodes at DC. The Monte Carlo figures are a new draw. The kit draws mismatch for each device instance as the netlist loads, so the same seed gives the addressed cell other values once the dummies stand in the netlist, and the worst samples change. The peer's write at fs is 0.08 ns slower, from the two dummy access drains on each bit line. Every row is still met.
 
+The precharge row's load
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the precharge row in place, precharge_5t's two 2.16 um drains and their gate overlap hang on every BL, held off by PCHG_B in the bitcell bench. That load costs the 5T its read after a write of 0 at ss. Row write_t0 fails in one of its 200 runs (ss, sample 13). The write itself completes 2.6 ns after the word lines rise and the retention check holds the 0, but BL is still at 0.588 V at the strobe of the read one precharge interval later, where it must be under VDD/2 less the read margin. QB has only been lifted to about VDD less the lvt threshold by M4, M5 is slow at ss, and M1 therefore conducts weakly, which a heavier BL makes too slow (design review R1). Every other row still holds (hold_snm1 125.70 mV at fs, write_t1 0.469 ns at fs sample 2, read_held1 794.68 mV at fs sample 39, halfselect_duty 0.967 at fs sample 39).
+
+No recorded sizing keeps the read after a write 0 at ss with this load. Sweeps of 200 samples with the precharge row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - write 0 missed at ss
+     - write 0 missed at fs
+   * - attempt 6 (shipped)
+     - 8 of 200 (sample 13 among them)
+     - 0 of 200
+   * - attempt 3
+     - 5 of 200 (sample 2 among them)
+     - 0 of 200
+   * - attempt 7
+     - 11 of 200
+     - 1 of 200
+   * - attempt 6 with M5 at 1.2/0.22 um
+     - 9 of 200
+     - 3 of 200
+
+Before the precharge row, attempt 6 missed one of 400 at ss and attempt 3 none (design note Bitcell sizing, section Write yield). The 16-row column carries more BL still, so the case will be worse there (the write-then-read row of the second review). The fix belongs to the cell and its read path, or to the read timing, and it is open. Row write_t0 stands in the pending list with its figure.
+
 Runs
 ----
 
@@ -182,9 +215,15 @@ Runs
    * - figures
      - command
      - commit
-   * - sizes, DRC, LVS, extraction, the tap rule, the rows after and the faults
+   * - DRC, LVS, extraction, the tap rule, the rows after and the faults
      - ``make views && signoff run signoff/sram.toml``
      - acbf778
+   * - sizes, and the rows with the precharge row
+     - ``make views && signoff run signoff/sram.toml``
+     - the commit that places the precharge row
+   * - the sweeps of 200 samples with the precharge row
+     - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
+     - the commit that places the precharge row
    * - the rows before
      - ``make views && signoff run signoff/sram.toml --only pex,spec``
      - 7597cba

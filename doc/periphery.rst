@@ -1,7 +1,7 @@
 Column periphery: device widths
 ===============================
 
-The column periphery (precharge_5t, blb_driver, precharge_6t and write_driver_6t) is not drawn yet. Before drawing it we sized its three line drivers on the extracted array_16x2_5t, which has the longest column of the plan. Each drive is one device of the kit's 1.8 V set (pfet_01v8 or nfet_01v8, L = 0.15 um, fingers of at most 2.16 um, the width that fits in the n-well strip of a 5T column) on one line of column 0. The cells hold their states (row 15 a 0, the others 1), the word lines are low, and the line starts at the level it has before the drive. The gate switches with a 0.1 ns edge, and the times run from that edge.
+The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row), and the two drivers are not drawn yet. We sized the line drivers on the extracted array_16x2_5t, which has the longest column of the plan. Each drive is the array's own precharge row, or one device of the kit's 1.8 V set (pfet_01v8 or nfet_01v8, L = 0.15 um, fingers of at most 2.16 um, the width that fits in the n-well strip of a 5T column) on one line of column 0, beside the precharge row, which PCHG_B then holds off. The cells hold their states (row 15 a 0, the others 1), the word lines are low, and the line starts at the level it has before the drive. The gate switches with a 0.1 ns edge, and the times run from that edge.
 
 .. list-table::
    :header-rows: 1
@@ -10,8 +10,8 @@ The column periphery (precharge_5t, blb_driver, precharge_6t and write_driver_6t
      - device
      - line and start
      - what it must meet
-   * - precharge BL
-     - pfet_01v8 from VDD
+   * - precharge row
+     - precharge_5t (4.32 um of pfet_01v8)
      - BL from 0 (after a write 0)
      - BL within 10 mV of VDD within the precharge time of 5 ns, before the read after a write
    * - raise BLB
@@ -26,7 +26,31 @@ The column periphery (precharge_5t, blb_driver, precharge_6t and write_driver_6t
 Results
 -------
 
-Times in ns from the gate's edge. The slowest corner of each drive is given, with the other corners in ``benches/periphery_study.txt``.
+The placed precharge row, in ns from the fall of PCHG_B:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - to 50 percent
+     - to VDD - 10 mV
+   * - tt
+     - 0.61
+     - 1.83
+   * - ss
+     - 1.37
+     - 3.88
+   * - ff
+     - 0.31
+     - 0.93
+   * - sf
+     - 1.60
+     - 5.18
+   * - fs
+     - 0.33
+     - 0.88
+
+The drivers at their slowest corner, in ns from the gate's edge (every corner is in ``benches/periphery_study.txt``):
 
 .. list-table::
    :header-rows: 1
@@ -36,39 +60,34 @@ Times in ns from the gate's edge. The slowest corner of each drive is given, wit
      - 1.68 um
      - 2.52 um
      - 4.32 um
-   * - precharge BL (sf), to VDD - 10 mV
-     - not within 11 ns
-     - 10.38
-     - 6.68
-     - 4.73
    * - raise BLB (sf), to 50 percent
-     - 7.32
-     - 4.13
-     - 2.66
-     - 1.86
+     - 7.41
+     - 4.18
+     - 2.69
+     - 1.88
    * - raise BLB (sf), to VDD - 10 mV
      - not within 11 ns
      - not within 11 ns
-     - 8.58
-     - 5.98
+     - 8.68
+     - 6.08
    * - pull BL down (fs), to 50 percent
-     - 1.89
+     - 2.20
+     - 0.76
      - 0.66
-     - 0.58
-     - 0.32
+     - 0.35
    * - pull BL down (fs), to 10 mV
-     - 5.43
-     - 1.78
-     - 1.53
-     - 0.78
+     - 6.28
+     - 2.03
+     - 1.73
+     - 0.83
 
 Note that the kit's sf corner has the slowest pfet and fs the slowest nfet (the architecture plan, section The 5T bitcell). The times do not fall smoothly with width between 1.68 and 2.52 um, because 2.52 um is drawn as two fingers of 1.26 um, which fall in another of the kit's width bins than one finger of 1.68 um.
 
 What follows for the design:
 
-- precharge_5t needs the full n-well strip, two fingers of 2.16 um (4.32 um). That restores BL within 10 mV of VDD in 4.73 ns at sf, 0.27 ns inside the 5 ns precharge time. Any narrower precharge device needs a longer precharge time.
-- BLB carries the drains of the lvt M4 fingers and rises more slowly than BL. Even 4.32 um of pfet takes 1.86 ns to bring BLB to half of VDD at sf, against the 0.5 ns of data setup that the benches give with ideal 0.1 ns edges. WE and the data must therefore lead the word lines by about 2 ns more at the 50 percent points, or the write 0 starts with BLB still rising. This is the input to the restatement of the write timing at 50 percent points with a maximum edge and skew (write-timing review, W6), which changes the cycle time and the half-select duty, and so goes through review before it is built.
-- The BL pull-down for a write 0 is easy. 1.68 um of nfet_01v8 brings BL to half of VDD in 0.66 ns at fs.
+- precharge_5t has all the width that the n-well strip gives, two fingers of 2.16 um. Before the row was drawn, the same width as a bare device on the column restored BL within 10 mV in 4.73 ns at sf (the study at commit 9cf2782). Drawn and extracted, with its own junctions and wiring, it takes 5.18 ns, 0.18 ns past the 5 ns precharge time. A wider precharge needs a wider n-well strip or a second row, and a longer precharge time changes the cycle. The pending list holds the case.
+- BLB carries the drains of the lvt M4 fingers and rises more slowly than BL. Even 4.32 um of pfet takes 1.88 ns to bring BLB to half of VDD at sf, against the 0.5 ns of data setup that the benches give with ideal 0.1 ns edges. WE and the data must therefore lead the word lines by about 2 ns more at the 50 percent points, or the write 0 starts with BLB still rising. This is the input to the restatement of the write timing at 50 percent points with a maximum edge and skew (write-timing review, W6), which changes the cycle time and the half-select duty, and so goes through review before it is built.
+- The BL pull-down for a write 0 is easy. 1.68 um of nfet_01v8 brings BL to half of VDD in 0.76 ns at fs.
 
 Runs
 ----
@@ -81,4 +100,4 @@ Runs
      - commit
    * - every time above and in ``benches/periphery_study.txt`` (written by the command)
      - ``make views && signoff run signoff/sram.toml --only pex && python3 benches/periphery_study.py > benches/periphery_study.txt``
-     - c4a6837, with the study script added
+     - the commit that places the precharge row

@@ -457,7 +457,7 @@ The rows hold every sample of 40 fixed seeds. A sweep of 400 samples of write 0 
 
 At fs the cell of attempt 6 is not written in samples 122 and 306 (Q and QB have not crossed when the word lines fall, or cross back after), so a weaker M3 (longer) or a stronger M2 (wider) removes these misses. At ss in sample 306 the write completes (crossing 9.8 ns after the word lines rise, and the retention check holds the 0), but BL is still at 0.667 V at the strobe of the read one precharge interval later, because M5 lifts QB slowly at ss and M1 then conducts weakly. A wider M5 helps there, which attempt 3 has and which costs width. M3 cannot be made longer than 0.15 um without lifting the QB pad row, because the pad row above the M1 and M3 gate line is set by licon.14 and poly.2, so every length of M3 over 0.15 um costs 20 nm of height. The pfet_01v8_hvt at 0.42 um changes smoothly from L = 0.15 to 0.25 um in the device probes, so attempt 7 does not sit on a broken bin.
 
-Attempt 7 was carried through the whole sign-off and meets every row (table of attempts above). It is not shipped, because it is larger than attempt 6 and both meet rows 1 to 3 over the fixed seeds. The misses of attempt 6 in samples beyond the fixed 40 stay listed in the pending list as a weakness of the shipped cell.
+Attempt 7 was carried through the whole sign-off and meets every row (table of attempts above). It is not shipped, because it is larger than attempt 6 and both meet rows 1 to 3 over the fixed seeds. These sweeps ran on the arrays before their precharge row. With the precharge row's load on BL, every recorded sizing misses writes of 0 at ss within 200 samples and the shipped one fails row write_t0 (design note Arrays, section The precharge row's load), which the pending list holds.
 
 Other topologies
 ~~~~~~~~~~~~~~~~
@@ -549,7 +549,7 @@ Still open
 ----------
 
 - Row area_ratio is missed. The shipped cell (attempt 6) is 4.867 um2 against a 5T budget of 3.941 um2, a ratio of 1.297. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
-- Over 400 samples the shipped cell misses write 0 once at ss and twice at fs, where attempt 3 misses none (section Write yield). The rows hold over the fixed 40 seeds, so this is a score and not a failed row, and it is listed as a weakness in the pending list.
+- Over 400 samples the shipped cell missed write 0 once at ss and twice at fs, where attempt 3 missed none (section Write yield). With the precharge row in the arrays it fails row write_t0 at ss (design note Arrays, section The precharge row's load).
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs

@@ -18,11 +18,11 @@ class Device:
 
     @property
     def model(self):
-        return tech.DEVICE_TYPES[self.type][0]
+        return tech.MODELS[self.type][0]
 
     @property
     def polarity(self):
-        return tech.DEVICE_TYPES[self.type][1]
+        return tech.MODELS[self.type][1]
 
     @property
     def w_nm(self):

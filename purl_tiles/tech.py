@@ -109,6 +109,12 @@ DEVICE_TYPES = {
     "pfet_01v8_hvt": ("sky130_fd_pr__pfet_01v8_hvt", "p", 420, 150),
 }
 
+# Devices of the periphery, which no sizing file may give a bitcell
+PERIPHERY_TYPES = {
+    "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p", 420, 150),
+}
+MODELS = {**DEVICE_TYPES, **PERIPHERY_TYPES}
+
 # Pitch of one contacted junction between two gates: gate space to the
 # contact, the contact, and the space to the next gate
 CONTACTED_PITCH = LICON_GATE_SPACE + LICON_SIZE + LICON_GATE_SPACE

@@ -4,8 +4,8 @@ import klayout.db as db
 
 from purl_tiles import netlist, tech
 from purl_tiles.cells import (bitcell_5t, bitcell_6t, dummy_col_5t, dummy_col_6t, dummy_row_5t,
-                              dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, strap_5t, strap_6t,
-                              tap_row, thin_cell)
+                              dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, precharge,
+                              precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row, thin_cell)
 from purl_tiles.primitives import boundary, label
 
 # Nets of one bitcell instance in the order the array wires it. The array's
@@ -17,8 +17,9 @@ COLUMN_PINS = ("BL", "BLB")
 SUPPLY_PINS = ("VDD", "VSS")
 # Magic's latch-up rules (LU.2, LU.3): every diffusion within 15 um of a tap
 LATCHUP_REACH = 15000
-# Row and column labels of the dummies
+# Row and column labels of the dummies, and the label of the precharge row
 BOTTOM, TOP, LEFT, RIGHT = "b", "t", "l", "r"
+PRECHARGE = "p"
 
 
 @dataclass(frozen=True)
@@ -29,6 +30,7 @@ class Leaves:
     dummy_row: object
     dummy_col: object
     edge: object
+    precharge: object
     pins: tuple
 
     @property
@@ -36,15 +38,18 @@ class Leaves:
         return tuple(pin for pin in self.pins if pin not in COLUMN_PINS + SUPPLY_PINS)
 
 
-LEAVES_5T = Leaves(bitcell_5t, strap_5t, dummy_row_5t, dummy_col_5t, edge_5t, BITCELL_5T_PINS)
-LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, BITCELL_6T_PINS)
+LEAVES_5T = Leaves(bitcell_5t, strap_5t, dummy_row_5t, dummy_col_5t, edge_5t, precharge_5t,
+                   BITCELL_5T_PINS)
+LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, precharge_6t,
+                   BITCELL_6T_PINS)
 
 
 @dataclass(frozen=True)
 class Recipe:
     """An array of ROWS x COLUMNS bitcells with one dummy row and column on
     each side, a tap row under the bottom dummy row, over the top one and
-    after every TAP_PITCH rows, edge cells on both sides and the guard ring."""
+    after every TAP_PITCH rows, the precharge row at the bottom, edge cells
+    on both sides and the guard ring."""
     name: str
     rows: int
     columns: int
@@ -84,6 +89,11 @@ class Recipe:
         """The rows under which a tap row sits, and None for the one over the top."""
         return [BOTTOM, *range(self.tap_pitch, self.rows, self.tap_pitch), None]
 
+    def precharge_kind(self, column):
+        """The precharge row's cell: a filler in the dummy columns, whose bit
+        lines are tied to the supplies."""
+        return "precharge_fill" if column in (LEFT, RIGHT) else "precharge"
+
     def cell_kind(self, row, column):
         if row in (BOTTOM, TOP):
             return "dummy_row"
@@ -105,8 +115,10 @@ RECIPES = {recipe.name: recipe for recipe in (
 
 @dataclass(frozen=True)
 class Placement:
-    kind: str             # bitcell, dummy_row, dummy_col, strap, edge_side, edge_tap
-    row: object           # row label; for a tap row and its edges, the row above it
+    kind: str             # bitcell, dummy_row, dummy_col, strap, precharge, precharge_fill,
+                          # edge_side, edge_tap, edge_precharge
+    row: object           # row label; for a tap row and its edges, the row above it, and
+                          # PRECHARGE for the precharge row
     column: object        # column label; LEFT or RIGHT edge for an edge cell
     x: int                # lower left of the abutment box
     y: int
@@ -154,6 +166,8 @@ def floorplan(recipe, sizing):
         placements.append(Placement(side_kind, row, RIGHT, right, y, True, mirror_y))
 
     y = edge.MARGIN
+    row_of(recipe.precharge_kind, "edge_precharge", PRECHARGE, y, False)
+    y += recipe.leaves.precharge.geometry(sizing).height
     for row in recipe.row_labels() + [None]:
         if row in taps:
             row_of(lambda column: "strap", "edge_tap", row, y, row is None)
@@ -178,8 +192,11 @@ def _trans(placement, width, height):
 
 def draw_leaves(layout, leaves, sizing):
     """Each of LEAVES drawn once into LAYOUT, by placement kind."""
-    side, tap = leaves.edge.draw(layout, sizing)
+    side, tap, beside_precharge = leaves.edge.draw(layout, sizing)
     return {
+        "precharge": leaves.precharge.draw(layout, sizing),
+        "precharge_fill": leaves.precharge.draw_fill(layout, sizing),
+        "edge_precharge": beside_precharge,
         "bitcell": leaves.bitcell.draw(layout, sizing),
         "dummy_row": leaves.dummy_row.draw(layout, sizing),
         "dummy_col": leaves.dummy_col.draw(layout, sizing),
@@ -226,6 +243,10 @@ def _label_ports(top, recipe, placements, cell, strap):
                 y = placement.y + _local_y(y_local, cell.height, placement.mirror_y)
                 label(top, tech.MET2, f"{name}[{placement.row}]", x_edge, y,
                       (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
+        if placement.kind == "edge_precharge" and placement.column == LEFT:
+            y = placement.y + precharge.BUS_Y
+            label(top, tech.MET2, "PCHG_B", x_edge, y,
+                  (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
         if placement.kind == "edge_tap" and placement.row == BOTTOM \
                 and placement.column == LEFT:
             for name, y_local in (("VSS", strap.y_ptap), ("VDD", strap.y_ntap)):
@@ -253,15 +274,19 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
     topology = netlist.TOPOLOGIES[leaves.bitcell.NAME]
     dummy_row = leaves.dummy_row.TOPOLOGY
     dummy_col = leaves.dummy_col.TOPOLOGY
+    charge = leaves.precharge
+    charge_text = precharge.subckt(charge.NAME, charge.geometry(sizing))
     ports = array_ports(recipe)
     lines = [f"* {recipe.name}: written by purl_tiles.tiler from its recipe, the "
-             f"{topology.name}, {dummy_row.name} and {dummy_col.name} topology tables "
-             f"and {sizing_name}",
+             f"{topology.name}, {dummy_row.name} and {dummy_col.name} topology tables, "
+             f"the geometry of {charge.NAME} and {sizing_name}",
              netlist.subckt(topology, sizing, leaf_ports).rstrip("\n"),
              "",
              netlist.subckt(dummy_row, sizing).rstrip("\n"),
              "",
              netlist.subckt(dummy_col, sizing).rstrip("\n"),
+             "",
+             charge_text.rstrip("\n"),
              "",
              f".subckt {recipe.name} {' '.join(ports)}"]
     ties = {line: "VSS" if supply.startswith("VSS") else "VDD"
@@ -281,6 +306,11 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
                 tied = dummy_row if kind == "dummy_row" else dummy_col
                 wired, model = [nets[pin] for pin in tied.ports], tied.name
             lines.append(f"{instance_name(row, column)} {' '.join(wired)} {model}")
+    charge_ports = charge_text.split("\n")[0].split()[2:]
+    for column in range(recipe.columns):
+        nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "PCHG_B": "PCHG_B", "VDD": "VDD"}
+        wired = " ".join(nets[port] for port in charge_ports)
+        lines.append(f"{instance_name(PRECHARGE, column)} {wired} {charge.NAME}")
     lines.append(f".ends {recipe.name}")
     return "\n".join(lines) + "\n"
 
@@ -291,4 +321,4 @@ def array_ports(recipe):
     ports += [f"BLB[{c}]" for c in range(recipe.columns)]
     for name in recipe.wordlines:
         ports += [f"{name}[{r}]" for r in range(recipe.rows)]
-    return ports + ["VDD", "VSS"]
+    return ports + ["PCHG_B", "VDD", "VSS"]

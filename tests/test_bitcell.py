@@ -223,11 +223,13 @@ def write0_cycles_on_row_1(bench, cycles, qb=None):
 
 def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted):
     # Second review, case 1, on sizing attempt 3 with M5 at 0.84/0.20 um,
-    # extracted, at fs in Monte Carlo sample 15. The cycle-averaged bench finds
+    # extracted, at fs in Monte Carlo sample 29. The cycle-averaged bench finds
     # no rest for QB at the shortest write cycle, so the 1 is lost. 100 such
-    # cycles followed by a retention check with BLB at 0 still hold it.
+    # cycles followed by a retention check with BLB at 0 still hold it. The
+    # kit draws mismatch device by device in netlist order, so the sample that
+    # shows the case moves whenever the array gains devices.
     attempt3 = extracted(M1={"w": 0.64}, M2={"w": 0.64}, M4={"w": 1.28}, M5={"w": 0.84, "l": 0.2})
-    bench = extracted_bench(tmp_path, "fs", attempt3, seed=15)
+    bench = extracted_bench(tmp_path, "fs", attempt3, seed=29)
     held, _, duty_max = bench.halfselect()
     assert duty_max < timing.blb_high_duty()
     assert held < 0
@@ -522,7 +524,8 @@ def test_a_bad_leaf_gds_fails(tmp_path, case, message):
 
 def test_leaf_areas_match_the_array_pitch(tmp_path):
     # The pitch of each bitcell in its array, from the array's outline less
-    # its edge columns, margins and tap rows, over the cells with their dummies
+    # its edge columns, margins, tap rows and precharge row, over the cells
+    # with their dummies
     build.build(tmp_path, root=ROOT)
     area_5t, area_6t, _ = bitcell.areas(tmp_path / "gds")
     for recipe, area in ((tiler.RECIPES["array_2x2_5t"], area_5t),
@@ -533,7 +536,9 @@ def test_leaf_areas_match_the_array_pitch(tmp_path):
         outline = layout.cell(recipe.name).dbbox_per_layer(boundary)
         strap = layout.cell(recipe.strap.NAME).dbbox_per_layer(boundary)
         side = layout.cell(recipe.leaves.edge.SIDE).dbbox_per_layer(boundary)
-        taps = len(recipe.tap_rows()) * strap.height() + 2 * tech.um(edge.MARGIN)
+        charge = layout.cell(recipe.leaves.precharge.NAME).dbbox_per_layer(boundary)
+        taps = len(recipe.tap_rows()) * strap.height() + 2 * tech.um(edge.MARGIN) \
+            + charge.height()
         pitch = ((outline.width() - 2 * side.width()) / (recipe.columns + 2)) \
             * ((outline.height() - taps) / (recipe.rows + 2))
         assert area == pytest.approx(pitch, abs=1e-9)

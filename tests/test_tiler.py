@@ -87,7 +87,8 @@ def test_bl_reaches_m2_drains(sized):
     text = tiler.spice(RECIPE, sized, "sizing/bitcell_5t.toml")
     assert reaches(text, RECIPE.name, "BL[0]") == {
         ("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain"),
-        ("Xrbc0/XM2", "drain"), ("Xrtc0/XM2", "drain")}
+        ("Xrbc0/XM2", "drain"), ("Xrtc0/XM2", "drain"),
+        ("Xrpc0/XM1", "drain"), ("Xrpc0/XM2", "drain")}
 
 
 def test_swapped_leaf_ports_move_bl_to_m4(sized):
@@ -103,14 +104,16 @@ def test_6t_bit_lines_reach_both_access_devices_and_wl_both_gates():
     text = tiler.spice(recipe, read_sizing(recipe), "sizing/bitcell_6t.toml")
     dummies = {(f"Xr{row}c1/XM{device}", "drain") for row in "bt" for device in (2, 4)}
     assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain"),
-                                                   *[d for d in dummies if "XM2" in d[0]]}
+                                                   *[d for d in dummies if "XM2" in d[0]],
+                                                   ("Xrpc1/XM1", "drain"), ("Xrpc1/XM2", "drain")}
     assert reaches(text, recipe.name, "BLB[1]") == {("Xr0c1/XM4", "drain"),
                                                     ("Xr1c1/XM4", "drain"),
-                                                    *[d for d in dummies if "XM4" in d[0]]}
+                                                    *[d for d in dummies if "XM4" in d[0]],
+                                                    ("Xrpc1/XM3", "drain"), ("Xrpc1/XM4", "drain")}
     assert reaches(text, recipe.name, "WL[1]") == {
         (f"Xr1c{column}/XM{device}", "gate") for column in ("l", 0, 1, "r") for device in (2, 4)}
     assert tiler.array_ports(recipe) == ["BL[0]", "BL[1]", "BLB[0]", "BLB[1]", "WL[0]", "WL[1]",
-                                         "VDD", "VSS"]
+                                         "PCHG_B", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("name", sorted(tiler.RECIPES))
@@ -122,7 +125,19 @@ def test_dummy_columns_keep_off_the_bit_lines(name):
             reached = {instance.split("/")[0] for instance, _ in
                        reaches(text, recipe.name, f"{line}[{column}]")}
             assert not {name for name in reached if name.endswith(("cl", "cr"))}
-            assert reached == {f"Xr{row}c{column}" for row in recipe.row_labels()}
+            charged = line in recipe.leaves.precharge.NETS     # the 5T precharges BL alone
+            rows = [*recipe.row_labels(), *(["p"] if charged else [])]
+            assert reached == {f"Xr{row}c{column}" for row in rows}
+
+
+@pytest.mark.parametrize("name", ["array_2x2_5t", "array_8x8_6t"])
+def test_pchg_b_reaches_every_precharge_gate_and_nothing_else(name):
+    recipe = tiler.RECIPES[name]
+    text = tiler.spice(recipe, read_sizing(recipe), "test")
+    fingers = 2 if recipe.leaves is tiler.LEAVES_5T else 4
+    assert reaches(text, recipe.name, "PCHG_B") == {
+        (f"Xrpc{column}/XM{finger}", "gate") for column in range(recipe.columns)
+        for finger in range(1, fingers + 1)}
 
 
 @pytest.mark.parametrize("name", sorted(tiler.RECIPES))
@@ -165,13 +180,14 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
     cell = boundary_box(layout, recipe.bitcell.NAME)
     strap = boundary_box(layout, recipe.strap.NAME)
     side = boundary_box(layout, recipe.leaves.edge.SIDE)
+    charge = boundary_box(layout, recipe.leaves.precharge.NAME)
     ring = layout.cell(f"{name}_ring").bbox_per_layer(layout.layer(*tech.TAP))
 
     # Edge columns on both sides; above and below, the ring's tap and its gap
-    # to the outer tap rows
+    # to the precharge row and the top tap row
     margin = ring.bottom + guard_ring.RING_TAP + edge.END_GAP
     width = 2 * side.width() + columns * cell.width()
-    height = 2 * margin + rows * cell.height() + taps * strap.height()
+    height = 2 * margin + charge.height() + rows * cell.height() + taps * strap.height()
     assert boundary_box(layout, name) == db.Box(0, 0, width, height)
     assert tiler.floorplan(recipe, sized)[1] == (width, height)
     assert ring == db.Box(tech.IMPLANT_ENCLOSURE, tech.IMPLANT_ENCLOSURE,
@@ -179,19 +195,23 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
 
 
 def test_3x5_and_16x16_in_nanometres():
-    # 5.070 x 0.960 um bitcells, 1.620 um tap rows, 0.695 um edges, 0.505 um margins
+    # 5.070 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
+    # 0.695 um edges and 0.505 um margins
     sized = read_sizing(RECIPE)
     assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
-        2 * 695 + 7 * 5070, 2 * 505 + 5 * 960 + 2 * 1620)
+        2 * 695 + 7 * 5070, 2 * 505 + 1500 + 5 * 960 + 2 * 1620)
     assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
-        2 * 695 + 18 * 5070, 2 * 505 + 18 * 960 + 3 * 1620)
+        2 * 695 + 18 * 5070, 2 * 505 + 1500 + 18 * 960 + 3 * 1620)
 
 
 def test_placements_tile_array(tiled):
     recipe, sized, drawn = tiled
     names = {"bitcell": recipe.bitcell.NAME, "dummy_row": recipe.leaves.dummy_row.NAME,
              "dummy_col": recipe.leaves.dummy_col.NAME, "strap": recipe.strap.NAME,
-             "edge_side": recipe.leaves.edge.SIDE, "edge_tap": recipe.leaves.edge.TAP}
+             "precharge": recipe.leaves.precharge.NAME,
+             "precharge_fill": recipe.leaves.precharge.FILL,
+             "edge_side": recipe.leaves.edge.SIDE, "edge_tap": recipe.leaves.edge.TAP,
+             "edge_precharge": recipe.leaves.edge.PRECHARGE}
     boxes = {kind: boundary_box(drawn, name) for kind, name in names.items()}
     placements, (width, height) = tiler.floorplan(recipe, sized)
 
@@ -230,6 +250,16 @@ def test_dummies_sit_where_the_recipe_names_them():
     assert {place for place, kind in kinds.items() if kind == "dummy_col"} == {
         (row, column) for row in range(3) for column in "lr"}
     assert len(kinds) == 5 * 7
+
+
+def test_precharge_row_under_the_bottom_tap_row():
+    recipe = tiler.RECIPES["array_3x5_5t"]
+    placements, _ = tiler.floorplan(recipe, read_sizing(recipe))
+    bottom = sorted(placements, key=lambda p: (p.y, p.x))
+    row = [p for p in bottom if p.y == edge.MARGIN and not p.kind.startswith("edge")]
+    assert [p.kind for p in row] == ["precharge_fill"] + ["precharge"] * 5 + ["precharge_fill"]
+    straps = min(p.y for p in placements if p.kind == "strap")
+    assert straps == edge.MARGIN + recipe.leaves.precharge.geometry(read_sizing(recipe)).height
 
 
 def test_tap_rows_at_the_pitch():

@@ -59,7 +59,8 @@ def _top_node(port):
     for prefix in ("blb", "bl", "rwl", "wwl", "wl"):
         if lowered.startswith(prefix + "[") and lowered.endswith("]"):
             return prefix + lowered[len(prefix) + 1:-1]
-    named = {"vdd": "vdd", "vss": "vss", "qin": "qin", "qbin": "qbin", "vdd_cell": "vddc",
+    named = {"vdd": "vdd", "vss": "vss", "pchg_b": "pchg_b", "qin": "qin", "qbin": "qbin",
+             "vdd_cell": "vddc",
              "vss_cell": "vssc", "bl_cell": "blc", "blb_cell": "blbc",
              f"{ADDRESSED}_q": "q", f"{ADDRESSED}_qb": "qb"}
     if lowered not in named:
@@ -171,7 +172,8 @@ class Bench:
     """Decks around the rewritten array_2x2_5t, run in the process's ngspice.
 
     Cell state 1 is Q high and QB low. The hold bias is RWL = WWL = 0, BL
-    at VDD through the precharge switch and BLB at 0.
+    at VDD through the bench's precharge switch and BLB at 0. The array's
+    own precharge row stays off (PCHG_B at VDD) and loads BL.
     """
 
     ARRAY = ARRAY
@@ -212,7 +214,7 @@ class Bench:
 
     def hold(self):
         vdd = self.vdd
-        return {"bldrv": vdd, "pch": 1, "bl1": vdd, "blb0": 0, "blb1": 0,
+        return {"bldrv": vdd, "pch": 1, "pchg_b": vdd, "bl1": vdd, "blb0": 0, "blb1": 0,
                 "rwl0": 0, "rwl1": 0, "wwl0": 0, "wwl1": 0}
 
     def read_sources(self, word):
@@ -434,7 +436,7 @@ class PeerBench(Bench):
 
     def hold(self):
         vdd = self.vdd
-        return {"bldrv": vdd, "blbdrv": vdd, "pch": 1, "bl1": vdd, "blb1": vdd,
+        return {"bldrv": vdd, "blbdrv": vdd, "pch": 1, "pchg_b": vdd, "bl1": vdd, "blb1": vdd,
                 "wl0": 0, "wl1": 0}
 
     def read_sources(self, word):

@@ -22,8 +22,8 @@ RING_CENTRE = tech.IMPLANT_ENCLOSURE + RING_TAP // 2
 
 
 def draw_side(layout, name, cell_geometry):
-    """Beside a bitcell row: the met2 word lines carried over the guard ring
-    to the array's edge. The outer edge is at x = 0."""
+    """Beside a bitcell row or the precharge row: its met2 lines carried over
+    the guard ring to the array's edge. The outer edge is at x = 0."""
     cell = layout.create_cell(name)
     half = MET2_LINE // 2
     for y in cell_geometry.wordlines.values():

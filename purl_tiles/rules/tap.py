@@ -9,7 +9,7 @@ import klayout.db as db
 from purl_tiles import tech, tiler
 from purl_tiles.primitives.guard_ring import LICON_PITCH, RING_TAP
 
-KINDS = ("bitcell", "strap", "dummy_row", "dummy_col")
+KINDS = ("bitcell", "strap", "dummy_row", "dummy_col", "precharge")
 # The ring's licons sit a pitch apart, so one left out leaves a run of two
 # spaces and a licon, over this limit
 LICON_RUN = LICON_PITCH
@@ -35,8 +35,10 @@ def cell_names(recipe):
 
     leaves = getattr(recipe, "leaves", None)
     names = {kind: getattr(getattr(leaves, kind, None), "NAME", None) for kind in KINDS}
+    names["precharge_fill"] = getattr(getattr(leaves, "precharge", None), "FILL", None)
     edge = getattr(leaves, "edge", None)
-    edges = {"edge side": getattr(edge, "SIDE", None), "edge tap": getattr(edge, "TAP", None)}
+    edges = {"edge side": getattr(edge, "SIDE", None), "edge tap": getattr(edge, "TAP", None),
+             "edge precharge": getattr(edge, "PRECHARGE", None)}
     for kind, cell in {**names, **edges}.items():
         if not isinstance(cell, str) or not cell:
             raise TapRuleError(f"{name}: the recipe's leaves name no {kind} cell")
@@ -50,7 +52,7 @@ def expected_rows(recipe, names):
     labels = recipe.row_labels()
     columns = recipe.column_labels()
     taps = recipe.tap_rows()
-    rows = []
+    rows = [("precharge row", [names[recipe.precharge_kind(column)] for column in columns])]
     for row in labels + [None]:
         if row in taps:
             place = f"tap row over row {labels[-1]}" if row is None else f"tap row under row {row}"
