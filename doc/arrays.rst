@@ -220,10 +220,10 @@ Runs
      - acbf778
    * - sizes, and the rows with the precharge row
      - ``make views && signoff run signoff/sram.toml``
-     - the commit that places the precharge row
+     - 61a68c4
    * - the sweeps of 200 samples with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
-     - the commit that places the precharge row
+     - 61a68c4
    * - the rows before
      - ``make views && signoff run signoff/sram.toml --only pex,spec``
      - 7597cba
