@@ -59,7 +59,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies in the 2x2 arrays and the seven arrays signed off, ``.ci/run`` on a fresh clone of commit 93f97bb took 644 s of wall time and 57.4 CPU minutes on 8 cores (tests 79 s, spec 416 s, faults 137 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). The column bench adds three short runs. This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives.
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives.
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
