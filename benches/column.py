@@ -34,10 +34,10 @@ def states(name, addressed, others):
     return lines
 
 
-def deck(swing_others=1, droop_others=0):
+def deck(swing_others=1, droop_others=0, after_ns=SWING_AFTER_NS):
     edge = timing.EDGE_NS
     rise = START_NS + edge / 2
-    strobe = rise + SWING_AFTER_NS
+    strobe = rise + after_ns
     lines = [
         f"* column bench: bit-line development on {RECIPE.name}",
         "* Written by benches/column.py. Copy swing reads a 0 from the row farthest",

@@ -82,9 +82,9 @@ Sizes
      - area per bit (um2)
      - tap rows
    * - array_2x2_5t
-     - 21.670 x 9.590
-     - 207.82
-     - 51.95
+     - 22.550 x 9.590
+     - 216.25
+     - 54.06
      - 2
    * - array_2x2_6t
      - 17.030 x 10.450
@@ -92,14 +92,14 @@ Sizes
      - 44.49
      - 2
    * - array_16x2_5t
-     - 21.670 x 24.650
-     - 534.17
-     - 16.69
+     - 22.550 x 24.650
+     - 555.86
+     - 17.37
      - 3
    * - array_8x8_5t
-     - 52.090 x 15.350
-     - 799.58
-     - 12.49
+     - 54.290 x 15.350
+     - 833.35
+     - 13.02
      - 2
    * - array_8x8_6t
      - 40.490 x 16.210
@@ -107,17 +107,17 @@ Sizes
      - 10.26
      - 2
    * - array_16x16_5t
-     - 92.650 x 24.650
-     - 2283.82
-     - 8.92
+     - 96.610 x 24.650
+     - 2381.44
+     - 9.30
      - 3
    * - array_3x5_5t
-     - 36.880 x 10.550
-     - 389.08
-     - 25.94
+     - 38.420 x 10.550
+     - 405.33
+     - 27.02
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a bit costs 51.95 um2 in a 2x2 and 8.92 um2 in a 16x16, against the bitcell's own 4.867 um2. The blb_driver and the 6T write driver will add their own rows.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). The blb_driver and the 6T write driver will add their own rows.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------
@@ -181,7 +181,7 @@ The nominal hold figures do not move, because the dummies hold fixed states and 
 The precharge row's load
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the precharge row in place, precharge_5t's two 2.16 um drains and their gate overlap hang on every BL, held off by PCHG_B in the bitcell bench. That load costs the 5T its read after a write of 0 at ss. Row write_t0 fails in one of its 200 runs (ss, sample 13). The write itself completes 2.6 ns after the word lines rise and the retention check holds the 0, but BL is still at 0.588 V at the strobe of the read one precharge interval later, where it must be under VDD/2 less the read margin. QB has only been lifted to about VDD less the lvt threshold by M4, M5 is slow at ss, and M1 therefore conducts weakly, which a heavier BL makes too slow (design review R1). Every other row still holds (hold_snm1 125.70 mV at fs, write_t1 0.469 ns at fs sample 2, read_held1 794.68 mV at fs sample 39, halfselect_duty 0.967 at fs sample 39).
+With the precharge row in place, precharge_5t's two 2.16 um drains and their gate overlap hang on every BL, held off by PCHG_B in the bitcell bench. That load cost attempt 6 of the 5T its read after a write of 0 at ss. Row write_t0 failed in one of its 200 runs (ss, sample 13, at commit 61a68c4). The write itself completes 2.6 ns after the word lines rise and the retention check holds the 0, but BL is still at 0.588 V at the strobe of the read one precharge interval later, where it must be under VDD/2 less the read margin. QB has only been lifted to about VDD less the lvt threshold by M4, M5 is slow at ss, and M1 therefore conducts weakly, which a heavier BL makes too slow (design review R1). Every other row still held (hold_snm1 125.70 mV at fs, write_t1 0.469 ns at fs sample 2, read_held1 794.68 mV at fs sample 39, halfselect_duty 0.967 at fs sample 39).
 
 No recorded sizing keeps the read after a write 0 at ss with this load. Sweeps of 200 samples with the precharge row:
 
@@ -191,7 +191,7 @@ No recorded sizing keeps the read after a write 0 at ss with this load. Sweeps o
    * - sizing
      - write 0 missed at ss
      - write 0 missed at fs
-   * - attempt 6 (shipped)
+   * - attempt 6
      - 8 of 200 (sample 13 among them)
      - 0 of 200
    * - attempt 3
@@ -203,8 +203,11 @@ No recorded sizing keeps the read after a write 0 at ss with this load. Sweeps o
    * - attempt 6 with M5 at 1.2/0.22 um
      - 9 of 200
      - 3 of 200
+   * - attempt 8 (M1 and M2 lvt, shipped)
+     - 0 of 200
+     - 0 of 200
 
-Before the precharge row, attempt 6 missed one of 400 at ss and attempt 3 none (design note Bitcell sizing, section Write yield). The 16-row column carries more BL still, so the case will be worse there (the write-then-read row of the second review). The fix belongs to the cell and its read path, or to the read timing, and it is open. Row write_t0 stands in the pending list with its figure.
+Before the precharge row, attempt 6 missed one of 400 at ss and attempt 3 none (design note Bitcell sizing, section Write yield). The 16-row column carries more BL still, so the case will be worse there (the write-then-read row of the second review). The fix belongs to the cell and its read path. Attempt 8 draws M1 and M2 as lvt devices, misses no write of 0 in 200 samples at ss or fs with the precharge row, and meets every row, at 220 nm more width and about ten times the hold-1 leakage (design note Bitcell sizing, section Attempt 8). It is the shipped sizing.
 
 Runs
 ----
@@ -218,9 +221,12 @@ Runs
    * - DRC, LVS, extraction, the tap rule, the rows after and the faults
      - ``make views && signoff run signoff/sram.toml``
      - acbf778
-   * - sizes, and the rows with the precharge row
+   * - the rows of attempt 6 with the precharge row
      - ``make views && signoff run signoff/sram.toml``
      - 61a68c4
+   * - sizes (LVS area_um2, with attempt 8)
+     - ``cp sizing/attempts/bitcell_5t_attempt8.toml sizing/bitcell_5t.toml && make views && signoff run signoff/sram.toml``
+     - 90eb870
    * - the sweeps of 200 samples with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
      - 61a68c4

@@ -23,6 +23,8 @@ The write driver (blb_driver) is not drawn yet, so its junctions on BL are not i
 Results
 -------
 
+With the shipped cell (attempt 8, whose M1 and M2 are lvt devices):
+
 .. list-table::
    :header-rows: 1
 
@@ -32,22 +34,22 @@ Results
      - row
    * - tt
      - 800.0
-     - -66.5
+     - -71.5
      - bl_swing (at least 100 mV), met
    * - ss
-     - 799.9
-     - -58.7
+     - 800.0
+     - -63.4
      - bl_swing, met
    * - fs
-     - 479.7
-     - -73.7
+     - 800.0
+     - -79.5
      - bl_swing_fs (stretch), met
 
-A cell storing 0 discharges BL fully within 20 ns at tt and ss. At fs, the corner with the slowest nfet, BL has fallen by 480 mV. BL of the copy reading a 1 ends 59 to 74 mV above VDD. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, mostly through the gate overlap of the 4.32 um precharge device. The same kick starts the read of a 0 above VDD, so it costs swing too (604 mV at fs with an ideal precharge switch in place of precharge_5t, at commit 6b0c425). At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
+A cell storing 0 discharges BL fully within 20 ns at every corner. With attempt 6 (nfet_01v8 in the left column) BL had fallen by only 480 mV at fs (commit 61a68c4), and by 604 mV with an ideal precharge switch in place of precharge_5t (commit 6b0c425). BL of the copy reading a 1 ends 63 to 80 mV above VDD. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, mostly through the gate overlap of the 4.32 um precharge device, and the same kick starts the read of a 0 above VDD. At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
 
-With the other cells storing 0 instead of 1, bl_swing_mv at fs grows from 479.683 to 479.700 mV, so the bench's pattern for the swing is the hard one. For the droop it is not. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -73.6780 mV against -73.6787 mV, so more cells storing 0 do not droop BL further within 20 ns. The difference is under a thousandth of a millivolt, far below anything a sense margin would see, but the test that asks for it stays in, marked as a known failure, and the case is listed in the pending list. At tt BL is fully discharged with either pattern.
+The patterns make no difference that the figures can show. With the other cells storing 0 instead of 1, bl_swing_mv at fs is 799.982 mV either way, because BL has reached VSS. With attempt 6, whose BL was still moving, the swing grew from 479.683 to 479.700 mV. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -79.527 mV against -79.536 mV, so more cells storing 0 do not droop BL further within 20 ns. Both tests that ask for the growth stay in, marked as known failures, and the cases are listed in the pending list.
 
-A second simulation checks the swing at fs. It builds one copy of the column by hand (the same PCHG_B and RWL edges, the same states) and reads BL off its vector at the strobe. It agrees with the deck's own measurement within 1 percent, with BL still moving at the strobe, so a wrong strobe time or a wrong edge would show.
+A second simulation checks the swing at fs. It builds one copy of the column by hand (the same PCHG_B and RWL edges, the same states) and reads BL off its vector. It agrees with the deck's own measurement within 1 percent at the bench's strobe, where BL is at VSS, and 2 ns after RWL rises, where BL has fallen by 213 mV and is still moving, so a wrong strobe time or a wrong edge would show.
 
 Runs
 ----
@@ -58,6 +60,6 @@ Runs
    * - figures
      - command
    * - bl_swing_mv and bl_droop1_mv at tt, ss and fs
-     - ``make views && signoff sim signoff/sram.toml column --corner CORNER``, at commit 61a68c4
+     - ``make views && signoff sim signoff/sram.toml column --corner CORNER``, at commit 90eb870 with the sizing of attempt 8
    * - both patterns at fs, and the second simulation
-     - ``python3 -m pytest tests/test_column.py`` (the deck with ``column.deck(swing_others=0, droop_others=1)`` on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only pex``), at commit 61a68c4
+     - ``python3 -m pytest tests/test_column.py`` (the deck with ``column.deck(swing_others=0, droop_others=1)`` on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only pex``), at commit 90eb870 with the sizing of attempt 8

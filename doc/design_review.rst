@@ -19,7 +19,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A row written with 0 and read 5 ns later returns 1, because M5 needs about 1 us to finish lifting QB.
      - serious
      - A write counts only when a read of the same row one precharge interval later returns the written value with 100 mV of swing and the retention check holds it. The pattern test reads each row right after writing it, and the sizer uses the same criterion.
-     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. Open is the pattern bench.
+     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. The same mechanism returned when the precharge row loaded BL: attempts 3 to 7 then miss the read after a write of 0 at ss, and the shipped attempt 8 meets it with an lvt M1 and M2 (design note Bitcell sizing, section Attempt 8). Open is the pattern bench.
    * - R2
      - A single dummy cell with its word lines tied to VSS, placed in a dummy column, shorts every live RWL and WWL to VSS.
      - serious
@@ -29,7 +29,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planted single-width M4 fault is refused by the sizing check, so it never builds, and when built it is caught only with a short M5.
      - serious
      - The sizing reader checks device types, minimum sizes, missing devices and parse errors, but no longer the rule that M4 is lvt at twice the width of M2. That rule belongs to the sizer and to a test of the shipped sizing. A fault that escapes stays listed as a miss.
-     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3 and 4.2 mV at fs on the shipped attempt 6). Open is the sizer with its recorded cases.
+     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3, 4.2 mV at fs on attempt 6 and 0.0000006 mV at fs on the shipped attempt 8). Open is the sizer with its recorded cases.
    * - R4
      - A command bench with no cell cannot run in kind analog, so a separate area bench would leave area_ratio failing.
      - serious
@@ -64,7 +64,7 @@ An entry marked open names the part that will cover the case once that part is b
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
      - The area budget of the plan (the architecture plan, Area budget) folds M4 into two gate slots, keeps M5 short enough (about 0.36 um) for a one-gate column and saves 0.07 um more of width by placement. The sizer holds the drawn ratio, and three recorded topologies come before area_ratio may stand unmet.
-     - Row area_ratio stands unmet after three recorded attempts and an analysis (Bitcell sizing, section Area). The peer is 3.910 x 0.960 um (3.754 um2), so the 5T budget is 3.941 um2. The floor of the thin cell is 4.130 x 0.960 um (ratio 1.056), all of the excess from lvtn.9, and that floor fails hold_snm1 at fs. The shipped attempt 6 (5.070 x 0.960 um, 4.867 um2, ratio 1.297) meets every other row. Arrangements that keep M4 away from the hvt columns, merge the pad gap with the lvtn.9 gap or fold M5 have higher floors, because Q or QB must then cross a column for which 0.96 um leaves no routing track. The lvt-to-hvt spacing is drawn only where an lvt gate faces an hvt gate, with a test that a 5T with an nfet_01v8 M4 is 220 nm narrower.
+     - Row area_ratio stands unmet after three recorded attempts and an analysis (Bitcell sizing, section Area). The peer is 3.910 x 0.960 um (3.754 um2), so the 5T budget is 3.941 um2. The floor of the thin cell is 4.130 x 0.960 um (ratio 1.056), all of the excess from lvtn.9, and that floor fails hold_snm1 at fs. Attempt 6 (5.070 x 0.960 um, 4.867 um2, ratio 1.297) met every other row until the precharge row loaded BL. The shipped attempt 8, with an lvt left column, meets every other row with the precharge row in place (5.290 x 0.960 um, 5.078 um2, ratio 1.353). Arrangements that keep M4 away from the hvt columns, merge the pad gap with the lvtn.9 gap or fold M5 have higher floors, because Q or QB must then cross a column for which 0.96 um leaves no routing track. The lvt-to-hvt spacing is drawn only where an lvt gate faces an hvt gate, with a test that a 5T with an nfet_01v8 M4 is 220 nm narrower.
    * - m1
      - The specification's wording on BLB contradicts the paper's write description and would make the leaky state hold 1.
      - minor
@@ -129,7 +129,7 @@ An entry marked open names the part that will cover the case once that part is b
      - With M1 at 0.84 um the 5T leaks 2.3 times as much as the 6T at tt, against a limit of 0.5.
      - minor
      - Left to the sizer, and the stretch row prints the ratio.
-     - Open. The sizer. Row leak_hold1_vs_6t is printed and met only at fs (means of 40 samples from 0.07 at fs to 4.34 at ss, Bitcell sizing, section The 6T peer).
+     - Open. The sizer. Row leak_hold1_vs_6t is printed and met only at fs. With the shipped attempt 8, whose lvt M1 is off with VDD across it in hold 1, the means of 40 samples run from 0.28 at fs to 11.79 at tt (Bitcell sizing, section Attempt 8).
 
 Second review of the plan
 -------------------------

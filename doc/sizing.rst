@@ -283,7 +283,7 @@ At the kit minimum the 5T is 4.130 um wide, 220 nm more than the 6T, all of it f
 Attempts on area
 ~~~~~~~~~~~~~~~~
 
-Four more sizings were carried through ``signoff run signoff/sram.toml``, each with its file in ``sizing/attempts`` copied over ``sizing/bitcell_5t.toml`` at the commit named in the table of runs. Attempt 4 is the area floor of the topology. Attempts 5 and 6 were chosen with the sweeps given after the results, and attempt 7 with the sweeps of 400 samples in section Write yield.
+Five more sizings were carried through ``signoff run signoff/sram.toml``, each with its file in ``sizing/attempts`` copied over ``sizing/bitcell_5t.toml`` at the commit named in the table of runs. Attempt 4 is the area floor of the topology. Attempts 5 and 6 were chosen with the sweeps given after the results, attempt 7 with the sweeps of 400 samples in section Write yield, and attempt 8 after the precharge row joined the arrays (section Attempt 8). Attempts 3 to 7 ran on arrays without dummies or precharge row, attempt 8 on the arrays with both.
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +332,7 @@ Four more sizings were carried through ``signoff run signoff/sram.toml``, each w
      - 98.3 ns, window end (ss, sample 30; 1 of 200 fails)
      - 0.933 (sample 33)
      - write_t0 missed
-   * - 6 (shipped)
+   * - 6
      - 0.55/0.15
      - 1.10/0.15
      - 1.10/0.22
@@ -354,10 +354,21 @@ Four more sizings were carried through ``signoff run signoff/sram.toml``, each w
      - 21.3 ns (fs, sample 15)
      - 0.962 (sample 22)
      - all met
+   * - 8 (shipped)
+     - 0.55/0.15 lvt
+     - 1.10/0.15
+     - 1.10/0.22
+     - 5.290 x 0.960
+     - 5.078
+     - 1.353
+     - 121.9 mV
+     - 0.97 ns (fs, sample 29)
+     - 0.959 (sample 18)
+     - all met, with the precharge row in the arrays
 
-M3 is 0.42/0.15 um in attempts 3 to 6 and 0.42/0.18 um in attempt 7. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
+M1 and M2 are nfet_01v8 in attempts 3 to 7 and nfet_01v8_lvt in attempt 8. M3 is 0.42/0.15 um in every attempt but 7, where it is 0.42/0.18 um. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
 
-Attempt 4 has no hold-1 state left at fs in sample 10 and loses the 1 under write-0 traffic in its column in 33 of 200 runs. Its nominal hold_snm1 at fs is 50.7 mV. The narrow M5 leaks about as much as the minimum M4 can sink (7.6 fA against about 6.7 fA in the device probes), so the floor of the topology fails the rows before it fails row 5. Attempt 5 misses one write of a 0 at ss (sample 30), where BL is still at 0.53 V at the strobe of the read after the write. Attempt 6 gives M5 0.1 um more width and meets every row. It is shipped as ``sizing/bitcell_5t.toml`` and is 0.269 um2 (5.2 percent) smaller than attempt 3. The planted single-width M4 still fails hold_snm1 on it (4.2 mV at fs, ``signoff sim signoff/sram.toml bitcell --corner fs --samples 0`` on a copy with the fault's patch applied, commit 912c33f).
+Attempt 4 has no hold-1 state left at fs in sample 10 and loses the 1 under write-0 traffic in its column in 33 of 200 runs. Its nominal hold_snm1 at fs is 50.7 mV. The narrow M5 leaks about as much as the minimum M4 can sink (7.6 fA against about 6.7 fA in the device probes), so the floor of the topology fails the rows before it fails row 5. Attempt 5 misses one write of a 0 at ss (sample 30), where BL is still at 0.53 V at the strobe of the read after the write. Attempt 6 gives M5 0.1 um more width and meets every row. It was shipped until the precharge row joined the arrays and is 0.269 um2 (5.2 percent) smaller than attempt 3. The planted single-width M4 still fails hold_snm1 on it (4.2 mV at fs, ``signoff sim signoff/sram.toml bitcell --corner fs --samples 0`` on a copy with the fault's patch applied, commit 912c33f).
 
 The sweeps behind attempts 5 and 6 are given below, with the changes against attempt 3 and the counts of samples past a limit over 40 samples. A sweep measures only the three figures shown, so each chosen sizing was then carried through the whole sign-off.
 
@@ -459,6 +470,13 @@ At fs the cell of attempt 6 is not written in samples 122 and 306 (Q and QB have
 
 Attempt 7 was carried through the whole sign-off and meets every row (table of attempts above). It is not shipped, because it is larger than attempt 6 and both meet rows 1 to 3 over the fixed seeds. These sweeps ran on the arrays before their precharge row. With the precharge row's load on BL, every recorded sizing misses writes of 0 at ss within 200 samples and the shipped one fails row write_t0 (design note Arrays, section The precharge row's load), which the pending list holds.
 
+Attempt 8
+~~~~~~~~~
+
+With the precharge row in the arrays, BL carries the drains and gate overlap of the 4.32 um precharge device, and every sizing up to attempt 7 misses writes of 0 at ss within the fixed seeds. The write completes, but the read one precharge interval later is too slow. M4 lifts QB only to about VDD less the lvt threshold, M5 is slow at ss, and M1 therefore conducts weakly (design review R1, design note Arrays, section The precharge row's load). Attempt 8 draws M1 and M2 as nfet_01v8_lvt. With QB at about VDD less the lvt threshold an lvt M1 still conducts well, and the lvt M2 also pulls Q down faster in the write. Over 200 samples with the precharge row it misses no write of 0 at ss or fs (slowest 0.58 ns at ss and 1.04 ns at fs), where attempt 6 misses 8 at ss and attempt 3 misses 5.
+
+The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 is shipped as the smallest attempt that meets rows 1 to 3 with the precharge row in place. Every planted fault is still caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs). A cell that keeps the read after a write of 0 at ss without the leakage of an lvt M1 is open.
+
 Other topologies
 ~~~~~~~~~~~~~~~~
 
@@ -468,7 +486,7 @@ Three other arrangements were worked through from the rule values. None was draw
 - The pad gap merged with the lvtn.9 gap, so that M3 and M5 stand side by side (270 nm apart) and the pads sit in one 795 nm gap before M4 (lvtn.9 would allow 740 nm, but the pads keep licon.9 to M5 and poly.2 to the endcaps of M4). This saves 315 nm of width, but Q must then cross the column of M5 between its VDD and QB contacts. There is no room for an li track there, and both met2 tracks that 0.960 um allows carry the word lines (a line with a via1 on it needs 260 nm plus 140 nm of space). Crossing in poly under M3 instead needs a pad in the 520 nm gap between the n and p columns, where a pad needs 595 nm, and lifts the cell to at least 0.940 um with a 0.15 um M5. No sizing that holds a 1 at fs fits.
 - M5 folded into both gate slots of its column. The kit bins pfet_01v8_hvt by finger width, so two 0.42 um fingers at 0.22 um leak as two narrow devices (7.6 fA each at fs, against 1.8 fA for one 0.84 um device in the device probes), and the QB contact between the fingers, which must reach the QB pad under the VDD contact on the top edge, lifts the cell to at least 1.080 um.
 
-Row area_ratio therefore stands unmet. Its best figure among the attempts that meet rows 1 to 3 is 1.297 (attempt 6), and the limit stays at 1.05.
+Row area_ratio therefore stands unmet. Its best figure among the attempts that met rows 1 to 3 on the arrays without periphery is 1.297 (attempt 6), and with the precharge row in place 1.353 (attempt 8, shipped). The limit stays at 1.05.
 
 The 6T peer
 -----------
@@ -543,13 +561,13 @@ The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 
      - 0.93
      - 0.07
 
-The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction. With the shipped attempt 6 the means of leak_ratio_q1 are 0.958 at tt, 1.888 at ss, 0.210 at ff, 0.560 at sf and 0.046 at fs (the run of attempts 4 to 6), so the row is met at ff and fs.
+The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction. With attempt 6 the means of leak_ratio_q1 were 0.958 at tt, 1.888 at ss, 0.210 at ff, 0.560 at sf and 0.046 at fs (the run of attempts 4 to 6), so the row was met at ff and fs. With the shipped attempt 8 it is met only at fs (section Attempt 8).
 
 Still open
 ----------
 
-- Row area_ratio is missed. The shipped cell (attempt 6) is 4.867 um2 against a 5T budget of 3.941 um2, a ratio of 1.297. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
-- Over 400 samples the shipped cell missed write 0 once at ss and twice at fs, where attempt 3 missed none (section Write yield). With the precharge row in the arrays it fails row write_t0 at ss (design note Arrays, section The precharge row's load).
+- Row area_ratio is missed. The shipped cell (attempt 8) is 5.078 um2 against a 5T budget of 3.941 um2, a ratio of 1.353. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
+- The shipped cell's lvt M1 leaks in hold 1, and leak_ratio_q1 rises to 11.8 at tt (section Attempt 8).
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs
@@ -585,5 +603,14 @@ Runs
    * - attempt 7
      - ``cp sizing/attempts/bitcell_5t_attempt7.toml sizing/bitcell_5t.toml && make && signoff run signoff/sram.toml``
      - 978e409
+   * - attempt 8
+     - ``cp sizing/attempts/bitcell_5t_attempt8.toml sizing/bitcell_5t.toml && make && signoff run signoff/sram.toml``
+     - 90eb870
+   * - attempt 6 on the arrays with the precharge row
+     - ``make && signoff run signoff/sram.toml``
+     - 61a68c4
+   * - sweep of 200 samples of attempt 8 with the precharge row
+     - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set M1.type=nfet_01v8_lvt --set M2.type=nfet_01v8_lvt write0@ss write0@fs``
+     - 4b0f8f6
 
 The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.

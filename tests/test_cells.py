@@ -34,11 +34,12 @@ def test_6t_size_is_the_sum_of_its_rules():
 def test_5t_size_is_the_sum_of_its_rules():
     sized = read("bitcell_5t")
     w = {name: sized[name].w_nm for name in sized}
-    width = (EDGE_TO_NDIFF + w["M2"] + N_TO_P + w["M3"] + PAD_GAP + w["M5"]
+    # lvt M1 and M2 face the hvt M3, and lvt M4 faces the hvt M5
+    width = (EDGE_TO_NDIFF + w["M2"] + tech.LVT_HVT_FET_SPACE + w["M3"] + PAD_GAP + w["M5"]
              + tech.LVT_HVT_FET_SPACE + w["M4"] // 2 + EDGE_TO_NDIFF)
     geometry = bitcell_5t.geometry(sized)
     assert (geometry.width, geometry.height) == (width, 2 * (PAD + tech.POLY_SPACE))
-    assert width == 5070
+    assert width == 5290
 
 
 def test_5t_with_a_standard_m4_drops_the_lvt_spacing():

@@ -195,13 +195,13 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
 
 
 def test_3x5_and_16x16_in_nanometres():
-    # 5.070 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
+    # 5.290 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
     # 0.695 um edges and 0.505 um margins
     sized = read_sizing(RECIPE)
     assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
-        2 * 695 + 7 * 5070, 2 * 505 + 1500 + 5 * 960 + 2 * 1620)
+        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620)
     assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
-        2 * 695 + 18 * 5070, 2 * 505 + 1500 + 18 * 960 + 3 * 1620)
+        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620)
 
 
 def test_placements_tile_array(tiled):
