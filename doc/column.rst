@@ -60,6 +60,6 @@ Runs
    * - figures
      - command
    * - bl_swing_mv and bl_droop1_mv at tt, ss and fs
-     - ``make views && signoff sim signoff/sram.toml column --corner CORNER``, at commit 90eb870 with the sizing of attempt 8
+     - ``make views && signoff sim signoff/sram.toml column --corner CORNER``, at commit 6addf7d
    * - both patterns at fs, and the second simulation
-     - ``python3 -m pytest tests/test_column.py`` (the deck with ``column.deck(swing_others=0, droop_others=1)`` on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only pex``), at commit 90eb870 with the sizing of attempt 8
+     - ``python3 -m pytest tests/test_column.py`` (the deck with ``column.deck(swing_others=0, droop_others=1)`` on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only pex``), at commit 6addf7d
