@@ -17,8 +17,9 @@ are the blocks that are signed off.
 
 Each array is built by the tiler from a recipe: the bitcells, one dummy row
 and one dummy column on each side, a tap row under and over the dummy rows
-and after every eight rows, edge cells on both sides and a P+ guard ring to
-VSS around it all.
+and after every eight rows, the precharge row at the bottom, edge cells on
+both sides and a P+ guard ring to VSS around it all. The write drivers are
+not drawn yet.
 
 | block | rows x columns | use |
 |---|---|---|
@@ -38,6 +39,9 @@ VSS around it all.
 | dummy_col_5t, dummy_col_6t | bitcells of the dummy columns: word lines live, bit lines tied to the supply lines, Q on VSS |
 | edge_side_5t, edge_side_6t | beside each bitcell row: the word lines carried over the guard ring to the array's edge |
 | edge_tap_5t, edge_tap_6t | beside each tap row: the rails carried to the edge and VSS dropped onto the guard ring |
+| precharge_5t, precharge_6t | the precharge row under each column: pfet_01v8 from VDD to BL (and BLB in the 6T), gate PCHG_B |
+| precharge_fill_5t, precharge_fill_6t | the precharge row in the dummy columns: the contact of the PCHG_B poly bus |
+| edge_precharge_5t, edge_precharge_6t | beside the precharge row: PCHG_B carried to the array's edge |
 
 ## Set-up
 
