@@ -113,6 +113,8 @@ def main(argv=None):
     netlist = Path(args.netlist).read_text()
     vdd = sweep.VDD
     spice = Ngspice()
+    print("# written by python3 benches/periphery_study.py from "
+          f"{args.netlist} (times in ns from the gate's edge)")
     print(f"{'corner':6s} {'drive':14s} {'W um':>5s} {'to 50% ns':>10s} {'to rail ns':>11s}")
     for corner in CORNERS:
         header = sweep.kit_header(pdk_root, corner, 0)

@@ -26,7 +26,7 @@ The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_
 Results
 -------
 
-The placed precharge row, in ns from the fall of PCHG_B:
+The placed precharge row, in ns from the fall of PCHG_B, with the shipped cells (attempt 8) in the column:
 
 .. list-table::
    :header-rows: 1
@@ -35,20 +35,20 @@ The placed precharge row, in ns from the fall of PCHG_B:
      - to 50 percent
      - to VDD - 10 mV
    * - tt
-     - 0.61
-     - 1.83
+     - 0.57
+     - 1.68
    * - ss
-     - 1.37
-     - 3.88
+     - 1.27
+     - 3.58
    * - ff
-     - 0.31
-     - 0.93
-   * - sf
-     - 1.60
-     - 5.18
-   * - fs
-     - 0.33
+     - 0.30
      - 0.88
+   * - sf
+     - 1.50
+     - 4.88
+   * - fs
+     - 0.31
+     - 0.83
 
 The drivers at their slowest corner, in ns from the gate's edge (every corner is in ``benches/periphery_study.txt``):
 
@@ -71,23 +71,23 @@ The drivers at their slowest corner, in ns from the gate's edge (every corner is
      - 8.68
      - 6.08
    * - pull BL down (fs), to 50 percent
-     - 2.20
-     - 0.76
-     - 0.66
-     - 0.35
-   * - pull BL down (fs), to 10 mV
-     - 6.28
      - 2.03
-     - 1.73
-     - 0.83
+     - 0.71
+     - 0.62
+     - 0.34
+   * - pull BL down (fs), to 10 mV
+     - 5.78
+     - 1.88
+     - 1.63
+     - 0.78
 
 Note that the kit's sf corner has the slowest pfet and fs the slowest nfet (the architecture plan, section The 5T bitcell). The times do not fall smoothly with width between 1.68 and 2.52 um, because 2.52 um is drawn as two fingers of 1.26 um, which fall in another of the kit's width bins than one finger of 1.68 um.
 
 What follows for the design:
 
-- precharge_5t has all the width that the n-well strip gives, two fingers of 2.16 um. Before the row was drawn, the same width as a bare device on the column restored BL within 10 mV in 4.73 ns at sf (the study at commit 9cf2782). Drawn and extracted, with its own junctions and wiring, it takes 5.18 ns, 0.18 ns past the 5 ns precharge time. A wider precharge needs a wider n-well strip or a second row, and a longer precharge time changes the cycle. The pending list holds the case.
+- precharge_5t has all the width that the n-well strip gives, two fingers of 2.16 um. Drawn and extracted, with its own junctions and wiring, it restores BL within 10 mV of VDD in 4.88 ns at sf, 0.12 ns inside the 5 ns precharge time. The margin is thin. With the cells of attempt 6 in the column it took 5.18 ns (commit 61a68c4), and before the row was drawn the same width as a bare device took 4.73 ns (commit 9cf2782). A wider precharge would need a wider n-well strip or a second row.
 - BLB carries the drains of the lvt M4 fingers and rises more slowly than BL. Even 4.32 um of pfet takes 1.88 ns to bring BLB to half of VDD at sf, against the 0.5 ns of data setup that the benches give with ideal 0.1 ns edges. WE and the data must therefore lead the word lines by about 2 ns more at the 50 percent points, or the write 0 starts with BLB still rising. This is the input to the restatement of the write timing at 50 percent points with a maximum edge and skew (write-timing review, W6), which changes the cycle time and the half-select duty, and so goes through review before it is built.
-- The BL pull-down for a write 0 is easy. 1.68 um of nfet_01v8 brings BL to half of VDD in 0.76 ns at fs.
+- The BL pull-down for a write 0 is easy. 1.68 um of nfet_01v8 brings BL to half of VDD in 0.71 ns at fs.
 
 Runs
 ----
@@ -100,4 +100,4 @@ Runs
      - commit
    * - every time above and in ``benches/periphery_study.txt`` (written by the command)
      - ``make views && signoff run signoff/sram.toml --only pex && python3 benches/periphery_study.py > benches/periphery_study.txt``
-     - 61a68c4
+     - the commit that adds the output's header line
