@@ -100,4 +100,4 @@ Runs
      - commit
    * - every time above and in ``benches/periphery_study.txt`` (written by the command)
      - ``make views && signoff run signoff/sram.toml --only pex && python3 benches/periphery_study.py > benches/periphery_study.txt``
-     - the commit that adds the output's header line
+     - e7d9fac
