@@ -117,7 +117,7 @@ Sizes
      - 27.02
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (a test checks 3x5, 16x16 and the 6T 2x2 by hand). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). The blb_driver and the 6T write driver will add their own rows.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). The blb_driver and the 6T write driver will add their own rows.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------

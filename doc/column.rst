@@ -49,7 +49,7 @@ A cell storing 0 discharges BL fully within 20 ns at every corner. With attempt 
 
 The patterns make no difference that the figures can show. With the other cells storing 0 instead of 1, bl_swing_mv at fs is 799.982 mV either way, because BL has reached VSS. With attempt 6, whose BL was still moving, the swing grew from 479.683 to 479.700 mV. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -79.527 mV against -79.536 mV, so more cells storing 0 do not droop BL further within 20 ns. Both tests that ask for the growth stay in, marked as known failures, and the cases are listed in the pending list.
 
-A second simulation checks the swing at fs. It builds one copy of the column by hand (the same PCHG_B and RWL edges, the same states) and reads BL off its vector. It agrees with the deck's own measurement within 1 percent at the bench's strobe, where BL is at VSS, and 2 ns after RWL rises, where BL has fallen by 213 mV and is still moving, so a wrong strobe time or a wrong edge would show.
+A second simulation checks the swing at fs. It is one copy of the column written out in tests/test_column.py (the same PCHG_B and RWL edges, the same states), with BL read off its vector. It agrees with the deck's own measurement within 1 percent at the bench's strobe, where BL is at VSS, and 2 ns after RWL rises, where BL has fallen by 213 mV and is still moving, so a wrong strobe time or a wrong edge would show.
 
 Runs
 ----

@@ -29,6 +29,7 @@ class Topology:
     name: str
     ports: tuple
     devices: tuple
+    ties: tuple = ()          # (net, supply) pairs that a dummy ties off
 
     @property
     def device_names(self):
@@ -77,7 +78,7 @@ def tied(topology, name, ties):
                    d.drain_length, d.source_length)
         for d in topology.devices)
     ports = tuple(port for port in topology.ports if port not in ties)
-    return Topology(name=name, ports=ports, devices=devices)
+    return Topology(name=name, ports=ports, devices=devices, ties=tuple(ties.items()))
 
 
 # Dummy rows hold their word lines at VSS. Dummy columns keep their word

@@ -289,8 +289,8 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
              charge_text.rstrip("\n"),
              "",
              f".subckt {recipe.name} {' '.join(ports)}"]
-    ties = {line: "VSS" if supply.startswith("VSS") else "VDD"
-            for line, supply in leaves.dummy_col.TIES.items()}
+    # A corner dummy sits on the dummy column's bit lines, tied as that column ties them
+    ties = {net: supply for net, supply in dummy_col.ties if net in COLUMN_PINS}
     for row in recipe.row_labels():
         for column in recipe.column_labels():
             nets = {"VDD": "VDD", "VSS": "VSS"}
@@ -306,7 +306,7 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
                 tied = dummy_row if kind == "dummy_row" else dummy_col
                 wired, model = [nets[pin] for pin in tied.ports], tied.name
             lines.append(f"{instance_name(row, column)} {' '.join(wired)} {model}")
-    charge_ports = charge_text.split("\n")[0].split()[2:]
+    charge_ports = precharge.ports(charge.geometry(sizing))
     for column in range(recipe.columns):
         nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "PCHG_B": "PCHG_B", "VDD": "VDD"}
         wired = " ".join(nets[port] for port in charge_ports)

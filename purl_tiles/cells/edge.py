@@ -1,10 +1,9 @@
 from purl_tiles import tech
-from purl_tiles.cells.tap_row import RAIL
-from purl_tiles.cells.thin_cell import MET2_LINE, PAD_SHORT
+from purl_tiles.cells.tap_row import EDGE_ZONE, RAIL
+from purl_tiles.cells.thin_cell import HALF_LICON, MET2_LINE, PAD_SHORT
 from purl_tiles.primitives import box, boundary, via1
 from purl_tiles.primitives.guard_ring import RING_MET1, RING_TAP, RING_WIDTH
 
-HALF_LICON = tech.LICON_SIZE // 2
 # Beside the rows the word-line pads, their npc and their met1 plates hang
 # over the core's edge, and the pad's licon keeps licon.9 to the ring's implant
 SIDE_GAP = max(
@@ -44,6 +43,6 @@ def draw_tap(layout, name, strap_geometry):
     # may have on its edge, which a bare via plate would stand too close to
     plate = tech.VIA1_SIZE // 2 + tech.MET1_VIA1_ENCLOSURE
     box(cell, tech.MET1, RING_CENTRE, g.y_ptap - plate, WIDTH, g.y_ptap + plate)
-    box(cell, tech.PSDM, RING_CENTRE, g.y_band, WIDTH, g.height - g.edge_zone)
+    box(cell, tech.PSDM, RING_CENTRE, g.y_band, WIDTH, g.height - EDGE_ZONE)
     boundary(cell, WIDTH, g.height)
     return cell

@@ -2,13 +2,11 @@ from dataclasses import dataclass
 
 from purl_tiles import netlist, sizing, tech
 from purl_tiles.cells import edge
-from purl_tiles.cells.thin_cell import MET1_LINE, MET2_LINE
+from purl_tiles.cells.thin_cell import (CONTACT_TO_END, CONTACT_TO_GATE, HALF_LICON, MET1_LINE,
+                                       MET2_LINE)
 from purl_tiles.primitives import boundary, box, diff_licon, mcon, poly_contact, via1
 from purl_tiles.primitives.guard_ring import LICON_PITCH, RING_WIDTH
 
-HALF_LICON = tech.LICON_SIZE // 2
-CONTACT_TO_GATE = HALF_LICON + tech.LICON_GATE_SPACE
-CONTACT_TO_END = HALF_LICON + tech.LICON_DIFF_ENCLOSURE_END
 LENGTH = 150                  # gate length, nm
 # The PCHG_B bus runs in poly along the bottom of the row and is contacted in
 # the fillers of the dummy columns, where no met1 line runs. Its licon keeps
@@ -49,13 +47,17 @@ def geometry(cell, nets):
                     cell.nwell, cell.met1)
 
 
+def ports(g):
+    nets = [net for _, net in g.contacts]
+    return [net for net in ("BL", "BLB") if net in nets] + ["PCHG_B", "VDD"]
+
+
 def subckt(name, g):
     """The cell's netlist: one pfet_01v8 for each gate, from the bottom, with
     the junctions as drawn (a contact row between two gates is shared)."""
     nets = [net for _, net in g.contacts]
-    ports = [net for net in ("BL", "BLB") if net in nets] + ["PCHG_B", "VDD"]
     width = tech.um(g.x_diff[1] - g.x_diff[0])
-    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines = [f".subckt {name} {' '.join(ports(g))}"]
     for index in range(len(nets) - 1):
         rows = (index, index + 1)
         drain = next(row for row in rows if nets[row] != "VDD")

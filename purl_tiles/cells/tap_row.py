@@ -24,7 +24,6 @@ class Geometry:
     y_band: int           # boundary between the nsdm band below and the psdm band above
     ptaps: tuple          # (x from, x to, VSS line) of each P+ tap
     ntap: tuple           # x from, x to
-    edge_zone: int = EDGE_ZONE
 
 
 def geometry(cell):
@@ -57,14 +56,13 @@ def draw(layout, name, cell_geometry):
     # TAPS: P+ to the substrate beside the n columns, N+ across the n-well strip
     for x1, x2, line in g.ptaps:
         x_ptap = (x1 + x2) // 2 // tech.GRID * tech.GRID
+        tap(cell, x1, g.y_ptap - half, x2, g.y_ptap + half, [(x_ptap, g.y_ptap)], "p")
         if line is None:
-            tap(cell, x1, g.y_ptap - half, x2, g.y_ptap + half, [(x_ptap, g.y_ptap)], "p")
             box(cell, tech.LI, x_ptap - reach, g.y_ptap - HALF_LICON, W + reach,
                 g.y_ptap + HALF_LICON)
             mcon(cell, W, g.y_ptap, vertical=False)
             via1(cell, W, g.y_ptap, vertical=False, met2=False)
             continue
-        tap(cell, x1, g.y_ptap - half, x2, g.y_ptap + half, [(x_ptap, g.y_ptap)], "p")
         x_line = lines[line]
         box(cell, tech.LI, min(x_ptap - reach, x_line - HALF_LICON), g.y_ptap - HALF_LICON,
             max(x_ptap + reach, x_line + HALF_LICON), g.y_ptap + HALF_LICON)
