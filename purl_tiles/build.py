@@ -5,6 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from purl_tiles import netlist, sizing, tech, tiler
+from purl_tiles.cells import blb_driver, write_driver_6t
 
 # Each bitcell, its sizing file and the leaves drawn from that sizing
 SIZING = {"bitcell_5t": "sizing/bitcell_5t.toml", "bitcell_6t": "sizing/bitcell_6t.toml"}
@@ -35,6 +36,10 @@ def build(out, root="."):
         for leaf in (leaves.bitcell, leaves.dummy_row, leaves.dummy_col):
             (out / "spice" / f"{leaf.NAME}.spice").write_text(
                 netlist.cell_file(leaf.TOPOLOGY, sized[name], SIZING[name]))
+
+    for driver in (blb_driver, write_driver_6t):
+        (out / "spice" / f"{driver.NAME}.spice").write_text(
+            driver.cell_file(driver.read_sizing(root)))
 
     for recipe in tiler.RECIPES.values():
         name = recipe.bitcell.NAME

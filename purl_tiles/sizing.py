@@ -33,9 +33,10 @@ class Device:
         return tech.nm(self.l)
 
 
-def read(path, devices):
+def read(path, devices, types=tech.DEVICE_TYPES):
     """Read a sizing file and return {name: Device} for the named devices.
-    devices may map each name to its polarity ("n" or "p"), which is then checked."""
+    devices may map each name to its polarity ("n" or "p"), which is then checked.
+    TYPES are the device types allowed: the bitcell's, or the periphery's."""
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -43,10 +44,10 @@ def read(path, devices):
         raise SizingError(f"{path}: cannot read ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: does not parse ({error})") from error
-    return check(table, devices, str(path))
+    return check(table, devices, str(path), types)
 
 
-def check(table, devices, source="sizing"):
+def check(table, devices, source="sizing", types=tech.DEVICE_TYPES):
     sized = {}
     for name in devices:
         if name not in table:
@@ -61,10 +62,10 @@ def check(table, devices, source="sizing"):
         if extra:
             raise SizingError(f"{source}: device {name} has unknown keys {', '.join(extra)}")
         kind = entry["type"]
-        if kind not in tech.DEVICE_TYPES:
-            allowed = ", ".join(sorted(tech.DEVICE_TYPES))
+        if kind not in types:
+            allowed = ", ".join(sorted(types))
             raise SizingError(f"{source}: device {name} has type {kind!r}, not one of {allowed}")
-        _, polarity, w_min, l_min = tech.DEVICE_TYPES[kind]
+        _, polarity, w_min, l_min = types[kind]
         wanted = devices.get(name) if isinstance(devices, dict) else None
         if wanted is not None and wanted != polarity:
             raise SizingError(f"{source}: device {name} has type {kind}, which is not "

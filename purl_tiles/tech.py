@@ -112,6 +112,8 @@ DEVICE_TYPES = {
 # Devices of the periphery, which no sizing file may give a bitcell
 PERIPHERY_TYPES = {
     "pfet_01v8": ("sky130_fd_pr__pfet_01v8", "p", 420, 150),
+    "nfet_01v8": ("sky130_fd_pr__nfet_01v8", "n", 420, 150),
+    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", "p", 420, 350),
 }
 MODELS = {**DEVICE_TYPES, **PERIPHERY_TYPES}
 

@@ -23,3 +23,13 @@ def extracted(tmp_path_factory):
         return made[key]
 
     return extract
+
+
+@pytest.fixture(scope="session")
+def extracted_column(tmp_path_factory):
+    """The extracted array_16x2_5t of the shipped sizing, made in a copy."""
+    try:
+        netlist = sweep.prepare(tmp_path_factory.mktemp("column") / "copy", [])
+    except sweep.SweepError as error:
+        pytest.fail(f"the extracted netlist cannot be made: {error}")
+    return (netlist.parent / "array_16x2_5t.spice").read_text()

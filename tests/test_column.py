@@ -7,23 +7,13 @@ import pytest
 
 from purl_tiles import tiler
 from purl_tiles.benches import sweep, timing
-from purl_tiles.benches.spice import Ngspice
+from purl_tiles.benches.spice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import column  # noqa: E402
 
 CORNER = "fs"     # the slowest nfet, where BL is still moving at the strobe
-
-
-@pytest.fixture(scope="module")
-def extracted_column(tmp_path_factory):
-    """The extracted array_16x2_5t of the shipped sizing, made in a copy."""
-    try:
-        netlist = sweep.prepare(tmp_path_factory.mktemp("column") / "copy", [])
-    except sweep.SweepError as error:
-        pytest.fail(f"the extracted netlist cannot be made: {error}")
-    return (netlist.parent / f"{column.RECIPE.name}.spice").read_text()
 
 
 def header(corner):
@@ -129,3 +119,39 @@ def test_a_read_of_1_droops_further_with_the_others_storing_0(both_patterns):
 @pytest.mark.parametrize("figure", ["bl_swing_mv", "bl_droop1_mv"])
 def test_deck_prints_each_figure_once(figure):
     assert column.deck().count(f".meas tran {figure} ") == 1
+
+
+# FAILURES: each voids the run, so no figure is printed
+def without_periphery(netlist):
+    """The extracted array with its precharge row taken out: its pfet_01v8
+    devices and the PCHG_B port."""
+    lines = [line for line in netlist.splitlines() if "sky130_fd_pr__pfet_01v8 " not in line]
+    lines = [line.replace(" PCHG_B ", " ") if line.startswith(".subckt") else line
+             for line in lines]
+    return "\n".join(lines)
+
+
+def assert_void(deck, netlist):
+    with pytest.raises(SpiceError):
+        figures = run_deck(deck, netlist)
+        pytest.fail(f"the run printed {sorted(figures)}")
+
+
+def test_a_netlist_without_the_periphery_voids_the_run(extracted_column):
+    bare = without_periphery(extracted_column)
+    assert "PCHG_B" not in bare.splitlines()[1] and bare != extracted_column
+    assert_void(flat_names(column.deck()), bare)
+
+
+def test_a_deck_without_its_bl_node_voids_the_run(extracted_column):
+    # BL of the copy reading 0 is not connected, so its measurement has no vector
+    deck = flat_names(column.deck()).replace("Xswing blswing0 ", "Xswing blswingx ", 1)
+    assert deck != flat_names(column.deck())
+    assert_void(deck, extracted_column)
+
+
+def test_a_crashed_run_voids_the_run(extracted_column):
+    # The copy reading 0 names a subcircuit that no netlist holds
+    deck = flat_names(column.deck()).replace(" array_16x2_5t\nXdroop", " array_16x2_none\nXdroop", 1)
+    assert deck != flat_names(column.deck())
+    assert_void(deck, extracted_column)

@@ -185,3 +185,29 @@ def test_a_bad_peer_table_fails(change, message):
 def test_a_garbled_peer_file_fails():
     with pytest.raises(sizing.SizingError, match="does not parse"):
         sizing.read(CASES / "garbled.toml", netlist.BITCELL_6T.polarities)
+
+
+# PERIPHERY
+def test_a_bitcell_refuses_a_periphery_device():
+    table = shipped_table()
+    table["M3"] = entry("pfet_01v8", 0.42, 0.15)
+    with pytest.raises(sizing.SizingError, match="not one of"):
+        sizing.check(table, DEVICES)
+
+
+def test_the_periphery_takes_its_own_types_and_their_minimum_length():
+    devices = {"MP": "p"}
+    sized = sizing.check({"MP": entry("pfet_01v8_lvt", 1.0, 0.35)}, devices, types=tech.MODELS)
+    assert sized["MP"].model == "sky130_fd_pr__pfet_01v8_lvt"
+    with pytest.raises(sizing.SizingError, match="under the pfet_01v8_lvt minimum"):
+        sizing.check({"MP": entry("pfet_01v8_lvt", 1.0, 0.345)}, devices, types=tech.MODELS)
+    with pytest.raises(sizing.SizingError, match="not one of"):
+        sizing.check({"MP": entry("pfet_nokit", 1.0, 0.35)}, devices, types=tech.MODELS)
+
+
+@pytest.mark.parametrize("module", ["blb_driver", "write_driver_6t"])
+def test_shipped_driver_sizings_read(module):
+    from importlib import import_module
+    cell = import_module(f"purl_tiles.cells.{module}")
+    sized = cell.read_sizing(ROOT)
+    assert set(sized) == set(cell.TOPOLOGY.device_names)

@@ -1,0 +1,19 @@
+from pathlib import Path
+
+from purl_tiles import netlist, sizing, tech
+
+NAME = "blb_driver"
+TOPOLOGY = netlist.BLB_DRIVER
+SIZING = "sizing/blb_driver.toml"
+
+
+def read_sizing(root="."):
+    return sizing.read(Path(root) / SIZING, TOPOLOGY.polarities, tech.MODELS)
+
+
+def subckt(sized):
+    return netlist.subckt(TOPOLOGY, sized)
+
+
+def cell_file(sized):
+    return netlist.cell_file(TOPOLOGY, sized, SIZING)
