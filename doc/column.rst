@@ -18,7 +18,9 @@ The deck holds two copies of the array. In both, BLB and every WWL are held at 0
      - the cell of row 15 stores 1, the other 15 cells store 0
      - the same, with a positive figure for a falling BL
 
-The write driver (blb_driver) is not drawn yet, so its junctions on BL are not in the figures, and the pending list keeps a row for measuring them once it is placed.
+The write driver (blb_driver) is not placed yet, so its junctions on BL are not in the figures, and the pending list keeps a row for measuring them once it is placed. The write_read bench has the driver on BL as a schematic, and a read of 0 there reaches the same levels at every corner but ss (design note Column periphery, section Results of the write drivers).
+
+A run that cannot be trusted prints no figure. Three tests in ``tests/test_column.py`` run the deck on an extracted netlist whose precharge row and PCHG_B port are taken out, on a deck whose BL node is not connected to the array, and on a deck that names a subcircuit no netlist holds. In each ngspice stops with an error (the array's port count, no vector for BL, an unknown subcircuit), the bench's run fails and no figure is read.
 
 Results
 -------

@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery is not built yet.
+At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). Of the column periphery the precharge rows are drawn and placed, and the two write drivers are built as netlists and simulated beside the extracted arrays, but not drawn yet (design note Column periphery).
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -54,7 +54,7 @@ An entry marked open names the part that will cover the case once that part is b
      - Holding BLB high for the whole time WE is high removes the hold-1 margin of the other cells in the column.
      - serious
      - The BLB driver acts only inside the write pulse of the selected row. Row halfselect_held1 checks a hold-1 cell after back-to-back write-0 cycles on another row.
-     - Row halfselect_held1 (met) and the project row halfselect_duty. Open is the BLB driver.
+     - Row halfselect_held1 (met) and the project row halfselect_duty. blb_driver raises BLB only while WE is high and DIN is low, and row driver_blb_fraction holds its BLB-high fraction at the widest WE under the fraction that the half-select bench uses. Open is the driver's layout.
    * - R9
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
@@ -74,12 +74,12 @@ An entry marked open names the part that will cover the case once that part is b
      - A BLB clamp that returns before WWL falls rewrites a fresh 0 as 1 within a nanosecond.
      - minor
      - BL and BLB hold their write levels until both word lines are low, in the driver and in every bench.
-     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. Open are the BLB driver and the pattern bench.
+     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. blb_driver clamps BLB again only after WE falls, at least 1 ns after the later word line, and the write_read bench runs that at the limits of the cycle. Open are the driver's layout and the pattern bench.
    * - m3
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
      - The 6T arrays get their own precharge of both lines and a differential write driver.
-     - The bitcell bench reads the 6T with both bit lines precharged, writes it differentially and never clamps BLB (peer rows, all met at the five corners). precharge_6t precharges both lines in every 6T array. Open is write_driver_6t.
+     - The bitcell bench reads the 6T with both bit lines precharged, writes it differentially and never clamps BLB (peer rows, all met at the five corners). precharge_6t precharges both lines in every 6T array. write_driver_6t pulls one precharged line low, and the stretch row peer_write_read writes and reads row 7 of array_8x8_6t through it (met). Open is its layout.
    * - m4
      - The supply current of a 2x2 array is mostly its dummies and periphery, not the addressed cells.
      - minor
@@ -152,14 +152,14 @@ A second review of the plan gives three cases. We ran the shortest simulation th
      - Row halfselect_held1 and the project row halfselect_duty. The test on the M5 at 0.84/0.20 um cell (test_averaged_half_select_loses_a_1_that_100_cycles_keep, commit b7c7f5d), the duty-limit test against a hand calculation, and the sweep of the review's example (``python3 -m purl_tiles.benches.sweep --set M1.w=0.42 --set M2.w=0.42 --set M4.w=0.84 --set M5.w=0.42 --set M5.l=0.35 --seeds 2 halfselect_duty@fs``, commit b7c7f5d).
    * - 2
      - The read after a write had no interval or strobe, a 100 mV drop of BL still reads as 1 against VDD/2, and a 16-row column gives a weak write far less swing than the 2x2 array, so array_16x16_5t could return the old value with every row met.
-     - partly fixed, rest not built yet
+     - fixed, row missed
      - One set of cycle times serves every bench and view (5 ns precharge, strobe 40 ns after RWL), and a read returns a value only with BL at least 100 mV on the right side of VDD/2. The write-then-read on array_16x2_5t at all five corners is a project row.
-     - Rows write_t0 and write_t1 and the read-margin test. Open is the pending row purl:bench:write_read_16x2.
+     - Rows write_t0 and write_t1 and the read-margin test, and row write_read_16x2 through the driver and precharge on the extracted array_16x2_5t. That row is missed. At ss four of 40 samples read the old value after a write of 0 (worst -263.5 mV, sample 36), although the same cell meets write_t0 on the 2x2 array (design note Column periphery, section Results of the write drivers).
    * - 3
      - The drivers act while WE is high, so WE held as a level with DIN at 0 keeps BLB at VDD, and WE dropped just before the word lines lets the clamp return while WWL is high and turns a fresh 0 into a 1.
      - not built yet
-     - WE is a pulse of at most 51.7 ns with at least 5 ns low between pulses. It rises with the data and falls only after both word lines are low. The rule is in the description of blb_driver, the datasheet and the Verilog model on the pending list.
-     - Open. The pending rows purl:cell:blb_driver, purl:view:datasheet and purl:view:verilog, which also carry the further checks of the write-timing review (W3 to W6).
+     - WE is a pulse. With the cycle restated at 50 percent points it is at most 58.5 ns wide with at least 10 ns low between pulses, DIN is valid 1 ns before it rises, and it falls at least 1 ns after both word lines are low. The timing check refuses a cycle that breaks a rule, and the datasheet and the Verilog model are on the pending list.
+     - The timing check and its tests, the driver bench (rows driver_*) and write_read_16x2. Open are the pending rows purl:view:datasheet and purl:view:verilog, which also carry the further checks of the write-timing review (W3 to W5).
 
 Review of the write-timing plan
 -------------------------------
@@ -204,12 +204,12 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - The 51.7 ns maximum leaves no slack for slower word-line edges or skew between RWL and WWL, so the word line would have to be shorter than the 50 ns at which the write rows are met.
      - serious
      - State every time at 50% points with a maximum edge and skew, and size the WE maximum and the bench's duty for them (52.6 ns and 0.91319 for 1 ns edges).
-     - Open. The pending row purl:cell:blb_driver.
+     - Fixed after review (section Review of the write driver and the cycle at 50 percent points). Every time at the ports is given at 50 percent points with edges of at most 1 ns and a skew of at most 0.5 ns, WE leads the word lines by 7 ns and is at most 58.5 ns wide, and the timing check refuses a WE one edge wider.
    * - W7
      - The bench's BLB-high fraction comes from the WE numbers, but the driver's rise and fall delays will differ.
      - minor
      - Take the fraction from the driver's simulated output at the widest WE.
-     - Open. The pending row purl:cell:blb_driver.
+     - Fixed as a bound. The driver bench measures the fraction at the widest WE on the extracted column (0.8654 at most, fs), and row driver_blb_fraction holds it with 0.01 of margin under the 0.91182 that the half-select bench keeps. The bench does not take the smaller measured fraction, because that would ease halfselect_held1 and halfselect_duty.
    * - W8
      - At ss and -40 C, gmin of 1e-15 puts about 0.8 fA on QB's junctions, more than the device currents, and the hold-1 rest vanishes. It is present at gmin 1e-18.
      - minor
@@ -219,7 +219,7 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - PCHG_B is free while WE is high, so precharge can fight the BL driver, and the read cycle has no RWL width or precharge time after a read.
      - minor
      - Give the read cycle, and flag PCHG_B low while WE is high or while RWL is high after release.
-     - Open. The pending rows purl:view:datasheet and purl:view:verilog.
+     - The read cycle is given and checked (timing check). Open are the flags, in the pending rows purl:view:datasheet and purl:view:verilog.
    * - W10
      - The read rule (BL at least 100 mV from VDD/2) differs from the write figure's 100 mV of BL swing and from bl_swing (100 mV drop in 20 ns).
      - minor
@@ -227,3 +227,47 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - Already handled for the write rows, whose read-back uses the stricter rule (BL at most 0.3 V for a 0 at 0.8 V). bl_swing is a locked row of its own figure and is kept as written.
 
 The reviewer found these parts sound. Releasing BL and BLB at or after the 50% fall of WWL kept a fresh 0 at all five corners, so the 1.0 ns hold is margin. The cycle-averaged QB agreed with long transients within 9 mV (0.206 V predicted and 0.198 V settled at fs and 85 C). Write-1 traffic, read cycles, the 5 ns gap and a floating BL during idle keep BLB low or give the hold bias.
+
+Review of the write driver and the cycle at 50 percent points
+-------------------------------------------------------------
+
+The fix of W6 and W7 changes the write cycle, so its plan went to a reviewer who had no part in it and got only the specification and the plan. The plan gave a first blb_driver with pfet_01v8 pull-ups of 1.0 um on X, a 2.0 um clamp, the cycle at 50 percent points with a WE setup of 7 ns and a low time of 10 ns, and the BLB-high fraction as time above VDD/10. The reviewer typed the driver out as a schematic beside the extracted array_16x2_5t and ran it at 0.8 V and 1 ns edges at the five corners at 27 C and at ss and sf at -40 C, together with DC runs of the cell. V4 and V5 were reasoned. The figures below are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - V1
+     - At sf the first driver held BLB above VDD/10 for 66.1 ns of the 68.5 ns cycle (fraction 0.965), above the least duty limit of the cell (0.959). X rose through the 1 um MP3 only once WE had fallen below VDD less the pfet threshold, so BLB took 8.9 ns to fall to VDD/10.
+     - serious
+     - Widen the pull-ups of X or give the clamp a fast gate, state the junctions, and set the low time from the measured fraction with a margin.
+     - Fixed. MP3 is 3.0 um and MP4 2.0 um, MN3 to MN5 are 3.0 um, and the pull-ups are lvt (V2). BLB now falls to VDD/10 within 1.81 ns of WE (ss), and the largest fraction is 0.8654 (fs). The netlist gives every junction as an unshared end contact.
+   * - V2
+     - At ss and at sf and -40 C the first driver's pfet_01v8 pull-ups hardly conducted. BLB took 36 ns (ss) to reach half of VDD and never fell under 0.79 V between pulses, so a following write of 1 wrote a 0.
+     - serious
+     - Use pfet_01v8_lvt in the driver, and run ss at -40 C again.
+     - Fixed. Every pfet of blb_driver is pfet_01v8_lvt, 0.35 um long. At ss and -40 C the driver bench gives a fraction of 0.8614, BLB at 90 percent 3.12 ns after WE and at VDD/10 2.58 ns after WE falls, and at sf and -40 C 0.8654, 1.85 ns and 1.75 ns. The other blocks at cold corners stay with the crossings study.
+   * - V3
+     - Time above VDD/10 understates what M4 passes into QB when QB rests above about 0.1 V. Weighted by M4's current, the fraction at sf was 0.967 to 0.973 against 0.965.
+     - minor
+     - Weight the fraction by M4's current, or add 0.01.
+     - Fixed with the margin. Row driver_blb_fraction holds the measured fraction at least 0.01 under the half-select bench's 0.91182.
+   * - V4
+     - DIN could change up to 0.5 ns after WE rose, which W5 meant to flag.
+     - minor
+     - Require DIN valid before WE rises.
+     - Fixed. DIN is valid 1 ns before WE rises, the benches change it then, and the timing check refuses less.
+   * - V5
+     - The cycle had no read rules, so a read inside a WE pulse broke no rule.
+     - minor
+     - Give the read cycle and check it.
+     - Fixed. A read starts at least 5 ns after WE or the last word line fell, with RWL and PCHG_B rising together, and BL is strobed 40 ns later. The timing check covers it.
+
+The reviewer found these parts sound. The 7 ns setup covered BLB's rise to 90 percent (6.2 ns at sf with the first driver). A write of 1 right after a write of 0 found BLB under 2 mV when WWL rose. A read 5 ns after a write of 0 returned 0 at sf, fs and ss on the nominal cell, and the retention check held. The precharge brought BL to 0.733 V or more within 5 ns, and the driver's load on BL did not change a read at ss.
+
+After the fixes we kept the reviewed times. The lvt driver reaches its write levels within 3.34 ns (BL at fs), so a shorter setup would do, but it has not been reviewed. The Monte Carlo run of write_read_16x2 then found what the reviewer's nominal runs could not: four samples at ss read the old value after a write of 0 (second review, case 2, above).

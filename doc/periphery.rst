@@ -1,7 +1,168 @@
-Column periphery: device widths
-===============================
+Column periphery
+================
 
-The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row), and the two drivers are not drawn yet. We sized the line drivers on the extracted array_16x2_5t, which has the longest column of the plan. Each drive is the array's own precharge row, or one device of the kit's 1.8 V set (pfet_01v8 or nfet_01v8, L = 0.15 um, fingers of at most 2.16 um, the width that fits in the n-well strip of a 5T column) on one line of column 0, beside the precharge row, which PCHG_B then holds off. The cells hold their states (row 15 a 0, the others 1), the word lines are low, and the line starts at the level it has before the drive. The gate switches with a 0.1 ns edge, and the times run from that edge.
+The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row). The two drivers are built as netlists from topology tables and sizing files (``sizing/blb_driver.toml``, ``sizing/write_driver_6t.toml``) and are simulated beside the extracted arrays, but they are not drawn or placed yet.
+
+Write driver of the 5T column
+-----------------------------
+
+blb_driver takes WE, shared by the columns of an array, and the column's DIN. X is NAND(WE, DINB), which is low only while a 0 is written.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - drain, gate, source
+     - type, W/L um
+     - role
+   * - MP1, MN1
+     - DINB, DIN, VDD or VSS
+     - pfet_01v8_lvt 1.0/0.35, nfet_01v8 1.0/0.15
+     - inverter of DIN
+   * - MP2, MN2
+     - WEB, WE, VDD or VSS
+     - pfet_01v8_lvt 1.0/0.35, nfet_01v8 1.0/0.15
+     - inverter of WE
+   * - MP3, MP4
+     - X, WE or DINB, VDD
+     - pfet_01v8_lvt 3.0/0.35 and 2.0/0.35
+     - pull-ups of X
+   * - MN3, MN4
+     - X, WE, M and M, DINB, VSS
+     - nfet_01v8 3.0/0.15 each
+     - pull-down of X
+   * - MP5A, MP5B
+     - BLB, X, VDD
+     - pfet_01v8_lvt 2.16/0.35 each
+     - raise BLB for a write of 0
+   * - MN5
+     - BLB, X, VSS
+     - nfet_01v8 3.0/0.15
+     - clamp BLB to VSS at every other time
+   * - MN6, MN7
+     - BL, WE, N and N, DINB, VSS
+     - nfet_01v8 2.0/0.15 each
+     - pull BL down for a write of 0
+   * - MP6, MP7
+     - A, WEB, VDD and BL, DINB, A
+     - pfet_01v8_lvt 1.0/0.35 each
+     - hold BL at VDD for a write of 1
+
+With WE low, BLB is clamped to VSS and BL is left to the precharge row. The pull-ups are pfet_01v8_lvt, because a pfet_01v8 at 0.8 V hardly turns on when cold. With pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). MP3 and MN5 are wide so that BLB returns to VSS soon after WE falls, which keeps the BLB-high fraction of back-to-back writes low. Until the cell is drawn, every junction in its netlist is that of an unshared end contact.
+
+write_driver_6t pulls one precharged line of a 6T column low while WE is high, BL through two nfet_01v8 (gates WE and DINB, 2.0 um each) for a 0 and BLB through two more (gates WE and DIN) for a 1. DINB comes from an inverter (pfet_01v8 and nfet_01v8, 1.0 um).
+
+Write cycle at the array's ports
+--------------------------------
+
+Every time is between 50 percent points of VDD, and the timing check in ``purl_tiles/benches/timing.py`` refuses a write or read that breaks a rule. The driver and write_read benches run at the limits of every rule.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - value
+   * - edge of WE, DIN, RWL, WWL and PCHG_B (10 to 90 percent)
+     - at most 1.0 ns
+   * - skew between RWL and WWL of a row
+     - at most 0.5 ns
+   * - DIN valid before WE rises
+     - at least 1.0 ns
+   * - WE rises before the earlier word line
+     - at least 7.0 ns
+   * - word lines high in a write
+     - 50 ns
+   * - WE falls after the later word line
+     - at least 1.0 ns
+   * - DIN held after WE falls
+     - at least 1.0 ns
+   * - WE high
+     - at most 58.5 ns
+   * - WE low between two pulses
+     - at least 10.0 ns
+   * - PCHG_B high before WE rises, and until WE has fallen
+     - at least 1.0 ns
+   * - read: RWL and PCHG_B rise together after WE (or the last word line) fell
+     - at least 5.0 ns
+   * - read: BL strobed after RWL rises, RWL and PCHG_B then fall
+     - at least 40.0 ns
+
+The setup of 7 ns was set for a first driver with pfet_01v8 pull-ups, whose BLB took 6.3 ns to 90 percent at sf. The shipped driver gets there in at most 3.1 ns, so a shorter setup is possible, but it has not been reviewed and the reviewed value stands.
+
+The bitcell bench drives the bit lines itself, as the driver leaves them when the word lines rise. Its half-select figures keep the fraction 0.91182 of the shortest write cycle with ideal edges. The driver's own BLB-high fraction, the time BLB spends above VDD/10 in back-to-back writes of 0 at the widest WE and the shortest low time, is held at least 0.01 under that fraction by row driver_blb_fraction. The 0.01 allows for BLB's edges, in which time above VDD/10 understates what M4 passes into QB (write-timing plan review, V3).
+
+Results of the write drivers
+----------------------------
+
+The driver bench on the extracted array_16x2_5t, at the nominal points (times from the 50 percent point of WE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - BLB-high fraction
+     - to BLB at 90 percent, ns
+     - to BL at 10 percent, ns
+     - WE falling to BLB at 10 percent, ns
+     - lowest BL in a write of 1, mV
+   * - tt
+     - 0.8619
+     - 1.48
+     - 1.76
+     - 1.40
+     - 786.3
+   * - ss
+     - 0.8634
+     - 1.99
+     - 2.54
+     - 1.81
+     - 784.9
+   * - ff
+     - 0.8620
+     - 1.06
+     - 1.28
+     - 1.04
+     - 787.7
+   * - sf
+     - 0.8633
+     - 1.38
+     - 1.08
+     - 1.40
+     - 783.7
+   * - fs
+     - 0.8654
+     - 1.87
+     - 3.34
+     - 1.74
+     - 788.6
+   * - ss, -40 C
+     - 0.8614
+     - 3.12
+     - 1.13
+     - 2.58
+     - 783.7
+   * - sf, -40 C
+     - 0.8654
+     - 1.85
+     - 0.42
+     - 1.75
+     - 781.3
+
+Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8654 at fs, lies 0.094 under the least halfselect_duty_max of the shipped cell (0.959).
+
+Row write_read_16x2 is not met. Row 15 of both columns is written and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.1 mV at fs, 406.7 mV at ff, 415.8 mV at sf and 418.3 mV at tt. At ss four samples read the old value after a write of 0 (sample 36 at -263.5 mV, 12 at -183.5 mV, 13 at -152.9 mV and 4 at -56.8 mV), and the next smallest is 111.3 mV (sample 35). In sample 36, QB of the written cell is 0.53 V when the word lines fall, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. With QB at 0.53 V, M1 cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.66 V. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
+
+The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 251.4 mV of differential margin (fs), and 387.7 mV or more at the other corners.
+
+Floorplan of the drivers
+------------------------
+
+blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs two rows of devices, with the n well of both rows tied to the precharge row's, and VDD brought down from the precharge row's VDD lines through a gap kept free in the upper row. This is the next layout step. write_driver_6t is not drawn either.
+
+Device widths
+-------------
+
+We sized the line drivers on the extracted array_16x2_5t, which has the longest column of the plan. Each drive is the array's own precharge row, or one device of the kit's 1.8 V set (pfet_01v8 or nfet_01v8, L = 0.15 um, fingers of at most 2.16 um, the width that fits in the n-well strip of a 5T column) on one line of column 0, beside the precharge row, which PCHG_B then holds off. The cells hold their states (row 15 a 0, the others 1), the word lines are low, and the line starts at the level it has before the drive. The gate switches with a 0.1 ns edge, and the times run from that edge.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +184,8 @@ The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_
      - BL from VDD (precharged)
      - BL at 0 before the word lines rise for a write 0
 
-Results
--------
+Results of the width study
+--------------------------
 
 The placed precharge row, in ns from the fall of PCHG_B, with the shipped cells (attempt 8) in the column:
 
@@ -86,7 +247,7 @@ Note that the kit's sf corner has the slowest pfet and fs the slowest nfet (the 
 What follows for the design:
 
 - precharge_5t has all the width that the n-well strip gives, two fingers of 2.16 um. Drawn and extracted, with its own junctions and wiring, it restores BL within 10 mV of VDD in 4.88 ns at sf, 0.12 ns inside the 5 ns precharge time. The margin is thin. With the cells of attempt 6 in the column it took 5.18 ns (commit 61a68c4), and before the row was drawn the same width as a bare device took 4.73 ns (commit 9cf2782). A wider precharge would need a wider n-well strip or a second row.
-- BLB carries the drains of the lvt M4 fingers and rises more slowly than BL. Even 4.32 um of pfet takes 1.88 ns to bring BLB to half of VDD at sf, against the 0.5 ns of data setup that the benches give with ideal 0.1 ns edges. WE and the data must therefore lead the word lines by about 2 ns more at the 50 percent points, or the write 0 starts with BLB still rising. This is the input to the restatement of the write timing at 50 percent points with a maximum edge and skew (write-timing review, W6), which changes the cycle time and the half-select duty, and so goes through review before it is built.
+- BLB carries the drains of the lvt M4 fingers and rises more slowly than BL. Even 4.32 um of pfet_01v8 takes 1.88 ns to bring BLB to half of VDD at sf, against the 0.5 ns of data setup that the bitcell bench gives with ideal 0.1 ns edges. This was the input to the write cycle at the array's ports (section Write cycle at the array's ports), in which WE leads the word lines by 7 ns.
 - The BL pull-down for a write 0 is easy. 1.68 um of nfet_01v8 brings BL to half of VDD in 0.71 ns at fs.
 
 Runs
@@ -98,6 +259,15 @@ Runs
    * - figures
      - command
      - commit
-   * - every time above and in ``benches/periphery_study.txt`` (written by the command)
+   * - every time of the section Device widths and in ``benches/periphery_study.txt`` (written by the command)
      - ``make views && signoff run signoff/sram.toml --only pex && python3 benches/periphery_study.py > benches/periphery_study.txt``
      - e7d9fac
+   * - the driver bench at the five corners, write_read_16x2 over 40 samples and peer_write_read
+     - ``signoff run signoff/sram.toml`` (its report's spec/values.csv and each run's log)
+     - ba6cfb1
+   * - the driver bench at -40 C
+     - ``signoff sim signoff/sram.toml driver --corner ss --at temp=-40`` (and sf)
+     - ba6cfb1
+   * - the nodes of ss sample 36
+     - that run's deck, rerun with ngspice and the start-up file that signoff writes, with measures of Q and QB of row 15 added
+     - ba6cfb1

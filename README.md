@@ -42,6 +42,7 @@ not drawn yet.
 | precharge_5t, precharge_6t | the precharge row under each column: pfet_01v8 from VDD to BL (and BLB in the 6T), gate PCHG_B |
 | precharge_fill_5t, precharge_fill_6t | the precharge row in the dummy columns: the contact of the PCHG_B poly bus |
 | edge_precharge_5t, edge_precharge_6t | beside the precharge row: PCHG_B carried to the array's edge |
+| blb_driver, write_driver_6t | the write drivers of a 5T and a 6T column, from WE and DIN; built as netlists only (`build/spice`), not drawn or placed yet |
 
 ## Set-up
 
@@ -91,6 +92,16 @@ The column bench (`benches/column.sp`, typed out by `benches/column.py`) is
 a plain ngspice deck on the extracted array_16x2_5t. It reads a 0 from the
 row farthest from the periphery with the other cells storing 1, and a 1 with
 the others storing 0, and prints bl_swing_mv and bl_droop1_mv.
+
+The driver, write_read and peer_write_read benches (`benches/driver.sp`,
+`benches/write_read.sp` and `benches/peer_write_read.sp`, typed out by
+`benches/write_column.py`) hold the write drivers as schematics beside the
+extracted array_16x2_5t and array_8x8_6t. The driver bench runs back-to-back
+writes at the widest WE and prints the BLB-high fraction and the driver's
+delays. The write_read benches write 0 and 1 into the row farthest from the
+periphery and read each back one precharge interval later. Every write and
+read follows the cycle at the array's ports in `timing.py`, whose check refuses
+a cycle that breaks a rule.
 
 While sizing, the sweep measures a few of these figures for a changed sizing
 file over the same fixed seeds, without touching the shipped file:
