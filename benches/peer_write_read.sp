@@ -1,6 +1,5 @@
 * peer write_read bench: write and read back row 7 of array_8x8_6t
-* Written by benches/write_column.py from the cycle times and the topology
-* and sizing of write_driver_6t, which stands beside the array until it is placed.
+* Written by benches/write_column.py from the cycle times.
 .param vsup={vdd}
 Vdd vdd 0 {vsup}
 Vwe we 0 PWL(0n 0 2.375n 0 3.625n {vsup} 60.88n {vsup} 62.12n 0 111.9n 0 113.1n {vsup} 170.4n {vsup} 171.6n 0)
@@ -8,17 +7,7 @@ Vpchg_b pchg_b 0 PWL(0n 0 1.375n 0 2.625n {vsup} 60.88n {vsup} 62.12n 0 65.88n 0
 Vdin0 din0 0 PWL(0n {vsup} 1.375n {vsup} 2.625n 0 61.88n 0 63.12n {vsup} 171.4n {vsup} 172.6n 0)
 Vdin1 din1 0 PWL(0n 0 1.375n 0 2.625n {vsup} 61.88n {vsup} 63.12n 0 171.4n 0 172.6n {vsup})
 Vrwl rwl 0 PWL(0n 0 9.375n 0 10.62n {vsup} 59.38n {vsup} 60.62n 0 65.88n 0 67.12n {vsup} 105.9n {vsup} 107.1n 0 118.9n 0 120.1n {vsup} 168.9n {vsup} 170.1n 0 175.4n 0 176.6n {vsup} 215.4n {vsup} 216.6n 0)
-.subckt write_driver_6t BL BLB WE DIN VDD VSS
-XMP1 DINB DIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN1 DINB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN2 BL WE N0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN3 N0 DINB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN4 BLB WE N1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN5 N1 DIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-.ends write_driver_6t
-Xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 0 0 0 0 0 0 0 rwl pchg_b vdd 0 array_8x8_6t
-Xdrive0 bl0 blb0 we din0 vdd 0 write_driver_6t
-Xdrive1 bl1 blb1 we din1 vdd 0 write_driver_6t
+Xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 0 0 0 0 0 0 0 rwl pchg_b we din0 din1 0 0 0 0 0 0 vdd 0 array_8x8_6t
 .nodeset
 + v(xarray.xr0c0.q)={vsup} v(xarray.xr0c0.qb)=0
 + v(xarray.xr0c1.q)=0 v(xarray.xr0c1.qb)={vsup}

@@ -6,7 +6,7 @@ sys.path.insert(0, str(ROOT))
 
 from purl_tiles import tiler                       # noqa: E402
 from purl_tiles.benches import timing              # noqa: E402
-from purl_tiles.cells import blb_driver, write_driver_6t   # noqa: E402
+from purl_tiles.cells import blb_driver                     # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
 PEER = tiler.RECIPES["array_8x8_6t"]
@@ -42,6 +42,10 @@ def inputs(cycle, din0, din1):
 
 
 def header(title, lines, driver=blb_driver):
+    """The deck's opening lines; DRIVER, if given, stands beside the array."""
+    if driver is None:
+        return [f"* {title}", "* Written by benches/write_column.py from the cycle times.",
+                ".param vsup={vdd}", "Vdd vdd 0 {vsup}", *lines]
     return [f"* {title}",
             "* Written by benches/write_column.py from the cycle times and the topology",
             f"* and sizing of {driver.NAME}, which stands beside the array until it is placed.",
@@ -167,8 +171,8 @@ def driver_deck(cycle=timing.WriteCycle()):
 
 def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     """The 6T peer's column: row 7 of array_8x8_6t, the row farthest from the
-    precharge row, written and read back as in write_read_deck, with
-    write_driver_6t on columns 0 and 1. A differential read gives a value only
+    precharge row, written and read back as in write_read_deck through the
+    array's own write_driver_6t on columns 0 and 1. A differential read gives a value only
     when BL and BLB each clear VDD/2 by the margin, so each read's margin is
     the smaller of the two."""
     timing.check_write(cycle)
@@ -198,18 +202,17 @@ def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
                 f"- vsup/2, vsup/2 - {low}_read{number})'")
         at = strobe + read.precharge + read.pchg_lead
     margins = [f"margin{column}_{number}" for number in (1, 2) for column in (0, 1)]
-    nets = {"PCHG_B": "pchg_b", "VDD": "vdd", "VSS": "0"}
+    nets = {"PCHG_B": "pchg_b", "WE": "we", "VDD": "vdd", "VSS": "0"}
     for column in range(PEER.columns):
         for line in ("BL", "BLB"):
             nets[f"{line}[{column}]"] = f"{line.lower()}{column}"
+        nets[f"DIN[{column}]"] = f"din{column}" if column < 2 else "0"
     for number in range(PEER.rows):
         nets[f"WL[{number}]"] = "rwl" if number == row else "0"
     lines = header(f"peer write_read bench: write and read back row {row} of {PEER.name}",
-                   [waves[name].source(name, name) for name in waves], write_driver_6t)
+                   [waves[name].source(name, name) for name in waves], None)
     lines += ["Xarray " + " ".join(nets[port] for port in tiler.array_ports(PEER))
-              + f" {PEER.name}",
-              "Xdrive0 bl0 blb0 we din0 vdd 0 write_driver_6t",
-              "Xdrive1 bl1 blb1 we din1 vdd 0 write_driver_6t"]
+              + f" {PEER.name}"]
     lines += states(lambda number, column: 1 - column if column < 2 else 1, PEER)
     lines += [f".tran 0.05n {at:.4g}n 0 0.5n", *measures,
               f".meas tran peer_margin_mv param='min(min({margins[0]}, {margins[1]}), "

@@ -5,7 +5,8 @@ import klayout.db as db
 from purl_tiles import netlist, tech
 from purl_tiles.cells import (bitcell_5t, bitcell_6t, dummy_col_5t, dummy_col_6t, dummy_row_5t,
                               dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, precharge,
-                              precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row, thin_cell)
+                              precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row, thin_cell,
+                              write_driver_6t)
 from purl_tiles.primitives import boundary, label
 
 # Nets of one bitcell instance in the order the array wires it. The array's
@@ -20,6 +21,7 @@ LATCHUP_REACH = 15000
 # Row and column labels of the dummies, and the label of the precharge row
 BOTTOM, TOP, LEFT, RIGHT = "b", "t", "l", "r"
 PRECHARGE = "p"
+DRIVER = "w"
 
 
 @dataclass(frozen=True)
@@ -32,6 +34,7 @@ class Leaves:
     edge: object
     precharge: object
     pins: tuple
+    driver: object = None     # the write driver row over the top tap row, if drawn
 
     @property
     def wordlines(self):
@@ -41,7 +44,7 @@ class Leaves:
 LEAVES_5T = Leaves(bitcell_5t, strap_5t, dummy_row_5t, dummy_col_5t, edge_5t, precharge_5t,
                    BITCELL_5T_PINS)
 LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, precharge_6t,
-                   BITCELL_6T_PINS)
+                   BITCELL_6T_PINS, write_driver_6t)
 
 
 @dataclass(frozen=True)
@@ -93,6 +96,10 @@ class Recipe:
         """The precharge row's cell: a filler in the dummy columns, whose bit
         lines are tied to the supplies."""
         return "precharge_fill" if column in (LEFT, RIGHT) else "precharge"
+
+    def driver_kind(self, column):
+        """The driver row's cell: a filler in the dummy columns."""
+        return "driver_fill" if column in (LEFT, RIGHT) else "driver"
 
     def cell_kind(self, row, column):
         if row in (BOTTOM, TOP):
@@ -177,6 +184,10 @@ def floorplan(recipe, sizing):
         row_of(lambda column: recipe.cell_kind(row, column), "edge_side", row, y,
                _index(row, recipe.rows) % 2 == 1)
         y += cell.height
+    driver = recipe.leaves.driver
+    if driver is not None:
+        row_of(recipe.driver_kind, "edge_driver", DRIVER, y, False)
+        y += driver.geometry(sizing).height
     return placements, (right + edge.WIDTH, y + edge.MARGIN)
 
 
@@ -193,7 +204,13 @@ def _trans(placement, width, height):
 def draw_leaves(layout, leaves, sizing):
     """Each of LEAVES drawn once into LAYOUT, by placement kind."""
     side, tap, beside_precharge = leaves.edge.draw(layout, sizing)
+    drivers = {}
+    if leaves.driver is not None:
+        drivers = {"driver": leaves.driver.draw(layout, sizing),
+                   "driver_fill": leaves.driver.draw_fill(layout, sizing),
+                   "edge_driver": leaves.driver.draw_edge(layout, sizing)}
     return {
+        **drivers,
         "precharge": leaves.precharge.draw(layout, sizing),
         "precharge_fill": leaves.precharge.draw_fill(layout, sizing),
         "edge_precharge": beside_precharge,
@@ -219,13 +236,15 @@ def draw(layout, recipe, sizing, placements=None):
                                     _trans(placement, size.width(), size.height())))
     ring = guard_ring.draw(layout, f"{recipe.name}_ring", width, height)
     top.insert(db.CellInstArray(ring.cell_index(), db.Trans()))
+    driver = recipe.leaves.driver
     _label_ports(top, recipe, placements, recipe.bitcell.geometry(sizing),
-                 recipe.strap.geometry(sizing))
+                 recipe.strap.geometry(sizing),
+                 None if driver is None else driver.geometry(sizing))
     boundary(top, width, height)
     return top
 
 
-def _label_ports(top, recipe, placements, cell, strap):
+def _label_ports(top, recipe, placements, cell, strap, driver=None):
     line = thin_cell.MET1_LINE // 2
     wordline = thin_cell.MET2_LINE // 2
     rail = tap_row.RAIL // 2
@@ -247,6 +266,15 @@ def _label_ports(top, recipe, placements, cell, strap):
             y = placement.y + precharge.BUS_Y
             label(top, tech.MET2, "PCHG_B", x_edge, y,
                   (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
+        if placement.kind == "edge_driver" and placement.column == LEFT:
+            y = placement.y + driver.wordlines["WE"]
+            label(top, tech.MET2, "WE", x_edge, y,
+                  (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
+        if placement.kind == "driver":
+            x = placement.x + _local_x(driver.inverter[1], driver.width, placement.mirror_x)
+            y = placement.y + driver.y_din_label
+            label(top, tech.MET1, f"DIN[{placement.column}]", x, y,
+                  (x - line, y - line, x + line, y + line))
         if placement.kind == "edge_tap" and placement.row == BOTTOM \
                 and placement.column == LEFT:
             for name, y_local in (("VSS", strap.y_ptap), ("VDD", strap.y_ntap)):
@@ -288,6 +316,8 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
              "",
              charge_text.rstrip("\n"),
              "",
+             *([] if leaves.driver is None else
+               [leaves.driver.subckt(leaves.driver.read_sizing()).rstrip("\n"), ""]),
              f".subckt {recipe.name} {' '.join(ports)}"]
     # A corner dummy sits on the dummy column's bit lines, tied as that column ties them
     ties = {net: supply for net, supply in dummy_col.ties if net in COLUMN_PINS}
@@ -311,6 +341,12 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
         nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "PCHG_B": "PCHG_B", "VDD": "VDD"}
         wired = " ".join(nets[port] for port in charge_ports)
         lines.append(f"{instance_name(PRECHARGE, column)} {wired} {charge.NAME}")
+    if leaves.driver is not None:
+        for column in range(recipe.columns):
+            nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "WE": "WE",
+                    "DIN": f"DIN[{column}]", "VDD": "VDD", "VSS": "VSS"}
+            wired = " ".join(nets[port] for port in leaves.driver.TOPOLOGY.ports)
+            lines.append(f"{instance_name(DRIVER, column)} {wired} {leaves.driver.NAME}")
     lines.append(f".ends {recipe.name}")
     return "\n".join(lines) + "\n"
 
@@ -321,4 +357,7 @@ def array_ports(recipe):
     ports += [f"BLB[{c}]" for c in range(recipe.columns)]
     for name in recipe.wordlines:
         ports += [f"{name}[{r}]" for r in range(recipe.rows)]
-    return ports + ["PCHG_B", "VDD", "VSS"]
+    ports.append("PCHG_B")
+    if recipe.leaves.driver is not None:
+        ports += ["WE"] + [f"DIN[{c}]" for c in range(recipe.columns)]
+    return ports + ["VDD", "VSS"]

@@ -541,6 +541,8 @@ def test_leaf_areas_match_the_array_pitch(tmp_path):
         charge = layout.cell(recipe.leaves.precharge.NAME).dbbox_per_layer(boundary)
         taps = len(recipe.tap_rows()) * strap.height() + 2 * tech.um(edge.MARGIN) \
             + charge.height()
+        if recipe.leaves.driver is not None:
+            taps += layout.cell(recipe.leaves.driver.NAME).dbbox_per_layer(boundary).height()
         pitch = ((outline.width() - 2 * side.width()) / (recipe.columns + 2)) \
             * ((outline.height() - taps) / (recipe.rows + 2))
         assert area == pytest.approx(pitch, abs=1e-9)

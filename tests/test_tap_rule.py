@@ -109,6 +109,26 @@ def test_extra_tap_row_is_found(sizings, tmp_path):
     assert findings == [f"array_2x2_5t: extra row at y = {y / 1000:.3f} um (4 strap_5t)"]
 
 
+PEER = tiler.RECIPES["array_2x2_6t"]
+
+
+def test_lost_driver_row_is_found(sizings, tmp_path):
+    kept = [placement for placement in planned(PEER, sizings)
+            if placement.row != tiler.DRIVER]
+    findings = tap.check(PEER, drawn(PEER, sizings, tmp_path, kept))
+    assert findings == ["array_2x2_6t: driver row missing"]
+
+
+def test_driver_row_in_a_5t_array_is_extra(sizings, tmp_path):
+    # The 5T arrays have no driver row yet, so a row of 6T drivers there is found
+    def change(layout):
+        top = layout.cell(SMALL.name)
+        driver = PEER.leaves.driver.draw(layout, sizings["bitcell_6t"])
+        top.insert(db.CellInstArray(driver.cell_index(), db.Trans(0, -20000)))
+    findings = tap.check(SMALL, drawn(SMALL, sizings, tmp_path, change=change))
+    assert findings == ["array_2x2_5t: extra row at y = -20.000 um (1 write_driver_6t)"]
+
+
 # DUMMY VARIANTS
 @pytest.mark.parametrize("row, column, kind, finding", [
     (0, tiler.LEFT, "dummy_row",

@@ -105,15 +105,17 @@ def test_6t_bit_lines_reach_both_access_devices_and_wl_both_gates():
     dummies = {(f"Xr{row}c1/XM{device}", "drain") for row in "bt" for device in (2, 4)}
     assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain"),
                                                    *[d for d in dummies if "XM2" in d[0]],
-                                                   ("Xrpc1/XM1", "drain"), ("Xrpc1/XM2", "drain")}
+                                                   ("Xrpc1/XM1", "drain"), ("Xrpc1/XM2", "drain"),
+                                                   ("Xrwc1/XMN2", "drain")}
     assert reaches(text, recipe.name, "BLB[1]") == {("Xr0c1/XM4", "drain"),
                                                     ("Xr1c1/XM4", "drain"),
                                                     *[d for d in dummies if "XM4" in d[0]],
-                                                    ("Xrpc1/XM3", "drain"), ("Xrpc1/XM4", "drain")}
+                                                    ("Xrpc1/XM3", "drain"), ("Xrpc1/XM4", "drain"),
+                                                    ("Xrwc1/XMN4", "drain")}
     assert reaches(text, recipe.name, "WL[1]") == {
         (f"Xr1c{column}/XM{device}", "gate") for column in ("l", 0, 1, "r") for device in (2, 4)}
     assert tiler.array_ports(recipe) == ["BL[0]", "BL[1]", "BLB[0]", "BLB[1]", "WL[0]", "WL[1]",
-                                         "PCHG_B", "VDD", "VSS"]
+                                         "PCHG_B", "WE", "DIN[0]", "DIN[1]", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("name", sorted(tiler.RECIPES))
@@ -126,7 +128,8 @@ def test_dummy_columns_keep_off_the_bit_lines(name):
                        reaches(text, recipe.name, f"{line}[{column}]")}
             assert not {name for name in reached if name.endswith(("cl", "cr"))}
             charged = line in recipe.leaves.precharge.NETS     # the 5T precharges BL alone
-            rows = [*recipe.row_labels(), *(["p"] if charged else [])]
+            rows = [*recipe.row_labels(), *(["p"] if charged else []),
+                    *(["w"] if recipe.leaves.driver is not None else [])]
             assert reached == {f"Xr{row}c{column}" for row in rows}
 
 
@@ -181,13 +184,16 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
     strap = boundary_box(layout, recipe.strap.NAME)
     side = boundary_box(layout, recipe.leaves.edge.SIDE)
     charge = boundary_box(layout, recipe.leaves.precharge.NAME)
+    driver = recipe.leaves.driver
+    periphery = charge.height() + (0 if driver is None else
+                                   boundary_box(layout, driver.NAME).height())
     ring = layout.cell(f"{name}_ring").bbox_per_layer(layout.layer(*tech.TAP))
 
     # Edge columns on both sides; above and below, the ring's tap and its gap
     # to the precharge row and the top tap row
     margin = ring.bottom + guard_ring.RING_TAP + edge.END_GAP
     width = 2 * side.width() + columns * cell.width()
-    height = 2 * margin + charge.height() + rows * cell.height() + taps * strap.height()
+    height = 2 * margin + periphery + rows * cell.height() + taps * strap.height()
     assert boundary_box(layout, name) == db.Box(0, 0, width, height)
     assert tiler.floorplan(recipe, sized)[1] == (width, height)
     assert ring == db.Box(tech.IMPLANT_ENCLOSURE, tech.IMPLANT_ENCLOSURE,
@@ -212,6 +218,10 @@ def test_placements_tile_array(tiled):
              "precharge_fill": recipe.leaves.precharge.FILL,
              "edge_side": recipe.leaves.edge.SIDE, "edge_tap": recipe.leaves.edge.TAP,
              "edge_precharge": recipe.leaves.edge.PRECHARGE}
+    if recipe.leaves.driver is not None:
+        names.update({"driver": recipe.leaves.driver.NAME,
+                      "driver_fill": recipe.leaves.driver.FILL,
+                      "edge_driver": recipe.leaves.driver.EDGE})
     boxes = {kind: boundary_box(drawn, name) for kind, name in names.items()}
     placements, (width, height) = tiler.floorplan(recipe, sized)
 
@@ -260,6 +270,43 @@ def test_precharge_row_under_the_bottom_tap_row():
     assert [p.kind for p in row] == ["precharge_fill"] + ["precharge"] * 5 + ["precharge_fill"]
     straps = min(p.y for p in placements if p.kind == "strap")
     assert straps == edge.MARGIN + recipe.leaves.precharge.geometry(read_sizing(recipe)).height
+
+
+def test_driver_row_over_the_top_tap_row_of_the_6t_arrays_only():
+    for name, recipe in tiler.RECIPES.items():
+        placements, (_, height) = tiler.floorplan(recipe, read_sizing(recipe))
+        row = sorted((p for p in placements if p.row == tiler.DRIVER
+                      and not p.kind.startswith("edge")), key=lambda p: p.x)
+        if recipe.leaves.driver is None:
+            assert row == []
+            continue
+        assert [p.kind for p in row] == ["driver_fill"] + ["driver"] * recipe.columns \
+            + ["driver_fill"]
+        driver = recipe.leaves.driver.geometry(read_sizing(recipe))
+        assert {p.y for p in row} == {height - edge.MARGIN - driver.height}
+
+
+def test_6t_driver_height_by_hand():
+    # MP1 from 0.300 to 1.300 um, its DIN pad 0.320 over it, MN1 from 1.895 um
+    # (pad, licon.14), the chain's low pads 0.505 um over MN1, the chain 2.0 um
+    # from 3.675 um, the WE pad 0.275 um over it and 0.190 um to the edge
+    recipe = tiler.RECIPES["array_2x2_6t"]
+    driver = recipe.leaves.driver.geometry(read_sizing(recipe))
+    assert (driver.p_band, driver.n_band, driver.chain_band) == (
+        (300, 1300), (1895, 2895), (3675, 5675))
+    assert (driver.y_low_pads, driver.wordlines["WE"], driver.height) == (3400, 5950, 6140)
+
+
+@pytest.mark.parametrize("name", ["array_2x2_6t", "array_8x8_6t"])
+def test_we_and_din_reach_their_driver_gates(name):
+    recipe = tiler.RECIPES[name]
+    text = tiler.spice(recipe, read_sizing(recipe), "test")
+    assert reaches(text, recipe.name, "WE") == {
+        (f"Xrwc{column}/X{device}", "gate") for column in range(recipe.columns)
+        for device in ("MN2", "MN4")}
+    for column in range(recipe.columns):
+        assert reaches(text, recipe.name, f"DIN[{column}]") == {
+            (f"Xrwc{column}/X{device}", "gate") for device in ("MP1", "MN1", "MN5")}
 
 
 def test_tap_rows_at_the_pitch():

@@ -63,6 +63,9 @@ def _top_node(port):
              "vdd_cell": "vddc",
              "vss_cell": "vssc", "bl_cell": "blc", "blb_cell": "blbc",
              f"{ADDRESSED}_q": "q", f"{ADDRESSED}_qb": "qb"}
+    # The 6T array's write drivers stay off, and the bench drives its bit lines
+    if lowered == "we" or (lowered.startswith("din[") and lowered.endswith("]")):
+        return "0"
     if lowered not in named:
         raise BenchError(f"port {port} of the bench subcircuit has no node in the bench")
     return named[lowered]

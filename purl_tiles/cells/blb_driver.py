@@ -7,8 +7,9 @@ TOPOLOGY = netlist.BLB_DRIVER
 SIZING = "sizing/blb_driver.toml"
 
 
-def read_sizing(root="."):
-    return sizing.read(Path(root) / SIZING, TOPOLOGY.polarities, tech.MODELS)
+def read_sizing(root=None):
+    root = Path(__file__).resolve().parents[2] if root is None else Path(root)
+    return sizing.read(root / SIZING, TOPOLOGY.polarities, tech.MODELS)
 
 
 def subckt(sized):

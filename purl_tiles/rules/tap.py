@@ -39,6 +39,11 @@ def cell_names(recipe):
     edge = getattr(leaves, "edge", None)
     edges = {"edge side": getattr(edge, "SIDE", None), "edge tap": getattr(edge, "TAP", None),
              "edge precharge": getattr(edge, "PRECHARGE", None)}
+    driver = getattr(leaves, "driver", None)
+    if driver is not None:
+        names["driver"] = getattr(driver, "NAME", None)
+        names["driver_fill"] = getattr(driver, "FILL", None)
+        edges["edge driver"] = getattr(driver, "EDGE", None)
     for kind, cell in {**names, **edges}.items():
         if not isinstance(cell, str) or not cell:
             raise TapRuleError(f"{name}: the recipe's leaves name no {kind} cell")
@@ -65,6 +70,8 @@ def expected_rows(recipe, names):
             raise TapRuleError(f"{recipe.name}: row {row} holds a kind the leaves lack: "
                                f"{', '.join(sorted(unknown))}")
         rows.append((f"row {row}", [names[kind] for kind in kinds]))
+    if "driver" in names:
+        rows.append(("driver row", [names[recipe.driver_kind(column)] for column in columns]))
     return rows
 
 
