@@ -1,7 +1,7 @@
 Arrays
 ======
 
-The tiler (``purl_tiles/tiler.py``) builds every array from a recipe. A recipe names the shape (2 to 16 rows and columns), the tap pitch and the leaf cells of one bitcell. From the bottom up, an array holds the precharge row, a tap row, a dummy row, the bitcell rows with a tap row after every tap pitch, a dummy row and a tap row. Each row has a dummy column on both sides, and edge cells close the rows on the left and right. A P+ guard ring to VSS runs around the whole array. Rows alternate in mirroring from the bottom dummy row up, and columns from the left dummy column, so that neighbours share the contacts on their common edge.
+The tiler (``purl_tiles/tiler.py``) builds every array from a recipe. A recipe names the shape (2 to 16 rows and columns), the tap pitch and the leaf cells of one bitcell. From the bottom up, an array holds the precharge row, a tap row, a dummy row, the bitcell rows with a tap row after every tap pitch, a dummy row and a tap row, and in the 6T arrays the write drivers' row. Each row has a dummy column on both sides, and edge cells close the rows on the left and right. A P+ guard ring to VSS runs around the whole array. Rows alternate in mirroring from the bottom dummy row up, and columns from the left dummy column, so that neighbours share the contacts on their common edge.
 
 Dummies
 -------
@@ -36,6 +36,11 @@ Precharge row
 -------------
 
 The precharge row sits under the bottom tap row, in the n-well strips that the tap row taps. precharge_5t holds one pfet_01v8 diffusion across the n-well strip of its column (2.16 um wide, all the strip allows) with two PCHG_B gates, whose drains share the BL contact row and whose sources sit on VDD_L and VDD_R. precharge_6t holds four such gates, two on BL and two on BLB, on one diffusion of 1.48 um. The gates join a poly stub beside the diffusion, which runs down to a poly bus along the bottom of the row. The bus is contacted up to the met2 line PCHG_B only in the fillers of the dummy columns (precharge_fill_5t, precharge_fill_6t), where no met1 line runs, and the edge cells beside the row carry the line to the array's edge. The dummy columns get no precharge device, because their bit lines are tied to the supplies. The row's psdm runs down into the guard ring's, since two psdm areas 5 nm apart would break psdm.1.
+
+Driver row of the 6T arrays
+---------------------------
+
+write_driver_6t sits over the top tap row of every 6T array, one per column, with write_driver_fill_6t in the dummy columns and edge_driver_6t beside it. It is drawn like a standard cell, with vertical gates. From the bottom, MP1 (the DIN inverter's pfet, 1.0 um) sits in the n-well strip that the tap row below taps, MN1 (1.0 um) sits over it on the same DIN gate, and the chain of MN2 to MN5 (2.0 um each, one diffusion) runs across the column, from the BL contact under the BL line to the BLB contact under the BLB line. The chain's DINB and DIN gates are contacted under the chain and its two WE gates over it, on the met2 line WE, which the edge cells carry to the array's edge. BL, BLB, VDD_R, VSS and VSS_R come up from the tap row on their met1 lines. DINB runs on met1 from the inverter to its chain gate, and DIN on met1 from the inverter's gate to the chain's, where it is labelled DIN[c]. The chain's contacts on BL and BLB carry an mcon on every other licon, because mcons on every licon would stand 0.17 um apart (mcon.2). The WE pads keep the same distance from the ring as the PCHG_B bus of the precharge row.
 
 Edges and guard ring
 --------------------
@@ -87,9 +92,9 @@ Sizes
      - 54.06
      - 2
    * - array_2x2_6t
-     - 17.030 x 10.450
-     - 177.96
-     - 44.49
+     - 17.030 x 16.590
+     - 282.53
+     - 70.63
      - 2
    * - array_16x2_5t
      - 22.550 x 24.650
@@ -102,9 +107,9 @@ Sizes
      - 13.02
      - 2
    * - array_8x8_6t
-     - 40.490 x 16.210
-     - 656.34
-     - 10.26
+     - 40.490 x 22.350
+     - 904.95
+     - 14.14
      - 2
    * - array_16x16_5t
      - 96.610 x 24.650
@@ -117,7 +122,7 @@ Sizes
      - 27.02
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). The blb_driver and the 6T write driver will add their own rows.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays, and the 6T arrays' driver row 6.140 um. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). blb_driver will add its own row to the 5T arrays. The 6T areas include the driver row since commit 3e5ed08, and were 177.96 and 656.34 um2 without it.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------

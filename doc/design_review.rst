@@ -79,7 +79,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
      - The 6T arrays get their own precharge of both lines and a differential write driver.
-     - The bitcell bench reads the 6T with both bit lines precharged, writes it differentially and never clamps BLB (peer rows, all met at the five corners). precharge_6t precharges both lines in every 6T array. write_driver_6t pulls one precharged line low, and the stretch row peer_write_read writes and reads row 7 of array_8x8_6t through it (met). Open is its layout.
+     - The bitcell bench reads the 6T with both bit lines precharged, writes it differentially and never clamps BLB (peer rows, all met at the five corners). precharge_6t precharges both lines in every 6T array. write_driver_6t pulls one precharged line low. It is drawn and placed in every 6T array, and the stretch row peer_write_read writes and reads row 7 of array_8x8_6t through it (met).
    * - m4
      - The supply current of a 2x2 array is mostly its dummies and periphery, not the addressed cells.
      - minor

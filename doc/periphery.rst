@@ -1,7 +1,7 @@
 Column periphery
 ================
 
-The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row). The two drivers are built as netlists from topology tables and sizing files (``sizing/blb_driver.toml``, ``sizing/write_driver_6t.toml``) and are simulated beside the extracted arrays, but they are not drawn or placed yet.
+The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row). The two drivers are built as netlists from topology tables and sizing files (``sizing/blb_driver.toml``, ``sizing/write_driver_6t.toml``). write_driver_6t is drawn and placed over the top tap row of the 6T arrays (design note Arrays, section Driver row of the 6T arrays) and signed off inside them. blb_driver is not drawn yet and is simulated as a schematic beside the extracted 5T column.
 
 Write driver of the 5T column
 -----------------------------
@@ -50,7 +50,7 @@ blb_driver takes WE, shared by the columns of an array, and the column's DIN. X 
 
 With WE low, BLB is clamped to VSS and BL is left to the precharge row. The pull-ups are pfet_01v8_lvt, because a pfet_01v8 at 0.8 V hardly turns on when cold. With pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). MP3 and MN5 are wide so that BLB returns to VSS soon after WE falls, which keeps the BLB-high fraction of back-to-back writes low. Until the cell is drawn, every junction in its netlist is that of an unshared end contact.
 
-write_driver_6t pulls one precharged line of a 6T column low while WE is high, BL through two nfet_01v8 (gates WE and DINB, 2.0 um each) for a 0 and BLB through two more (gates WE and DIN) for a 1. DINB comes from an inverter (pfet_01v8 and nfet_01v8, 1.0 um).
+write_driver_6t pulls one precharged line of a 6T column low while WE is high, BL through two nfet_01v8 (gates WE and DINB, 2.0 um each) for a 0 and BLB through two more (gates WE and DIN) for a 1. DINB comes from an inverter (pfet_01v8 and nfet_01v8, 1.0 um). The drawn cell's junctions differ from the unshared end contacts of its netlist, which LVS does not compare and the extracted array carries as drawn.
 
 Write cycle at the array's ports
 --------------------------------
@@ -152,12 +152,51 @@ Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup 
 
 Row write_read_16x2 is not met. Row 15 of both columns is written and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.1 mV at fs, 406.7 mV at ff, 415.8 mV at sf and 418.3 mV at tt. At ss four samples read the old value after a write of 0 (sample 36 at -263.5 mV, 12 at -183.5 mV, 13 at -152.9 mV and 4 at -56.8 mV), and the next smallest is 111.3 mV (sample 35). In sample 36, QB of the written cell is 0.53 V when the word lines fall, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. With QB at 0.53 V, M1 cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.66 V. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
 
-The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 251.4 mV of differential margin (fs), and 387.7 mV or more at the other corners.
+Attempts on write_read_16x2
+---------------------------
+
+Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy of the sources, and runs write_read at ss over the 40 samples. The two that meet it also ran the bitcell bench at fs over the 40 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sizing
+     - samples of 40 under 100 mV at ss
+     - worst at ss
+     - at fs
+   * - shipped (M5 1.1/0.22 um)
+     - 4
+     - -263.5 mV (sample 36)
+     - every row met
+   * - M5 0.21 um long
+     - 2
+     - -129.4 mV (sample 3)
+     - not run
+   * - M5 1.2 um wide (0.1 um wider cell)
+     - 5
+     - -274.9 mV (sample 33)
+     - not run
+   * - M1 and M2 0.64 um, M4 1.28 um (0.18 um wider cell)
+     - 8
+     - -265.7 mV (sample 21)
+     - not run
+   * - M5 0.205 um long
+     - 0
+     - 417.9 mV
+     - halfselect_held1 lost in some samples, least halfselect_duty_max 0.9055 (sample 27)
+   * - M5 0.20 um long
+     - 0
+     - 418.5 mV (sample 10)
+     - halfselect_held1 lost in 5 samples, least halfselect_duty_max 0.8946 (sample 18)
+
+A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8654 at 27 C, or 0.8754 with the margin for BLB's edges, and the 0.205 um M5 keeps a duty limit above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
+
+The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through the array's own write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 185.4 mV of differential margin (fs), and 366.2 mV or more at the other corners. With the driver as a schematic beside the array (commit ba6cfb1) the figures were 251.4 and 387.7 mV. The placed driver's extracted junctions and wiring load BL and BLB, which slows the read at fs, the corner of the slowest nfet.
 
 Floorplan of the drivers
 ------------------------
 
-blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs two rows of devices, with the n well of both rows tied to the precharge row's, and VDD brought down from the precharge row's VDD lines through a gap kept free in the upper row. This is the next layout step. write_driver_6t is not drawn either.
+blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs several bands of devices. Over the top tap row, as write_driver_6t is placed, the bands can be stacked freely: the tap row's n-well strip, VDD, VSS, BL and BLB lines all end on the driver row's lower edge. This is the next layout step, and it changes every 5T array and so every figure of the bitcell bench.
 
 Device widths
 -------------
@@ -271,3 +310,9 @@ Runs
    * - the nodes of ss sample 36
      - that run's deck, rerun with ngspice and the start-up file that signoff writes, with measures of Q and QB of row 15 added
      - ba6cfb1
+   * - the attempts on write_read_16x2
+     - in a copy with the one sizing changed, ``make views && signoff sim signoff/sram.toml write_read --corner ss --samples 40``, and for the last two ``signoff sim signoff/sram.toml bitcell --corner fs --samples 40``
+     - 3e5ed08
+   * - peer_write_read through the placed write_driver_6t
+     - ``signoff run signoff/sram.toml``
+     - 3e5ed08

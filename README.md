@@ -18,8 +18,8 @@ are the blocks that are signed off.
 Each array is built by the tiler from a recipe: the bitcells, one dummy row
 and one dummy column on each side, a tap row under and over the dummy rows
 and after every eight rows, the precharge row at the bottom, edge cells on
-both sides and a P+ guard ring to VSS around it all. The write drivers are
-not drawn yet.
+both sides and a P+ guard ring to VSS around it all. The 6T arrays have their
+write drivers' row at the top. The 5T write driver is not drawn yet.
 
 | block | rows x columns | use |
 |---|---|---|
@@ -42,7 +42,9 @@ not drawn yet.
 | precharge_5t, precharge_6t | the precharge row under each column: pfet_01v8 from VDD to BL (and BLB in the 6T), gate PCHG_B |
 | precharge_fill_5t, precharge_fill_6t | the precharge row in the dummy columns: the contact of the PCHG_B poly bus |
 | edge_precharge_5t, edge_precharge_6t | beside the precharge row: PCHG_B carried to the array's edge |
-| blb_driver, write_driver_6t | the write drivers of a 5T and a 6T column, from WE and DIN; built as netlists only (`build/spice`), not drawn or placed yet |
+| write_driver_6t | the write driver of a 6T column over the top tap row: pulls BL or BLB low from WE and DIN |
+| write_driver_fill_6t, edge_driver_6t | the driver row in the dummy columns and beside it: the WE line carried to the array's edge |
+| blb_driver | the write driver of a 5T column, from WE and DIN; a netlist only (`build/spice/blb_driver.spice`), not drawn or placed yet |
 
 ## Set-up
 
@@ -95,8 +97,8 @@ the others storing 0, and prints bl_swing_mv and bl_droop1_mv.
 
 The driver, write_read and peer_write_read benches (`benches/driver.sp`,
 `benches/write_read.sp` and `benches/peer_write_read.sp`, typed out by
-`benches/write_column.py`) hold the write drivers as schematics beside the
-extracted array_16x2_5t and array_8x8_6t. The driver bench runs back-to-back
+`benches/write_column.py`) hold blb_driver as a schematic beside the extracted
+array_16x2_5t and use the drivers drawn in array_8x8_6t. The driver bench runs back-to-back
 writes at the widest WE and prints the BLB-high fraction and the driver's
 delays. The write_read benches write 0 and 1 into the row farthest from the
 periphery and read each back one precharge interval later. Every write and
