@@ -11,6 +11,7 @@ from purl_tiles.benches import sweep, timing        # noqa: E402
 from purl_tiles.benches.spice import Ngspice        # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
+PEER = tiler.RECIPES["array_8x8_6t"]
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 WIDTHS_UM = (0.84, 1.68, 2.52, 4.32)     # total width, drawn as fingers of at most 2.16 um
 FINGER_UM = 2.16
@@ -41,13 +42,18 @@ def deck(netlist, header, drive, width, vdd, recipe=RECIPE):
     WIDTH drives beside the precharge row, which PCHG_B holds off."""
     device, line, rail, start_level = DRIVES[drive]
     own = width is None
-    nets = {"BL[0]": "bl", "BL[1]": "vdd", "BLB[0]": "blb", "BLB[1]": "0",
-            "PCHG_B": "gate" if own else "vdd", "VDD": "vdd", "VSS": "0"}
-    nets.update({f"RWL[{row}]": "0" for row in range(recipe.rows)})
-    nets.update({f"WWL[{row}]": "0" for row in range(recipe.rows)})
+    six = recipe.leaves is tiler.LEAVES_6T
+    # The other columns rest precharged, BLB of a 5T column on its clamp
+    nets = {"PCHG_B": "gate" if own else "vdd", "WE": "0", "VDD": "vdd", "VSS": "0"}
+    for column in range(recipe.columns):
+        nets[f"BL[{column}]"] = "bl" if column == 0 else "vdd"
+        nets[f"BLB[{column}]"] = "blb" if column == 0 else ("vdd" if six else "0")
+        nets[f"DIN[{column}]"] = "0"
+    for name in recipe.wordlines:
+        nets.update({f"{name}[{row}]": "0" for row in range(recipe.rows)})
     node = nets[line]
     other = "blb" if node == "bl" else "bl"
-    rest = {"bl": vdd, "blb": 0.0}[other]
+    rest = {"bl": vdd, "blb": vdd if six else 0.0}[other]
     gate_on, gate_off = (0.0, vdd) if device.startswith("p") else (vdd, 0.0)
     lines = [f"* periphery study: {drive}, {width} um", header, netlist,
              f"Vvdd vdd 0 {vdd}", f"V{other} {other} 0 {rest}",
@@ -65,7 +71,7 @@ def deck(netlist, header, drive, width, vdd, recipe=RECIPE):
                      f"w={finger:.3f} l=0.15")
     states = []
     for row in range(recipe.rows):
-        for column in (0, 1):
+        for column in range(recipe.columns):
             stored = 0 if (row == recipe.rows - 1 and column == 0) else 1
             q, qb = (vdd, 0.0) if stored else (0.0, vdd)
             states.append(f"v(x{recipe.name}.xr{row}c{column}_q)={q} "
@@ -105,6 +111,9 @@ def main(argv=None):
                     "and to within 10 mV of its rail. Prints a table.")
     parser.add_argument("--netlist", default="build/signoff/sram/netlists/array_16x2_5t.spice",
                         help="the extracted array_16x2_5t (signoff run ... --only pex)")
+    parser.add_argument("--peer", action="store_true",
+                        help="the array's own precharge row on the extracted array_8x8_6t "
+                             "(give its netlist), in place of the 5T study")
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -116,11 +125,12 @@ def main(argv=None):
     print("# written by python3 benches/periphery_study.py from "
           f"{args.netlist} (times in ns from the gate's edge)")
     print(f"{'corner':6s} {'drive':14s} {'W um':>5s} {'to 50% ns':>10s} {'to rail ns':>11s}")
+    recipe = PEER if args.peer else RECIPE
     for corner in CORNERS:
         header = sweep.kit_header(pdk_root, corner, 0)
-        for drive in DRIVES:
+        for drive in ["precharge row"] if args.peer else DRIVES:
             for width in (None,) if drive == "precharge row" else WIDTHS_UM:
-                text, node = deck(netlist, header, drive, width, vdd)
+                text, node = deck(netlist, header, drive, width, vdd, recipe)
                 spice.load(text)
                 spice.command(f"tran 0.01n {END_NS}n 0 0.05n")
                 times = [1e9 * t for t in spice.vector("time")]

@@ -35,7 +35,7 @@ Magic grows the taps by squares, and each column has its own taps, so the reach 
 Precharge row
 -------------
 
-The precharge row sits under the bottom tap row, in the n-well strips that the tap row taps. precharge_5t holds one pfet_01v8 diffusion across the n-well strip of its column (2.16 um wide, all the strip allows) with two PCHG_B gates, whose drains share the BL contact row and whose sources sit on VDD_L and VDD_R. precharge_6t holds four such gates, two on BL and two on BLB, on one diffusion of 1.48 um. The gates join a poly stub beside the diffusion, which runs down to a poly bus along the bottom of the row. The bus is contacted up to the met2 line PCHG_B only in the fillers of the dummy columns (precharge_fill_5t, precharge_fill_6t), where no met1 line runs, and the edge cells beside the row carry the line to the array's edge. The dummy columns get no precharge device, because their bit lines are tied to the supplies. The row's psdm runs down into the guard ring's, since two psdm areas 5 nm apart would break psdm.1.
+The precharge row sits under the bottom tap row, in the n-well strips that the tap row taps. precharge_5t holds one pfet_01v8 diffusion across the n-well strip of its column (2.16 um wide, all the strip allows) with two PCHG_B gates, whose drains share the BL contact row and whose sources sit on VDD_L and VDD_R. precharge_6t holds six such gates, three on BL and three on BLB, on one diffusion 1.48 um wide whose end contact rows sit on BL and BLB. With two gates on each line it restored BL to VDD - 10 mV in 5.125 ns at sf on the extracted array_8x8_6t, over the 5 ns precharge time, and with four on each line in 3.125 ns, but the read of a 0 at fs then kept only 104.4 mV of margin (peer_write_read). Three on each line give 3.925 ns and 150.6 mV (``benches/periphery_study_6t.txt``, written by ``python3 benches/periphery_study.py --peer --netlist build/signoff/sram/netlists/array_8x8_6t.spice``). The gates join a poly stub beside the diffusion, which runs down to a poly bus along the bottom of the row. The bus is contacted up to the met2 line PCHG_B only in the fillers of the dummy columns (precharge_fill_5t, precharge_fill_6t), where no met1 line runs, and the edge cells beside the row carry the line to the array's edge. The dummy columns get no precharge device, because their bit lines are tied to the supplies. The row's psdm runs down into the guard ring's, since two psdm areas 5 nm apart would break psdm.1.
 
 Driver row of the 6T arrays
 ---------------------------
@@ -92,9 +92,9 @@ Sizes
      - 54.06
      - 2
    * - array_2x2_6t
-     - 17.030 x 16.590
-     - 282.53
-     - 70.63
+     - 17.030 x 17.450
+     - 297.17
+     - 74.29
      - 2
    * - array_16x2_5t
      - 22.550 x 24.650
@@ -107,9 +107,9 @@ Sizes
      - 13.02
      - 2
    * - array_8x8_6t
-     - 40.490 x 22.350
-     - 904.95
-     - 14.14
+     - 40.490 x 23.210
+     - 939.77
+     - 14.68
      - 2
    * - array_16x16_5t
      - 96.610 x 24.650
@@ -122,7 +122,7 @@ Sizes
      - 27.02
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 2.360 um in the 6T arrays, and the 6T arrays' driver row 6.140 um. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). blb_driver will add its own row to the 5T arrays. The 6T areas include the driver row since commit 3e5ed08, and were 177.96 and 656.34 um2 without it.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the 6T arrays' driver row 6.140 um. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). blb_driver will add its own row to the 5T arrays. The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------

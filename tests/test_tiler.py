@@ -105,12 +105,14 @@ def test_6t_bit_lines_reach_both_access_devices_and_wl_both_gates():
     dummies = {(f"Xr{row}c1/XM{device}", "drain") for row in "bt" for device in (2, 4)}
     assert reaches(text, recipe.name, "BL[1]") == {("Xr0c1/XM2", "drain"), ("Xr1c1/XM2", "drain"),
                                                    *[d for d in dummies if "XM2" in d[0]],
-                                                   ("Xrpc1/XM1", "drain"), ("Xrpc1/XM2", "drain"),
+                                                   *[(f"Xrpc1/XM{finger}", "drain")
+                                                     for finger in (1, 2, 3)],
                                                    ("Xrwc1/XMN2", "drain")}
     assert reaches(text, recipe.name, "BLB[1]") == {("Xr0c1/XM4", "drain"),
                                                     ("Xr1c1/XM4", "drain"),
                                                     *[d for d in dummies if "XM4" in d[0]],
-                                                    ("Xrpc1/XM3", "drain"), ("Xrpc1/XM4", "drain"),
+                                                    *[(f"Xrpc1/XM{finger}", "drain")
+                                                      for finger in (4, 5, 6)],
                                                     ("Xrwc1/XMN4", "drain")}
     assert reaches(text, recipe.name, "WL[1]") == {
         (f"Xr1c{column}/XM{device}", "gate") for column in ("l", 0, 1, "r") for device in (2, 4)}
@@ -137,7 +139,7 @@ def test_dummy_columns_keep_off_the_bit_lines(name):
 def test_pchg_b_reaches_every_precharge_gate_and_nothing_else(name):
     recipe = tiler.RECIPES[name]
     text = tiler.spice(recipe, read_sizing(recipe), "test")
-    fingers = 2 if recipe.leaves is tiler.LEAVES_5T else 4
+    fingers = 2 if recipe.leaves is tiler.LEAVES_5T else 6
     assert reaches(text, recipe.name, "PCHG_B") == {
         (f"Xrpc{column}/XM{finger}", "gate") for column in range(recipe.columns)
         for finger in range(1, fingers + 1)}

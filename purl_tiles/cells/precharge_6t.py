@@ -2,7 +2,7 @@ from purl_tiles.cells import bitcell_6t, precharge
 
 NAME = "precharge_6t"
 FILL = "precharge_fill_6t"    # in the dummy columns
-NETS = ("VDD", "BL", "VDD", "BLB", "VDD")    # contact rows from the bottom
+NETS = ("BL", "VDD", "BL", "VDD", "BLB", "VDD", "BLB")    # contact rows from the bottom
 
 
 def geometry(sizing):
