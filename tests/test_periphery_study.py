@@ -69,3 +69,15 @@ def test_half_time_matches_a_meas_on_the_same_deck(extracted):
     spice.command(f"meas tran tfall when v({node})=0.4 fall=1 from={START}n")
     assert 0.05 < half < 5
     assert half == pytest.approx(1e9 * spice.vector("tfall")[0] - START, abs=0.005)
+
+
+def test_peer_deck_holds_the_6t_column_precharged_and_its_drivers_off():
+    text, node = study.deck("* netlist", "* header", "precharge row", None, 0.8, study.PEER)
+    assert node == "bl"
+    assert "Vblb blb 0 0.8" in text.splitlines()
+    array = next(line for line in text.splitlines() if line.startswith("Xarray_8x8_6t"))
+    nets = dict(zip(tiler.array_ports(study.PEER), array.split()[1:-1]))
+    assert nets["BL[0]"] == "bl" and nets["BLB[0]"] == "blb" and nets["PCHG_B"] == "gate"
+    assert nets["WE"] == "0" and all(nets[f"DIN[{c}]"] == "0" for c in range(8))
+    assert {nets[f"WL[{r}]"] for r in range(8)} == {"0"}
+    assert nets["BLB[3]"] == "vdd"
