@@ -157,7 +157,7 @@ A second review of the plan gives three cases. We ran the shortest simulation th
      - Rows write_t0 and write_t1 and the read-margin test, and row write_read_16x2 through the driver and precharge on the extracted array_16x2_5t. That row is missed. At ss four of 40 samples read the old value after a write of 0 (worst -263.5 mV, sample 36), although the same cell meets write_t0 on the 2x2 array (design note Column periphery, section Results of the write drivers).
    * - 3
      - The drivers act while WE is high, so WE held as a level with DIN at 0 keeps BLB at VDD, and WE dropped just before the word lines lets the clamp return while WWL is high and turns a fresh 0 into a 1.
-     - not built yet
+     - fixed in the timing, views not built yet
      - WE is a pulse. With the cycle restated at 50 percent points it is at most 58.5 ns wide with at least 10 ns low between pulses, DIN is valid 1 ns before it rises, and it falls at least 1 ns after both word lines are low. The timing check refuses a cycle that breaks a rule, and the datasheet and the Verilog model are on the pending list.
      - The timing check and its tests, the driver bench (rows driver_*) and write_read_16x2. Open are the pending rows purl:view:datasheet and purl:view:verilog, which also carry the further checks of the write-timing review (W3 to W5).
 
