@@ -271,3 +271,38 @@ The fix of W6 and W7 changes the write cycle, so its plan went to a reviewer who
 The reviewer found these parts sound. The 7 ns setup covered BLB's rise to 90 percent (6.2 ns at sf with the first driver). A write of 1 right after a write of 0 found BLB under 2 mV when WWL rose. A read 5 ns after a write of 0 returned 0 at sf, fs and ss on the nominal cell, and the retention check held. The precharge brought BL to 0.733 V or more within 5 ns, and the driver's load on BL did not change a read at ss.
 
 After the fixes we kept the reviewed times. The lvt driver reaches its write levels within 3.34 ns (BL at fs), so a shorter setup would do, but it has not been reviewed. The Monte Carlo run of write_read_16x2 then found what the reviewer's nominal runs could not: four samples at ss read the old value after a write of 0 (second review, case 2, above).
+
+Review of a write driver without the BL pull-up
+-----------------------------------------------
+
+To fit blb_driver into a 5T column we planned to leave out its BL pull-up for a write of 1 (MP6 and MP7) and the WE inverter that only drives it, leaving BL to float at the precharged level while a 1 is written. The plan went to a reviewer who had no part in it and got only the specification, the plan, the driver's netlist and the two decks that exercise it. The reviewer ran write_read beside the extracted array_16x2_5t with both drivers at the five corners at 27 C, at ss and sf at -40 C, and in Monte Carlo samples 1 to 8 at tt, ss, sf and fs, together with decks that write twice without a precharge between and DC retention checks. The figures are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - D1
+     - At sf and -40 C a write of 1 into a stored 0 pulled the floating BL from 0.80 V to 0.265 V as the cell flipped, the 5 ns precharge left it at 0.262 V, and both reads after a write of 1 returned 0 (-131.8 and -262.5 mV, and -211 mV at ss and -40 C). The fifteen-device driver read them at 410.2 mV or more. The precharge row needs 96 ns (sf) and 59 ns (ss) at -40 C to bring BL from 0 V to 90 percent of VDD, against 4.5 ns at sf and 27 C.
+     - serious
+     - Keep a BL pull-up gated by WE, or make the precharge row restore BL when cold.
+     - The plan is dropped and blb_driver keeps MP6 and MP7. The slow precharge at -40 C stands for the shipped design as well: after a write of 0 leaves BL at 0 V, a read of a 1 in another row 5 ns later cannot be right when cold. It is reasoned from D1 and not run, and it is listed with the crossings study.
+   * - D2
+     - At sf and 27 C, the corner the plan's check left out, BL drooped to 0.159 V (samples 5 and 7) and pulled Q of the written cell to 0.144 V while RWL was high. Every cell still ended in 1 (least read margin 388.6 mV).
+     - minor
+     - Check sf, and report Q during the write and its retention.
+     - Dropped with the plan.
+   * - D3
+     - The cycle did not require PCHG_B to go low between two writes. Without a precharge, BL sat at -19 mV through a write of 1 at tt, and only the BL pull-up kept Q up.
+     - minor at 27 C, serious at -40 C
+     - Require a least PCHG_B low time between writes.
+     - Fixed. PCHG_B must be low for at least 5 ns between two WE pulses, and the timing check refuses less. The time needed when cold belongs to the crossings study.
+   * - D4
+     - Leaving out four of fifteen devices leaves eleven, not ten.
+     - minor
+     - Correct the count.
+     - Corrected in the design note Column periphery.

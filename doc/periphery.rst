@@ -74,6 +74,8 @@ Every time is between 50 percent points of VDD, and the timing check in ``purl_t
      - 50 ns
    * - WE falls after the later word line
      - at least 1.0 ns
+   * - PCHG_B low between two WE pulses
+     - at least 5.0 ns
    * - DIN held after WE falls
      - at least 1.0 ns
    * - WE high
@@ -196,7 +198,7 @@ The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written th
 Floorplan of the drivers
 ------------------------
 
-blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs several bands of devices. Over the top tap row, as write_driver_6t is placed, the bands can be stacked freely: the tap row's n-well strip, VDD, VSS, BL and BLB lines all end on the driver row's lower edge. This is the next layout step, and it changes every 5T array and so every figure of the bitcell bench. Fewer devices would help. With MP6 and MP7 taken out of the write_read decks of samples 1 to 8 at tt, ss and fs, every read after a write of 1 still kept at least 426.9 mV of margin, because BLB at VSS flips the cell through M4 before the floating BL has fallen far. Without them the driver needs no WE inverter either, which leaves ten devices. That change of the circuit has not been reviewed.
+blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs several bands of devices. Over the top tap row, as write_driver_6t is placed, the bands can be stacked freely: the tap row's n-well strip, VDD, VSS, BL and BLB lines all end on the driver row's lower edge. This is the next layout step, and it changes every 5T array and so every figure of the bitcell bench. We planned to leave out MP6 and MP7 and with them the WE inverter, which leaves eleven devices. At 27 C every read after a write of 1 kept at least 426.9 mV of margin in samples 1 to 8 at tt, ss and fs without them. The review of that plan found it fails at -40 C (design note Design review table, section Review of a write driver without the BL pull-up), so the driver keeps its fifteen devices.
 
 Device widths
 -------------
@@ -310,7 +312,7 @@ Runs
    * - the nodes of ss sample 36
      - that run's deck, rerun with ngspice and the start-up file that signoff writes, with measures of Q and QB of row 15 added
      - ba6cfb1
-   * - the write_read decks without MP6 and MP7
+   * - the write_read decks without MP6 and MP7, at 27 C
      - the decks of ``signoff run signoff/sram.toml`` for samples 1 to 8 at tt, ss and fs, with the lines of XMP6 and XMP7 removed, rerun with ngspice and the start-up file that signoff writes
      - 3e5ed08
    * - the attempts on write_read_16x2

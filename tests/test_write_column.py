@@ -60,6 +60,12 @@ def test_a_we_one_edge_wider_is_refused_by_both_benches():
             deck(wider)
 
 
+def test_a_write_without_a_precharge_between_pulses_is_refused():
+    # PCHG_B rises 1 ns before WE, so 5.99 ns of WE low leaves 4.99 ns of precharge
+    with pytest.raises(timing.TimingError, match="precharge 4.99"):
+        timing.check_write(replace(SHIPPED, we_low=9.99, pchg_lead=5.0))
+
+
 def test_a_longer_setup_is_refused_as_a_wider_we():
     with pytest.raises(timing.TimingError, match="we_width"):
         timing.check_write(replace(SHIPPED, setup=8.0))

@@ -115,6 +115,7 @@ def check_write(cycle):
             ("din_hold", cycle.din_hold, DIN_HOLD_NS, False),
             ("we_low", cycle.we_low, WE_LOW_NS, False),
             ("pchg_lead", cycle.pchg_lead, PCHG_LEAD_NS, False),
+            ("precharge", cycle.we_low - cycle.pchg_lead, PRECHARGE_NS, False),
             ("we_width", cycle.we_width, we_max_ns(), True)))
     return cycle
 
