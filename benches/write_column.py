@@ -7,6 +7,7 @@ sys.path.insert(0, str(ROOT))
 from purl_tiles import tiler                       # noqa: E402
 from purl_tiles.benches import timing              # noqa: E402
 from purl_tiles.cells import blb_driver                     # noqa: E402
+from purl_tiles.cells import driver as driver_cells        # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
 PEER = tiler.RECIPES["array_8x8_6t"]
@@ -52,7 +53,7 @@ def header(title, lines, driver=blb_driver):
             ".param vsup={vdd}",
             "Vdd vdd 0 {vsup}",
             *lines,
-            driver.subckt(driver.read_sizing(ROOT)).rstrip("\n")]
+            driver_cells.subckt(driver, ROOT).rstrip("\n")]
 
 
 def array(wordlines):
@@ -91,15 +92,12 @@ def write_cycle(waves, at, cycle):
     return we_fall
 
 
-def write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
-    """Row 15 of both columns written and read back twice: column 0 takes
-    0 then 1, column 1 takes 1 then 0, each against its old value. The other
-    cells of column 0 store 1 (the hard case for reading a 0) and those of
-    column 1 store 0 (the hard case for reading a 1)."""
-    timing.check_write(cycle)
-    timing.check_read(read)
-    waves = inputs(cycle, din0=1, din1=0)
-    measures, at = [], START_NS
+def write_then_read(waves, cycle, read):
+    """Two writes of the addressed row into WAVES, each read back one
+    precharge interval after WE falls: column 0 takes 0 then 1, column 1
+    takes 1 then 0. Returns (number, strobe, ((column, value), ...)) for
+    each read, and the time the last one ends."""
+    reads, at = [], START_NS
     for number, (din0, din1) in enumerate(((0, 1), (1, 0)), start=1):
         waves["din0"].to(at - cycle.din_setup, din0)
         waves["din1"].to(at - cycle.din_setup, din1)
@@ -110,18 +108,33 @@ def write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
         strobe = rise + read.strobe
         waves["pchg_b"].to(rise, 1).to(strobe, 0)
         waves["rwl"].to(rise, 1).to(strobe, 0)
-        for column, value in ((0, din0), (1, din1)):
+        reads.append((number, strobe, ((0, din0), (1, din1))))
+        at = strobe + read.precharge + read.pchg_lead
+    return reads, at
+
+
+def write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
+    """Row 15 of both columns written and read back twice: column 0 takes
+    0 then 1, column 1 takes 1 then 0, each against its old value. The other
+    cells of column 0 store 1 (the hard case for reading a 0) and those of
+    column 1 store 0 (the hard case for reading a 1)."""
+    timing.check_write(cycle)
+    timing.check_read(read)
+    waves = inputs(cycle, din0=1, din1=0)
+    measures = []
+    reads, end = write_then_read(waves, cycle, read)
+    for number, strobe, values in reads:
+        for column, value in values:
             name = f"bl{column}_read{number}"
             measures.append(f".meas tran {name} find v(bl{column}) at={strobe:.4g}n")
             difference = f"{name} - vsup/2" if value else f"vsup/2 - {name}"
             measures.append(f".meas tran margin{column}_{number} param='1000*({difference})'")
-        at = strobe + read.precharge + read.pchg_lead
     margins = [f"margin{column}_{number}" for number in (1, 2) for column in (0, 1)]
     lines = header(f"write_read bench: write and read back row {ADDRESSED} of {RECIPE.name}",
                    [waves[name].source(name, name) for name in waves])
     lines += array({("RWL", ADDRESSED): "rwl", ("WWL", ADDRESSED): "wwl"})
     lines += states(lambda row, column: 1 - column)
-    lines += [f".tran 0.05n {at:.4g}n 0 0.5n", *measures,
+    lines += [f".tran 0.05n {end:.4g}n 0 0.5n", *measures,
               f".meas tran margin_mv param='min(min({margins[0]}, {margins[1]}), "
               f"min({margins[2]}, {margins[3]}))'",
               ".end"]
@@ -180,18 +193,10 @@ def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     row = PEER.rows - 1
     waves = inputs(cycle, din0=1, din1=0)
     del waves["wwl"]
-    measures, at = [], START_NS
-    for number, (din0, din1) in enumerate(((0, 1), (1, 0)), start=1):
-        waves["din0"].to(at - cycle.din_setup, din0)
-        waves["din1"].to(at - cycle.din_setup, din1)
-        we_fall = write_cycle(waves, at, cycle)
-        waves["din0"].to(we_fall + cycle.din_hold, 1 - din0)
-        waves["din1"].to(we_fall + cycle.din_hold, 1 - din1)
-        rise = we_fall + read.precharge
-        strobe = rise + read.strobe
-        waves["pchg_b"].to(rise, 1).to(strobe, 0)
-        waves["rwl"].to(rise, 1).to(strobe, 0)
-        for column, value in ((0, din0), (1, din1)):
+    measures = []
+    reads, end = write_then_read(waves, cycle, read)
+    for number, strobe, values in reads:
+        for column, value in values:
             for line in ("bl", "blb"):
                 measures.append(f".meas tran {line}{column}_read{number} "
                                 f"find v({line}{column}) at={strobe:.4g}n")
@@ -200,7 +205,6 @@ def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
             measures.append(
                 f".meas tran margin{column}_{number} param='1000*min({high}_read{number} "
                 f"- vsup/2, vsup/2 - {low}_read{number})'")
-        at = strobe + read.precharge + read.pchg_lead
     margins = [f"margin{column}_{number}" for number in (1, 2) for column in (0, 1)]
     nets = {"PCHG_B": "pchg_b", "WE": "we", "VDD": "vdd", "VSS": "0"}
     for column in range(PEER.columns):
@@ -214,7 +218,7 @@ def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     lines += ["Xarray " + " ".join(nets[port] for port in tiler.array_ports(PEER))
               + f" {PEER.name}"]
     lines += states(lambda number, column: 1 - column if column < 2 else 1, PEER)
-    lines += [f".tran 0.05n {at:.4g}n 0 0.5n", *measures,
+    lines += [f".tran 0.05n {end:.4g}n 0 0.5n", *measures,
               f".meas tran peer_margin_mv param='min(min({margins[0]}, {margins[1]}), "
               f"min({margins[2]}, {margins[3]}))'",
               ".end"]

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 from purl_tiles import netlist, sizing, tech, tiler
-from purl_tiles.cells import blb_driver, write_driver_6t
+from purl_tiles.cells import blb_driver, driver, write_driver_6t
 
 # Each bitcell, its sizing file and the leaves drawn from that sizing
 SIZING = {"bitcell_5t": "sizing/bitcell_5t.toml", "bitcell_6t": "sizing/bitcell_6t.toml"}
@@ -37,9 +37,8 @@ def build(out, root="."):
             (out / "spice" / f"{leaf.NAME}.spice").write_text(
                 netlist.cell_file(leaf.TOPOLOGY, sized[name], SIZING[name]))
 
-    for driver in (blb_driver, write_driver_6t):
-        (out / "spice" / f"{driver.NAME}.spice").write_text(
-            driver.cell_file(driver.read_sizing(root)))
+    for cell in (blb_driver, write_driver_6t):
+        (out / "spice" / f"{cell.NAME}.spice").write_text(driver.cell_file(cell, root))
 
     for recipe in tiler.RECIPES.values():
         name = recipe.bitcell.NAME

@@ -67,50 +67,48 @@ BITCELL_6T = Topology(
 )
 
 
+def periphery(name, rows):
+    """A write driver's topology from its (name, drain, gate, source, bulk)
+    rows. Its netlist gives every junction as an unshared end contact, which
+    LVS does not compare and extraction replaces with the drawn ones."""
+    return Topology(
+        name=name,
+        ports=("BL", "BLB", "WE", "DIN", "VDD", "VSS"),
+        devices=tuple(Transistor(*row, drain_length=END, source_length=END) for row in rows),
+    )
+
+
 # The 5T column's write driver. X = NAND(WE, DINB) is low only while a 0 is
 # written, so MP5 raises BLB and MN6/MN7 pull BL down; MP6/MP7 hold BL at VDD
-# while a 1 is written, and MN5 clamps BLB to VSS at every other time. The cell
-# is not drawn yet, so every junction is an unshared end contact.
-BLB_DRIVER = Topology(
-    name="blb_driver",
-    ports=("BL", "BLB", "WE", "DIN", "VDD", "VSS"),
-    devices=tuple(
-        Transistor(name, drain, gate, source, bulk, END, END)
-        for name, drain, gate, source, bulk in (
-            ("MP1", "DINB", "DIN", "VDD", "VDD"),
-            ("MN1", "DINB", "DIN", "VSS", "VSS"),
-            ("MP2", "WEB", "WE", "VDD", "VDD"),
-            ("MN2", "WEB", "WE", "VSS", "VSS"),
-            ("MP3", "X", "WE", "VDD", "VDD"),
-            ("MP4", "X", "DINB", "VDD", "VDD"),
-            ("MN3", "X", "WE", "M", "VSS"),
-            ("MN4", "M", "DINB", "VSS", "VSS"),
-            ("MP5A", "BLB", "X", "VDD", "VDD"),
-            ("MP5B", "BLB", "X", "VDD", "VDD"),
-            ("MN5", "BLB", "X", "VSS", "VSS"),
-            ("MN6", "BL", "WE", "N", "VSS"),
-            ("MN7", "N", "DINB", "VSS", "VSS"),
-            ("MP6", "A", "WEB", "VDD", "VDD"),
-            ("MP7", "BL", "DINB", "A", "VDD"),
-        )),
-)
+# while a 1 is written, and MN5 clamps BLB to VSS at every other time.
+BLB_DRIVER = periphery("blb_driver", (
+    ("MP1", "DINB", "DIN", "VDD", "VDD"),
+    ("MN1", "DINB", "DIN", "VSS", "VSS"),
+    ("MP2", "WEB", "WE", "VDD", "VDD"),
+    ("MN2", "WEB", "WE", "VSS", "VSS"),
+    ("MP3", "X", "WE", "VDD", "VDD"),
+    ("MP4", "X", "DINB", "VDD", "VDD"),
+    ("MN3", "X", "WE", "M", "VSS"),
+    ("MN4", "M", "DINB", "VSS", "VSS"),
+    ("MP5A", "BLB", "X", "VDD", "VDD"),
+    ("MP5B", "BLB", "X", "VDD", "VDD"),
+    ("MN5", "BLB", "X", "VSS", "VSS"),
+    ("MN6", "BL", "WE", "N", "VSS"),
+    ("MN7", "N", "DINB", "VSS", "VSS"),
+    ("MP6", "A", "WEB", "VDD", "VDD"),
+    ("MP7", "BL", "DINB", "A", "VDD"),
+))
 
 # The 6T column's write driver pulls one precharged line low while WE is
-# high: BL for a 0, BLB for a 1. The cell is not drawn yet.
-WRITE_DRIVER_6T = Topology(
-    name="write_driver_6t",
-    ports=("BL", "BLB", "WE", "DIN", "VDD", "VSS"),
-    devices=tuple(
-        Transistor(name, drain, gate, source, bulk, END, END)
-        for name, drain, gate, source, bulk in (
-            ("MP1", "DINB", "DIN", "VDD", "VDD"),
-            ("MN1", "DINB", "DIN", "VSS", "VSS"),
-            ("MN2", "BL", "WE", "N0", "VSS"),
-            ("MN3", "N0", "DINB", "VSS", "VSS"),
-            ("MN4", "BLB", "WE", "N1", "VSS"),
-            ("MN5", "N1", "DIN", "VSS", "VSS"),
-        )),
-)
+# high: BL for a 0, BLB for a 1.
+WRITE_DRIVER_6T = periphery("write_driver_6t", (
+    ("MP1", "DINB", "DIN", "VDD", "VDD"),
+    ("MN1", "DINB", "DIN", "VSS", "VSS"),
+    ("MN2", "BL", "WE", "N0", "VSS"),
+    ("MN3", "N0", "DINB", "VSS", "VSS"),
+    ("MN4", "BLB", "WE", "N1", "VSS"),
+    ("MN5", "N1", "DIN", "VSS", "VSS"),
+))
 
 
 def tied(topology, name, ties):

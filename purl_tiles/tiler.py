@@ -7,6 +7,7 @@ from purl_tiles.cells import (bitcell_5t, bitcell_6t, dummy_col_5t, dummy_col_6t
                               dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, precharge,
                               precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row, thin_cell,
                               write_driver_6t)
+from purl_tiles.cells import driver as drivers
 from purl_tiles.primitives import boundary, label
 
 # Nets of one bitcell instance in the order the array wires it. The array's
@@ -204,13 +205,13 @@ def _trans(placement, width, height):
 def draw_leaves(layout, leaves, sizing):
     """Each of LEAVES drawn once into LAYOUT, by placement kind."""
     side, tap, beside_precharge = leaves.edge.draw(layout, sizing)
-    drivers = {}
+    driver_cells = {}
     if leaves.driver is not None:
-        drivers = {"driver": leaves.driver.draw(layout, sizing),
+        driver_cells = {"driver": leaves.driver.draw(layout, sizing),
                    "driver_fill": leaves.driver.draw_fill(layout, sizing),
                    "edge_driver": leaves.driver.draw_edge(layout, sizing)}
     return {
-        **drivers,
+        **driver_cells,
         "precharge": leaves.precharge.draw(layout, sizing),
         "precharge_fill": leaves.precharge.draw_fill(layout, sizing),
         "edge_precharge": beside_precharge,
@@ -317,7 +318,7 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
              charge_text.rstrip("\n"),
              "",
              *([] if leaves.driver is None else
-               [leaves.driver.subckt(leaves.driver.read_sizing()).rstrip("\n"), ""]),
+               [drivers.subckt(leaves.driver).rstrip("\n"), ""]),
              f".subckt {recipe.name} {' '.join(ports)}"]
     # A corner dummy sits on the dummy column's bit lines, tied as that column ties them
     ties = {net: supply for net, supply in dummy_col.ties if net in COLUMN_PINS}

@@ -208,6 +208,7 @@ def test_the_periphery_takes_its_own_types_and_their_minimum_length():
 @pytest.mark.parametrize("module", ["blb_driver", "write_driver_6t"])
 def test_shipped_driver_sizings_read(module):
     from importlib import import_module
+    from purl_tiles.cells import driver
     cell = import_module(f"purl_tiles.cells.{module}")
-    sized = cell.read_sizing(ROOT)
+    sized = driver.read_sizing(cell.TOPOLOGY, cell.SIZING, ROOT)
     assert set(sized) == set(cell.TOPOLOGY.device_names)

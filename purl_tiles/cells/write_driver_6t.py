@@ -1,8 +1,7 @@
 from dataclasses import dataclass
-from pathlib import Path
 
-from purl_tiles import netlist, sizing, tech
-from purl_tiles.cells import bitcell_6t, edge
+from purl_tiles import netlist, tech
+from purl_tiles.cells import bitcell_6t, driver, edge
 from purl_tiles.cells.precharge import BUS_Y
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
 from purl_tiles.primitives import box, boundary, diff_licon, mcon, poly_contact, via1
@@ -45,25 +44,12 @@ class Geometry:
     y_din_label: int
 
 
-def read_sizing(root=None):
-    root = Path(__file__).resolve().parents[2] if root is None else Path(root)
-    return sizing.read(root / SIZING, TOPOLOGY.polarities, tech.MODELS)
-
-
-def subckt(sized):
-    return netlist.subckt(TOPOLOGY, sized)
-
-
-def cell_file(sized):
-    return netlist.cell_file(TOPOLOGY, sized, SIZING)
-
-
 def geometry(sizing, sized=None):
     """The driver row over the top tap row of a 6T array. From the bottom:
     MP1 in the tap row's n-well strip, MN1 over it on one DIN gate, then the
     chain of MN2 to MN5 across the column, with the WE line over it."""
     cell = bitcell_6t.geometry(sizing)
-    sized = read_sizing() if sized is None else sized
+    sized = driver.read_sizing(TOPOLOGY, SIZING) if sized is None else sized
     w_p, w_n = sized["MP1"].w_nm, sized["MN1"].w_nm
     w_chain = sized["MN2"].w_nm
     if any(sized[name].w_nm != w_chain for name in ("MN3", "MN4", "MN5")):
