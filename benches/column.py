@@ -13,8 +13,9 @@ START_NS = 1.0
 
 
 def instance(name, bl0, bl1):
+    # WE low: the array's blb_driver row clamps BLB to VSS and leaves BL to the precharge row
     nets = {"BL[0]": bl0, "BL[1]": bl1, "BLB[0]": "0", "BLB[1]": "0", "PCHG_B": "pchg_b",
-            "VDD": "vdd", "VSS": "0"}
+            "WE": "0", "DIN[0]": "0", "DIN[1]": "0", "VDD": "vdd", "VSS": "0"}
     nets.update({f"RWL[{row}]": "rwl" if row == ADDRESSED else "0" for row in range(RECIPE.rows)})
     nets.update({f"WWL[{row}]": "0" for row in range(RECIPE.rows)})
     return f"X{name} " + " ".join(nets[port] for port in tiler.array_ports(RECIPE)) \

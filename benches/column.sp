@@ -6,8 +6,8 @@
 Vdd vdd 0 {vsup}
 Vrwl rwl 0 PWL(0 0 1.0n 0 1.1n {vsup})
 Vpchg pchg_b 0 PWL(0 0 1.0n 0 1.1n {vsup})
-Xswing blswing0 blswing1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b vdd 0 array_16x2_5t
-Xdroop bldroop0 bldroop1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b vdd 0 array_16x2_5t
+Xswing blswing0 blswing1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b 0 0 0 vdd 0 array_16x2_5t
+Xdroop bldroop0 bldroop1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchg_b 0 0 0 vdd 0 array_16x2_5t
 .nodeset
 + v(xswing.xr0c0.q)={vsup} v(xswing.xr0c0.qb)=0
 + v(xswing.xr0c1.q)={vsup} v(xswing.xr0c1.qb)=0

@@ -1,6 +1,5 @@
-* driver bench: blb_driver on the columns of array_16x2_5t
-* Written by benches/write_column.py from the cycle times and the topology
-* and sizing of blb_driver, which stands beside the array until it is placed.
+* driver bench: the blb_driver row of array_16x2_5t
+* Written by benches/write_column.py from the cycle times.
 .param vsup={vdd}
 Vdd vdd 0 {vsup}
 Vwe we 0 PWL(0n 0 2.375n 0 3.625n {vsup} 60.88n {vsup} 62.12n 0 70.88n 0 72.12n {vsup} 129.4n {vsup} 130.6n 0 139.4n 0 140.6n {vsup} 197.9n {vsup} 199.1n 0)
@@ -9,26 +8,7 @@ Vdin0 din0 0 PWL(0n 0)
 Vdin1 din1 0 PWL(0n {vsup})
 Vrwl rwl 0 PWL(0n 0 9.375n 0 10.62n {vsup} 59.38n {vsup} 60.62n 0 77.88n 0 79.12n {vsup} 127.9n {vsup} 129.1n 0 146.4n 0 147.6n {vsup} 196.4n {vsup} 197.6n 0)
 Vwwl wwl 0 PWL(0n 0 9.875n 0 11.12n {vsup} 59.88n {vsup} 61.12n 0 78.38n 0 79.62n {vsup} 128.4n {vsup} 129.6n 0 146.9n 0 148.1n {vsup} 196.9n {vsup} 198.1n 0)
-.subckt blb_driver BL BLB WE DIN VDD VSS
-XMP1 DINB DIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN1 DINB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP2 WEB WE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN2 WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP3 X WE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMP4 X DINB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN3 X WE M VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMN4 M DINB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMP5A BLB X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.16 l=0.35 ad=0.6156 as=0.6156 pd=4.89 ps=4.89
-XMP5B BLB X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.16 l=0.35 ad=0.6156 as=0.6156 pd=4.89 ps=4.89
-XMN5 BLB X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMN6 BL WE N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN7 N DINB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMP6 A WEB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP7 BL DINB A VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-.ends blb_driver
-Xarray bl0 bl1 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl 0 pchg_b vdd 0 array_16x2_5t
-Xdrive0 bl0 blb0 we din0 vdd 0 blb_driver
-Xdrive1 bl1 blb1 we din1 vdd 0 blb_driver
+Xarray bl0 bl1 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl 0 pchg_b we din0 din1 vdd 0 array_16x2_5t
 .nodeset
 + v(xarray.xr0c0.q)={vsup} v(xarray.xr0c0.qb)=0
 + v(xarray.xr0c1.q)={vsup} v(xarray.xr0c1.qb)=0

@@ -6,8 +6,6 @@ sys.path.insert(0, str(ROOT))
 
 from purl_tiles import tiler                       # noqa: E402
 from purl_tiles.benches import timing              # noqa: E402
-from purl_tiles.cells import blb_driver                     # noqa: E402
-from purl_tiles.cells import driver as driver_cells        # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
 PEER = tiler.RECIPES["array_8x8_6t"]
@@ -42,30 +40,21 @@ def inputs(cycle, din0, din1):
     return {name: Wave(level, cycle.edge) for name, level in starts.items()}
 
 
-def header(title, lines, driver=blb_driver):
-    """The deck's opening lines; DRIVER, if given, stands beside the array."""
-    if driver is None:
-        return [f"* {title}", "* Written by benches/write_column.py from the cycle times.",
-                ".param vsup={vdd}", "Vdd vdd 0 {vsup}", *lines]
-    return [f"* {title}",
-            "* Written by benches/write_column.py from the cycle times and the topology",
-            f"* and sizing of {driver.NAME}, which stands beside the array until it is placed.",
-            ".param vsup={vdd}",
-            "Vdd vdd 0 {vsup}",
-            *lines,
-            driver_cells.subckt(driver, ROOT).rstrip("\n")]
+def header(title, lines):
+    return [f"* {title}", "* Written by benches/write_column.py from the cycle times.",
+            ".param vsup={vdd}", "Vdd vdd 0 {vsup}", *lines]
 
 
 def array(wordlines):
+    """The array with its own blb_driver row on WE and DIN[0], DIN[1]."""
     nets = {"BL[0]": "bl0", "BL[1]": "bl1", "BLB[0]": "blb0", "BLB[1]": "blb1",
-            "PCHG_B": "pchg_b", "VDD": "vdd", "VSS": "0"}
+            "PCHG_B": "pchg_b", "WE": "we", "DIN[0]": "din0", "DIN[1]": "din1",
+            "VDD": "vdd", "VSS": "0"}
     for row in range(RECIPE.rows):
         for name in ("RWL", "WWL"):
             nets[f"{name}[{row}]"] = wordlines.get((name, row), "0")
     return ["Xarray " + " ".join(nets[port] for port in tiler.array_ports(RECIPE))
-            + f" {RECIPE.name}",
-            "Xdrive0 bl0 blb0 we din0 vdd 0 blb_driver",
-            "Xdrive1 bl1 blb1 we din1 vdd 0 blb_driver"]
+            + f" {RECIPE.name}"]
 
 
 def states(stored, recipe=RECIPE):
@@ -161,7 +150,7 @@ def driver_deck(cycle=timing.WriteCycle()):
         we_fall = write_cycle(waves, at, cycle)
         at = we_fall + cycle.we_low
     low = "vsup/10"
-    lines = header(f"driver bench: blb_driver on the columns of {RECIPE.name}",
+    lines = header(f"driver bench: the blb_driver row of {RECIPE.name}",
                    [waves[name].source(name, name) for name in waves])
     lines += array({("RWL", NEIGHBOUR): "rwl", ("WWL", NEIGHBOUR): "wwl"})
     lines += states(lambda row, column: 1)
@@ -214,7 +203,7 @@ def peer_write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     for number in range(PEER.rows):
         nets[f"WL[{number}]"] = "rwl" if number == row else "0"
     lines = header(f"peer write_read bench: write and read back row {row} of {PEER.name}",
-                   [waves[name].source(name, name) for name in waves], None)
+                   [waves[name].source(name, name) for name in waves])
     lines += ["Xarray " + " ".join(nets[port] for port in tiler.array_ports(PEER))
               + f" {PEER.name}"]
     lines += states(lambda number, column: 1 - column if column < 2 else 1, PEER)

@@ -1,6 +1,5 @@
 * write_read bench: write and read back row 15 of array_16x2_5t
-* Written by benches/write_column.py from the cycle times and the topology
-* and sizing of blb_driver, which stands beside the array until it is placed.
+* Written by benches/write_column.py from the cycle times.
 .param vsup={vdd}
 Vdd vdd 0 {vsup}
 Vwe we 0 PWL(0n 0 2.375n 0 3.625n {vsup} 60.88n {vsup} 62.12n 0 111.9n 0 113.1n {vsup} 170.4n {vsup} 171.6n 0)
@@ -9,26 +8,7 @@ Vdin0 din0 0 PWL(0n {vsup} 1.375n {vsup} 2.625n 0 61.88n 0 63.12n {vsup} 171.4n 
 Vdin1 din1 0 PWL(0n 0 1.375n 0 2.625n {vsup} 61.88n {vsup} 63.12n 0 171.4n 0 172.6n {vsup})
 Vrwl rwl 0 PWL(0n 0 9.375n 0 10.62n {vsup} 59.38n {vsup} 60.62n 0 65.88n 0 67.12n {vsup} 105.9n {vsup} 107.1n 0 118.9n 0 120.1n {vsup} 168.9n {vsup} 170.1n 0 175.4n 0 176.6n {vsup} 215.4n {vsup} 216.6n 0)
 Vwwl wwl 0 PWL(0n 0 9.875n 0 11.12n {vsup} 59.88n {vsup} 61.12n 0 119.4n 0 120.6n {vsup} 169.4n {vsup} 170.6n 0)
-.subckt blb_driver BL BLB WE DIN VDD VSS
-XMP1 DINB DIN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN1 DINB DIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP2 WEB WE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMN2 WEB WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP3 X WE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMP4 X DINB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN3 X WE M VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMN4 M DINB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMP5A BLB X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.16 l=0.35 ad=0.6156 as=0.6156 pd=4.89 ps=4.89
-XMP5B BLB X VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.16 l=0.35 ad=0.6156 as=0.6156 pd=4.89 ps=4.89
-XMN5 BLB X VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
-XMN6 BL WE N VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMN7 N DINB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
-XMP6 A WEB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XMP7 BL DINB A VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.285 as=0.285 pd=2.57 ps=2.57
-.ends blb_driver
-Xarray bl0 bl1 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl pchg_b vdd 0 array_16x2_5t
-Xdrive0 bl0 blb0 we din0 vdd 0 blb_driver
-Xdrive1 bl1 blb1 we din1 vdd 0 blb_driver
+Xarray bl0 bl1 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wwl pchg_b we din0 din1 vdd 0 array_16x2_5t
 .nodeset
 + v(xarray.xr0c0.q)={vsup} v(xarray.xr0c0.qb)=0
 + v(xarray.xr0c1.q)=0 v(xarray.xr0c1.qb)={vsup}

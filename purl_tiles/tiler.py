@@ -3,10 +3,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import (bitcell_5t, bitcell_6t, dummy_col_5t, dummy_col_6t, dummy_row_5t,
-                              dummy_row_6t, edge, edge_5t, edge_6t, guard_ring, precharge,
-                              precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row, thin_cell,
-                              write_driver_6t)
+from purl_tiles.cells import (bitcell_5t, bitcell_6t, blb_driver, dummy_col_5t, dummy_col_6t,
+                              dummy_row_5t, dummy_row_6t, edge, edge_5t, edge_6t, guard_ring,
+                              precharge, precharge_5t, precharge_6t, strap_5t, strap_6t, tap_row,
+                              thin_cell, write_driver_6t)
 from purl_tiles.cells import driver as drivers
 from purl_tiles.primitives import boundary, label
 
@@ -43,7 +43,7 @@ class Leaves:
 
 
 LEAVES_5T = Leaves(bitcell_5t, strap_5t, dummy_row_5t, dummy_col_5t, edge_5t, precharge_5t,
-                   BITCELL_5T_PINS)
+                   BITCELL_5T_PINS, blb_driver)
 LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, precharge_6t,
                    BITCELL_6T_PINS, write_driver_6t)
 
@@ -272,8 +272,8 @@ def _label_ports(top, recipe, placements, cell, strap, driver=None):
             label(top, tech.MET2, "WE", x_edge, y,
                   (x_edge - wordline, y - wordline, x_edge + wordline, y + wordline))
         if placement.kind == "driver":
-            x = placement.x + _local_x(driver.inverter[1], driver.width, placement.mirror_x)
-            y = placement.y + driver.y_din_label
+            x = placement.x + _local_x(driver.din[0], driver.width, placement.mirror_x)
+            y = placement.y + driver.din[1]
             label(top, tech.MET1, f"DIN[{placement.column}]", x, y,
                   (x - line, y - line, x + line, y + line))
         if placement.kind == "edge_tap" and placement.row == BOTTOM \

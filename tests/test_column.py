@@ -60,7 +60,7 @@ def test_bl_swing_matches_a_second_simulation(extracted_column, after_ns):
     edge, start = timing.EDGE_NS, column.START_NS
     strobe = start + edge / 2 + after_ns
     nets = {"BL[0]": "bl", "BL[1]": "bl1", "BLB[0]": "0", "BLB[1]": "0", "PCHG_B": "release",
-            "VDD": "vdd", "VSS": "0"}
+            "WE": "0", "DIN[0]": "0", "DIN[1]": "0", "VDD": "vdd", "VSS": "0"}
     rows = column.RECIPE.rows
     nets.update({f"RWL[{r}]": ("rwl" if r == rows - 1 else "0") for r in range(rows)})
     nets.update({f"WWL[{r}]": "0" for r in range(rows)})
@@ -100,7 +100,7 @@ def both_patterns(extracted_column):
 @pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
                                        "purl:test:swing_pattern: with the lvt read path BL "
                                        "reaches VSS at fs within the 20 ns with either "
-                                       "pattern (799.982 mV both)")
+                                       "pattern (799.085 mV both)")
 def test_a_read_of_0_swings_further_with_the_others_storing_0(both_patterns):
     # The other cells storing 0 leak BL down through their access devices
     shipped, flipped = both_patterns
@@ -109,7 +109,7 @@ def test_a_read_of_0_swings_further_with_the_others_storing_0(both_patterns):
 
 @pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
                                        "purl:test:droop_pattern: at fs the droop of the "
-                                       "shipped pattern is 0.009 mV smaller than with the "
+                                       "shipped pattern is 0.0007 mV smaller than with the "
                                        "other cells storing 1")
 def test_a_read_of_1_droops_further_with_the_others_storing_0(both_patterns):
     shipped, flipped = both_patterns

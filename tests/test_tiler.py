@@ -88,7 +88,8 @@ def test_bl_reaches_m2_drains(sized):
     assert reaches(text, RECIPE.name, "BL[0]") == {
         ("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain"),
         ("Xrbc0/XM2", "drain"), ("Xrtc0/XM2", "drain"),
-        ("Xrpc0/XM1", "drain"), ("Xrpc0/XM2", "drain")}
+        ("Xrpc0/XM1", "drain"), ("Xrpc0/XM2", "drain"),
+        ("Xrwc0/XMN6", "drain"), ("Xrwc0/XMP7", "drain")}
 
 
 def test_swapped_leaf_ports_move_bl_to_m4(sized):
@@ -204,12 +205,12 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
 
 def test_3x5_and_16x16_in_nanometres():
     # 5.290 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
-    # 0.695 um edges and 0.505 um margins
+    # a 15.080 um driver row, 0.695 um edges and 0.505 um margins
     sized = read_sizing(RECIPE)
     assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
-        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620)
+        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620 + 15080)
     assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
-        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620)
+        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620 + 15080)
 
 
 def test_placements_tile_array(tiled):

@@ -63,7 +63,9 @@ def _top_node(port):
              "vdd_cell": "vddc",
              "vss_cell": "vssc", "bl_cell": "blc", "blb_cell": "blbc",
              f"{ADDRESSED}_q": "q", f"{ADDRESSED}_qb": "qb"}
-    # The 6T array's write drivers stay off, and the bench drives its bit lines
+    # The write drivers idle with WE low and the bench drives the bit lines itself:
+    # the 6T's are off, and the 5T's holds BLB at VSS through its clamp (MN5),
+    # which the bench's BLB source overrides while it drives BLB high
     if lowered == "we" or (lowered.startswith("din[") and lowered.endswith("]")):
         return "0"
     if lowered not in named:
@@ -176,7 +178,8 @@ class Bench:
 
     Cell state 1 is Q high and QB low. The hold bias is RWL = WWL = 0, BL
     at VDD through the bench's precharge switch and BLB at 0. The array's
-    own precharge row stays off (PCHG_B at VDD) and loads BL.
+    own precharge row stays off (PCHG_B at VDD) and loads BL, and its
+    blb_driver row, with WE low, loads BL and clamps BLB to VSS.
     """
 
     ARRAY = ARRAY

@@ -4,7 +4,7 @@ from purl_tiles import netlist, tech
 from purl_tiles.cells import bitcell_6t, driver, edge
 from purl_tiles.cells.precharge import BUS_Y
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
-from purl_tiles.primitives import box, boundary, diff_licon, mcon, poly_contact, via1
+from purl_tiles.primitives import box, boundary, mcon, via1
 
 NAME = "write_driver_6t"
 FILL = "write_driver_fill_6t"    # in the dummy columns
@@ -22,9 +22,6 @@ INVERTER_PITCH = 400
 # Implant of the tap row above its edge zone, which the row's first diffusion
 # keeps psdm.1 from
 BOTTOM = 300
-PAD_HALF = (tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE_END) // 2   # along the gate
-REACH = HALF_LICON + tech.LI_ENCLOSURE_END
-LICON_PITCH = tech.LICON_SIZE + tech.LICON_SPACE
 
 
 @dataclass(frozen=True)
@@ -42,6 +39,11 @@ class Geometry:
     nwell: tuple
     met1: dict
     y_din_label: int
+
+    @property
+    def din(self):
+        """Where the DIN port stands: on the met1 from its pad, over MN1."""
+        return (self.inverter[1], self.y_din_label)
 
 
 def geometry(sizing, sized=None):
@@ -64,7 +66,7 @@ def geometry(sizing, sized=None):
                  p_band[1] + tech.NWELL_PDIFF_ENCLOSURE + tech.NDIFF_NWELL_SPACE)
     n_band = (n_from, n_from + w_n)
     # The chain's low pads clear the end of the inverter's gate
-    y_low_pads = n_band[1] + tech.POLY_ENDCAP + tech.POLY_SPACE + PAD_HALF
+    y_low_pads = n_band[1] + tech.POLY_ENDCAP + tech.POLY_SPACE + driver.PAD_HALF
     chain_from = y_low_pads + HALF_LICON + tech.POLY_LICON_DIFF_SPACE
     chain_band = (chain_from, chain_from + w_chain)
     y_we = chain_band[1] + tech.POLY_LICON_DIFF_SPACE + HALF_LICON
@@ -80,54 +82,6 @@ def geometry(sizing, sized=None):
                     (n_band[0] + n_band[1]) // 2)
 
 
-def _licons(low, high):
-    """Centres of the licons of one contact column on a diffusion from LOW to HIGH."""
-    first = low + tech.LICON_DIFF_ENCLOSURE + HALF_LICON
-    last = high - tech.LICON_DIFF_ENCLOSURE - HALF_LICON
-    count = (last - first) // LICON_PITCH + 1
-    span = (count - 1) * LICON_PITCH
-    start = (first + last - span) // 2 // tech.GRID * tech.GRID
-    return [start + index * LICON_PITCH for index in range(count)]
-
-
-def _contact(cell, x, band):
-    """A contact column on the diffusion BAND with its li; returns the licon centres."""
-    ys = _licons(*band)
-    for y in ys:
-        diff_licon(cell, x, y)
-    box(cell, tech.LI, x - HALF_LICON, ys[0] - REACH, x + HALF_LICON, ys[-1] + REACH)
-    return ys
-
-
-def _diffusion(cell, xs, band):
-    end = HALF_LICON + tech.LICON_DIFF_ENCLOSURE_END
-    box(cell, tech.DIFF, xs[0] - end, band[0], xs[-1] + end, band[1])
-
-
-def _gate(cell, x, low, high):
-    box(cell, tech.POLY, x - LENGTH // 2, low, x + LENGTH // 2, high)
-
-
-def _pad(cell, x, y):
-    poly_contact(cell, x, y, vertical_pad=True)
-    npc = HALF_LICON + tech.NPC_ENCLOSURE
-    box(cell, tech.NPC, x - npc, y - npc, x + npc, y + npc)
-    mcon(cell, x, y)
-
-
-def _line(cell, x, low, high):
-    half = MET1_LINE // 2
-    box(cell, tech.MET1, x - half, low, x + half, high)
-
-
-def _strap(cell, x_from, x_to, y):
-    """li from a contact column at X_FROM to an mcon on the met1 line at X_TO."""
-    low, high = sorted((x_from, x_to))
-    box(cell, tech.LI, low - HALF_LICON, y - HALF_LICON, high + REACH, y + HALF_LICON)
-    box(cell, tech.LI, low - REACH, y - HALF_LICON, high + HALF_LICON, y + HALF_LICON)
-    mcon(cell, x_to, y)
-
-
 def draw(layout, sizing, sized=None):
     g = geometry(sizing, sized)
     cell = layout.create_cell(NAME)
@@ -136,52 +90,52 @@ def draw(layout, sizing, sized=None):
     dinb, din, supply = g.inverter
 
     # INVERTER: MP1 in the n well, MN1 over it, one DIN gate
-    _diffusion(cell, g.inverter, g.p_band)
-    _diffusion(cell, g.inverter, g.n_band)
-    p_dinb = _contact(cell, dinb, g.p_band)
-    p_vdd = _contact(cell, supply, g.p_band)
-    n_dinb = _contact(cell, dinb, g.n_band)
-    n_vss = _contact(cell, supply, g.n_band)
-    _gate(cell, din, g.p_band[0] - endcap, g.n_band[1] + endcap)
-    _pad(cell, din, g.y_din_pad)
+    driver.diffusion(cell, g.inverter, g.p_band)
+    driver.diffusion(cell, g.inverter, g.n_band)
+    p_dinb = driver.contact(cell, dinb, g.p_band)
+    p_vdd = driver.contact(cell, supply, g.p_band)
+    n_dinb = driver.contact(cell, dinb, g.n_band)
+    n_vss = driver.contact(cell, supply, g.n_band)
+    driver.gate(cell, din, LENGTH, g.p_band[0] - endcap, g.n_band[1] + endcap)
+    driver.pad(cell, din, g.y_din_pad)
 
     # CHAIN: BL, WE, DINB, VSS, DIN, WE, BLB
     bl, we_left, chain_dinb, vss, chain_din, we_right, blb = g.chain
-    _diffusion(cell, (bl, blb), g.chain_band)
-    chain_bl = _contact(cell, bl, g.chain_band)
-    chain_vss = _contact(cell, vss, g.chain_band)
-    chain_blb = _contact(cell, blb, g.chain_band)
+    driver.diffusion(cell, (bl, blb), g.chain_band)
+    chain_bl = driver.contact(cell, bl, g.chain_band)
+    chain_vss = driver.contact(cell, vss, g.chain_band)
+    chain_blb = driver.contact(cell, blb, g.chain_band)
     y_we = g.wordlines["WE"]
     for x in (we_left, we_right):
-        _gate(cell, x, g.chain_band[0] - endcap, y_we)
-        _pad(cell, x, y_we)
+        driver.gate(cell, x, LENGTH, g.chain_band[0] - endcap, y_we)
+        driver.pad(cell, x, y_we)
         via1(cell, x, y_we, vertical=False)
     for x in (chain_dinb, chain_din):
-        _gate(cell, x, g.y_low_pads, g.chain_band[1] + endcap)
-        _pad(cell, x, g.y_low_pads)
+        driver.gate(cell, x, LENGTH, g.y_low_pads, g.chain_band[1] + endcap)
+        driver.pad(cell, x, g.y_low_pads)
 
     # MET1: DINB from the inverter up to its chain gate, DIN from its pad up
     # to the chain's DIN gate, and the column's lines from the tap row below
     top_p, top_n = p_dinb[0], n_dinb[-1]
     for y in (top_p, top_n):
         mcon(cell, dinb, y)
-    _line(cell, dinb, top_p - MET1_LINE // 2, g.y_low_pads)
-    _line(cell, din, g.y_din_pad, g.y_low_pads + MET1_LINE // 2)
+    driver.line(cell, dinb, top_p - MET1_LINE // 2, g.y_low_pads)
+    driver.line(cell, din, g.y_din_pad, g.y_low_pads + MET1_LINE // 2)
     half = MET1_LINE // 2
     box(cell, tech.MET1, din - half, g.y_low_pads - half, chain_din + half, g.y_low_pads + half)
     # An mcon on every other licon keeps mcon.2
     for x, ys in ((bl, chain_bl), (blb, chain_blb)):
         for y in ys[::2]:
             mcon(cell, x, y)
-        _line(cell, x, 0, ys[-1] + half)
+        driver.line(cell, x, 0, ys[-1] + half)
 
     # SUPPLIES: MP1 to VDD_R, MN1 to VSS_R, the chain's VSS to the VSS line
-    _strap(cell, supply, lines["VDD_R"], p_vdd[0])
-    _line(cell, lines["VDD_R"], 0, p_vdd[0] + half)
-    _strap(cell, supply, lines["VSS_R"], n_vss[0])
-    _line(cell, lines["VSS_R"], 0, n_vss[0] + half)
-    _strap(cell, vss, lines["VSS"], chain_vss[0])
-    _line(cell, lines["VSS"], 0, chain_vss[0] + half)
+    driver.strap(cell, supply, lines["VDD_R"], p_vdd[0])
+    driver.line(cell, lines["VDD_R"], 0, p_vdd[0] + half)
+    driver.strap(cell, supply, lines["VSS_R"], n_vss[0])
+    driver.line(cell, lines["VSS_R"], 0, n_vss[0] + half)
+    driver.strap(cell, vss, lines["VSS"], chain_vss[0])
+    driver.line(cell, lines["VSS"], 0, chain_vss[0] + half)
 
     # MET2: the WE line
     reach2 = tech.VIA1_SIZE // 2 + tech.MET2_VIA1_ENCLOSURE_END
@@ -190,7 +144,7 @@ def draw(layout, sizing, sized=None):
     # WELL AND IMPLANTS
     box(cell, tech.NWELL, g.nwell[0], 0, g.nwell[1], g.p_band[1] + tech.NWELL_PDIFF_ENCLOSURE)
     grow = tech.IMPLANT_ENCLOSURE
-    end = HALF_LICON + tech.LICON_DIFF_ENCLOSURE_END
+    end = driver.CONTACT_TO_END
     box(cell, tech.PSDM, dinb - end - grow, g.p_band[0] - grow, supply + end + grow,
         g.p_band[1] + grow)
     box(cell, tech.NSDM, bl - end - grow, g.n_band[0] - grow, blb + end + grow,
