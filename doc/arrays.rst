@@ -42,6 +42,41 @@ Driver row of the 6T arrays
 
 write_driver_6t sits over the top tap row of every 6T array, one per column, with write_driver_fill_6t in the dummy columns and edge_driver_6t beside it. It is drawn like a standard cell, with vertical gates. From the bottom, MP1 (the DIN inverter's pfet, 1.0 um) sits in the n-well strip that the tap row below taps, MN1 (1.0 um) sits over it on the same DIN gate, and the chain of MN2 to MN5 (2.0 um each, one diffusion) runs across the column, from the BL contact under the BL line to the BLB contact under the BLB line. The chain's DINB and DIN gates are contacted under the chain and its two WE gates over it, on the met2 line WE, which the edge cells carry to the array's edge. BL, BLB, VDD_R, VSS and VSS_R come up from the tap row on their met1 lines. DINB runs on met1 from the inverter to its chain gate, and DIN on met1 from the inverter's gate to the chain's, where it is labelled DIN[c]. The chain's contacts on BL and BLB carry an mcon on every other licon, because mcons on every licon would stand 0.17 um apart (mcon.2). The WE pads keep the same distance from the ring as the PCHG_B bus of the precharge row.
 
+Driver row of the 5T arrays
+---------------------------
+
+blb_driver sits over the top tap row of every 5T array, one per column, with blb_driver_fill (the WE line only) in the dummy columns and edge_driver_5t beside it. Its fifteen devices do not fit one row of the 5.290 um column, so it is drawn as two rows of standard-cell bands with vertical gates, 15.080 um high. From the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - contents
+   * - VDD rail
+     - li across the cell, on which the VDD_L and VDD_R lines end
+   * - lower p band (3.0 um)
+     - the pfets of the DIN and WE inverters (one diffusion, 1.0 um) and the NAND's MP3 and MP4, whose diffusion narrows from 3.0 to 2.0 um at the X contact: the wide part runs 0.285 um past MP3 (poly.7 and the contact's end enclosure) and keeps 0.075 um from MP4's gate (poly.4)
+   * - lower gap
+     - the DIN pad, where DIN[c] is labelled, and the pad of MP4 and MN4; X in li from the NAND's pull-ups to its pull-down; DINB in met2 from the inverter's line to the NAND's pad
+   * - lower n band (3.0 um)
+     - the inverters' nfets on the same gates, and the NAND's MN3 and MN4 in series
+   * - middle
+     - a P+ tap under an li rail on VSS, broken where the two WE columns cross it, with the VSS line ending on it; above it the WE pads of MN2, MN3 and MN6 on the met2 line WE
+   * - upper n band (3.0 um)
+     - the BL stack MN6 and MN7 from the BL line, and the clamp MN5 from the BLB contact
+   * - upper gap
+     - the pads of DINB (MP7 and MN7 on one column), WEB (MP6) and X (a bar over MP5A, MN5 and MP5B)
+   * - upper p band (2.16 um)
+     - the BL stack MP7 and MP6, and MP5A and MP5B on both sides of the BLB contact
+   * - N+ tap
+     - under an li rail on VDD, which a met1 line along the right edge brings up from the lower rail
+
+The n wells of both p bands run across the cell and join the neighbours'; the lower one joins the n-well strip of the tap row below. Beside a dummy column they end on the cell's edge, so the p diffusions and the N+ tap keep 0.18 um from it. Magic's latch-up check does not find the tap row's P+ taps through the lower band's n well, which runs across the array, so the n bands have the P+ tap of their own. The lvtn mark covers both p bands.
+
+The lines: BL rises to both BL contacts; at the bottom the VSS line moves one track to the right of BL, so that the inverters' DINB line can stand beside it; BLB rises to both BLB contacts; DINB, WEB and X rise in met1 from the lower row to the pads of the upper gap. MN6's WE pad and the mcons of the VDD line stand on the cell's left and right edges, shared with the mirrored neighbour, because on their own they would stand closer to the neighbour's than mcon.2 allows. MP5B's outer VDD contact stands on the right edge too, with the upper band's n well, psdm and lvtn running over it, so that the BLB drive sits as far right as it can: MN5's gate then clears the NAND's WE pad and the X line clears the clamp's BLB met1. blb_driver_fill carries the lower band's n well across the dummy column, where it joins the live column's to the dummy column's n-well strip; on its own the live column's well would end 1.165 um from that strip in a 5.070 um column, under nwell.2a. The two WE pads of the lower row sit beside their columns, 0.14 um from the WEB and X lines.
+
+The lower row is bounded by the BL, VSS and DINB lines on the left and the BLB line on the right, so the driver fits a column of 5.070 um (M5 0.88 um wide, where DRC and LVS pass for all seven arrays in a copy at commit TBD) and refuses a narrower one (``tests/test_blb_driver.py``). Cells narrower than that cannot be tiled until the driver is drawn over two column pitches or in more bands (signoff/pending, purl:cell:blb_driver_pitch). The row costs 79.8 um2 a column, as much as 15.7 bitcells.
+
 Edges and guard ring
 --------------------
 
@@ -87,9 +122,9 @@ Sizes
      - area per bit (um2)
      - tap rows
    * - array_2x2_5t
-     - 22.550 x 9.590
-     - 216.25
-     - 54.06
+     - 22.550 x 24.670
+     - 556.31
+     - 139.08
      - 2
    * - array_2x2_6t
      - 17.030 x 17.450
@@ -97,14 +132,14 @@ Sizes
      - 74.29
      - 2
    * - array_16x2_5t
-     - 22.550 x 24.650
-     - 555.86
-     - 17.37
+     - 22.550 x 39.730
+     - 895.91
+     - 28.00
      - 3
    * - array_8x8_5t
-     - 54.290 x 15.350
-     - 833.35
-     - 13.02
+     - 54.290 x 30.430
+     - 1652.04
+     - 25.81
      - 2
    * - array_8x8_6t
      - 40.490 x 23.210
@@ -112,17 +147,17 @@ Sizes
      - 14.68
      - 2
    * - array_16x16_5t
-     - 96.610 x 24.650
-     - 2381.44
-     - 9.30
+     - 96.610 x 39.730
+     - 3838.32
+     - 14.99
      - 3
    * - array_3x5_5t
-     - 38.420 x 10.550
-     - 405.33
-     - 27.02
+     - 38.420 x 25.630
+     - 984.70
+     - 65.65
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the 6T arrays' driver row 6.140 um. With dummies, tap rows, precharge row, edges and ring a 5T bit costs 54.06 um2 in a 2x2 and 9.30 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). blb_driver will add its own row to the 5T arrays. The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the driver row 15.080 um in the 5T arrays and 6.140 um in the 6T arrays. With dummies, tap rows, precharge and driver rows, edges and ring a 5T bit costs 139.08 um2 in a 2x2 and 14.99 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). Before the driver row was placed (commit dce05ba) they were 54.06 and 9.30 um2. The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------
@@ -229,9 +264,12 @@ Runs
    * - the rows of attempt 6 with the precharge row
      - ``make views && signoff run signoff/sram.toml``
      - 61a68c4
-   * - sizes (LVS area_um2, with attempt 8)
-     - ``cp sizing/attempts/bitcell_5t_attempt8.toml sizing/bitcell_5t.toml && make views && signoff run signoff/sram.toml``
-     - 90eb870
+   * - sizes (LVS area_um2, with attempt 8 and the driver rows)
+     - ``.ci/run`` on a fresh clone
+     - dce05ba
+   * - DRC, LVS and extraction of the arrays with blb_driver, the rows of the driver and column benches
+     - ``.ci/run`` on a fresh clone
+     - dce05ba
    * - the sweeps of 200 samples with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
      - 61a68c4

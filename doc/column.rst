@@ -18,14 +18,14 @@ The deck holds two copies of the array. In both, BLB and every WWL are held at 0
      - the cell of row 15 stores 1, the other 15 cells store 0
      - the same, with a positive figure for a falling BL
 
-The write driver (blb_driver) is not placed yet, so its junctions on BL are not in the figures, and the pending list keeps a row for measuring them once it is placed. The write_read bench has the driver on BL as a schematic, and a read of 0 there reaches the same levels at every corner but ss (design note Column periphery, section Results of the write drivers).
+The array's own blb_driver row sits on BL and BLB with WE and DIN at 0, as it is between writes: its clamp holds BLB at VSS, its BL devices are off, and their junctions load BL (design note Arrays, section Driver row of the 5T arrays).
 
 A run that cannot be trusted prints no figure. Three tests in ``tests/test_column.py`` run the deck on an extracted netlist whose precharge row and PCHG_B port are taken out, on a deck whose BL node is not connected to the array, and on a deck that names a subcircuit no netlist holds. In each ngspice stops with an error (the array's port count, no vector for BL, an unknown subcircuit), the bench's run fails and no figure is read.
 
 Results
 -------
 
-With the shipped cell (attempt 8, whose M1 and M2 are lvt devices):
+With the shipped cell (attempt 8, whose M1 and M2 are lvt devices) and the placed blb_driver:
 
 .. list-table::
    :header-rows: 1
@@ -35,23 +35,23 @@ With the shipped cell (attempt 8, whose M1 and M2 are lvt devices):
      - bl_droop1_mv
      - row
    * - tt
-     - 800.0
-     - -71.5
+     - 799.99
+     - -52.1
      - bl_swing (at least 100 mV), met
    * - ss
-     - 800.0
-     - -63.4
+     - 800.00
+     - -47.3
      - bl_swing, met
    * - fs
-     - 800.0
-     - -79.5
+     - 799.09
+     - -35.6
      - bl_swing_fs (stretch), met
 
-A cell storing 0 discharges BL fully within 20 ns at every corner. With attempt 6 (nfet_01v8 in the left column) BL had fallen by only 480 mV at fs (commit 61a68c4), and by 604 mV with an ideal precharge switch in place of precharge_5t (commit 6b0c425). BL of the copy reading a 1 ends 63 to 80 mV above VDD. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, mostly through the gate overlap of the 4.32 um precharge device, and the same kick starts the read of a 0 above VDD. At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
+A cell storing 0 discharges BL within 1 mV of VSS within 20 ns at every corner. Before blb_driver was placed (commit 9ecdb8f) the figures were 800.0, 800.0 and 799.98 mV, and the droops -71.5, -63.4 and -79.5 mV. With attempt 6 (nfet_01v8 in the left column) BL had fallen by only 480 mV at fs (commit 61a68c4), and by 604 mV with an ideal precharge switch in place of precharge_5t (commit 6b0c425). BL of the copy reading a 1 ends 36 to 52 mV above VDD, against 63 to 80 mV before the driver's junctions loaded it. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, mostly through the gate overlap of the 4.32 um precharge device, and the same kick starts the read of a 0 above VDD. At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
 
-The patterns make no difference that the figures can show. With the other cells storing 0 instead of 1, bl_swing_mv at fs is 799.982 mV either way, because BL has reached VSS. With attempt 6, whose BL was still moving, the swing grew from 479.683 to 479.700 mV. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -79.527 mV against -79.536 mV, so more cells storing 0 do not droop BL further within 20 ns. Both tests that ask for the growth stay in, marked as known failures, and the cases are listed in the pending list.
+The patterns make no difference that the figures can show. With the other cells storing 0 instead of 1, bl_swing_mv at fs is 799.085 mV either way, because BL has reached VSS. With attempt 6, whose BL was still moving, the swing grew from 479.683 to 479.700 mV. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -35.6008 mV against -35.6015 mV, so more cells storing 0 do not droop BL further within 20 ns. Both tests that ask for the growth stay in, marked as known failures, and the cases are listed in the pending list.
 
-A second simulation checks the swing at fs. It is one copy of the column written out in tests/test_column.py (the same PCHG_B and RWL edges, the same states), with BL read off its vector. It agrees with the deck's own measurement within 1 percent at the bench's strobe, where BL is at VSS, and 2 ns after RWL rises, where BL has fallen by 213 mV and is still moving, so a wrong strobe time or a wrong edge would show.
+A second simulation checks the swing at fs. It is one copy of the column written out in tests/test_column.py (the same PCHG_B and RWL edges, the same states), with BL read off its vector. It agrees with the deck's own measurement within 1 percent at the bench's strobe, where BL is at VSS, and 2 ns after RWL rises, where BL has fallen by 158.7 mV and is still moving, so a wrong strobe time or a wrong edge would show.
 
 Runs
 ----
@@ -62,6 +62,6 @@ Runs
    * - figures
      - command
    * - bl_swing_mv and bl_droop1_mv at tt, ss and fs
-     - ``make views && signoff sim signoff/sram.toml column --corner CORNER``, at commit 6addf7d
-   * - both patterns at fs, and the second simulation
-     - ``python3 -m pytest tests/test_column.py`` (the deck with ``column.deck(swing_others=0, droop_others=1)`` on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only pex``), at commit 6addf7d
+     - ``.ci/run`` on a fresh clone, at commit dce05ba
+   * - both patterns at fs, and the swing 2 ns after RWL
+     - the decks of ``column.deck()``, ``column.deck(swing_others=0, droop_others=1)`` and ``column.deck(after_ns=2.0)`` run by ``run_deck`` of tests/test_column.py on the extracted array_16x2_5t of ``signoff run signoff/sram.toml --only drc,lvs,pex``, at commit dce05ba

@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). Of the column periphery the precharge rows are drawn and placed, and the two write drivers are built as netlists and simulated beside the extracted arrays, but not drawn yet (design note Column periphery).
+At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery, the precharge rows and the two write drivers, is drawn, placed in every array and signed off inside them (design note Column periphery, and design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays).
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -54,7 +54,7 @@ An entry marked open names the part that will cover the case once that part is b
      - Holding BLB high for the whole time WE is high removes the hold-1 margin of the other cells in the column.
      - serious
      - The BLB driver acts only inside the write pulse of the selected row. Row halfselect_held1 checks a hold-1 cell after back-to-back write-0 cycles on another row.
-     - Row halfselect_held1 (met) and the project row halfselect_duty. blb_driver raises BLB only while WE is high and DIN is low, and row driver_blb_fraction holds its BLB-high fraction at the widest WE under the fraction that the half-select bench uses. Open is the driver's layout.
+     - Row halfselect_held1 (met) and the project row halfselect_duty. blb_driver raises BLB only while WE is high and DIN is low, and row driver_blb_fraction holds its BLB-high fraction at the widest WE under the fraction that the half-select bench uses. The driver is drawn and placed in every 5T array (commit dce05ba).
    * - R9
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
@@ -74,7 +74,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A BLB clamp that returns before WWL falls rewrites a fresh 0 as 1 within a nanosecond.
      - minor
      - BL and BLB hold their write levels until both word lines are low, in the driver and in every bench.
-     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. blb_driver clamps BLB again only after WE falls, at least 1 ns after the later word line, and the write_read bench runs that at the limits of the cycle. Open are the driver's layout and the pattern bench.
+     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. blb_driver clamps BLB again only after WE falls, at least 1 ns after the later word line, and the write_read bench runs that at the limits of the cycle, through the driver drawn in array_16x2_5t. Open is the pattern bench.
    * - m3
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
@@ -209,7 +209,7 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - The bench's BLB-high fraction comes from the WE numbers, but the driver's rise and fall delays will differ.
      - minor
      - Take the fraction from the driver's simulated output at the widest WE.
-     - Fixed as a bound. The driver bench measures the fraction at the widest WE on the extracted column (0.8654 at most, fs), and row driver_blb_fraction holds it with 0.01 of margin under the 0.91182 that the half-select bench keeps. The bench does not take the smaller measured fraction, because that would ease halfselect_held1 and halfselect_duty.
+     - Fixed as a bound. The driver bench measures the fraction at the widest WE on the extracted column (0.8654 at most, fs, as a schematic beside the array at commit ba6cfb1; 0.8665 with the drawn driver at commit dce05ba), and row driver_blb_fraction holds it with 0.01 of margin under the 0.91182 that the half-select bench keeps. The bench does not take the smaller measured fraction, because that would ease halfselect_held1 and halfselect_duty.
    * - W8
      - At ss and -40 C, gmin of 1e-15 puts about 0.8 fA on QB's junctions, more than the device currents, and the hold-1 rest vanishes. It is present at gmin 1e-18.
      - minor
@@ -246,12 +246,12 @@ The fix of W6 and W7 changes the write cycle, so its plan went to a reviewer who
      - At sf the first driver held BLB above VDD/10 for 66.1 ns of the 68.5 ns cycle (fraction 0.965), above the least duty limit of the cell (0.959). X rose through the 1 um MP3 only once WE had fallen below VDD less the pfet threshold, so BLB took 8.9 ns to fall to VDD/10.
      - serious
      - Widen the pull-ups of X or give the clamp a fast gate, state the junctions, and set the low time from the measured fraction with a margin.
-     - Fixed. MP3 is 3.0 um and MP4 2.0 um, MN3 to MN5 are 3.0 um, and the pull-ups are lvt (V2). BLB now falls to VDD/10 within 1.81 ns of WE (ss), and the largest fraction is 0.8654 (fs). The netlist gives every junction as an unshared end contact.
+     - Fixed. MP3 is 3.0 um and MP4 2.0 um, MN3 to MN5 are 3.0 um, and the pull-ups are lvt (V2). BLB now falls to VDD/10 within 1.81 ns of WE (ss), and the largest fraction is 0.8654 (fs; 0.8665 once drawn, commit dce05ba). The netlist gives every junction as an unshared end contact.
    * - V2
      - At ss and at sf and -40 C the first driver's pfet_01v8 pull-ups hardly conducted. BLB took 36 ns (ss) to reach half of VDD and never fell under 0.79 V between pulses, so a following write of 1 wrote a 0.
      - serious
      - Use pfet_01v8_lvt in the driver, and run ss at -40 C again.
-     - Fixed. Every pfet of blb_driver is pfet_01v8_lvt, 0.35 um long. At ss and -40 C the driver bench gives a fraction of 0.8614, BLB at 90 percent 3.12 ns after WE and at VDD/10 2.58 ns after WE falls, and at sf and -40 C 0.8654, 1.85 ns and 1.75 ns. The other blocks at cold corners stay with the crossings study.
+     - Fixed. Every pfet of blb_driver is pfet_01v8_lvt, 0.35 um long. At ss and -40 C the driver bench, with the driver as a schematic (commit ba6cfb1), gives a fraction of 0.8614, BLB at 90 percent 3.12 ns after WE and at VDD/10 2.58 ns after WE falls, and at sf and -40 C 0.8654, 1.85 ns and 1.75 ns. The other blocks at cold corners stay with the crossings study.
    * - V3
      - Time above VDD/10 understates what M4 passes into QB when QB rests above about 0.1 V. Weighted by M4's current, the fraction at sf was 0.967 to 0.973 against 0.965.
      - minor

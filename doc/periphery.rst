@@ -1,7 +1,7 @@
 Column periphery
 ================
 
-The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row). The two drivers are built as netlists from topology tables and sizing files (``sizing/blb_driver.toml``, ``sizing/write_driver_6t.toml``). write_driver_6t is drawn and placed over the top tap row of the 6T arrays (design note Arrays, section Driver row of the 6T arrays) and signed off inside them. blb_driver is not drawn yet and is simulated as a schematic beside the extracted 5T column.
+The column periphery is precharge_5t, blb_driver, precharge_6t and write_driver_6t. The two precharge cells are drawn and placed (design note Arrays, section Precharge row). The two drivers are built as netlists from topology tables and sizing files (``sizing/blb_driver.toml``, ``sizing/write_driver_6t.toml``). Each is drawn and placed over the top tap row of its arrays (design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays) and signed off inside them, and the benches use the drivers of the extracted arrays.
 
 Write driver of the 5T column
 -----------------------------
@@ -48,7 +48,7 @@ blb_driver takes WE, shared by the columns of an array, and the column's DIN. X 
      - pfet_01v8_lvt 1.0/0.35 each
      - hold BL at VDD for a write of 1
 
-With WE low, BLB is clamped to VSS and BL is left to the precharge row. The pull-ups are pfet_01v8_lvt, because a pfet_01v8 at 0.8 V hardly turns on when cold. With pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). MP3 and MN5 are wide so that BLB returns to VSS soon after WE falls, which keeps the BLB-high fraction of back-to-back writes low. Until the cell is drawn, every junction in its netlist is that of an unshared end contact.
+With WE low, BLB is clamped to VSS and BL is left to the precharge row. The pull-ups are pfet_01v8_lvt, because a pfet_01v8 at 0.8 V hardly turns on when cold. With pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). MP3 and MN5 are wide so that BLB returns to VSS soon after WE falls, which keeps the BLB-high fraction of back-to-back writes low. Its netlist gives every junction as an unshared end contact, which LVS does not compare; the extracted arrays carry the junctions as drawn.
 
 write_driver_6t pulls one precharged line of a 6T column low while WE is high, BL through two nfet_01v8 (gates WE and DINB, 2.0 um each) for a 0 and BLB through two more (gates WE and DIN) for a 1. DINB comes from an inverter (pfet_01v8 and nfet_01v8, 1.0 um). The drawn cell's junctions differ from the unshared end contacts of its netlist, which LVS does not compare and the extracted array carries as drawn.
 
@@ -96,7 +96,7 @@ The bitcell bench drives the bit lines itself, as the driver leaves them when th
 Results of the write drivers
 ----------------------------
 
-The driver bench on the extracted array_16x2_5t, at the nominal points (times from the 50 percent point of WE):
+The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at the nominal points (times from the 50 percent point of WE):
 
 .. list-table::
    :header-rows: 1
@@ -109,55 +109,55 @@ The driver bench on the extracted array_16x2_5t, at the nominal points (times fr
      - lowest BL in a write of 1, mV
    * - tt
      - 0.8619
-     - 1.48
-     - 1.76
-     - 1.40
-     - 786.3
+     - 1.60
+     - 2.03
+     - 1.47
+     - 785.5
    * - ss
-     - 0.8634
-     - 1.99
-     - 2.54
-     - 1.81
-     - 784.9
+     - 0.8642
+     - 2.22
+     - 2.98
+     - 1.97
+     - 784.3
    * - ff
-     - 0.8620
-     - 1.06
-     - 1.28
-     - 1.04
-     - 787.7
+     - 0.8600
+     - 1.24
+     - 1.46
+     - 1.09
+     - 786.7
    * - sf
-     - 0.8633
-     - 1.38
-     - 1.08
+     - 0.8618
+     - 1.48
+     - 1.33
      - 1.40
-     - 783.7
+     - 783.2
    * - fs
-     - 0.8654
-     - 1.87
-     - 3.34
-     - 1.74
-     - 788.6
+     - 0.8665
+     - 2.02
+     - 3.86
+     - 1.92
+     - 787.3
    * - ss, -40 C
-     - 0.8614
-     - 3.12
-     - 1.13
-     - 2.58
-     - 783.7
+     - 0.8615
+     - 3.67
+     - 1.08
+     - 2.93
+     - 783.1
    * - sf, -40 C
-     - 0.8654
-     - 1.85
-     - 0.42
-     - 1.75
-     - 781.3
+     - 0.8660
+     - 2.06
+     - 0.37
+     - 1.97
+     - 781.0
 
-Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8654 at fs, lies 0.094 under the least halfselect_duty_max of the shipped cell (0.959).
+Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8665 at fs, lies 0.085 under the least halfselect_duty_max of the shipped cell in the arrays with the driver row (0.9515, fs, sample 21). The drawn driver is slower than its schematic beside the array was (commit 9ecdb8f): BLB reaches 90 percent 0.10 to 0.23 ns later, and BL 10 percent up to 0.52 ns later at fs, because the extracted cell carries its wiring and the junctions of its drawn contacts. At -40 C BLB reaches 90 percent 3.67 ns after WE at ss (3.12 ns as a schematic), within the setup of 7 ns.
 
 Row write_read_16x2 is not met. Row 15 of both columns is written and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.1 mV at fs, 406.7 mV at ff, 415.8 mV at sf and 418.3 mV at tt. At ss four samples read the old value after a write of 0 (sample 36 at -263.5 mV, 12 at -183.5 mV, 13 at -152.9 mV and 4 at -56.8 mV), and the next smallest is 111.3 mV (sample 35). In sample 36, QB of the written cell is 0.53 V when the word lines fall, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. With QB at 0.53 V, M1 cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.66 V. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
 
 Attempts on write_read_16x2
 ---------------------------
 
-Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy of the sources, and runs write_read at ss over the 40 samples. The two that meet it also ran the bitcell bench at fs over the 40 samples.
+Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy of the sources, and runs write_read at ss over the 40 samples, with blb_driver as a schematic beside the array (commit 3e5ed08, before the driver was drawn). The two that meet it also ran the bitcell bench at fs over the 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -191,14 +191,14 @@ Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy 
      - 418.5 mV (sample 10)
      - halfselect_held1 lost in 5 samples, least halfselect_duty_max 0.8946 (sample 18)
 
-A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8654 at 27 C, or 0.8754 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
+A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8665 at 27 C with the drawn driver, or 0.8765 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
 
 The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through the array's own write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 150.6 mV of differential margin (fs), and 372.7 mV or more at the other corners (``signoff sim signoff/sram.toml peer_write_read --corner CORNER``). With the driver as a schematic beside the array (commit ba6cfb1) the figures were 251.4 and 387.7 mV, and with the placed driver and the four-gate precharge_6t 185.4 and 366.2 mV (commit 3e5ed08). The placed driver's junctions and the wider precharge load BL and BLB, which slows the read at fs, the corner of the slowest nfet. precharge_6t now restores BL to VDD - 10 mV in 3.925 ns at sf on the 8-row 6T column (design note Arrays, section Precharge row).
 
 Floorplan of the drivers
 ------------------------
 
-blb_driver is not drawn yet. In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver therefore needs several bands of devices. Over the top tap row, as write_driver_6t is placed, the bands can be stacked freely: the tap row's n-well strip, VDD, VSS, BL and BLB lines all end on the driver row's lower edge. This is the next layout step, and it changes every 5T array and so every figure of the bitcell bench. We planned to leave out MP6 and MP7 and with them the WE inverter, which leaves eleven devices. At 27 C every read after a write of 1 kept at least 426.9 mV of margin in samples 1 to 8 at tt, ss and fs without them. The review of that plan found it fails at -40 C (design note Design review table, section Review of a write driver without the BL pull-up), so the driver keeps its fifteen devices.
+In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver is therefore drawn as two rows of bands over the top tap row: the lower row holds the DIN and WE inverters and the NAND, each gate on one column through its p and n bands, and the upper row the BL stack and the BLB drive (design note Arrays, section Driver row of the 5T arrays). The tap row's n-well strip and its VDD, VSS, BL and BLB lines end on the row's lower edge, so the bands are free to take their own wells, rails and lines. The row is 15.080 um high, and the lines that pass the lower row bound it to columns of 5.070 um or wider. We planned to leave out MP6 and MP7 and with them the WE inverter, which leaves eleven devices. At 27 C every read after a write of 1 kept at least 426.9 mV of margin in samples 1 to 8 at tt, ss and fs without them. The review of that plan found it fails at -40 C (design note Design review table, section Review of a write driver without the BL pull-up), so the driver keeps its fifteen devices.
 
 Device widths
 -------------

@@ -477,6 +477,8 @@ With the precharge row in the arrays, BL carries the drains and gate overlap of 
 
 The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 is shipped as the smallest attempt that meets rows 1 to 3 with the precharge row in place. Every planted fault is still caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs). A cell that keeps the read after a write of 0 at ss without the leakage of an lvt M1 is open.
 
+With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gains 30 devices. The kit draws mismatch device by device in netlist order, so every sample's draws for the addressed cell change, while the nominal figures stay: at tt without mismatch leak_ratio_q1 is 16.27 and write0_ns 0.154 before and after (``signoff sim signoff/sram.toml bitcell --corner tt --samples 0`` at commit 9ecdb8f, and ``.ci/run`` at commit dce05ba). Over the new draws the means of leak_ratio_q1 are 14.03 at tt, 11.60 at ss, 9.21 at ff, 9.11 at sf and 0.25 at fs, and the least halfselect_duty_max is 0.9515 (fs, sample 21). Every other row of the bitcell bench stays met.
+
 Other topologies
 ~~~~~~~~~~~~~~~~
 

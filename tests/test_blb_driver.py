@@ -27,16 +27,16 @@ def with_m5(cell_sizing, width_um):
 
 
 def test_the_shipped_column_and_the_narrowest_that_fits(cell_sizing, shipped):
-    # M5 sets the column's width: 1.10 um gives 5.290 um, 0.90 um gives 5.090 um
-    for width_um, column in ((1.10, 5290), (0.90, 5090)):
+    # M5 sets the column's width: 1.10 um gives 5.290 um, 0.88 um gives 5.070 um
+    for width_um, column in ((1.10, 5290), (0.88, 5070)):
         sized = with_m5(cell_sizing, width_um)
         assert bitcell_5t.geometry(sized).width == column
         assert blb_driver.geometry(sized, shipped).width == column
 
 
 def test_a_column_just_under_the_floor_is_refused(cell_sizing, shipped):
-    sized = with_m5(cell_sizing, 0.85)
-    with pytest.raises(ValueError, match="does not fit a column 5040 nm wide"):
+    sized = with_m5(cell_sizing, 0.87)
+    with pytest.raises(ValueError, match="does not fit a column 5060 nm wide"):
         blb_driver.geometry(sized, shipped)
 
 

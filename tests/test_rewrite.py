@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from purl_tiles import netlist, sizing, tiler
-from purl_tiles.benches.rewrite import RewriteError, flatten, rewrite
+from purl_tiles.benches.rewrite import RewriteError, flatten, rewrite, without_drivers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = (ROOT / "tests" / "cases" / "rewrite_array.spice").read_text()
@@ -108,3 +108,44 @@ def test_flatten_names_inner_nets_as_magic_does():
 def test_flatten_fails_on_what_it_cannot_read(text, message):
     with pytest.raises(RewriteError, match=message):
         flatten(text, "top")
+
+
+# WRITE DRIVERS
+DRIVER_CASE = (ROOT / "tests" / "cases" / "driver_column.spice").read_text()
+
+
+def test_the_driver_and_the_capacitors_of_its_inner_nets_go():
+    text, cut, columns = without_drivers(DRIVER_CASE)
+    assert (cut, columns) == (3, 1)
+    assert set(devices(text)) == {"X0", "X1", "X2", "X3", "X4"}
+    capacitors = {line.split()[0] for line in text.splitlines() if line.startswith("Cw")}
+    # Cw0 and Cw3 join ports; Cw1 and Cw2 touch the driver's inner nets
+    assert capacitors == {"Cw0", "Cw3"}
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == ["BL[0]", "BLB[0]", "RWL[0]", "WWL[0]", "WE", "DIN[0]", "VDD",
+                                  "VSS"]
+
+
+def test_the_shipped_arrays_lose_exactly_their_drivers():
+    cell5 = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
+    cell6 = sizing.read(ROOT / "sizing" / "bitcell_6t.toml", netlist.BITCELL_6T.device_names)
+    for recipe, sized, driver in (("array_2x2_5t", cell5, netlist.BLB_DRIVER),
+                                  ("array_2x2_6t", cell6, netlist.WRITE_DRIVER_6T)):
+        flat = flatten(tiler.spice(tiler.RECIPES[recipe], sized, "test"), recipe)
+        text, cut, columns = without_drivers(flat)
+        assert (cut, columns) == (2 * len(driver.devices), 2)
+        assert len(devices(flat)) - len(devices(text)) == cut
+        assert not any(name.startswith("xrwc") for name in devices(text))
+
+
+def test_a_netlist_without_we_or_din_keeps_every_line():
+    text, cut, columns = without_drivers(CASE)
+    assert (cut, columns) == (0, 0)
+    assert devices(text) == devices(CASE)
+
+
+@pytest.mark.parametrize("text", [DRIVER_CASE + DRIVER_CASE,
+                                  DRIVER_CASE.replace(".ends driver_column\n", "")])
+def test_a_garbled_netlist_fails_the_cut(text):
+    with pytest.raises(RewriteError, match="exactly one"):
+        without_drivers(text)

@@ -106,7 +106,7 @@ def test_missing_file_fails(tmp_path):
 # SINGLE-WIDTH M4
 @pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
                    "purl:test:single_width_build: blb_driver does not fit a column "
-                   "narrower than 5.09 um")
+                   "narrower than 5.07 um")
 def test_single_width_m4_reads_and_builds(tmp_path):
     case = CASES / "m4_single_width.toml"
     sized = sizing.read(case, DEVICES)

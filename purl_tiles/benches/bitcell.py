@@ -5,10 +5,11 @@ import sys
 import klayout.db as db
 import numpy as np
 
+from purl_tiles import netlist as topologies
 from purl_tiles import tech
 
 from . import timing
-from .rewrite import RewriteError, rewrite
+from .rewrite import RewriteError, rewrite, without_drivers
 from .spice import Ngspice, SpiceError, checked
 
 ARRAY = "array_2x2_5t"
@@ -63,9 +64,7 @@ def _top_node(port):
              "vdd_cell": "vddc",
              "vss_cell": "vssc", "bl_cell": "blc", "blb_cell": "blbc",
              f"{ADDRESSED}_q": "q", f"{ADDRESSED}_qb": "qb"}
-    # The write drivers idle with WE low and the bench drives the bit lines itself:
-    # the 6T's are off, and the 5T's holds BLB at VSS through its clamp (MN5),
-    # which the bench's BLB source overrides while it drives BLB high
+    # The bench leaves the write drivers out and drives the bit lines itself
     if lowered == "we" or (lowered.startswith("din[") and lowered.endswith("]")):
         return "0"
     if lowered not in named:
@@ -178,11 +177,14 @@ class Bench:
 
     Cell state 1 is Q high and QB low. The hold bias is RWL = WWL = 0, BL
     at VDD through the bench's precharge switch and BLB at 0. The array's
-    own precharge row stays off (PCHG_B at VDD) and loads BL, and its
-    blb_driver row, with WE low, loads BL and clamps BLB to VSS.
+    own precharge row stays off (PCHG_B at VDD) and loads BL. Its write
+    drivers are left out of the bench's copy: with WE low they reach the
+    cell only through the bit lines, which the bench drives itself, and each
+    one would add its devices' mismatch to every deck's load.
     """
 
     ARRAY = ARRAY
+    DRIVER = topologies.BLB_DRIVER
     # BL is driven through the precharge switch, so that it floats in a read
     DRIVERS = ("Spch bl0 bldrv pch 0 bench_switch",)
     BLB_SOURCE = "blb0"
@@ -192,7 +194,12 @@ class Bench:
     def __init__(self, header, netlist, vdd, ngspice=None, log=None):
         self.header = header
         self.vdd = float(vdd)
-        self.sub = rewrite(subckt_text(netlist, self.ARRAY), cell=ADDRESSED, column=0)
+        array, cut, columns = without_drivers(subckt_text(netlist, self.ARRAY))
+        expected = columns * len(self.DRIVER.devices)
+        if cut != expected:
+            raise BenchError(f"{self.ARRAY}: {cut} devices of its write drivers found, "
+                             f"expected {expected} ({columns} of {self.DRIVER.name})")
+        self.sub = rewrite(array, cell=ADDRESSED, column=0)
         self.ng = ngspice if ngspice is not None else Ngspice()
         self.log = log if log is not None else sys.stderr
         line = next(line for line in self.sub.splitlines() if line.lower().startswith(".subckt"))
@@ -436,6 +443,7 @@ class PeerBench(Bench):
     raises WL with both lines precharged."""
 
     ARRAY = PEER_ARRAY
+    DRIVER = topologies.WRITE_DRIVER_6T
     DRIVERS = ("Spch bl0 bldrv pch 0 bench_switch", "Spchb blb0 blbdrv pch 0 bench_switch")
     BLB_SOURCE = "blbdrv"
     SUPPLY = ("i(vlvdd)", "i(vlbl)", "i(vlblb)")

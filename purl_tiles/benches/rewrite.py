@@ -157,6 +157,47 @@ def rewrite(text, cell="xr0c0", column=0):
     return "\n".join(lines) + "\n"
 
 
+# WRITE DRIVERS
+def without_drivers(text):
+    """The extracted array subcircuit TEXT without its write drivers: every
+    device that the ports WE and DIN[c] reach through nets other than ports,
+    and the capacitors and resistors on those inner nets. The ports stay.
+    Returns the text, the count of devices taken out and the count of DIN
+    ports."""
+    items = _statements(text)
+    keywords = [_keyword(item) for item in items]
+    if keywords.count(".subckt") != 1 or keywords.count(".ends") != 1:
+        raise RewriteError("expected exactly one .subckt and one .ends line")
+    start, end = keywords.index(".subckt"), keywords.index(".ends")
+    ports = [word.lower() for word in _fields(items[start])[2:] if "=" not in word]
+    inputs = {port for port in ports if port == "we" or port.startswith("din[")}
+    stops = set(ports) - inputs
+    devices = {}
+    for index in range(start + 1, end):
+        fields = _fields(items[index])
+        if _is_device(fields):
+            devices[index] = {net.lower() for net in _device(fields)[1]}
+    reached, inner, cut = set(inputs), set(), set()
+    while True:
+        found = {index for index, nets in devices.items() if nets & reached} - cut
+        if not found:
+            break
+        cut |= found
+        new = {net for index in found for net in devices[index]} - stops - reached
+        inner |= new
+        reached |= new
+    kept = []
+    for index, item in enumerate(items):
+        fields = _fields(item)
+        if index in cut:
+            continue
+        if start < index < end and fields and fields[0][0] in "CcRr" \
+                and {word.lower() for word in fields[1:3]} & inner:
+            continue
+        kept += item
+    return "\n".join(kept) + "\n", len(cut), sum(port.startswith("din[") for port in inputs)
+
+
 # FLATTENER
 def flatten(text, top):
     """The subcircuit TOP of a hierarchical netlist as one flat subcircuit.

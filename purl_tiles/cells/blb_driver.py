@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_5t, driver, edge
+from purl_tiles.cells import bitcell_5t, driver
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
 from purl_tiles.primitives import box, boundary, diff_licon, mcon, via1
 
@@ -42,6 +42,8 @@ TAP_HEIGHT = tech.LICON_SIZE + 2 * tech.LICON_DIFF_ENCLOSURE
 WELL_EDGE = tech.NWELL_PDIFF_ENCLOSURE
 # The half height of a met1 plate on an mcon, along the line
 PLATE = HALF_LICON + tech.MET1_MCON_ENCLOSURE_END
+# Half a poly contact's pad across the gate
+PAD_SIDE = (tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE) // 2
 
 
 @dataclass(frozen=True)
@@ -60,6 +62,15 @@ class Geometry:
 def _to_gate(length):
     """From a contact column's centre to the centre of the gate beside it."""
     return HALF_LICON + tech.LICON_GATE_SPACE + length // 2
+
+
+def _past_well(edge, pad):
+    """The first diffusion past a gap whose other side ends at EDGE, with
+    poly contacts at PAD between them: across the n well's edge, clear of
+    the lvt mark, and past the contacts."""
+    return max(pad + PAD_CLEAR,
+               edge + tech.NWELL_PDIFF_ENCLOSURE + tech.NDIFF_NWELL_SPACE,
+               edge + tech.VT_GATE_ENCLOSURE + tech.LVT_FET_SPACE)
 
 
 def _check(sized):
@@ -107,7 +118,7 @@ def geometry(sizing, sized=None):
     if x["X_N"] - x["WEB"] < TRACK:
         raise ValueError(f"{NAME}: the X line does not clear the WEB line")
     if x["NAND_VDD2"] + END > W - WELL_EDGE \
-            or x["DINB_NAND"] + VIA_PLATE + tech.MET1_SPACE > x["BLB"] - HALF_LINE:
+            or x["DINB_NAND"] + HALF_LINE + tech.MET1_SPACE > x["BLB"] - HALF_LINE:
         raise ValueError(f"{NAME}: the lower row does not fit a column {W} nm wide")
 
     # ACROSS: the upper row, the BL stack on the left and the BLB drive on the right
@@ -118,7 +129,8 @@ def geometry(sizing, sized=None):
     x["P_BL"] = x["DINB_BL"] - _to_gate(length["MP7"])
     x["WEB_BL"] = x["DINB_BL"] + (length["MP7"] + length["MP6"]) // 2 + UNCONTACTED
     x["P_VDD"] = x["WEB_BL"] + _to_gate(length["MP6"])
-    x["OUT_VDD2"] = W - WELL_EDGE - END
+    # MP5B's outer VDD contact stands on the cell's edge and is the neighbour's too
+    x["OUT_VDD2"] = W
     x["X_B"] = x["OUT_VDD2"] - _to_gate(length["MP5B"])
     x["P_BLB"] = x["X_B"] - _to_gate(length["MP5B"])
     x["X_A"] = x["P_BLB"] - _to_gate(length["MP5A"])
@@ -134,10 +146,16 @@ def geometry(sizing, sized=None):
     # Poly contacts: DIN beside the DINB line, WE pads clear of the lines
     # beside them, X clear of the X line, the clamp's WE pad on the edge
     x["DIN_PAD"] = x["DINB"] + VIA_PLATE + tech.MET1_SPACE + HALF_LINE
+    # The DINB via of the NAND's pad stands on the pad's met1, away from the BLB line
+    x["DINB_VIA"] = x["DINB_NAND"] - HALF_LINE - VIA_PLATE
     x["WE_INV_PAD"] = x["WEB"] - HALF_LINE - tech.MET1_SPACE - VIA_PLATE
     x["WE_NAND_PAD"] = x["X_N"] + HALF_LINE + tech.MET1_SPACE + VIA_PLATE
     x["X_PAD"] = x["N_BLB"] - TRACK // 2 - HALF_LICON
-    if x["P_BL"] - END < WELL_EDGE or x["P_VDD"] + END + tech.DIFF_SPACE > x["OUT_VDD"] - END:
+    # The upper row fits when its two diffusions keep their space, the X line
+    # clears the clamp's BLB met1 and MN5's gate clears the NAND's WE pad
+    if x["P_BL"] - END < WELL_EDGE or x["P_VDD"] + END + tech.DIFF_SPACE > x["OUT_VDD"] - END \
+            or x["N_BLB"] - HALF_LINE - tech.MET1_SPACE < x["X_N"] + HALF_LINE \
+            or x["X_A"] - length["MN5"] // 2 - tech.POLY_SPACE < x["WE_NAND_PAD"] + PAD_SIDE:
         raise ValueError(f"{NAME}: the upper row does not fit a column {W} nm wide")
 
     # UP
@@ -149,9 +167,7 @@ def geometry(sizing, sized=None):
     y["VDD_RAIL"] = BOTTOM - RAIL_CLEAR - HALF_LICON
     y["P_LOW"] = (BOTTOM, BOTTOM + p_low)
     y["PAD_A"] = y["P_LOW"][1] + PAD_CLEAR
-    n_from = max(y["PAD_A"] + PAD_CLEAR,
-                 y["P_LOW"][1] + tech.NWELL_PDIFF_ENCLOSURE + tech.NDIFF_NWELL_SPACE,
-                 y["P_LOW"][1] + tech.VT_GATE_ENCLOSURE + tech.LVT_FET_SPACE)
+    n_from = _past_well(y["P_LOW"][1], y["PAD_A"])
     y["N_LOW"] = (n_from, n_from + n_low)
     tap_from = y["N_LOW"][1] + TAP_GAP
     y["P_TAP"] = (tap_from, tap_from + TAP_HEIGHT)
@@ -161,9 +177,7 @@ def geometry(sizing, sized=None):
     n_from = y["PAD_WE"] + PAD_CLEAR
     y["N_HIGH"] = (n_from, n_from + n_high)
     y["PAD_B"] = y["N_HIGH"][1] + PAD_CLEAR
-    p_from = max(y["PAD_B"] + PAD_CLEAR,
-                 y["N_HIGH"][1] + tech.NDIFF_NWELL_SPACE + tech.NWELL_PDIFF_ENCLOSURE,
-                 y["N_HIGH"][1] + tech.LVT_FET_SPACE + tech.VT_GATE_ENCLOSURE)
+    p_from = _past_well(y["N_HIGH"][1], y["PAD_B"])
     y["P_HIGH"] = (p_from, p_from + p_high)
     tap_from = y["P_HIGH"][1] + TAP_GAP
     y["TAP"] = (tap_from, tap_from + TAP_HEIGHT)
@@ -242,7 +256,8 @@ def draw(layout, sizing, sized=None):
     box(cell, tech.MET1, x["DIN_PAD"] - HALF_LINE, pad_a - 2 * HALF_LINE,
         x["DIN_PAD"] + HALF_LINE, pad_a + 2 * HALF_LINE)
     driver.pad(cell, x["DINB_NAND"], pad_a)
-    via1(cell, x["DINB_NAND"], pad_a)
+    via1(cell, x["DINB_VIA"], pad_a)
+    box(cell, tech.MET1, x["DINB_VIA"], pad_a - PLATE, x["DINB_NAND"], pad_a + PLATE)
 
     # X from the NAND's pull-ups to its pull-down, in li across the gap
     _li(cell, x["X_P"] - HALF_LICON, p_x[-1], x["X_P"] + HALF_LICON, pad_a + HALF_LICON)
@@ -360,7 +375,7 @@ def draw(layout, sizing, sized=None):
     via1(cell, x["DINB"], pad_a)
     box(cell, tech.MET1, x["DINB_BL"] - HALF_LINE, pad_b - PLATE, x["DINB"] + HALF_LINE,
         pad_b + PLATE)
-    box(cell, tech.MET2, x["DINB"], pad_a - MET2_LINE // 2, x["DINB_NAND"],
+    box(cell, tech.MET2, x["DINB"], pad_a - MET2_LINE // 2, x["DINB_VIA"],
         pad_a + MET2_LINE // 2)
     # WEB from the inverter up to MP6's pad
     driver.line(cell, x["WEB"], p_web[0] - vss_turn // 2, pad_b + PLATE)
@@ -382,29 +397,30 @@ def draw(layout, sizing, sized=None):
     grow = tech.IMPLANT_ENCLOSURE
     p_high_band = y["P_HIGH"]
     box(cell, tech.NWELL, 0, 0, W, y["P_LOW"][1] + tech.NWELL_PDIFF_ENCLOSURE)
-    box(cell, tech.NWELL, 0, p_high_band[0] - tech.NWELL_PDIFF_ENCLOSURE, W, H)
+    # The upper band's wells and marks run over the edge with MP5B's outer diffusion
+    over = W + END + tech.NWELL_PDIFF_ENCLOSURE
+    box(cell, tech.NWELL, 0, p_high_band[0] - tech.NWELL_PDIFF_ENCLOSURE, over, H)
     box(cell, tech.PSDM, 0, y["P_LOW"][0] - grow, W, y["P_LOW"][1] + grow)
-    box(cell, tech.PSDM, 0, p_high_band[0] - grow, W, y["TAP"][0] - grow)
+    box(cell, tech.PSDM, 0, p_high_band[0] - grow, W + END + grow, y["TAP"][0] - grow)
     box(cell, tech.PSDM, 0, y["P_TAP"][0] - grow, W, y["P_TAP"][1] + grow)
     box(cell, tech.NSDM, 0, y["N_LOW"][0] - grow, W, y["P_TAP"][0] - grow)
     box(cell, tech.NSDM, 0, y["P_TAP"][1] + grow, W, y["N_HIGH"][1] + grow)
     box(cell, tech.NSDM, 0, y["TAP"][0] - grow, W, y["TAP"][1] + grow)
     vt = tech.VT_GATE_ENCLOSURE
     box(cell, tech.LVTN, 0, y["P_LOW"][0] - vt, W, y["P_LOW"][1] + vt)
-    box(cell, tech.LVTN, 0, p_high_band[0] - vt, W, p_high_band[1] + vt)
+    box(cell, tech.LVTN, 0, p_high_band[0] - vt, over, p_high_band[1] + vt)
     boundary(cell, W, H)
     return cell
 
 
 def draw_fill(layout, sizing):
-    """The driver row's cell in a dummy column: the WE line only."""
+    """The WE line, and the lower band's n well, which joins the live
+    column's beside it to the dummy column's n-well strip below."""
     g = geometry(sizing)
-    cell = layout.create_cell(FILL)
-    y = g.wordlines["WE"]
-    box(cell, tech.MET2, 0, y - MET2_LINE // 2, g.width, y + MET2_LINE // 2)
-    boundary(cell, g.width, g.height)
+    cell = driver.draw_fill(layout, FILL, g)
+    box(cell, tech.NWELL, 0, 0, g.width, g.y["P_LOW"][1] + tech.NWELL_PDIFF_ENCLOSURE)
     return cell
 
 
 def draw_edge(layout, sizing):
-    return edge.draw_side(layout, EDGE, geometry(sizing))
+    return driver.draw_edge(layout, EDGE, geometry(sizing))

@@ -1,8 +1,9 @@
 from pathlib import Path
 
 from purl_tiles import netlist, sizing, tech
-from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE
-from purl_tiles.primitives import box, diff_licon, mcon, poly_contact
+from purl_tiles.cells import edge
+from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
+from purl_tiles.primitives import box, boundary, diff_licon, mcon, poly_contact
 
 ROOT = Path(__file__).resolve().parents[2]
 PAD_HALF = (tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE_END) // 2   # along the gate
@@ -78,3 +79,17 @@ def strap(cell, x_from, x_to, y):
     box(cell, tech.LI, low - HALF_LICON, y - HALF_LICON, high + REACH, y + HALF_LICON)
     box(cell, tech.LI, low - REACH, y - HALF_LICON, high + HALF_LICON, y + HALF_LICON)
     mcon(cell, x_to, y)
+
+
+def draw_fill(layout, name, g):
+    """A driver row's cell in a dummy column, of geometry G: the WE line only."""
+    cell = layout.create_cell(name)
+    y = g.wordlines["WE"]
+    box(cell, tech.MET2, 0, y - MET2_LINE // 2, g.width, y + MET2_LINE // 2)
+    boundary(cell, g.width, g.height)
+    return cell
+
+
+def draw_edge(layout, name, g):
+    """Beside a driver row of geometry G: the WE line carried to the array's edge."""
+    return edge.draw_side(layout, name, g)

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_6t, driver, edge
+from purl_tiles.cells import bitcell_6t, driver
 from purl_tiles.cells.precharge import BUS_Y
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
 from purl_tiles.primitives import box, boundary, mcon, via1
@@ -154,14 +154,8 @@ def draw(layout, sizing, sized=None):
 
 
 def draw_fill(layout, sizing):
-    """The driver row's cell in a dummy column: the WE line only."""
-    g = geometry(sizing)
-    cell = layout.create_cell(FILL)
-    y = g.wordlines["WE"]
-    box(cell, tech.MET2, 0, y - MET2_LINE // 2, g.width, y + MET2_LINE // 2)
-    boundary(cell, g.width, g.height)
-    return cell
+    return driver.draw_fill(layout, FILL, geometry(sizing))
 
 
 def draw_edge(layout, sizing):
-    return edge.draw_side(layout, EDGE, geometry(sizing))
+    return driver.draw_edge(layout, EDGE, geometry(sizing))

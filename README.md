@@ -18,8 +18,8 @@ are the blocks that are signed off.
 Each array is built by the tiler from a recipe: the bitcells, one dummy row
 and one dummy column on each side, a tap row under and over the dummy rows
 and after every eight rows, the precharge row at the bottom, edge cells on
-both sides and a P+ guard ring to VSS around it all. The 6T arrays have their
-write drivers' row at the top. The 5T write driver is not drawn yet.
+both sides and a P+ guard ring to VSS around it all. Every array has its
+write drivers' row at the top, over the top tap row.
 
 | block | rows x columns | use |
 |---|---|---|
@@ -44,7 +44,8 @@ write drivers' row at the top. The 5T write driver is not drawn yet.
 | edge_precharge_5t, edge_precharge_6t | beside the precharge row: PCHG_B carried to the array's edge |
 | write_driver_6t | the write driver of a 6T column over the top tap row: pulls BL or BLB low from WE and DIN |
 | write_driver_fill_6t, edge_driver_6t | the driver row in the dummy columns and beside it: the WE line carried to the array's edge |
-| blb_driver | the write driver of a 5T column, from WE and DIN; a netlist only (`build/spice/blb_driver.spice`), not drawn or placed yet |
+| blb_driver | the write driver of a 5T column over the top tap row: clamps BLB to VSS, and from WE and DIN raises BLB and pulls BL low for a 0 or holds BL high for a 1; fits columns from 5.07 um |
+| blb_driver_fill, edge_driver_5t | the 5T driver row in the dummy columns and beside it: the WE line carried to the array's edge |
 
 ## Set-up
 
@@ -97,8 +98,8 @@ the others storing 0, and prints bl_swing_mv and bl_droop1_mv.
 
 The driver, write_read and peer_write_read benches (`benches/driver.sp`,
 `benches/write_read.sp` and `benches/peer_write_read.sp`, typed out by
-`benches/write_column.py`) hold blb_driver as a schematic beside the extracted
-array_16x2_5t and use the drivers drawn in array_8x8_6t. The driver bench runs back-to-back
+`benches/write_column.py`) use the drivers drawn in the extracted array_16x2_5t
+and array_8x8_6t. The driver bench runs back-to-back
 writes at the widest WE and prints the BLB-high fraction and the driver's
 delays. The write_read benches write 0 and 1 into the row farthest from the
 periphery and read each back one precharge interval later. Every write and
