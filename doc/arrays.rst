@@ -75,7 +75,7 @@ The n wells of both p bands run across the cell and join the neighbours'; the lo
 
 The lines: BL rises to both BL contacts; at the bottom the VSS line moves one track to the right of BL, so that the inverters' DINB line can stand beside it; BLB rises to both BLB contacts; DINB, WEB and X rise in met1 from the lower row to the pads of the upper gap. MN6's WE pad and the mcons of the VDD line stand on the cell's left and right edges, shared with the mirrored neighbour, because on their own they would stand closer to the neighbour's than mcon.2 allows. MP5B's outer VDD contact stands on the right edge too, with the upper band's n well, psdm and lvtn running over it, so that the BLB drive sits as far right as it can: MN5's gate then clears the NAND's WE pad and the X line clears the clamp's BLB met1. blb_driver_fill carries the lower band's n well across the dummy column, where it joins the live column's to the dummy column's n-well strip; on its own the live column's well would end 1.165 um from that strip in a 5.070 um column, under nwell.2a. The two WE pads of the lower row sit beside their columns, 0.14 um from the WEB and X lines.
 
-The lower row is bounded by the BL, VSS and DINB lines on the left and the BLB line on the right, so the driver fits a column of 5.070 um (M5 0.88 um wide, where DRC and LVS pass for all seven arrays in a copy at commit TBD) and refuses a narrower one (``tests/test_blb_driver.py``). Cells narrower than that cannot be tiled until the driver is drawn over two column pitches or in more bands (signoff/pending, purl:cell:blb_driver_pitch). The row costs 79.8 um2 a column, as much as 15.7 bitcells.
+The lower row is bounded by the BL, VSS and DINB lines on the left and the BLB line on the right, so the driver fits a column of 5.070 um (M5 0.88 um wide, where DRC and LVS pass for all seven arrays in a copy at commit 92f19f1, as they do with the planted single-width M4) and refuses a narrower one (``tests/test_blb_driver.py``). Cells narrower than that cannot be tiled until the driver is drawn over two column pitches or in more bands (signoff/pending, purl:cell:blb_driver_pitch). The row costs 79.8 um2 a column, as much as 15.7 bitcells.
 
 Edges and guard ring
 --------------------
@@ -266,10 +266,13 @@ Runs
      - 61a68c4
    * - sizes (LVS area_um2, with attempt 8 and the driver rows)
      - ``.ci/run`` on a fresh clone
-     - dce05ba
+     - 92f19f1
    * - DRC, LVS and extraction of the arrays with blb_driver, the rows of the driver and column benches
      - ``.ci/run`` on a fresh clone
-     - dce05ba
+     - 92f19f1
+   * - DRC and LVS of the arrays at the driver's narrowest column (M5 0.88 um) and with the planted single-width M4
+     - ``make views && signoff run signoff/sram.toml --only drc,lvs,pex`` in copies with the sizing changed or the fault's patch applied
+     - 92f19f1
    * - the sweeps of 200 samples with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
      - 61a68c4

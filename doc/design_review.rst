@@ -59,7 +59,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives.
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives.
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
@@ -209,7 +209,7 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - The bench's BLB-high fraction comes from the WE numbers, but the driver's rise and fall delays will differ.
      - minor
      - Take the fraction from the driver's simulated output at the widest WE.
-     - Fixed as a bound. The driver bench measures the fraction at the widest WE on the extracted column (0.8654 at most, fs, as a schematic beside the array at commit ba6cfb1; 0.8665 with the drawn driver at commit dce05ba), and row driver_blb_fraction holds it with 0.01 of margin under the 0.91182 that the half-select bench keeps. The bench does not take the smaller measured fraction, because that would ease halfselect_held1 and halfselect_duty.
+     - Fixed as a bound. The driver bench measures the fraction at the widest WE on the extracted column (0.8654 at most, fs, as a schematic beside the array at commit ba6cfb1; 0.8664 with the drawn driver at commit 92f19f1), and row driver_blb_fraction holds it with 0.01 of margin under the 0.91182 that the half-select bench keeps. The bench does not take the smaller measured fraction, because that would ease halfselect_held1 and halfselect_duty.
    * - W8
      - At ss and -40 C, gmin of 1e-15 puts about 0.8 fA on QB's junctions, more than the device currents, and the hold-1 rest vanishes. It is present at gmin 1e-18.
      - minor
@@ -246,7 +246,7 @@ The fix of W6 and W7 changes the write cycle, so its plan went to a reviewer who
      - At sf the first driver held BLB above VDD/10 for 66.1 ns of the 68.5 ns cycle (fraction 0.965), above the least duty limit of the cell (0.959). X rose through the 1 um MP3 only once WE had fallen below VDD less the pfet threshold, so BLB took 8.9 ns to fall to VDD/10.
      - serious
      - Widen the pull-ups of X or give the clamp a fast gate, state the junctions, and set the low time from the measured fraction with a margin.
-     - Fixed. MP3 is 3.0 um and MP4 2.0 um, MN3 to MN5 are 3.0 um, and the pull-ups are lvt (V2). BLB now falls to VDD/10 within 1.81 ns of WE (ss), and the largest fraction is 0.8654 (fs; 0.8665 once drawn, commit dce05ba). The netlist gives every junction as an unshared end contact.
+     - Fixed. MP3 is 3.0 um and MP4 2.0 um, MN3 to MN5 are 3.0 um, and the pull-ups are lvt (V2). BLB now falls to VDD/10 within 1.81 ns of WE (ss), and the largest fraction is 0.8654 (fs; 0.8664 once drawn, commit 92f19f1). The netlist gives every junction as an unshared end contact.
    * - V2
      - At ss and at sf and -40 C the first driver's pfet_01v8 pull-ups hardly conducted. BLB took 36 ns (ss) to reach half of VDD and never fell under 0.79 V between pulses, so a following write of 1 wrote a 0.
      - serious

@@ -116,8 +116,8 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
    * - ss
      - 0.8642
      - 2.22
-     - 2.98
-     - 1.97
+     - 2.99
+     - 1.96
      - 784.3
    * - ff
      - 0.8600
@@ -132,14 +132,14 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
      - 1.40
      - 783.2
    * - fs
-     - 0.8665
+     - 0.8664
      - 2.02
-     - 3.86
+     - 3.87
      - 1.92
      - 787.3
    * - ss, -40 C
-     - 0.8615
-     - 3.67
+     - 0.8613
+     - 3.68
      - 1.08
      - 2.93
      - 783.1
@@ -150,9 +150,9 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
      - 1.97
      - 781.0
 
-Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8665 at fs, lies 0.085 under the least halfselect_duty_max of the shipped cell in the arrays with the driver row (0.9515, fs, sample 21). The drawn driver is slower than its schematic beside the array was (commit 9ecdb8f): BLB reaches 90 percent 0.10 to 0.23 ns later, and BL 10 percent up to 0.52 ns later at fs, because the extracted cell carries its wiring and the junctions of its drawn contacts. At -40 C BLB reaches 90 percent 3.67 ns after WE at ss (3.12 ns as a schematic), within the setup of 7 ns.
+Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8664 at fs, lies 0.092 under the least halfselect_duty_max of the shipped cell (0.9586, fs, sample 18). The drawn driver is slower than its schematic beside the array was (commit 9ecdb8f): BLB reaches 90 percent 0.10 to 0.23 ns later, and BL 10 percent up to 0.53 ns later at fs, because the extracted cell carries its wiring and the junctions of its drawn contacts. At -40 C BLB reaches 90 percent 3.68 ns after WE at ss (3.12 ns as a schematic), within the setup of 7 ns. The figures at 27 C come from ``.ci/run`` at commit 92f19f1, and those at -40 C from ``signoff sim signoff/sram.toml driver --corner CORNER --at temp=-40`` at the same commit.
 
-Row write_read_16x2 is not met. Row 15 of both columns is written and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.1 mV at fs, 406.7 mV at ff, 415.8 mV at sf and 418.3 mV at tt. At ss four samples read the old value after a write of 0 (sample 36 at -263.5 mV, 12 at -183.5 mV, 13 at -152.9 mV and 4 at -56.8 mV), and the next smallest is 111.3 mV (sample 35). In sample 36, QB of the written cell is 0.53 V when the word lines fall, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. With QB at 0.53 V, M1 cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.66 V. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
+Row write_read_16x2 is not met. Row 15 of both columns is written through the array's own blb_driver row and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 394.9 mV at fs, 408.7 mV at ff, 414.4 mV at sf and 416.4 mV at tt. At ss eleven samples stay under 100 mV, and eight of them read the old value after a write of 0 (samples 29 at -160.8 mV, 7 at -150.3 mV, 37 at -132.3 mV, 12 at -121.6 mV, 30, 18, 34 and 3); the next smallest is 101.9 mV (sample 25). In sample 29 the write of 0 into column 1 leaves QB of the written cell at 0.54 V when the word lines fall and 0.60 V when the read starts, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. M1 then cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.561 V (``.ci/run`` at commit 92f19f1, and the run's deck with measurements of QB added). With blb_driver as a schematic beside the array (commit 9ecdb8f) four samples at ss failed, the worst sample 36 at -263.5 mV with QB at 0.53 V. The placed driver's extracted netlist changes the order in which the kit draws mismatch, so other samples fail now, and its BLB rises 0.23 ns later at ss. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
 
 Attempts on write_read_16x2
 ---------------------------
@@ -191,7 +191,7 @@ Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy 
      - 418.5 mV (sample 10)
      - halfselect_held1 lost in 5 samples, least halfselect_duty_max 0.8946 (sample 18)
 
-A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8665 at 27 C with the drawn driver, or 0.8765 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
+A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8664 at 27 C with the drawn driver, or 0.8764 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
 
 The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through the array's own write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 150.6 mV of differential margin (fs), and 372.7 mV or more at the other corners (``signoff sim signoff/sram.toml peer_write_read --corner CORNER``). With the driver as a schematic beside the array (commit ba6cfb1) the figures were 251.4 and 387.7 mV, and with the placed driver and the four-gate precharge_6t 185.4 and 366.2 mV (commit 3e5ed08). The placed driver's junctions and the wider precharge load BL and BLB, which slows the read at fs, the corner of the slowest nfet. precharge_6t now restores BL to VDD - 10 mV in 3.925 ns at sf on the 8-row 6T column (design note Arrays, section Precharge row).
 

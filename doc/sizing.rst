@@ -3,7 +3,7 @@ Bitcell sizing
 
 The 5T cell has no pull-down under QB. In the hold-1 state QB is held low only because M4 leaks more into BLB (at 0 V) than M5 and its drain junction leak into QB. Writing a 0 works the other way. M2 pulls Q low through BL, M4 lifts QB only to about VDD minus its threshold, and M5 must finish lifting QB once Q has fallen. M5 is therefore the device that trades hold-1 stability against the write of a 0. A stronger M5 (wider for its length, or shorter) writes faster but leaks more into QB in hold 1.
 
-Every figure below was measured by the bitcell bench on the extracted array_2x2_5t, with the kit's five process corners at 0.8 V and 27 C and the kit's mismatch models.
+Every figure below was measured by the bitcell bench on the extracted array_2x2_5t, with the kit's five process corners at 0.8 V and 27 C and the kit's mismatch models. Since commit 92f19f1 the bench leaves the arrays' write drivers out (section Attempt 8).
 
 Attempts
 --------
@@ -477,7 +477,7 @@ With the precharge row in the arrays, BL carries the drains and gate overlap of 
 
 The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 is shipped as the smallest attempt that meets rows 1 to 3 with the precharge row in place. Every planted fault is still caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs). A cell that keeps the read after a write of 0 at ss without the leakage of an lvt M1 is open.
 
-With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gains 30 devices. The kit draws mismatch device by device in netlist order, so every sample's draws for the addressed cell change, while the nominal figures stay: at tt without mismatch leak_ratio_q1 is 16.27 and write0_ns 0.154 before and after (``signoff sim signoff/sram.toml bitcell --corner tt --samples 0`` at commit 9ecdb8f, and ``.ci/run`` at commit dce05ba). Over the new draws the means of leak_ratio_q1 are 14.03 at tt, 11.60 at ss, 9.21 at ff, 9.11 at sf and 0.25 at fs, and the least halfselect_duty_max is 0.9515 (fs, sample 21). Every other row of the bitcell bench stays met.
+With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gained 30 devices, and a Monte Carlo run of the bitcell bench took 20.6 CPU seconds against 14.9 before, because each of its sixteen deck loads sets up every device's mismatch. The bench therefore leaves the write drivers of both arrays out of its copy of the netlist (``without_drivers`` in ``purl_tiles/benches/rewrite.py``, commit 92f19f1): with WE low they reach the cell only through the bit lines, which the bench drives itself. It checks that it took out exactly 15 devices for each column of array_2x2_5t and 6 for each of array_2x2_6t. With the drivers in and out, every nominal figure of the bench at the five corners agrees within 0.03 percent, but for the 6T's leakage at ss (1.7 percent, 0.1 fA) and snm_gap_mv at ss (0.0001 mV) (``signoff sim signoff/sram.toml bitcell --samples 0`` against ``.ci/run`` at commit dce05ba). A Monte Carlo run now takes 16.0 CPU seconds (fs, sample 1, under Python's process timer). The kit draws mismatch device by device in netlist order, so without the drivers the 5T's samples are those of the arrays before the driver row, and the least halfselect_duty_max is again 0.9586 (fs, sample 18). The 6T's samples changed with its own driver's, and the means of leak_ratio_q1 are 10.75 at tt, 10.67 at ss, 6.92 at ff, 6.40 at sf and 0.24 at fs (``.ci/run`` at commit 92f19f1). Every row of the bitcell bench stays met.
 
 Other topologies
 ~~~~~~~~~~~~~~~~

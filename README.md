@@ -87,8 +87,10 @@ The bitcell bench (`purl_tiles/benches/bitcell.py`) measures the 5T cell's
 hold, read-disturb, write, half-select and leakage figures on the extracted
 array_2x2_5t, the same hold, read, write and leakage figures of the 6T peer on
 the extracted array_2x2_6t, and the area of both leaf cells from their
-boundaries in `build/gds`. signoff runs it once for each corner and Monte
-Carlo sample, and each run is one ngspice process with one thread. The cycle times that
+boundaries in `build/gds`. It leaves the arrays' write drivers, idle with WE
+low, out of its copy of each netlist and drives the bit lines itself. signoff
+runs it once for each corner and Monte Carlo sample, and each run is one
+ngspice process with one thread. The cycle times that
 every bench uses are set once in `purl_tiles/benches/timing.py`.
 
 The column bench (`benches/column.sp`, typed out by `benches/column.py`) is
