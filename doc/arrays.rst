@@ -71,7 +71,7 @@ blb_driver sits over the top tap row of every 5T array, one per column, with blb
    * - N+ tap
      - under an li rail on VDD, which a met1 line along the right edge brings up from the lower rail
 
-The n wells of both p bands run across the cell and join the neighbours'; the lower one joins the n-well strip of the tap row below. Beside a dummy column they end on the cell's edge, so the p diffusions and the N+ tap keep 0.18 um from it. Magic's latch-up check does not find the tap row's P+ taps through the lower band's n well, which runs across the array, so the n bands have the P+ tap of their own. The lvtn mark covers both p bands.
+The n wells of both p bands run across the cell and join the neighbours'; the lower one joins the n-well strip of the tap row below. Beside a dummy column they end on the cell's edge, so the p diffusions and the N+ tap keep 0.18 um from it. Without a P+ tap of their own, Magic's latch-up check (LU.2) flagged the n bands in array_8x8_5t, array_16x16_5t and array_3x5_5t, 5 to 12 um above the tap row's P+ taps, with the lower band's n well running across the array between them; in the two-column arrays, whose guard ring lies within 15 um of every column, it flagged nothing. With the P+ tap under the VSS rail every array passes. The lvtn mark covers both p bands.
 
 The lines: BL rises to both BL contacts; at the bottom the VSS line moves one track to the right of BL, so that the inverters' DINB line can stand beside it; BLB rises to both BLB contacts; DINB, WEB and X rise in met1 from the lower row to the pads of the upper gap. MN6's WE pad and the mcons of the VDD line stand on the cell's left and right edges, shared with the mirrored neighbour, because on their own they would stand closer to the neighbour's than mcon.2 allows. MP5B's outer VDD contact stands on the right edge too, with the upper band's n well, psdm and lvtn running over it, so that the BLB drive sits as far right as it can: MN5's gate then clears the NAND's WE pad and the X line clears the clamp's BLB met1. blb_driver_fill carries the lower band's n well across the dummy column, where it joins the live column's to the dummy column's n-well strip; on its own the live column's well would end 1.165 um from that strip in a 5.070 um column, under nwell.2a. The two WE pads of the lower row sit beside their columns, 0.14 um from the WEB and X lines.
 

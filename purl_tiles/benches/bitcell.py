@@ -179,8 +179,8 @@ class Bench:
     at VDD through the bench's precharge switch and BLB at 0. The array's
     own precharge row stays off (PCHG_B at VDD) and loads BL. Its write
     drivers are left out of the bench's copy: with WE low they reach the
-    cell only through the bit lines, which the bench drives itself, and each
-    one would add its devices' mismatch to every deck's load.
+    cell only through the bit lines, which the bench drives itself, and
+    their devices' mismatch would lengthen every deck's load.
     """
 
     ARRAY = ARRAY

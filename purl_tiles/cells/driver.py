@@ -59,13 +59,12 @@ def gate(cell, x, length, low, high):
     box(cell, tech.POLY, x - length // 2, low, x + length // 2, high)
 
 
-def pad(cell, x, y, metal=True):
-    """A poly contact at (X, Y) with its npc, and its mcon unless METAL is false."""
+def pad(cell, x, y):
+    """A poly contact at (X, Y) with its npc and its mcon."""
     poly_contact(cell, x, y, vertical_pad=True)
     npc = HALF_LICON + tech.NPC_ENCLOSURE
     box(cell, tech.NPC, x - npc, y - npc, x + npc, y + npc)
-    if metal:
-        mcon(cell, x, y)
+    mcon(cell, x, y)
 
 
 def line(cell, x, low, high):
