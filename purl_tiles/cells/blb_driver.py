@@ -192,6 +192,13 @@ def _mcons(cell, x, ys):
         mcon(cell, x, y)
 
 
+def _strip(cell, x, band, names):
+    """One diffusion on BAND from the first contact column of NAMES to the
+    last, with a contact column at each; returns their licon centres by name."""
+    driver.diffusion(cell, (x[names[0]], x[names[-1]]), band)
+    return {name: driver.contact(cell, x[name], band) for name in names}
+
+
 def _tap(cell, x1, x2, band):
     """A tap from X1 to X2 across BAND with licons at the pitch; its
     implant is drawn with the row's."""
@@ -218,14 +225,11 @@ def draw(layout, sizing, sized=None):
     # LOWER P BAND: the inverters and the NAND's pull-ups, on its lower edge
     p_low = y["P_LOW"][0]
     inv_p = (p_low, p_low + w["MP1"])
-    driver.diffusion(cell, (x["DINB"], x["WEB"]), inv_p)
+    p_inv = _strip(cell, x, inv_p, ("DINB", "INV_SUPPLY", "WEB"))
     mp3 = (p_low, p_low + w["MP3"])
     mp4 = (p_low, p_low + w["MP4"])
     box(cell, tech.DIFF, x["NAND_VDD"] - END, mp3[0], x["JOG"], mp3[1])
     box(cell, tech.DIFF, x["WE_NAND"], mp4[0], x["NAND_VDD2"] + END, mp4[1])
-    p_dinb = driver.contact(cell, x["DINB"], inv_p)
-    driver.contact(cell, x["INV_SUPPLY"], inv_p)
-    p_web = driver.contact(cell, x["WEB"], inv_p)
     driver.contact(cell, x["NAND_VDD"], mp3)
     p_x = driver.contact(cell, x["X_P"], mp3)
     driver.contact(cell, x["NAND_VDD2"], mp4)
@@ -234,13 +238,8 @@ def draw(layout, sizing, sized=None):
     n_low = y["N_LOW"][0]
     inv_n = (n_low, n_low + w["MN1"])
     nand_n = (n_low, n_low + w["MN3"])
-    driver.diffusion(cell, (x["DINB"], x["WEB"]), inv_n)
-    driver.diffusion(cell, (x["X_N"], x["NAND_VSS"]), nand_n)
-    n_dinb = driver.contact(cell, x["DINB"], inv_n)
-    driver.contact(cell, x["INV_SUPPLY"], inv_n)
-    n_web = driver.contact(cell, x["WEB"], inv_n)
-    n_x = driver.contact(cell, x["X_N"], nand_n)
-    driver.contact(cell, x["NAND_VSS"], nand_n)
+    n_inv = _strip(cell, x, inv_n, ("DINB", "INV_SUPPLY", "WEB"))
+    n_x = _strip(cell, x, nand_n, ("X_N", "NAND_VSS"))["X_N"]
 
     # LOWER GATES: each column wide over its pfet, narrow over its nfet
     pad_a, pad_we = y["PAD_A"], y["PAD_WE"]
@@ -268,24 +267,15 @@ def draw(layout, sizing, sized=None):
     n_high = y["N_HIGH"][0]
     bl_n = (n_high, n_high + w["MN6"])
     out_n = (n_high, n_high + w["MN5"])
-    driver.diffusion(cell, (x["N_BL"], x["N_VSS"]), bl_n)
-    driver.diffusion(cell, (x["N_BLB"], x["OUT_VSS"]), out_n)
-    n_bl = driver.contact(cell, x["N_BL"], bl_n)
-    driver.contact(cell, x["N_VSS"], bl_n)
-    n_blb = driver.contact(cell, x["N_BLB"], out_n)
-    driver.contact(cell, x["OUT_VSS"], out_n)
+    n_bl = _strip(cell, x, bl_n, ("N_BL", "N_VSS"))["N_BL"]
+    n_blb = _strip(cell, x, out_n, ("N_BLB", "OUT_VSS"))["N_BLB"]
 
     # UPPER P BAND, on its upper edge
     p_top = y["P_HIGH"][1]
     bl_p = (p_top - w["MP6"], p_top)
     out_p = (p_top - w["MP5A"], p_top)
-    driver.diffusion(cell, (x["P_BL"], x["P_VDD"]), bl_p)
-    driver.diffusion(cell, (x["OUT_VDD"], x["OUT_VDD2"]), out_p)
-    p_bl = driver.contact(cell, x["P_BL"], bl_p)
-    driver.contact(cell, x["P_VDD"], bl_p)
-    driver.contact(cell, x["OUT_VDD"], out_p)
-    p_blb = driver.contact(cell, x["P_BLB"], out_p)
-    driver.contact(cell, x["OUT_VDD2"], out_p)
+    p_bl = _strip(cell, x, bl_p, ("P_BL", "P_VDD"))["P_BL"]
+    p_blb = _strip(cell, x, out_p, ("OUT_VDD", "P_BLB", "OUT_VDD2"))["P_BLB"]
 
     # UPPER GATES
     pad_b = y["PAD_B"]
@@ -369,18 +359,18 @@ def draw(layout, sizing, sized=None):
         box(cell, tech.MET1, x[contact] - HALF_LINE, ys[-1] - PLATE,
             x["BLB"] + HALF_LINE, ys[-1] + PLATE)
     # DINB from the inverter up to the BL stack's pad, and across to the NAND's by met2
-    driver.line(cell, x["DINB"], p_dinb[0] - vss_turn // 2, pad_b + PLATE)
-    _mcons(cell, x["DINB"], p_dinb)
-    _mcons(cell, x["DINB"], n_dinb)
+    driver.line(cell, x["DINB"], p_inv["DINB"][0] - vss_turn // 2, pad_b + PLATE)
+    _mcons(cell, x["DINB"], p_inv["DINB"])
+    _mcons(cell, x["DINB"], n_inv["DINB"])
     via1(cell, x["DINB"], pad_a)
     box(cell, tech.MET1, x["DINB_BL"] - HALF_LINE, pad_b - PLATE, x["DINB"] + HALF_LINE,
         pad_b + PLATE)
     box(cell, tech.MET2, x["DINB"], pad_a - MET2_LINE // 2, x["DINB_VIA"],
         pad_a + MET2_LINE // 2)
     # WEB from the inverter up to MP6's pad
-    driver.line(cell, x["WEB"], p_web[0] - vss_turn // 2, pad_b + PLATE)
-    _mcons(cell, x["WEB"], p_web)
-    _mcons(cell, x["WEB"], n_web)
+    driver.line(cell, x["WEB"], p_inv["WEB"][0] - vss_turn // 2, pad_b + PLATE)
+    _mcons(cell, x["WEB"], p_inv["WEB"])
+    _mcons(cell, x["WEB"], n_inv["WEB"])
     box(cell, tech.MET1, x["WEB_BL"] - HALF_LINE, pad_b - PLATE, x["WEB"] + HALF_LINE,
         pad_b + PLATE)
     # X from the NAND's pull-down up to the drive's pad
