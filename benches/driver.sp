@@ -54,4 +54,6 @@ Xarray bl0 bl1 blb0 blb1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0
 .meas tran blb_fall_ns param='1e9*blb_fall'
 .meas tran bl_write1_low min v(bl1) from=147n to=198.5n
 .meas tran bl_write1_mv param='1000*bl_write1_low'
+.meas tran blb_hold find v(blb0) at=1n
+.meas tran blb_hold_mv param='1000*blb_hold'
 .end

@@ -13,6 +13,7 @@ ADDRESSED = RECIPE.rows - 1      # the row farthest from the periphery
 NEIGHBOUR = RECIPE.rows - 2      # the row that the driver bench writes
 START_NS = 3.0
 CYCLES = 3                       # back-to-back write cycles of the driver bench
+HOLD_NS = 1.0                    # BLB's hold level, before the first write
 
 
 class Wave:
@@ -141,7 +142,9 @@ def delay(name, trigger, trigger_edge, target, level, target_edge):
 def driver_deck(cycle=timing.WriteCycle()):
     """Back-to-back writes on row 14 at the widest WE and its shortest low
     time: column 0 takes 0 each time, column 1 takes 1. Every other cell
-    stores 1. The figures come from the last cycle."""
+    stores 1. The figures come from the last cycle, and BLB's level in hold,
+    where the clamp holds it against the leakage of the pull-ups, from the
+    operating point before the first write."""
     timing.check_write(cycle)
     waves = inputs(cycle, din0=0, din1=1)
     at = START_NS
@@ -166,6 +169,8 @@ def driver_deck(cycle=timing.WriteCycle()):
         f".meas tran bl_write1_low min v(bl1) from={last + cycle.setup:.4g}n "
         f"to={last + cycle.we_width:.4g}n",
         ".meas tran bl_write1_mv param='1000*bl_write1_low'",
+        f".meas tran blb_hold find v(blb0) at={HOLD_NS:.4g}n",
+        ".meas tran blb_hold_mv param='1000*blb_hold'",
         ".end",
     ]
     return "\n".join(lines) + "\n"

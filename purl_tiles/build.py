@@ -23,6 +23,13 @@ def read_sizings(root="."):
             for name, path in SIZING.items()}
 
 
+def recipe_sizing(recipe, root="."):
+    """The sizing file of RECIPE's bitcell and its devices."""
+    name = recipe.bitcell.NAME
+    path = recipe.sizing or SIZING[name]
+    return path, sizing.read(Path(root) / path, netlist.TOPOLOGIES[name].polarities)
+
+
 def build(out, root="."):
     root, out = Path(root), Path(out)
     (out / "gds").mkdir(parents=True, exist_ok=True)
@@ -41,12 +48,12 @@ def build(out, root="."):
         (out / "spice" / f"{cell.NAME}.spice").write_text(driver.cell_file(cell, root))
 
     for recipe in tiler.RECIPES.values():
-        name = recipe.bitcell.NAME
+        path, recipe_sized = recipe_sizing(recipe, root)
         layout = new_layout()
-        tiler.draw(layout, recipe, sized[name])
+        tiler.draw(layout, recipe, recipe_sized)
         layout.write(str(out / "gds" / f"{recipe.name}.gds"))
         (out / "spice" / f"{recipe.name}.spice").write_text(
-            tiler.spice(recipe, sized[name], SIZING[name]))
+            tiler.spice(recipe, recipe_sized, path))
 
 
 def main(argv=None):

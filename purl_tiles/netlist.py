@@ -79,8 +79,9 @@ def periphery(name, rows):
 
 
 # The 5T column's write driver. X = NAND(WE, DINB) is low only while a 0 is
-# written, so MP5 raises BLB and MN6/MN7 pull BL down; MP6/MP7 hold BL at VDD
-# while a 1 is written, and MN5 clamps BLB to VSS at every other time.
+# written, so MP5 raises BLB and the two stacks MN6/MN7 pull BL down; MP7/MP6
+# hold BL at VDD while a 1 is written, and MN5 clamps BLB to VSS at every
+# other time. MP5 and MN5 are drawn as two fingers each.
 BLB_DRIVER = periphery("blb_driver", (
     ("MP1", "DINB", "DIN", "VDD", "VDD"),
     ("MN1", "DINB", "DIN", "VSS", "VSS"),
@@ -88,15 +89,18 @@ BLB_DRIVER = periphery("blb_driver", (
     ("MN2", "WEB", "WE", "VSS", "VSS"),
     ("MP3", "X", "WE", "VDD", "VDD"),
     ("MP4", "X", "DINB", "VDD", "VDD"),
-    ("MN3", "X", "WE", "M", "VSS"),
-    ("MN4", "M", "DINB", "VSS", "VSS"),
+    ("MN4", "X", "DINB", "M", "VSS"),
+    ("MN3", "M", "WE", "VSS", "VSS"),
     ("MP5A", "BLB", "X", "VDD", "VDD"),
     ("MP5B", "BLB", "X", "VDD", "VDD"),
-    ("MN5", "BLB", "X", "VSS", "VSS"),
-    ("MN6", "BL", "WE", "N", "VSS"),
-    ("MN7", "N", "DINB", "VSS", "VSS"),
-    ("MP6", "A", "WEB", "VDD", "VDD"),
-    ("MP7", "BL", "DINB", "A", "VDD"),
+    ("MN5A", "BLB", "X", "VSS", "VSS"),
+    ("MN5B", "BLB", "X", "VSS", "VSS"),
+    ("MN6A", "BL", "WE", "NA", "VSS"),
+    ("MN7A", "NA", "DINB", "VSS", "VSS"),
+    ("MN6B", "BL", "WE", "NB", "VSS"),
+    ("MN7B", "NB", "DINB", "VSS", "VSS"),
+    ("MP7", "A", "DINB", "VDD", "VDD"),
+    ("MP6", "BL", "WEB", "A", "VDD"),
 ))
 
 # The 6T column's write driver pulls one precharged line low while WE is

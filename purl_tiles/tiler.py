@@ -59,6 +59,7 @@ class Recipe:
     columns: int
     tap_pitch: int        # bitcell rows between two tap rows
     leaves: Leaves = LEAVES_5T
+    sizing: str = None    # the bitcell's sizing file, where it is not the shipped one
 
     def __post_init__(self):
         if not (2 <= self.rows <= 16 and 2 <= self.columns <= 16):
@@ -118,6 +119,8 @@ RECIPES = {recipe.name: recipe for recipe in (
     Recipe("array_8x8_6t", rows=8, columns=8, tap_pitch=8, leaves=LEAVES_6T),
     Recipe("array_16x16_5t", rows=16, columns=16, tap_pitch=8),
     Recipe("array_3x5_5t", rows=3, columns=5, tap_pitch=8),
+    Recipe("array_3x5_5t_min", rows=3, columns=5, tap_pitch=8,
+           sizing="sizing/bitcell_5t_min.toml"),
 )}
 
 

@@ -196,9 +196,6 @@ def extracted_bench(tmp_path, corner, text, seed=0):
                          io.StringIO())
 
 
-@pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
-                   "purl:test:narrow_m5_write0: blb_driver does not fit a column "
-                   "narrower than 5.07 um")
 def test_long_m5_at_ss_fails_write_0_through_its_read(tmp_path, extracted):
     # The starting cell's M5 (0.42 um wide) drawn 1.0 um long, on the extracted
     # array. With the 1.2 um wide M5 of sizing attempt 3 even this length still wrote at ss.
@@ -225,9 +222,6 @@ def write0_cycles_on_row_1(bench, cycles, qb=None):
     return (q[0], qb[0]), (q[-1], qb[-1])
 
 
-@pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
-                   "purl:test:attempt3_half_select: blb_driver does not fit a column "
-                   "narrower than 5.07 um")
 def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted):
     # Second review, case 1, on sizing attempt 3 with M5 at 0.84/0.20 um,
     # extracted, at fs in Monte Carlo sample 29. The cycle-averaged bench finds
@@ -554,7 +548,7 @@ def test_leaf_areas_match_the_array_pitch(tmp_path):
         assert area == pytest.approx(pitch, abs=1e-9)
 
 
-@pytest.mark.parametrize("change, found", [("drop", 29), ("add", 31)])
+@pytest.mark.parametrize("change, found", [("drop", 35), ("add", 37)])
 def test_a_driver_of_the_wrong_size_is_refused(change, found):
     # The bench leaves the array's write drivers out and counts what it took
     flat = schematic()
@@ -565,5 +559,5 @@ def test_a_driver_of_the_wrong_size_is_refused(change, found):
         at = lines.index(next(line for line in lines if line.lower().startswith("xrwc0_xmp6 ")))
         lines.insert(at, "xextra xrwc0_web WE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15")
     with pytest.raises(bitcell.BenchError, match=f"{found} devices of its write drivers found, "
-                                                 f"expected 30"):
+                                                 f"expected 36"):
         bitcell.Bench("header.spice", "\n".join(lines) + "\n", VDD, None, io.StringIO())

@@ -60,8 +60,8 @@ def test_the_other_row_is_addressed_by_name():
 def test_extracted_array_keeps_its_device_count(extracted):
     text = extracted()
     before, after = devices(text), devices(rewrite(text))
-    # cells and dummies, the precharge row and the two blb_driver cells of 15 devices
-    assert len(before) == len(after) == 96 + 4 + 2 * 15
+    # cells and dummies, the precharge row and the two blb_driver cells of 18 devices
+    assert len(before) == len(after) == 96 + 4 + 2 * 18
     moved = [name for name in before if before[name] != after[name]]
     touching = [name for name, pins in before.items()
                 if {"xr0c0_q", "xr0c0_qb"} & {pin.lower() for pin in pins}]
@@ -91,8 +91,8 @@ def test_flatten_names_inner_nets_as_magic_does():
     sized = sizing.read(ROOT / "sizing" / "bitcell_5t.toml", netlist.BITCELL_5T.device_names)
     flat = flatten(tiler.spice(tiler.RECIPES["array_2x2_5t"], sized, "test"), "array_2x2_5t")
     found = devices(flat)
-    # cells and dummies, two precharge fingers a column, and 15 devices of each column's blb_driver
-    assert len(found) == 16 * 5 + 2 * 2 + 2 * 15
+    # cells and dummies, two precharge fingers a column, and 18 devices of each column's blb_driver
+    assert len(found) == 16 * 5 + 2 * 2 + 2 * 18
     assert found["xr1c0_xm2"] == ("BL[0]", "RWL[1]", "xr1c0_q", "VSS")
     assert found["xr0c1_xm4"] == ("BLB[1]", "WWL[0]", "xr0c1_qb", "VSS")
     assert flat.splitlines()[0].split()[2:] == tiler.array_ports(tiler.RECIPES["array_2x2_5t"])

@@ -104,9 +104,6 @@ def test_missing_file_fails(tmp_path):
 
 
 # SINGLE-WIDTH M4
-@pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
-                   "purl:test:single_width_build: blb_driver does not fit a column "
-                   "narrower than 5.07 um")
 def test_single_width_m4_reads_and_builds(tmp_path):
     case = CASES / "m4_single_width.toml"
     sized = sizing.read(case, DEVICES)
@@ -125,8 +122,9 @@ def test_single_width_m4_reads_and_builds(tmp_path):
 
 
 # TOPOLOGY RULE
-def test_shipped_m4_is_lvt_at_twice_m2():
-    sized = sizing.read(SHIPPED, DEVICES)
+@pytest.mark.parametrize("path", [SHIPPED, ROOT / "sizing" / "bitcell_5t_min.toml"])
+def test_shipped_m4_is_lvt_at_twice_m2(path):
+    sized = sizing.read(path, DEVICES)
     assert topology_breaks(sized) == []
 
 

@@ -28,9 +28,11 @@ def good(sizings, tmp_path_factory):
 
 
 def drawn(recipe, sizings, folder, placements=None, change=None):
-    """RECIPE drawn from PLACEMENTS, changed by CHANGE(layout) and written to FOLDER."""
+    """RECIPE drawn from PLACEMENTS, changed by CHANGE(layout) and written to FOLDER.
+    SIZINGS serve the recipes of the shipped bitcells; a recipe with a sizing of
+    its own reads that."""
     layout = build.new_layout()
-    tiler.draw(layout, recipe, sizings[recipe.bitcell.NAME], placements)
+    tiler.draw(layout, recipe, sized_for(recipe, sizings), placements)
     if change:
         change(layout)
     path = folder / f"{recipe.name}.gds"
@@ -38,8 +40,12 @@ def drawn(recipe, sizings, folder, placements=None, change=None):
     return path
 
 
+def sized_for(recipe, sizings):
+    return build.recipe_sizing(recipe, ROOT)[1] if recipe.sizing else sizings[recipe.bitcell.NAME]
+
+
 def planned(recipe, sizings):
-    return tiler.floorplan(recipe, sizings[recipe.bitcell.NAME])[0]
+    return tiler.floorplan(recipe, sized_for(recipe, sizings))[0]
 
 
 def shifted(placements, above, by):
@@ -120,13 +126,39 @@ def test_lost_driver_row_is_found(sizings, tmp_path):
 
 
 def test_driver_row_in_a_5t_array_is_extra(sizings, tmp_path):
-    # The 5T arrays have no driver row yet, so a row of 6T drivers there is found
+    # A row of 6T drivers under a 5T array is found as an extra row
     def change(layout):
         top = layout.cell(SMALL.name)
         driver = PEER.leaves.driver.draw(layout, sizings["bitcell_6t"])
         top.insert(db.CellInstArray(driver.cell_index(), db.Trans(0, -20000)))
     findings = tap.check(SMALL, drawn(SMALL, sizings, tmp_path, change=change))
     assert findings == ["array_2x2_5t: extra row at y = -20.000 um (1 write_driver_6t)"]
+
+
+# THE DRIVER ROW OF A NARROW ODD ARRAY (design review S5)
+NARROW = tiler.RECIPES["array_3x5_5t_min"]
+
+
+def test_narrow_odd_array_has_a_driver_over_every_live_column(sizings, tmp_path):
+    assert NARROW.columns % 2 == 1
+    assert NARROW.bitcell.geometry(sized_for(NARROW, sizings)).width < 5070
+    path = drawn(NARROW, sizings, tmp_path)
+    layout, top = tap.read_top(NARROW, path)
+    _, skipped = tap.cell_names(NARROW)
+    _, driver_row = tap.found_rows(layout, top, skipped)[-1]
+    assert driver_row == ["blb_driver_fill"] + ["blb_driver"] * NARROW.columns \
+        + ["blb_driver_fill"]
+    assert tap.check(NARROW, path) == []
+
+
+@pytest.mark.parametrize("column", [0, 4])
+def test_a_driver_row_one_short_fails(sizings, tmp_path, column):
+    placements = planned(NARROW, sizings)
+    lost = next(placement for placement in placements
+                if placement.kind == "driver" and placement.column == column)
+    kept = [placement for placement in placements if placement is not lost]
+    findings = tap.check(NARROW, drawn(NARROW, sizings, tmp_path, kept))
+    assert findings == ["array_3x5_5t_min: driver row: 6 cells where 7 belong"]
 
 
 # DUMMY VARIANTS

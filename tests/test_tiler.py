@@ -14,7 +14,8 @@ TERMINALS = ("drain", "gate", "source", "bulk")
 
 def read_sizing(recipe):
     name = recipe.bitcell.NAME
-    return sizing.read(ROOT / "sizing" / f"{name}.toml", netlist.TOPOLOGIES[name].device_names)
+    path = recipe.sizing or f"sizing/{name}.toml"
+    return sizing.read(ROOT / path, netlist.TOPOLOGIES[name].device_names)
 
 
 @pytest.fixture(scope="module")
@@ -89,7 +90,7 @@ def test_bl_reaches_m2_drains(sized):
         ("Xr0c0/XM2", "drain"), ("Xr1c0/XM2", "drain"),
         ("Xrbc0/XM2", "drain"), ("Xrtc0/XM2", "drain"),
         ("Xrpc0/XM1", "drain"), ("Xrpc0/XM2", "drain"),
-        ("Xrwc0/XMN6", "drain"), ("Xrwc0/XMP7", "drain")}
+        ("Xrwc0/XMN6A", "drain"), ("Xrwc0/XMN6B", "drain"), ("Xrwc0/XMP6", "drain")}
 
 
 def test_swapped_leaf_ports_move_bl_to_m4(sized):
@@ -205,12 +206,12 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
 
 def test_3x5_and_16x16_in_nanometres():
     # 5.290 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
-    # a 15.080 um driver row, 0.695 um edges and 0.505 um margins
+    # a 6.690 um driver row, 0.695 um edges and 0.505 um margins
     sized = read_sizing(RECIPE)
     assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
-        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620 + 15080)
+        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620 + 6690)
     assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
-        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620 + 15080)
+        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620 + 6690)
 
 
 def test_placements_tile_array(tiled):

@@ -133,6 +133,14 @@ def test_blb_high_fraction_matches_the_blb_vector(extracted_column):
     assert found["blb_high_fraction"] == pytest.approx(high / period, abs=0.002)
 
 
+def test_blb_hold_level_matches_the_blb_vector(extracted_column):
+    found, times, spice = run(write_column.driver_deck(), extracted_column)
+    level = at_time(times, spice.vector("blb0"), write_column.HOLD_NS)
+    assert write_column.HOLD_NS < write_column.START_NS - SHIPPED.pchg_lead
+    assert found["blb_hold_mv"] == pytest.approx(1000 * level, abs=0.05)
+    assert 0 <= found["blb_hold_mv"] < 20
+
+
 def test_write_read_margins_match_the_bl_vectors(extracted_column):
     found, times, spice = run(write_column.write_read_deck(), extracted_column)
     bl = {column: spice.vector(f"bl{column}") for column in (0, 1)}

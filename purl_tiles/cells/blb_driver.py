@@ -1,9 +1,10 @@
 from dataclasses import dataclass
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_5t, driver
+from purl_tiles.cells import bitcell_5t, driver, edge
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
-from purl_tiles.primitives import box, boundary, diff_licon, mcon, via1
+from purl_tiles.primitives import box, boundary, diff_licon, mcon, poly_contact, via1
+from purl_tiles.primitives.guard_ring import RING_WIDTH
 
 NAME = "blb_driver"
 FILL = "blb_driver_fill"         # in the dummy columns
@@ -11,47 +12,50 @@ EDGE = "edge_driver_5t"          # beside the driver row
 TOPOLOGY = netlist.BLB_DRIVER
 SIZING = "sizing/blb_driver.toml"
 
-# Vertical met1 lines keep one line and one space between their centres
-TRACK = MET1_LINE + tech.MET1_SPACE
-HALF_LINE = MET1_LINE // 2
-END = driver.CONTACT_TO_END
-# A gap's poly contacts keep an li space to the contact columns above and
-# below them, whose li runs past the diffusion edge
-PAD_LI = HALF_LICON + tech.LI_ENCLOSURE_END
-PAD_CLEAR = PAD_LI + tech.LI_SPACE + tech.LI_ENCLOSURE_END - tech.LICON_DIFF_ENCLOSURE
-# An li rail keeps an li space to the contact columns that it does not join
-RAIL_CLEAR = tech.LI_SPACE + tech.LI_ENCLOSURE_END - tech.LICON_DIFF_ENCLOSURE
-# Between a gate and the next where no contact stands between them
-UNCONTACTED = tech.POLY_SPACE
-# The junction between a wide and a narrow gate of one diffusion: the wide
-# part runs poly.7 past the wide gate and encloses the contact there, and
-# keeps poly.4 from the narrow gate
-WIDE = max(tech.POLY_DIFF_EXTENSION,
-           tech.LICON_GATE_SPACE + tech.LICON_SIZE + tech.LICON_DIFF_ENCLOSURE_END)
-JOG = WIDE + tech.POLY_DIFF_SPACE
-# A via1's met1 plate, across the via, from its centre
-VIA_PLATE = tech.VIA1_SIZE // 2 + tech.MET1_VIA1_ENCLOSURE
-# Lowest diffusion of the row, over the li rail that carries VDD
-BOTTOM = 500
-# From an n or p band to the tap beside it, and a tap's height
-TAP_GAP = tech.DIFF_SPACE
-TAP_HEIGHT = tech.LICON_SIZE + 2 * tech.LICON_DIFF_ENCLOSURE
-# The n wells run across the row and join the neighbours'; beside a dummy
-# column they end on the cell's edge, so p diffusions and taps keep difftap.8
-# and difftap.10 from it
-WELL_EDGE = tech.NWELL_PDIFF_ENCLOSURE
-# The half height of a met1 plate on an mcon, along the line
+# The three diffusion strips and the devices of each
+LEFT = ("MN6A", "MN7A", "MN6B", "MN7B")
+MIDDLE = ("MP1", "MP2", "MP3", "MP4", "MP5A", "MP5B", "MP6", "MP7")
+RIGHT = ("MN1", "MN2", "MN3", "MN4", "MN5A", "MN5B")
+
+# A WE pad on the left edge, shared with the mirrored neighbour, keeps
+# licon.14 to the left strip; on the right edge the gates' end caps face the
+# neighbour's and keep poly.2 to them
+EDGE_LEFT = HALF_LICON + tech.POLY_LICON_DIFF_SPACE
+EDGE_RIGHT = tech.POLY_ENDCAP + tech.POLY_SPACE // 2
+# Between the left strip and the p strip only the well separates them; the
+# right gap holds pads, which keep licon.14 to the n strip and licon.9 to the
+# p strip's implant
+GAP_LEFT = tech.NDIFF_NWELL_SPACE + tech.NWELL_PDIFF_ENCLOSURE
+PAD_TO_N = HALF_LICON + tech.POLY_LICON_DIFF_SPACE
+PAD_TO_P = HALF_LICON + tech.POLY_LICON_PDIFF_SPACE
+GAP_RIGHT = PAD_TO_N + PAD_TO_P
+# From a gate row's centre to the contact rows beside it: a pad's li on the
+# gate row keeps li.3 to a contact's li that crosses the same gap
+ROW_TO_CONTACT = HALF_LICON + tech.LI_SPACE + HALF_LICON
+END = HALF_LICON + tech.LICON_DIFF_ENCLOSURE_END
+THIN = tech.POLY_WIDTH        # poly that joins gates across a gap
+# The lowest diffusion keeps difftap.9 to the tap row's n well, which ends on
+# the row's lower edge
+BOTTOM = tech.NDIFF_NWELL_SPACE + END
+# The second BL stack's WE gate lies over the left strip alone, between the
+# DINB gate under it and the BL contact row over it: its pad on the left edge
+# keeps poly.2 to the DINB gate's end cap and li.3 to the contact row's li
+PAD_HALF = HALF_LICON + tech.LICON_POLY_ENCLOSURE
+WE_OVER_DINB = THIN // 2 + tech.POLY_SPACE + PAD_HALF
+WE_UNDER_CONTACT = ROW_TO_CONTACT
+# The guard ring's implant starts this far over the row, and the p strip's
+# psdm runs up into it
+RING_GAP = edge.MARGIN - RING_WIDTH
+LI_REACH = HALF_LICON + tech.LI_ENCLOSURE_END
 PLATE = HALF_LICON + tech.MET1_MCON_ENCLOSURE_END
-# Half a poly contact's pad across the gate
-PAD_SIDE = (tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE) // 2
 
 
 @dataclass(frozen=True)
 class Geometry:
     width: int
     height: int
-    x: dict                   # centre of each gate and contact column, by name
-    y: dict                   # bands, gaps and rails, by name
+    x: dict                   # strip edges, pads and met1 tracks, by name
+    y: dict                   # gate and contact rows, by name
     w: dict                   # drawn width of each device, nm
     l: dict                   # drawn length of each device, nm
     wordlines: dict           # the met2 line of the row: {"WE": y}
@@ -59,357 +63,299 @@ class Geometry:
     met1: dict                # the column's lines where they enter the row
 
 
-def _to_gate(length):
-    """From a contact column's centre to the centre of the gate beside it."""
-    return HALF_LICON + tech.LICON_GATE_SPACE + length // 2
-
-
-def _past_well(edge, pad):
-    """The first diffusion past a gap whose other side ends at EDGE, with
-    poly contacts at PAD between them: across the n well's edge, clear of
-    the lvt mark, and past the contacts."""
-    return max(pad + PAD_CLEAR,
-               edge + tech.NWELL_PDIFF_ENCLOSURE + tech.NDIFF_NWELL_SPACE,
-               edge + tech.VT_GATE_ENCLOSURE + tech.LVT_FET_SPACE)
+# ROWS: (name, net of each strip's contact, or the devices on the gate row by strip)
+CONTACT, GATE, BREAK = "contact", "gate", "break"
+ROWS = (
+    (CONTACT, "L0", {"p": "VDD", "r": "VSS"}),
+    (GATE, "a0", {"p": "MP5A", "r": "MN5A"}),
+    (CONTACT, "L1", {"p": "BLB", "r": "BLB"}),
+    (GATE, "a1", {"p": "MP5B", "r": "MN5B"}),
+    (CONTACT, "L2", {"p": "VDD", "r": "VSS", "l": "BL"}),
+    (GATE, "b0", {"p": "MP3", "r": "MN3", "l": "MN6A"}),
+    (CONTACT, "L3", {"p": "X", "r": None, "l": None}),
+    (GATE, "b1", {"p": "MP4", "r": "MN4", "l": "MN7A"}),
+    (CONTACT, "L4", {"p": "VDD", "r": "X", "l": "VSS"}),
+    (GATE, "b2", {"p": "MP7", "l": "MN7B"}),
+    (GATE, "b3", {"p": "MP6"}),
+    (CONTACT, "L6", {"p": "BL", "l": "BL"}),
+    (BREAK, None, {}),
+    (CONTACT, "L7", {"p": "WEB", "r": "WEB"}),
+    (GATE, "c0", {"p": "MP2", "r": "MN2"}),
+    (CONTACT, "L8", {"p": "VDD", "r": "VSS"}),
+    (GATE, "c1", {"p": "MP1", "r": "MN1"}),
+    (CONTACT, "L9", {"p": "DINB", "r": "DINB"}),
+)
 
 
 def _check(sized):
-    pairs = (("MP1", "MP2"), ("MN1", "MN2"), ("MN3", "MN4"), ("MN6", "MN7"), ("MP6", "MP7"),
-             ("MP5A", "MP5B"))
-    for a, b in pairs:
-        if sized[a].w_nm != sized[b].w_nm:
-            raise ValueError(f"{NAME}: {a} and {b} share one diffusion and so one width")
-    if sized["MP4"].w_nm > sized["MP3"].w_nm:
-        raise ValueError(f"{NAME}: MP4 may not be wider than MP3, whose diffusion it narrows")
+    for strip in (LEFT, MIDDLE, RIGHT):
+        widths = {sized[name].w_nm for name in strip}
+        if len(widths) != 1:
+            raise ValueError(f"{NAME}: {', '.join(strip)} share one diffusion strip and so "
+                             f"one width")
+
+
+def _rows(length):
+    """The y centre of every gate and contact row of ROWS, by name."""
+    y, previous, kind_before = {}, None, None
+    at = BOTTOM
+    for kind, name, strips in ROWS:
+        if kind == BREAK:
+            kind_before = BREAK
+            continue
+        row_length = max(length[d] for d in strips.values()) if kind == GATE else 0
+        if previous is not None:
+            before_kind, before_length = previous
+            if kind_before == BREAK:
+                at += 2 * END + tech.DIFF_SPACE
+            elif kind == GATE and before_kind == GATE:
+                at += before_length // 2 + tech.POLY_SPACE + row_length // 2
+            else:
+                gate_length = row_length if kind == GATE else before_length
+                at += max(ROW_TO_CONTACT, gate_length // 2 + tech.LICON_GATE_SPACE + HALF_LICON)
+        y[name] = at
+        previous, kind_before = (kind, row_length), kind
+    return y
 
 
 def geometry(sizing, sized=None):
-    """The driver row over the top tap row of a 5T array. From the bottom:
-    the p band of the inverters and the NAND, the n band of the same gates,
-    the VSS rail on a P+ tap and the WE line, the n band of the BLB clamp and the BL
-    stack, the p band of the BLB pull-ups and the BL stack, and an n+ tap."""
-    cell = bitcell_5t.geometry(sizing)
+    """The driver row over the top tap row of a 5T array of the bitcell SIZING."""
     sized = driver.read_sizing(TOPOLOGY, SIZING) if sized is None else sized
+    return fit(bitcell_5t.geometry(sizing), sized)
+
+
+def fit(cell, sized):
+    """The driver row over a column of the thin-cell geometry CELL: a p strip
+    in the column's n well between an n strip beside BL and one beside BLB,
+    with the gates running across the column."""
     _check(sized)
     w = {name: size.w_nm for name, size in sized.items()}
     length = {name: size.l_nm for name, size in sized.items()}
     lines = cell.met1
     W = cell.width
+    w_left, w_p, w_right = w[LEFT[0]], w[MIDDLE[0]], w[RIGHT[0]]
 
-    def column(p, n):
-        return max(length[p], length[n])
-
-    # ACROSS: the lower row, inverters then NAND, from the VSS line's new place
-    x = {"BL": lines["BL"], "BLB": lines["BLB"]}
-    x["VSS"] = lines["BL"] + TRACK
-    x["DINB"] = x["VSS"] + HALF_LINE + tech.MET1_SPACE + VIA_PLATE
-    x["DIN"] = x["DINB"] + _to_gate(column("MP1", "MN1"))
-    x["INV_SUPPLY"] = x["DIN"] + _to_gate(column("MP1", "MN1"))
-    x["WE_INV"] = x["INV_SUPPLY"] + _to_gate(column("MP2", "MN2"))
-    x["WEB"] = x["WE_INV"] + _to_gate(column("MP2", "MN2"))
-    x["NAND_VDD"] = x["WEB"] + 2 * END + tech.DIFF_SPACE
-    x["WE_NAND"] = x["NAND_VDD"] + _to_gate(column("MP3", "MN3"))
-    x["X_P"] = x["WE_NAND"] + length["MP3"] // 2 + tech.LICON_GATE_SPACE + HALF_LICON
-    x["DINB_NAND"] = (x["WE_NAND"] + length["MP3"] // 2 + JOG + length["MP4"] // 2)
-    x["NAND_VDD2"] = x["DINB_NAND"] + _to_gate(column("MP4", "MN4"))
-    x["X_N"] = x["WE_NAND"] - _to_gate(length["MN3"])
-    x["NAND_VSS"] = x["DINB_NAND"] + _to_gate(length["MN4"])
-    x["JOG"] = x["WE_NAND"] + length["MP3"] // 2 + WIDE
-    if x["X_N"] - x["WEB"] < TRACK:
-        raise ValueError(f"{NAME}: the X line does not clear the WEB line")
-    if x["NAND_VDD2"] + END > W - WELL_EDGE \
-            or x["DINB_NAND"] + HALF_LINE + tech.MET1_SPACE > x["BLB"] - HALF_LINE:
-        raise ValueError(f"{NAME}: the lower row does not fit a column {W} nm wide")
-
-    # ACROSS: the upper row, the BL stack on the left and the BLB drive on the right
-    x["N_BL"] = lines["BL"]
-    x["WE_BL"] = x["N_BL"] + _to_gate(length["MN6"])
-    x["DINB_BL"] = x["WE_BL"] + (length["MN6"] + length["MN7"]) // 2 + UNCONTACTED
-    x["N_VSS"] = x["DINB_BL"] + _to_gate(length["MN7"])
-    x["P_BL"] = x["DINB_BL"] - _to_gate(length["MP7"])
-    x["WEB_BL"] = x["DINB_BL"] + (length["MP7"] + length["MP6"]) // 2 + UNCONTACTED
-    x["P_VDD"] = x["WEB_BL"] + _to_gate(length["MP6"])
-    # MP5B's outer VDD contact stands on the cell's edge and is the neighbour's too
-    x["OUT_VDD2"] = W
-    x["X_B"] = x["OUT_VDD2"] - _to_gate(length["MP5B"])
-    x["P_BLB"] = x["X_B"] - _to_gate(length["MP5B"])
-    x["X_A"] = x["P_BLB"] - _to_gate(length["MP5A"])
-    x["OUT_VDD"] = x["X_A"] - _to_gate(length["MP5A"])
-    x["N_BLB"] = x["X_A"] - _to_gate(length["MN5"])
-    x["OUT_VSS"] = x["X_A"] + _to_gate(length["MN5"])
-    # The VDD line runs from the BLB line's space over the edge, where its
-    # mcons stand on the neighbour's
-    x["VDD_EDGE"] = lines["BLB"] + HALF_LINE + tech.MET1_SPACE
-    x["VDD"] = W
-    if W + HALF_LICON + tech.MET1_MCON_ENCLOSURE - x["VDD_EDGE"] < MET1_LINE:
-        raise ValueError(f"{NAME}: no room for the VDD line beside the BLB line")
-    # Poly contacts: DIN beside the DINB line, WE pads clear of the lines
-    # beside them, X clear of the X line, the clamp's WE pad on the edge
-    x["DIN_PAD"] = x["DINB"] + VIA_PLATE + tech.MET1_SPACE + HALF_LINE
-    # The DINB via of the NAND's pad stands on the pad's met1, away from the BLB line
-    x["DINB_VIA"] = x["DINB_NAND"] - HALF_LINE - VIA_PLATE
-    x["WE_INV_PAD"] = x["WEB"] - HALF_LINE - tech.MET1_SPACE - VIA_PLATE
-    x["WE_NAND_PAD"] = x["X_N"] + HALF_LINE + tech.MET1_SPACE + VIA_PLATE
-    x["X_PAD"] = x["N_BLB"] - TRACK // 2 - HALF_LICON
-    # The upper row fits when its two diffusions keep their space, the X line
-    # clears the clamp's BLB met1 and MN5's gate clears the NAND's WE pad
-    if x["P_BL"] - END < WELL_EDGE or x["P_VDD"] + END + tech.DIFF_SPACE > x["OUT_VDD"] - END \
-            or x["N_BLB"] - HALF_LINE - tech.MET1_SPACE < x["X_N"] + HALF_LINE \
-            or x["X_A"] - length["MN5"] // 2 - tech.POLY_SPACE < x["WE_NAND_PAD"] + PAD_SIDE:
-        raise ValueError(f"{NAME}: the upper row does not fit a column {W} nm wide")
+    # ACROSS
+    x = {"l": (EDGE_LEFT, EDGE_LEFT + w_left)}
+    x["r"] = (W - EDGE_RIGHT - w_right, W - EDGE_RIGHT)
+    # The p strip stands in the middle of the column's n well where the column
+    # leaves room, and as far right as the right gap allows where it does not
+    centre = (cell.nwell[0] + cell.nwell[1]) // 2
+    p_from = max(x["l"][1] + GAP_LEFT,
+                 min((centre - w_p // 2) // tech.GRID * tech.GRID,
+                     x["r"][0] - GAP_RIGHT - w_p))
+    x["p"] = (p_from, p_from + w_p)
+    if x["r"][0] - x["p"][1] < GAP_RIGHT:
+        raise ValueError(f"{NAME}: the strips do not fit a column {W} nm wide")
+    x["PAD_R"] = x["r"][0] - PAD_TO_N
+    x["PAD_L"] = x["p"][0] - PAD_TO_P
+    x["VDD"] = (x["p"][0] + x["p"][1]) // 2 // tech.GRID * tech.GRID
+    for name in ("BL", "VSS", "BLB", "VDD_L", "VDD_R"):
+        x[name] = lines[name]
+    # BL and BLB come up from the column onto the contacts of the strips under them
+    for line, strip in (("BL", "l"), ("BLB", "r")):
+        low, high = x[strip]
+        if not low + tech.LICON_DIFF_ENCLOSURE + HALF_LICON <= x[line] \
+                <= high - tech.LICON_DIFF_ENCLOSURE - HALF_LICON:
+            raise ValueError(f"{NAME}: the {line} line of a column {W} nm wide misses its strip")
 
     # UP
-    y = {}
-    p_low = max(w["MP1"], w["MP3"])
-    n_low = max(w["MN1"], w["MN3"])
-    n_high = max(w["MN5"], w["MN6"])
-    p_high = max(w["MP5A"], w["MP6"])
-    y["VDD_RAIL"] = BOTTOM - RAIL_CLEAR - HALF_LICON
-    y["P_LOW"] = (BOTTOM, BOTTOM + p_low)
-    y["PAD_A"] = y["P_LOW"][1] + PAD_CLEAR
-    n_from = _past_well(y["P_LOW"][1], y["PAD_A"])
-    y["N_LOW"] = (n_from, n_from + n_low)
-    tap_from = y["N_LOW"][1] + TAP_GAP
-    y["P_TAP"] = (tap_from, tap_from + TAP_HEIGHT)
-    y["VSS_RAIL"] = tap_from + TAP_HEIGHT // 2
-    y["PAD_WE"] = max(y["VSS_RAIL"] + HALF_LICON + tech.LI_SPACE + PAD_LI,
-                      y["P_TAP"][1] + tech.POLY_LICON_PDIFF_SPACE + HALF_LICON)
-    n_from = y["PAD_WE"] + PAD_CLEAR
-    y["N_HIGH"] = (n_from, n_from + n_high)
-    y["PAD_B"] = y["N_HIGH"][1] + PAD_CLEAR
-    p_from = _past_well(y["N_HIGH"][1], y["PAD_B"])
-    y["P_HIGH"] = (p_from, p_from + p_high)
-    tap_from = y["P_HIGH"][1] + TAP_GAP
-    y["TAP"] = (tap_from, tap_from + TAP_HEIGHT)
-    height = -(-(y["TAP"][1] + tech.NWELL_NTAP_ENCLOSURE) // 10) * 10
-    din = (x["DIN_PAD"], y["PAD_A"])
-    return Geometry(W, height, x, y, w, length, {"WE": y["PAD_WE"]}, din, lines)
+    y = _rows(length)
+    y["w2"] = y["b2"] + WE_OVER_DINB
+    if y["w2"] > y["L6"] - WE_UNDER_CONTACT:
+        raise ValueError(f"{NAME}: no room for the second BL stack's WE gate")
+    top = y["L9"] + END
+    height = -(-(top + tech.NWELL_PDIFF_ENCLOSURE) // 10) * 10
+    y["WE"] = (y["L4"] + y["b2"]) // 2
+    y["VSS_STRAP"] = y["a0"]
+    return Geometry(W, height, x, y, w, length, {"WE": y["WE"]}, (x["PAD_L"], y["c1"]), lines)
 
 
-def _mcons(cell, x, ys):
-    """An mcon on every other licon of a contact column keeps mcon.2."""
-    for y in ys[::2]:
-        mcon(cell, x, y)
+# DRAWING
+def _strip(cell, g, strip, names):
+    """One diffusion of STRIP from the contact row NAMES[0] to NAMES[-1], with
+    licons across it on every contact row whose net is given."""
+    low, high = g.x[strip]
+    bottom, top = g.y[names[0]] - END, g.y[names[-1]] + END
+    box(cell, tech.DIFF, low, bottom, high, top)
+    for row in names:
+        contact = next(nets for kind, name, nets in ROWS if name == row)
+        if contact.get(strip):
+            for x in driver.licons(low, high):
+                diff_licon(cell, x, g.y[row])
 
 
-def _strip(cell, x, band, names):
-    """One diffusion on BAND from the first contact column of NAMES to the
-    last, with a contact column at each; returns their licon centres by name."""
-    driver.diffusion(cell, (x[names[0]], x[names[-1]]), band)
-    return {name: driver.contact(cell, x[name], band) for name in names}
+def _li(cell, x1, x2, y):
+    """A contact row's li, across from X1 to X2."""
+    box(cell, tech.LI, min(x1, x2), y - HALF_LICON, max(x1, x2), y + HALF_LICON)
 
 
-def _tap(cell, x1, x2, band):
-    """A tap from X1 to X2 across BAND with licons at the pitch; its
-    implant is drawn with the row's."""
-    box(cell, tech.TAP, x1, band[0], x2, band[1])
-    first = HALF_LICON + tech.LICON_TAP_ENCLOSURE_END
-    count = (x2 - x1 - 2 * first) // driver.LICON_PITCH + 1
-    y_mid = (band[0] + band[1]) // 2
-    for k in range(count):
-        diff_licon(cell, x1 + first + k * driver.LICON_PITCH, y_mid)
+def _li_up(cell, x, y1, y2):
+    box(cell, tech.LI, x - HALF_LICON, min(y1, y2) - HALF_LICON, x + HALF_LICON,
+        max(y1, y2) + HALF_LICON)
 
 
-def _li(cell, x1, y1, x2, y2):
-    box(cell, tech.LI, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+def _reach(g, strip):
+    """The li of a strip's contact row runs its end enclosure past the outer licons."""
+    low, high = g.x[strip]
+    centres = driver.licons(low, high)
+    return centres[0] - LI_REACH, centres[-1] + LI_REACH
+
+
+def _pad(cell, x, y):
+    """A gate's poly pad in a gap or on the edge, with its npc; its li lies along the row."""
+    poly_contact(cell, x, y, vertical_pad=False, li_vertical=False)
+
+
+def _npc(cell, x, y1, y2):
+    grow = HALF_LICON + tech.NPC_ENCLOSURE
+    box(cell, tech.NPC, x - grow, y1 - grow, x + grow, y2 + grow)
+
+
+def _line(cell, x, y1, y2):
+    """A vertical met1 track from the mcon plate at Y1 to the one at Y2."""
+    half = MET1_LINE // 2
+    box(cell, tech.MET1, x - half, y1, x + half, y2)
 
 
 def draw(layout, sizing, sized=None):
     g = geometry(sizing, sized)
     cell = layout.create_cell(NAME)
-    x, y, w, ln = g.x, g.y, g.w, g.l
+    x, y, ln = g.x, g.y, g.l
     W, H = g.width, g.height
     endcap = tech.POLY_ENDCAP
-    li_end = tech.LI_ENCLOSURE_END
+    p_low, p_high = x["p"]
+    r_low, r_high = x["r"]
+    l_low, l_high = x["l"]
 
-    # LOWER P BAND: the inverters and the NAND's pull-ups, on its lower edge
-    p_low = y["P_LOW"][0]
-    inv_p = (p_low, p_low + w["MP1"])
-    p_inv = _strip(cell, x, inv_p, ("DINB", "INV_SUPPLY", "WEB"))
-    mp3 = (p_low, p_low + w["MP3"])
-    mp4 = (p_low, p_low + w["MP4"])
-    box(cell, tech.DIFF, x["NAND_VDD"] - END, mp3[0], x["JOG"], mp3[1])
-    box(cell, tech.DIFF, x["WE_NAND"], mp4[0], x["NAND_VDD2"] + END, mp4[1])
-    driver.contact(cell, x["NAND_VDD"], mp3)
-    p_x = driver.contact(cell, x["X_P"], mp3)
-    driver.contact(cell, x["NAND_VDD2"], mp4)
+    # DIFFUSION STRIPS
+    _strip(cell, g, "p", ("L0", "L1", "L2", "L3", "L4", "L6"))
+    _strip(cell, g, "p", ("L7", "L8", "L9"))
+    _strip(cell, g, "r", ("L0", "L1", "L2", "L3", "L4"))
+    _strip(cell, g, "r", ("L7", "L8", "L9"))
+    _strip(cell, g, "l", ("L2", "L3", "L4", "L6"))
 
-    # LOWER N BAND, on its lower edge
-    n_low = y["N_LOW"][0]
-    inv_n = (n_low, n_low + w["MN1"])
-    nand_n = (n_low, n_low + w["MN3"])
-    n_inv = _strip(cell, x, inv_n, ("DINB", "INV_SUPPLY", "WEB"))
-    n_x = _strip(cell, x, nand_n, ("X_N", "NAND_VSS"))["X_N"]
+    # GATES: each over its strip with its end caps, joined across the gaps
+    def gate(row, low, high, name):
+        half = ln[name] // 2
+        box(cell, tech.POLY, low - endcap, y[row] - half, high + endcap, y[row] + half)
 
-    # LOWER GATES: each column wide over its pfet, narrow over its nfet
-    pad_a, pad_we = y["PAD_A"], y["PAD_WE"]
-    for name, p, n, top in (("DIN", "MP1", "MN1", pad_a), ("WE_INV", "MP2", "MN2", pad_we),
-                            ("WE_NAND", "MP3", "MN3", pad_we), ("DINB_NAND", "MP4", "MN4", pad_a)):
-        p_band = inv_p if p in ("MP1", "MP2") else (mp3 if p == "MP3" else mp4)
-        n_band = inv_n if n in ("MN1", "MN2") else nand_n
-        driver.gate(cell, x[name], ln[p], p_band[0] - endcap, p_band[1] + endcap)
-        driver.gate(cell, x[name], ln[n], p_band[1], max(n_band[1] + endcap, top))
-    # DIN on a pad beside its column, DINB on its own
-    box(cell, tech.POLY, x["DIN"], pad_a - driver.PAD_HALF, x["DIN_PAD"], pad_a + driver.PAD_HALF)
-    driver.pad(cell, x["DIN_PAD"], pad_a)
-    box(cell, tech.MET1, x["DIN_PAD"] - HALF_LINE, pad_a - 2 * HALF_LINE,
-        x["DIN_PAD"] + HALF_LINE, pad_a + 2 * HALF_LINE)
-    driver.pad(cell, x["DINB_NAND"], pad_a)
-    via1(cell, x["DINB_VIA"], pad_a)
-    box(cell, tech.MET1, x["DINB_VIA"], pad_a - PLATE, x["DINB_NAND"], pad_a + PLATE)
+    def link(row, x1, x2, length=THIN):
+        box(cell, tech.POLY, x1, y[row] - length // 2, x2, y[row] + length // 2)
 
-    # X from the NAND's pull-ups to its pull-down, in li across the gap
-    _li(cell, x["X_P"] - HALF_LICON, p_x[-1], x["X_P"] + HALF_LICON, pad_a + HALF_LICON)
-    _li(cell, x["X_N"] - HALF_LICON, pad_a - HALF_LICON, x["X_P"] + HALF_LICON, pad_a + HALF_LICON)
-    _li(cell, x["X_N"] - HALF_LICON, pad_a - HALF_LICON, x["X_N"] + HALF_LICON, n_x[0])
+    for kind, row, devices in ROWS:
+        if kind != GATE:
+            continue
+        for strip, name in devices.items():
+            low, high = x[strip]
+            gate(row, low, high, name)
+    # Between the p strip and a pad or bar the poly keeps the p gate's length,
+    # so that no notch under poly.2 opens beside the end cap
+    pad_reach = HALF_LICON + tech.LICON_POLY_ENCLOSURE_END
+    # X on MP5 and MN5, with a bar and its pad in the right gap
+    for row in ("a0", "a1"):
+        link(row, p_high, x["PAD_R"] + pad_reach, ln["MP5A"])
+        link(row, p_high, r_low)
+    box(cell, tech.POLY, x["PAD_R"] - THIN // 2, y["a0"], x["PAD_R"] + THIN // 2, y["a1"])
+    _pad(cell, x["PAD_R"], y["a0"])
+    # WE on MN6A, MP3 and MN3, on MN6B, and on MP2 and MN2, from pads on the left edge
+    for row in ("b0", "c0"):
+        link(row, 0, r_low)
+        _pad(cell, 0, y[row])
+    gate("w2", l_low, l_high, "MN6B")
+    link("w2", 0, l_low)
+    _pad(cell, 0, y["w2"])
+    # DINB on MN7A, MP4 and MN4, and on MN7B and MP7, with a bar to its pad in the right gap
+    link("b1", l_high, r_low)
+    link("b2", l_high, p_low)
+    link("b1", p_high, x["PAD_R"] + THIN // 2, ln["MP4"])
+    link("b2", p_high, x["PAD_R"] + pad_reach, ln["MP7"])
+    box(cell, tech.POLY, x["PAD_R"] - THIN // 2, y["b1"], x["PAD_R"] + THIN // 2, y["b2"])
+    _pad(cell, x["PAD_R"], y["b2"])
+    # WEB on MP6, from its pad in the right gap
+    link("b3", p_high, x["PAD_R"] + pad_reach, ln["MP6"])
+    _pad(cell, x["PAD_R"], y["b3"])
+    # DIN on MP1 and MN1, from the port's pad in the left gap
+    link("c1", x["PAD_L"] - pad_reach, p_low, ln["MP1"])
+    link("c1", p_high, r_low)
+    _pad(cell, x["PAD_L"], y["c1"])
+    _npc(cell, x["PAD_R"], y["a0"], y["a0"])
+    _npc(cell, x["PAD_R"], y["b2"], y["b3"])
+    _npc(cell, x["PAD_L"], y["c1"], y["c1"])
+    for row in ("b0", "w2", "c0"):
+        _npc(cell, 0, y[row], y[row])
 
-    # UPPER N BAND, on its lower edge: the BL stack and the BLB clamp
-    n_high = y["N_HIGH"][0]
-    bl_n = (n_high, n_high + w["MN6"])
-    out_n = (n_high, n_high + w["MN5"])
-    n_bl = _strip(cell, x, bl_n, ("N_BL", "N_VSS"))["N_BL"]
-    n_blb = _strip(cell, x, out_n, ("N_BLB", "OUT_VSS"))["N_BLB"]
+    # LI: every contact row, and the routes that leave it
+    p_li, r_li, l_li = _reach(g, "p"), _reach(g, "r"), _reach(g, "l")
+    for row in ("L0", "L2", "L4", "L8"):
+        _li(cell, *p_li, y[row])
+    for row in ("L0", "L2", "L8"):
+        _li(cell, r_li[0], W + LI_REACH, y[row])           # VSS, to the right edge
+    _li(cell, p_li[0], r_li[1], y["L1"])                      # BLB
+    _li(cell, *l_li, y["L2"])                                 # BL
+    _li(cell, l_li[0], max(l_li[1], x["VSS"] + LI_REACH), y["L4"])   # VSS
+    _li(cell, p_li[0], x["PAD_R"] + HALF_LICON, y["L3"])      # X, from the p strip
+    _li(cell, x["PAD_R"] - HALF_LICON, r_li[1], y["L4"])      # X, from the n strip
+    _li_up(cell, x["PAD_R"], y["L3"], y["L4"])
+    _li(cell, min(x["BL"] - HALF_LICON, l_li[0]), p_li[1], y["L6"])    # BL, from the p strip
+    _li(cell, p_li[0], r_li[1], y["L7"])                      # WEB
+    _li_up(cell, x["PAD_R"], y["b3"], y["L7"])
+    _li(cell, p_li[0], r_li[1], y["L9"])                      # DINB
 
-    # UPPER P BAND, on its upper edge
-    p_top = y["P_HIGH"][1]
-    bl_p = (p_top - w["MP6"], p_top)
-    out_p = (p_top - w["MP5A"], p_top)
-    p_bl = _strip(cell, x, bl_p, ("P_BL", "P_VDD"))["P_BL"]
-    p_blb = _strip(cell, x, out_p, ("OUT_VDD", "P_BLB", "OUT_VDD2"))["P_BLB"]
+    # MET1 TRACKS, each with its mcons
+    def track(name, low, high, rows):
+        _line(cell, x[name], low, high)
+        for row in rows:
+            mcon(cell, x[name], y[row])
 
-    # UPPER GATES
-    pad_b = y["PAD_B"]
-    # MN6 takes WE from a pad on the cell's edge, shared with the neighbour
-    driver.gate(cell, x["WE_BL"], ln["MN6"], pad_we, bl_n[1] + endcap)
-    box(cell, tech.POLY, 0, pad_we - driver.PAD_HALF, x["WE_BL"], pad_we + driver.PAD_HALF)
-    # DINB: MN7 and MP7 on one column with its pad between them
-    driver.gate(cell, x["DINB_BL"], ln["MN7"], bl_n[0] - endcap, bl_p[0])
-    driver.gate(cell, x["DINB_BL"], ln["MP7"], pad_b, bl_p[1] + endcap)
-    driver.pad(cell, x["DINB_BL"], pad_b)
-    driver.gate(cell, x["WEB_BL"], ln["MP6"], pad_b, bl_p[1] + endcap)
-    driver.pad(cell, x["WEB_BL"], pad_b)
-    # X: MN5 and MP5A on one column, MP5B joined by a bar, the pad to the left
-    driver.gate(cell, x["X_A"], ln["MN5"], out_n[0] - endcap, out_p[0])
-    driver.gate(cell, x["X_A"], ln["MP5A"], pad_b, out_p[1] + endcap)
-    driver.gate(cell, x["X_B"], ln["MP5B"], pad_b - driver.PAD_HALF, out_p[1] + endcap)
-    box(cell, tech.POLY, x["X_PAD"], pad_b - driver.PAD_HALF,
-        x["X_B"] + ln["MP5B"] // 2, pad_b + driver.PAD_HALF)
-    driver.pad(cell, x["X_PAD"], pad_b)
+    track("BL", 0, y["L6"] + PLATE, ("L2", "L6"))
+    track("BLB", 0, y["L1"] + PLATE, ("L1",))
+    track("VSS", 0, y["L4"] + PLATE, ("L4",))
+    track("VDD", 0, y["L8"] + PLATE, ("L0", "L2", "L4", "L8"))
+    _line(cell, x["PAD_R"], y["a0"] - PLATE, y["L3"] + PLATE)             # X
+    for row in ("a0", "L3"):
+        mcon(cell, x["PAD_R"], y[row])
+    _line(cell, x["PAD_R"], y["b2"] - PLATE, y["L9"] + PLATE)             # DINB
+    for row in ("b2", "L9"):
+        mcon(cell, x["PAD_R"], y[row])
+    _line(cell, W, y["L0"] - PLATE, y["L8"] + PLATE)                      # VSS on the edge
+    for row in ("L0", "L2", "L8"):
+        mcon(cell, W, y[row])
+    _line(cell, 0, y["b0"] - PLATE, y["c0"] + PLATE)                      # WE on the edge
+    for row in ("b0", "w2", "c0"):
+        mcon(cell, 0, y[row])
+    # VDD_L and VDD_R end on a bar at the bottom, which the VDD track joins
+    box(cell, tech.MET1, x["VDD_L"] - MET1_LINE // 2, 0, x["VDD_R"] + MET1_LINE // 2, MET1_LINE)
+    # DIN's pad carries the port
+    box(cell, tech.MET1, x["PAD_L"] - MET1_LINE // 2, y["c1"] - 2 * PLATE + HALF_LICON,
+        x["PAD_L"] + MET1_LINE // 2, y["c1"] + 2 * PLATE - HALF_LICON)
+    mcon(cell, x["PAD_L"], y["c1"])
 
-    # WE PADS on the WE line
-    for name in ("WE_INV", "WE_NAND"):
-        pad_x = x[name + "_PAD"]
-        low, high = sorted((pad_x, x[name]))
-        box(cell, tech.POLY, low, pad_we - driver.PAD_HALF, high, pad_we + driver.PAD_HALF)
-        driver.pad(cell, pad_x, pad_we)
-        via1(cell, pad_x, pad_we)
-    driver.pad(cell, 0, pad_we)
-    via1(cell, 0, pad_we)
-
-    # NPC: one strip under the DINB and WEB pads of the upper gap
-    npc = HALF_LICON + tech.NPC_ENCLOSURE
-    box(cell, tech.NPC, x["DINB_BL"] - npc, pad_b - npc, x["WEB_BL"] + npc, pad_b + npc)
-
-    # LI RAILS: VDD under the lower p band, VSS between the n bands, VDD on the tap
-    rail = HALF_LICON
-    y_tap = (y["TAP"][0] + y["TAP"][1]) // 2
-    for y_rail in (y["VDD_RAIL"], y["VSS_RAIL"], y_tap):
-        box(cell, tech.LI, 0, y_rail - rail, W + rail, y_rail + rail)
-    for name, band in (("INV_SUPPLY", inv_p), ("NAND_VDD", mp3), ("NAND_VDD2", mp4)):
-        _li(cell, x[name] - HALF_LICON, y["VDD_RAIL"], x[name] + HALF_LICON, band[0] + li_end)
-    for name, band in (("INV_SUPPLY", inv_n), ("NAND_VSS", nand_n)):
-        _li(cell, x[name] - HALF_LICON, band[1] - li_end, x[name] + HALF_LICON, y["VSS_RAIL"])
-    for name, band in (("N_VSS", bl_n), ("OUT_VSS", out_n)):
-        _li(cell, x[name] - HALF_LICON, y["VSS_RAIL"], x[name] + HALF_LICON, band[0] + li_end)
-    for name, band in (("P_VDD", bl_p), ("OUT_VDD", out_p), ("OUT_VDD2", out_p)):
-        _li(cell, x[name] - HALF_LICON, band[1] - li_end, x[name] + HALF_LICON, y_tap)
-
-    # TAPS: P+ under the VSS rail, broken where the WE columns cross it, and
-    # N+ over the upper p band for its n well
-    gap = tech.POLY_DIFF_SPACE
-    cuts = sorted((x[name] - ln[p] // 2 - gap, x[name] + ln[p] // 2 + gap)
-                  for name, p in (("WE_INV", "MN2"), ("WE_NAND", "MN3")))
-    edges = [0] + [edge_x for cut in cuts for edge_x in cut] + [W]
-    for x1, x2 in zip(edges[::2], edges[1::2]):
-        _tap(cell, x1, x2, y["P_TAP"])
-    _tap(cell, WELL_EDGE, W - WELL_EDGE, y["TAP"])
-
-    # MET1: the column's lines, moved and ended where the row needs them
-    lines = g.met1
-    vss_turn = 2 * PLATE
-    box(cell, tech.MET1, x["VSS"] - HALF_LINE, 0, lines["VSS"] + HALF_LINE, vss_turn)
-    driver.line(cell, x["VSS"], 0, y["VSS_RAIL"] + vss_turn // 2)
-    mcon(cell, x["VSS"], y["VSS_RAIL"])
-    for name in ("VDD_L", "VDD_R"):
-        driver.line(cell, lines[name], 0, y["VDD_RAIL"] + vss_turn // 2)
-        mcon(cell, lines[name], y["VDD_RAIL"])
-    box(cell, tech.MET1, x["VDD_EDGE"], y["VDD_RAIL"] - vss_turn // 2,
-        W + HALF_LICON + tech.MET1_MCON_ENCLOSURE, y_tap + vss_turn // 2)
-    for y_rail in (y["VDD_RAIL"], y_tap):
-        mcon(cell, x["VDD"], y_rail)
-    # BL to both of its contacts, BLB to both of its
-    driver.line(cell, x["BL"], 0, p_bl[-1] + vss_turn // 2)
-    _mcons(cell, x["N_BL"], n_bl)
-    mcon(cell, x["P_BL"], p_bl[-1])
-    box(cell, tech.MET1, x["BL"] - HALF_LINE, p_bl[-1] - PLATE, x["P_BL"] + HALF_LINE,
-        p_bl[-1] + PLATE)
-    driver.line(cell, x["BLB"], 0, p_blb[-1] + vss_turn // 2)
-    for contact, ys in (("N_BLB", n_blb), ("P_BLB", p_blb)):
-        mcon(cell, x[contact], ys[-1])
-        box(cell, tech.MET1, x[contact] - HALF_LINE, ys[-1] - PLATE,
-            x["BLB"] + HALF_LINE, ys[-1] + PLATE)
-    # DINB from the inverter up to the BL stack's pad, and across to the NAND's by met2
-    driver.line(cell, x["DINB"], p_inv["DINB"][0] - vss_turn // 2, pad_b + PLATE)
-    _mcons(cell, x["DINB"], p_inv["DINB"])
-    _mcons(cell, x["DINB"], n_inv["DINB"])
-    via1(cell, x["DINB"], pad_a)
-    box(cell, tech.MET1, x["DINB_BL"] - HALF_LINE, pad_b - PLATE, x["DINB"] + HALF_LINE,
-        pad_b + PLATE)
-    box(cell, tech.MET2, x["DINB"], pad_a - MET2_LINE // 2, x["DINB_VIA"],
-        pad_a + MET2_LINE // 2)
-    # WEB from the inverter up to MP6's pad
-    driver.line(cell, x["WEB"], p_inv["WEB"][0] - vss_turn // 2, pad_b + PLATE)
-    _mcons(cell, x["WEB"], p_inv["WEB"])
-    _mcons(cell, x["WEB"], n_inv["WEB"])
-    box(cell, tech.MET1, x["WEB_BL"] - HALF_LINE, pad_b - PLATE, x["WEB"] + HALF_LINE,
-        pad_b + PLATE)
-    # X from the NAND's pull-down up to the drive's pad
-    driver.line(cell, x["X_N"], n_x[0] - vss_turn // 2, pad_b + PLATE)
-    _mcons(cell, x["X_N"], n_x)
-    box(cell, tech.MET1, x["X_N"] - HALF_LINE, pad_b - PLATE, x["X_PAD"] + HALF_LINE,
-        pad_b + PLATE)
-
-    # MET2: the WE line
+    # MET2: the WE line, and VSS from the VSS track to the right edge
     reach2 = tech.VIA1_SIZE // 2 + tech.MET2_VIA1_ENCLOSURE_END
-    box(cell, tech.MET2, -reach2, pad_we - MET2_LINE // 2, W + reach2, pad_we + MET2_LINE // 2)
+    via1(cell, 0, y["WE"])
+    box(cell, tech.MET2, -reach2, y["WE"] - MET2_LINE // 2, W + reach2, y["WE"] + MET2_LINE // 2)
+    for x_via in (x["VSS"], W):
+        via1(cell, x_via, y["VSS_STRAP"], vertical=False)
+    box(cell, tech.MET2, x["VSS"] - reach2, y["VSS_STRAP"] - MET2_LINE // 2, W + reach2,
+        y["VSS_STRAP"] + MET2_LINE // 2)
 
-    # WELLS, IMPLANTS AND THE LVT MARK, across the cell and shared with the neighbours
+    # WELL, IMPLANTS AND THE LVT MARK
     grow = tech.IMPLANT_ENCLOSURE
-    p_high_band = y["P_HIGH"]
-    box(cell, tech.NWELL, 0, 0, W, y["P_LOW"][1] + tech.NWELL_PDIFF_ENCLOSURE)
-    # The upper band's wells and marks run over the edge with MP5B's outer diffusion
-    over = W + END + tech.NWELL_PDIFF_ENCLOSURE
-    box(cell, tech.NWELL, 0, p_high_band[0] - tech.NWELL_PDIFF_ENCLOSURE, over, H)
-    box(cell, tech.PSDM, 0, y["P_LOW"][0] - grow, W, y["P_LOW"][1] + grow)
-    box(cell, tech.PSDM, 0, p_high_band[0] - grow, W + END + grow, y["TAP"][0] - grow)
-    box(cell, tech.PSDM, 0, y["P_TAP"][0] - grow, W, y["P_TAP"][1] + grow)
-    box(cell, tech.NSDM, 0, y["N_LOW"][0] - grow, W, y["P_TAP"][0] - grow)
-    box(cell, tech.NSDM, 0, y["P_TAP"][1] + grow, W, y["N_HIGH"][1] + grow)
-    box(cell, tech.NSDM, 0, y["TAP"][0] - grow, W, y["TAP"][1] + grow)
-    vt = tech.VT_GATE_ENCLOSURE
-    box(cell, tech.LVTN, 0, y["P_LOW"][0] - vt, W, y["P_LOW"][1] + vt)
-    box(cell, tech.LVTN, 0, p_high_band[0] - vt, over, p_high_band[1] + vt)
+    bottom = y["L0"] - END - grow
+    box(cell, tech.NWELL, p_low - tech.NWELL_PDIFF_ENCLOSURE, 0,
+        p_high + tech.NWELL_PDIFF_ENCLOSURE, H)
+    box(cell, tech.PSDM, p_low - grow, bottom, p_high + grow, H + RING_GAP)
+    box(cell, tech.NSDM, 0, bottom, p_low - grow, H)
+    box(cell, tech.NSDM, p_high + grow, bottom, W, H)
+    box(cell, tech.LVTN, 0, 0, W, H)
     boundary(cell, W, H)
     return cell
 
 
 def draw_fill(layout, sizing):
-    """The WE line, and the lower band's n well, which joins the live
-    column's beside it to the dummy column's n-well strip below."""
-    g = geometry(sizing)
-    cell = driver.draw_fill(layout, FILL, g)
-    box(cell, tech.NWELL, 0, 0, g.width, g.y["P_LOW"][1] + tech.NWELL_PDIFF_ENCLOSURE)
-    return cell
+    """The WE line across a dummy column."""
+    return driver.draw_fill(layout, FILL, geometry(sizing))
 
 
 def draw_edge(layout, sizing):

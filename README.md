@@ -30,6 +30,7 @@ write drivers' row at the top, over the top tap row.
 | array_8x8_6t | 8 x 8 | the peer's array area |
 | array_16x16_5t | 16 x 16 | the largest shape |
 | array_3x5_5t | 3 x 5 | an odd shape |
+| array_3x5_5t_min | 3 x 5 | the odd shape with the minimum 5T (`sizing/bitcell_5t_min.toml`, a 4.130 um column), for the periphery at a narrow pitch |
 
 | leaf cell | contents |
 |---|---|
@@ -44,7 +45,7 @@ write drivers' row at the top, over the top tap row.
 | edge_precharge_5t, edge_precharge_6t | beside the precharge row: PCHG_B carried to the array's edge |
 | write_driver_6t | the write driver of a 6T column over the top tap row: pulls BL or BLB low from WE and DIN |
 | write_driver_fill_6t, edge_driver_6t | the driver row in the dummy columns and beside it: the WE line carried to the array's edge |
-| blb_driver | the write driver of a 5T column over the top tap row: clamps BLB to VSS, and from WE and DIN raises BLB and pulls BL low for a 0 or holds BL high for a 1; fits columns from 5.07 um |
+| blb_driver | the write driver of a 5T column over the top tap row: clamps BLB to VSS, and from WE and DIN raises BLB and pulls BL low for a 0 or holds BL high for a 1; fits every column from 3.910 um (the 6T's pitch) up |
 | blb_driver_fill, edge_driver_5t | the 5T driver row in the dummy columns and beside it: the WE line carried to the array's edge |
 
 ## Set-up
@@ -102,8 +103,8 @@ The driver, write_read and peer_write_read benches (`benches/driver.sp`,
 `benches/write_read.sp` and `benches/peer_write_read.sp`, typed out by
 `benches/write_column.py`) use the drivers drawn in the extracted array_16x2_5t
 and array_8x8_6t. The driver bench runs back-to-back
-writes at the widest WE and prints the BLB-high fraction and the driver's
-delays. The write_read benches write 0 and 1 into the row farthest from the
+writes at the widest WE and prints the BLB-high fraction, the driver's
+delays and BLB's level in hold. The write_read benches write 0 and 1 into the row farthest from the
 periphery and read each back one precharge interval later. Every write and
 read follows the cycle at the array's ports in `timing.py`, whose check refuses
 a cycle that breaks a rule.
