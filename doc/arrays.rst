@@ -45,37 +45,53 @@ write_driver_6t sits over the top tap row of every 6T array, one per column, wit
 Driver row of the 5T arrays
 ---------------------------
 
-blb_driver sits over the top tap row of every 5T array, one per column, with blb_driver_fill (the WE line only) in the dummy columns and edge_driver_5t beside it. Its fifteen devices do not fit one row of the 5.290 um column, so it is drawn as two rows of standard-cell bands with vertical gates, 15.080 um high. From the bottom:
+blb_driver sits over the top tap row of every 5T array, one per column, with blb_driver_fill (the WE line only) in the dummy columns and edge_driver_5t beside it. It is drawn like the bitcell, with its gates running across the column and its eighteen devices stacked along it in three diffusion strips. Every device has the width of its strip, so the strips fit a 3.910 um column (the 6T peer's pitch) and every wider one, and the device sizes do not change with the column. The row is 6.690 um high.
 
 .. list-table::
    :header-rows: 1
 
-   * - band
-     - contents
-   * - VDD rail
-     - li across the cell, on which the VDD_L and VDD_R lines end
-   * - lower p band (3.0 um)
-     - the pfets of the DIN and WE inverters (one diffusion, 1.0 um) and the NAND's MP3 and MP4, whose diffusion narrows from 3.0 to 2.0 um at the X contact: the wide part runs 0.285 um past MP3 (poly.7 and the contact's end enclosure) and keeps 0.075 um from MP4's gate (poly.4)
-   * - lower gap
-     - the DIN pad, where DIN[c] is labelled, and the pad of MP4 and MN4; X in li from the NAND's pull-ups to its pull-down; DINB in met2 from the inverter's line to the NAND's pad
-   * - lower n band (3.0 um)
-     - the inverters' nfets on the same gates, and the NAND's MN3 and MN4 in series
-   * - middle
-     - a P+ tap under an li rail on VSS, broken where the two WE columns cross it, with the VSS line ending on it; above it the WE pads of MN2, MN3 and MN6 on the met2 line WE
-   * - upper n band (3.0 um)
-     - the BL stack MN6 and MN7 from the BL line, and the clamp MN5 from the BLB contact
-   * - upper gap
-     - the pads of DINB (MP7 and MN7 on one column), WEB (MP6) and X (a bar over MP5A, MN5 and MP5B)
-   * - upper p band (2.16 um)
-     - the BL stack MP7 and MP6, and MP5A and MP5B on both sides of the BLB contact
-   * - N+ tap
-     - under an li rail on VDD, which a met1 line along the right edge brings up from the lower rail
+   * - strip
+     - place
+     - devices, from the bottom
+   * - left n strip (0.800 um)
+     - 0.275 um from the left edge, under the BL line
+     - the BL pull-down stacks MN6A/MN7A and MN7B/MN6B, on one shared VSS contact, with a BL contact at each end
+   * - p strip (0.650 um)
+     - in the column's n well, 0.520 um from the left strip and at least 0.595 um from the right one
+     - MP5A and MP5B on one BLB contact, the NAND's MP3 and MP4 on the X contact, MP7 and MP6 to BL; after a break, MP2 and MP1
+   * - right n strip (0.835 um)
+     - 0.235 um from the right edge, under the BLB line
+     - MN5A and MN5B on the BLB contact, the NAND's MN3 and MN4; after a break, MN2 and MN1
 
-The n wells of both p bands run across the cell and join the neighbours'; the lower one joins the n-well strip of the tap row below. Beside a dummy column they end on the cell's edge, so the p diffusions and the N+ tap keep 0.18 um from it. Without a P+ tap of their own, Magic's latch-up check (LU.2) flagged the n bands in array_8x8_5t, array_16x16_5t and array_3x5_5t, 5 to 12 um above the tap row's P+ taps, with the lower band's n well running across the array between them; in the two-column arrays, whose guard ring lies within 15 um of every column, it flagged nothing. With the P+ tap under the VSS rail every array passes. The lvtn mark covers both p bands.
+The gate rows run across the strips where one signal serves several of them: X over MP5 and MN5, WE over MN6A, MP3 and MN3, DINB over MN7A, MP4 and MN4, WE over MP2 and MN2, DIN over MP1 and MN1. MN7B shares MP7's DINB row, and MN6B has a WE row of its own over the left strip alone. Contact rows lie 0.340 um from the gate rows beside them, a little more than the contacted pitch needs, so that a gate's pad in a gap keeps li.3 to a contact's li that crosses the same gap.
 
-The lines: BL rises to both BL contacts; at the bottom the VSS line moves one track to the right of BL, so that the inverters' DINB line can stand beside it; BLB rises to both BLB contacts; DINB, WEB and X rise in met1 from the lower row to the pads of the upper gap. MN6's WE pad and the mcons of the VDD line stand on the cell's left and right edges, shared with the mirrored neighbour, because on their own they would stand closer to the neighbour's than mcon.2 allows. MP5B's outer VDD contact stands on the right edge too, with the upper band's n well, psdm and lvtn running over it, so that the BLB drive sits as far right as it can: MN5's gate then clears the NAND's WE pad and the X line clears the clamp's BLB met1. blb_driver_fill carries the lower band's n well across the dummy column, where it joins the live column's to the dummy column's n-well strip; on its own the live column's well would end 1.165 um from that strip in a 5.070 um column, under nwell.2a. The two WE pads of the lower row sit beside their columns, 0.14 um from the WEB and X lines.
+.. list-table::
+   :header-rows: 1
 
-The lower row is bounded by the BL, VSS and DINB lines on the left and the BLB line on the right, so the driver fits a column of 5.070 um (M5 0.88 um wide, where DRC and LVS pass for all seven arrays in a copy at commit 92f19f1, as they do with the planted single-width M4) and refuses a narrower one (``tests/test_blb_driver.py``). Cells narrower than that cannot be tiled until the driver is drawn over two column pitches or in more bands (signoff/pending, purl:cell:blb_driver_pitch). The row costs 79.8 um2 a column, as much as 15.7 bitcells.
+   * - net
+     - where it runs
+   * - WE
+     - the met2 line across the row; a met1 line on the left edge, shared with the mirrored neighbour, carries it to the three WE pads on that edge
+   * - X
+     - from the NAND's contacts in li to a met1 line in the right gap, down to the pad of the X bar that joins MP5 and MN5's two gate rows
+   * - DINB
+     - from the inverter's contacts at the top down the same met1 track to the pad of the bar that joins the two DINB rows
+   * - WEB
+     - in li from the inverter's contacts down the right gap to MP6's pad
+   * - DIN
+     - its pad in the left gap, where DIN[c] is labelled on met1
+   * - BL, BLB
+     - the column's lines, up to the contacts of the strips under them; p's BL contact joins BL in li across the left gap
+   * - VDD
+     - VDD_L and VDD_R end on a met1 bar at the bottom, from which one line runs up the p strip
+   * - VSS
+     - the column's VSS line up to the left strip's VSS contact, and a line on the right edge, shared with the neighbour, for the right strip's; a met2 strap joins the two
+
+The p strip's n well joins the n-well strip of the tap row below, whose N+ tap taps it, and both n strips stand in the substrate that the tap row's P+ taps reach, so the row needs no taps of its own. Every device of the row is an lvt device under one lvtn mark across the cell. The p strip's psdm runs up into the guard ring's, as the precharge row's does at the bottom. blb_driver_fill carries only the WE line, and the shapes that the driver shares across an edge (the WE pads and line on the left, the VSS line and strap on the right) face nothing in it.
+
+The strips and gaps fill a 3.910 um column exactly: 0.275 + 0.800 + 0.520 + 0.650 + 0.595 + 0.835 + 0.235 um. A column 5 nm narrower is refused (``tests/test_blb_driver.py``). In a wider column the p strip stands in the middle of the column's n well, and the gaps take the rest. DRC and LVS pass for all eight arrays with the shipped cell (5.290 um), and in copies with the cell of the planted single-width M4 (3.910 um), the minimum 5T (4.130 um), the same with an lvt left column (4.350 um), the cell with M5 0.42 um wide and 1.0 um long (4.610 um), sizing attempt 3 with M5 0.84/0.20 um (4.990 um) and a cell with M1 and M2 0.84 um, M4 1.68 um and M5 1.20 um (5.970 um). array_3x5_5t_min, built from the minimum 5T (``sizing/bitcell_5t_min.toml``, 4.130 um), is signed off with the other arrays, so signoff checks the driver row at an odd column count and a narrow column in every run.
+
+The row costs 35.39 um2 a column on the shipped 5.290 um column, 44 percent of the 79.77 um2 of the driver it replaces (two rows of standard-cell bands, 15.080 um high, which fitted no column under 5.070 um). On a 3.910 um column it costs 26.16 um2. The row's height is set by the p strip, which holds eight gates of 0.35 um and a break. In array_16x16_5t a bit costs 11.83 um2, against 14.99 um2 with the driver it replaces and 9.30 um2 with no driver row (commit dce05ba).
 
 Edges and guard ring
 --------------------
@@ -108,7 +124,7 @@ R-C extraction cannot see a lost tap row, a dummy of the wrong kind or a missing
 
 The rule takes what belongs where from the recipe alone (row and column labels, tap rows and the cell kind of each place), never from the tiler's floorplan, so a fault in the drawing code cannot change what the rule expects. It groups the array's instances into rows by their boundary boxes and lines the rows up with the recipe's from the bottom, at the least count of differing cells. A lost tap row thus gives one finding even though every row above it has moved down. Each of the ring's four sides must be covered by tap, carry licons no more than one licon pitch apart, and be on the net labelled VSS (KLayout's LayoutToNetlist from tap up to met2).
 
-signoff runs the rule as the bench ``taps`` over the seven arrays (no corners, because it reads layout only), and the row ``tap_rule`` holds the count of findings at 0. The fault ``tap_row_missing`` leaves out the tap row under row 8 of array_16x16_5t in a copy of the tiler, and must fail that row.
+signoff runs the rule as the bench ``taps`` over the eight arrays (no corners, because it reads layout only), and the row ``tap_rule`` holds the count of findings at 0. The fault ``tap_row_missing`` leaves out the tap row under row 8 of array_16x16_5t in a copy of the tiler, and must fail that row.
 
 Sizes
 -----
@@ -122,9 +138,9 @@ Sizes
      - area per bit (um2)
      - tap rows
    * - array_2x2_5t
-     - 22.550 x 24.670
-     - 556.31
-     - 139.08
+     - 22.550 x 16.280
+     - 367.11
+     - 91.78
      - 2
    * - array_2x2_6t
      - 17.030 x 17.450
@@ -132,14 +148,14 @@ Sizes
      - 74.29
      - 2
    * - array_16x2_5t
-     - 22.550 x 39.730
-     - 895.91
-     - 28.00
+     - 22.550 x 31.340
+     - 706.72
+     - 22.09
      - 3
    * - array_8x8_5t
-     - 54.290 x 30.430
-     - 1652.04
-     - 25.81
+     - 54.290 x 22.040
+     - 1196.55
+     - 18.70
      - 2
    * - array_8x8_6t
      - 40.490 x 23.210
@@ -147,17 +163,22 @@ Sizes
      - 14.68
      - 2
    * - array_16x16_5t
-     - 96.610 x 39.730
-     - 3838.32
-     - 14.99
+     - 96.610 x 31.340
+     - 3027.76
+     - 11.83
      - 3
    * - array_3x5_5t
-     - 38.420 x 25.630
-     - 984.70
-     - 65.65
+     - 38.420 x 17.240
+     - 662.36
+     - 44.16
+     - 2
+   * - array_3x5_5t_min
+     - 30.300 x 17.340
+     - 525.40
+     - 35.03
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the driver row 15.080 um in the 5T arrays and 6.140 um in the 6T arrays. With dummies, tap rows, precharge and driver rows, edges and ring a 5T bit costs 139.08 um2 in a 2x2 and 14.99 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). Before the driver row was placed (commit dce05ba) they were 54.06 and 9.30 um2. The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the driver row 6.690 um in the 5T arrays and 6.140 um in the 6T arrays. With dummies, tap rows, precharge and driver rows, edges and ring a 5T bit costs 91.78 um2 in a 2x2 and 11.83 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). With the 15.080 um driver row that this one replaces they were 139.08 and 14.99 um2, and before any driver row was placed (commit dce05ba) 54.06 and 9.30 um2. array_3x5_5t_min is built from the minimum 5T (4.130 x 0.980 um). The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------
@@ -264,15 +285,15 @@ Runs
    * - the rows of attempt 6 with the precharge row
      - ``make views && signoff run signoff/sram.toml``
      - 61a68c4
-   * - sizes (LVS area_um2, with attempt 8 and the driver rows)
+   * - sizes (LVS area_um2, with attempt 8 and the driver rows), and the 15.080 um driver row's
      - ``.ci/run`` on a fresh clone
      - 92f19f1
-   * - DRC, LVS and extraction of the arrays with blb_driver, the rows of the driver and column benches
-     - ``.ci/run`` on a fresh clone
-     - 92f19f1
-   * - DRC and LVS of the arrays at the driver's narrowest column (M5 0.88 um) and with the planted single-width M4
-     - ``make views && signoff run signoff/sram.toml --only drc,lvs,pex`` in copies with the sizing changed or the fault's patch applied
-     - 92f19f1
+   * - DRC, LVS and extraction of the eight arrays with the driver drawn across the column, and the sizes with it
+     - ``make views && signoff run signoff/sram.toml --only drc,lvs,pex``
+     - f827a62
+   * - DRC and LVS of the eight arrays with the driver at 3.910, 4.130, 4.350, 4.610, 4.990 and 5.970 um columns
+     - ``python3 -m purl_tiles.build build && signoff run signoff/sram.toml --only drc,lvs`` in copies with ``sizing/bitcell_5t.toml`` replaced (by ``tests/cases/m4_single_width.toml`` for 3.910 um)
+     - f827a62
    * - the sweeps of 200 samples with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set DEVICE.FIELD=VALUE ... write0@ss write0@fs``
      - 61a68c4

@@ -3,7 +3,7 @@ Design review table
 
 The design review of the first plan gives ten serious and thirteen minor cases in its sections Serious findings and Minor findings.
 Each case is listed here with the fix the project carries and the test or run that covers it.
-At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery, the precharge rows and the two write drivers, is drawn, placed in every array and signed off inside them (design note Column periphery, and design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays).
+At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan and into array_3x5_5t_min, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery, the precharge rows and the two write drivers, is drawn, placed in every array and signed off inside them (design note Column periphery, and design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays).
 An entry marked open names the part that will cover the case once that part is built.
 
 .. list-table::
@@ -59,7 +59,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives.
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s).
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
@@ -306,3 +306,70 @@ To fit blb_driver into a 5T column we planned to leave out its BL pull-up for a 
      - minor
      - Correct the count.
      - Corrected in the design note Column periphery.
+
+Review of the sizer, the driver pair cell and the bench at one load a sample
+----------------------------------------------------------------------------
+
+The third review of the plan (main at 576bd25) gives five serious and five minor cases. The column driver's issue answers S5 and m18, and the entries of the other cases follow with the sizer and the pattern bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - status
+     - covered by
+   * - S5
+     - A pair driver drawn over two column pitches leaves one column of every odd-column array without a driver.
+     - serious
+     - Does not arise. The driver is drawn for one column and fits every column from 3.910 um, the 6T peer's pitch, so no pair cell is built and every live column has its own driver (design note Arrays, section Driver row of the 5T arrays).
+     - array_3x5_5t_min, built from the minimum 5T on a 4.130 um column, which signoff checks with DRC, LVS, pex and the tap rule in every run. The tap rule's tests find a driver over each of its five live columns and a driver row one short at either end.
+   * - m18
+     - The bitcell bench accepts only 15 driver devices a 5T column, so a new driver voids every bitcell row.
+     - minor
+     - Fixed. The bench takes the count from the driver's topology, now 18 devices a column.
+     - The bench's test, which refuses 35 and 37 driver devices in the two columns of array_2x2_5t, and the rewrite tests, which count 36 devices cut from the shipped and the extracted array.
+
+Review of the driver at any column pitch
+----------------------------------------
+
+The plan for the new blb_driver changes the devices and the layout of the column's write driver, so it went to a reviewer who had no part in it and got only the specification and the plan. The plan was the fifteen devices of the previous driver with every nfet made nfet_01v8_lvt, MN5 in two fingers, two series stacks reordered, and widths from three strips that fit a 3.910 um column (p 0.85, left n 0.75, right n 0.60 um), with the study's nominal figures. The reviewer ran the driver alone with lumped loads (BL 30 fF with a precharge pfet, BLB 20 fF) at 0.8 V, at the five corners, at -40, 85 and 125 C, and with 60 mismatch copies in one deck. Its lumped times were about twice the study's, so it scaled them by the study's nominal figures. The figures in the table are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - status
+   * - P1
+     - At fs and 27 C with mismatch, BL reached 10 percent over the 7 ns of driver_bl_setup in 4 of 60 copies (worst 8.46 ns, scaled), with a single 0.75 um BL pull-down stack. The study was nominal only.
+     - serious
+     - Draw a second BL pull-down stack in the left strip, which holds only the first along the column.
+     - Fixed. MN6B and MN7B stand in the left strip on the first stack's VSS contact, MN7B on MP7's DINB row and MN6B on a WE row of its own. The study prints the worst of 20 seeds, and the driver bench on the drawn driver was run with 40 samples at the five corners (design note Column periphery, section Results of the write drivers).
+   * - P2
+     - The study left out fs at -40 C, where both the nfets are slowest and the plan's BL fall, BLB rise and BLB-high fraction missed with mismatch (BL to 10 percent over 7 ns in 54 of 60 copies, fraction up to 0.939). At ss and sf at -40 C the bench times a BL that the precharge row has not restored in the 10 ns that WE is low.
+     - serious
+     - Add fs at -40 C with mismatch to the study. Measure each write from a BL at VDD, or treat a BL that is not restored as a failure of its own.
+     - Fixed in the study and the sizing: fs at -40 C is among its corners, and the right strip is widened to 0.835 um at the p strip's cost, so that the NAND's pull-down and the clamp carry 1.85 times more. At fs the pfets are fastest and the precharge row restores BL. At ss and sf at -40 C it does not, which is the cold precharge of review D1, listed with the crossings study, so the bench's BL fall there is no figure of the pull-down.
+   * - q1
+     - BLB rests higher in hold with lvt pull-ups against a narrower clamp (1.71 mV at fs and 27 C, 13.5 mV at fs and 125 C, nominal), and QB of a hold-1 cell follows it. The bitcell bench holds BLB at 0.
+     - minor
+     - Print BLB's hold level in the driver bench, and say whether the hold rows see it.
+     - The driver bench prints blb_hold_mv at every corner. The hold-1 rows of the bitcell bench do not see it, and the level at the hot corners belongs to the crossings study.
+   * - q2
+     - At fs and 125 C, BL did not fall to 10 percent in a write of 0 with an lvt precharge pfet (139 mV).
+     - minor
+     - Name the precharge pfet's type and run the write of 0 at fs hot once.
+     - precharge_5t is pfet_01v8, not lvt. fs at 125 C is listed with the crossings study.
+   * - q3
+     - Reasoned: blb_driver_fill, drawn for the previous two-row driver, would not abut the new row.
+     - minor
+     - Redraw the filler at the new row's height and wells.
+     - Not a failure. The filler is drawn from the driver's geometry and carries only the WE line, and DRC passes for every array, at 3.910 um and five other pitches.
+
+The reviewer found these parts sound: the device sizes lie in smooth bins of the kit's models at every corner, the BLB-high fraction and BLB's rise at fs and 27 C with mismatch, BL in a write of 1 at every temperature, the reordered stacks (a write of 1 right after a write of 0 glitched BLB by 2.8 mV against 160 mV before), the cell's width at 3.910 um, the latch-up reach and the odd column counts.

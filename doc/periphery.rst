@@ -17,38 +17,152 @@ blb_driver takes WE, shared by the columns of an array, and the column's DIN. X 
      - role
    * - MP1, MN1
      - DINB, DIN, VDD or VSS
-     - pfet_01v8_lvt 1.0/0.35, nfet_01v8 1.0/0.15
+     - pfet_01v8_lvt 0.65/0.35, nfet_01v8_lvt 0.835/0.15
      - inverter of DIN
    * - MP2, MN2
      - WEB, WE, VDD or VSS
-     - pfet_01v8_lvt 1.0/0.35, nfet_01v8 1.0/0.15
+     - pfet_01v8_lvt 0.65/0.35, nfet_01v8_lvt 0.835/0.15
      - inverter of WE
    * - MP3, MP4
      - X, WE or DINB, VDD
-     - pfet_01v8_lvt 3.0/0.35 and 2.0/0.35
+     - pfet_01v8_lvt 0.65/0.35 each
      - pull-ups of X
-   * - MN3, MN4
-     - X, WE, M and M, DINB, VSS
-     - nfet_01v8 3.0/0.15 each
+   * - MN4, MN3
+     - X, DINB, M and M, WE, VSS
+     - nfet_01v8_lvt 0.835/0.15 each
      - pull-down of X
    * - MP5A, MP5B
      - BLB, X, VDD
-     - pfet_01v8_lvt 2.16/0.35 each
+     - pfet_01v8_lvt 0.65/0.35 each
      - raise BLB for a write of 0
-   * - MN5
+   * - MN5A, MN5B
      - BLB, X, VSS
-     - nfet_01v8 3.0/0.15
+     - nfet_01v8_lvt 0.835/0.15 each
      - clamp BLB to VSS at every other time
-   * - MN6, MN7
-     - BL, WE, N and N, DINB, VSS
-     - nfet_01v8 2.0/0.15 each
-     - pull BL down for a write of 0
-   * - MP6, MP7
-     - A, WEB, VDD and BL, DINB, A
-     - pfet_01v8_lvt 1.0/0.35 each
+   * - MN6A, MN7A and MN6B, MN7B
+     - BL, WE, NA or NB and NA or NB, DINB, VSS
+     - nfet_01v8_lvt 0.80/0.15 each
+     - two stacks that pull BL down for a write of 0
+   * - MP7, MP6
+     - A, DINB, VDD and BL, WEB, A
+     - pfet_01v8_lvt 0.65/0.35 each
      - hold BL at VDD for a write of 1
 
-With WE low, BLB is clamped to VSS and BL is left to the precharge row. The pull-ups are pfet_01v8_lvt, because a pfet_01v8 at 0.8 V hardly turns on when cold. With pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). MP3 and MN5 are wide so that BLB returns to VSS soon after WE falls, which keeps the BLB-high fraction of back-to-back writes low. Its netlist gives every junction as an unshared end contact, which LVS does not compare; the extracted arrays carry the junctions as drawn.
+With WE low, BLB is clamped to VSS and BL is left to the precharge row. Every device is an lvt device. The pull-ups are pfet_01v8_lvt because a pfet_01v8 at 0.8 V hardly turns on when cold: with pfet_01v8 pull-ups, BLB took 36 ns to reach half of VDD at ss and -40 C and never returned under 0.79 V between writes, so the next write of 1 wrote a 0 (write-timing plan review, V2). The nfets are nfet_01v8_lvt because the cell stacks its devices in strips that fit a 3.910 um column (design note Arrays, section Driver row of the 5T arrays), and at those widths an nfet_01v8 is too weak at fs, where the kit's nfets are slowest. The narrow-width effect of the kit's models makes each strip's width count: at fs and -40 C an nfet_01v8_lvt 0.835/0.15 carries 7.24 uA with gate and drain at 0.8 V and one of 0.60/0.15 only 3.93 uA (``benches/nfet_lvt_width.sp`` and its output). The driver's netlist gives every junction as an unshared end contact, which LVS does not compare; the extracted arrays carry the junctions as drawn.
+
+Study of the driver's topology and widths
+-----------------------------------------
+
+The previous driver (fifteen devices of 1.0 to 3.0 um, nfet_01v8 and pfet_01v8_lvt) did not fit a column under 5.070 um. We sized the new one with ``benches/driver_study.py``, which puts each candidate as a schematic on both columns of the extracted array_16x2_5t, whose drawn drivers it cuts out, and runs the driver bench at the five corners at 27 C and at ss, sf and fs at -40 C, with and without mismatch. Its candidate "before" is the previous driver, and the others are drawn in this cell's strips.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - strips (p, left, right), um
+     - what it changes
+   * - plan
+     - 0.85, 0.75, 0.60
+     - the plan that went to review, with one BL pull-down stack
+   * - two_stacks
+     - 0.85, 0.835, 0.60
+     - a second BL pull-down stack in the left strip
+   * - two_nand
+     - 0.85, 0.835, 0.60
+     - and a second NAND pull-down, which the strips have no room for
+   * - clamp_left
+     - 0.85, 0.835, 0.60
+     - and two more MN5 fingers as wide as the left strip
+   * - rebalanced
+     - 0.75, 0.70, 0.835
+     - the right strip widest
+   * - shipped
+     - 0.65, 0.80, 0.835
+     - the sizing file
+
+Worst figure over the 40 runs of each candidate without mismatch (five corners at 27 C, three at -40 C), from ``benches/driver_study.txt``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - BLB-high fraction
+     - BLB to 90%, ns
+     - BL to 10%, ns
+     - BLB back to 10%, ns
+   * - before
+     - 0.8699 (fs -40 C)
+     - 3.13 (ss -40 C)
+     - 7.41 (fs -40 C)
+     - 2.74 (fs -40 C)
+   * - plan
+     - 0.8771 (fs -40 C)
+     - 4.03 (fs -40 C)
+     - 8.32 (fs -40 C)
+     - 3.83 (fs -40 C)
+   * - two_stacks
+     - 0.8771 (fs -40 C)
+     - 4.04 (fs -40 C)
+     - 4.09 (fs -40 C)
+     - 3.83 (fs -40 C)
+   * - rebalanced
+     - 0.8707 (sf -40 C)
+     - 3.60 (ss -40 C)
+     - 5.40 (fs -40 C)
+     - 2.70 (ss -40 C)
+   * - shipped
+     - 0.8713 (sf -40 C)
+     - 3.86 (ss -40 C)
+     - 4.41 (fs -40 C)
+     - 2.86 (ss -40 C)
+
+BL in a write of 1 stays at 774.5 mV or more for every candidate. At 27 C every candidate meets the four driver rows. The rows bind at fs and -40 C, which no row of the specification names, and there the previous driver misses the 7 ns of BL's setup without mismatch. The worst of seeds 1 to 20 at fs, 27 C and -40 C, and at ss and sf at -40 C is in ``benches/driver_study_mc.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - BLB-high fraction
+     - BLB to 90%, ns
+     - BL to 10%, ns
+     - BLB back to 10%, ns
+   * - before
+     - 0.8865 (fs -40 C)
+     - 3.50 (ss -40 C)
+     - 9.49 (fs -40 C)
+     - 3.83 (fs -40 C)
+   * - plan
+     - 0.9211 (fs -40 C)
+     - 5.93 (fs -40 C)
+     - 10.14 (fs -40 C)
+     - 6.94 (fs -40 C)
+   * - two_stacks
+     - 0.9211 (fs -40 C)
+     - 5.93 (fs -40 C)
+     - 5.57 (fs -40 C)
+     - 6.94 (fs -40 C)
+   * - two_nand
+     - 0.9085 (fs -40 C)
+     - 3.90 (fs -40 C)
+     - 6.63 (fs -40 C)
+     - 5.43 (fs -40 C)
+   * - clamp_left
+     - 0.8720 (sf -40 C)
+     - 7.49 (fs -40 C)
+     - 6.54 (fs -40 C)
+     - 2.80 (ss -40 C)
+   * - rebalanced
+     - 0.8863 (fs -40 C)
+     - 4.33 (ss -40 C)
+     - 7.71 (fs -40 C)
+     - 3.88 (fs -40 C)
+   * - shipped
+     - 0.8870 (fs -40 C)
+     - 4.52 (ss -40 C)
+     - 6.02 (fs -40 C)
+     - 3.90 (fs -40 C)
+
+The review of the plan (design note Design review table, section Review of the driver at any column pitch) found that one 0.75 um BL stack misses BL's setup at fs in some mismatch samples, and that the study's cold figures had left out fs. A second stack in the left strip, which had room along the column, fixes the first. A second NAND pull-down or two more clamp fingers would speed BLB at fs and -40 C, but the strips have no room for the one and the other loads X until BLB rises later. Widening the right strip to 0.835 um at the p strip's cost does both: the nfets of the NAND and the clamp carry 1.85 times more there, while the narrower pfets still raise BLB within 3.9 ns at every corner.
 
 write_driver_6t pulls one precharged line of a 6T column low while WE is high, BL through two nfet_01v8 (gates WE and DINB, 2.0 um each) for a 0 and BLB through two more (gates WE and DIN) for a 1. DINB comes from an inverter (pfet_01v8 and nfet_01v8, 1.0 um). The drawn cell's junctions differ from the unshared end contacts of its netlist, which LVS does not compare and the extracted array carries as drawn.
 
@@ -107,52 +221,85 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
      - to BL at 10 percent, ns
      - WE falling to BLB at 10 percent, ns
      - lowest BL in a write of 1, mV
+     - BLB in hold, mV
    * - tt
-     - 0.8619
-     - 1.60
-     - 2.03
-     - 1.47
-     - 785.5
+     - 0.8631
+     - 1.90
+     - 1.25
+     - 1.55
+     - 780.6
+     - 0.008
    * - ss
-     - 0.8642
-     - 2.22
-     - 2.99
-     - 1.96
-     - 784.3
+     - 0.8662
+     - 2.97
+     - 2.12
+     - 2.33
+     - 778.5
+     - 0.0004
    * - ff
-     - 0.8600
-     - 1.24
-     - 1.46
-     - 1.09
-     - 786.7
-   * - sf
-     - 0.8618
-     - 1.48
-     - 1.33
-     - 1.40
-     - 783.2
-   * - fs
-     - 0.8664
-     - 2.02
-     - 3.87
-     - 1.92
-     - 787.3
-   * - ss, -40 C
-     - 0.8613
-     - 3.68
+     - 0.8620
+     - 1.31
+     - 0.80
      - 1.08
-     - 2.93
-     - 783.1
+     - 783.0
+     - 0.094
+   * - sf
+     - 0.8683
+     - 2.17
+     - 0.78
+     - 1.81
+     - 777.4
+     - 0.0001
+   * - fs
+     - 0.8652
+     - 2.50
+     - 2.67
+     - 2.00
+     - 784.9
+     - 0.987
+   * - ss, -40 C
+     - 0.8695
+     - 4.33
+     - 0.83
+     - 3.31
+     - 777.0
+     - 0.000001
    * - sf, -40 C
-     - 0.8660
-     - 2.06
+     - 0.8760
+     - 3.39
      - 0.37
-     - 1.97
-     - 781.0
+     - 2.55
+     - 774.7
+     - 0.0000003
+   * - fs, -40 C
+     - 0.8660
+     - 3.55
+     - 4.55
+     - 2.79
+     - 782.9
+     - 0.057
 
-Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8664 at fs, lies 0.092 under the least halfselect_duty_max of the shipped cell (0.9586, fs, sample 18). The drawn driver is slower than its schematic beside the array was (commit 9ecdb8f): BLB reaches 90 percent 0.10 to 0.23 ns later, and BL 10 percent up to 0.53 ns later at fs, because the extracted cell carries its wiring and the junctions of its drawn contacts. At -40 C BLB reaches 90 percent 3.68 ns after WE at ss (3.12 ns as a schematic), within the setup of 7 ns. The figures at 27 C come from ``.ci/run`` at commit 92f19f1, and those at -40 C from ``signoff sim signoff/sram.toml driver --corner CORNER --at temp=-40`` at the same commit.
+Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8683 at sf, lies 0.090 under the least halfselect_duty_max of the shipped cell (0.9586, fs, sample 18). With mismatch (40 samples at each corner) the worst figures at 27 C are a fraction of 0.8724 (sf), BLB at 90 percent after 3.47 ns (ss), BL at 10 percent after 3.47 ns (fs) and BL at 776.5 mV in a write of 1 (sf), all within the rows. At -40 C they are 0.8910 (sf), 5.53 ns (ss), 7.19 ns (fs) and 773.0 mV (sf): BL misses its 7 ns setup in one sample at fs and -40 C, which no row names (the crossings study, in signoff/pending). At ss and sf and -40 C the precharge row does not restore BL in the 10 ns that WE is low (BL stands at 0.142 and 0.110 V as WE rises for the third write, against 0.834 V at fs), so the bench's BL fall there starts from a low BL (design review D1 and P2). The previous driver (commit 576bd25) had a fraction of 0.8664 (fs), BLB at 90 percent after 2.22 ns (ss) and BL at 10 percent after 3.87 ns (fs) at 27 C, and missed BL's setup at fs and -40 C without mismatch (7.87 ns). BLB's level in hold is the clamp against the leakage of MP5; it reaches 1.70 mV at fs with mismatch, and the hold rows of the bitcell bench, which drive BLB themselves, do not see it.
 
-Row write_read_16x2 is not met. Row 15 of both columns is written through the array's own blb_driver row and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 394.9 mV at fs, 408.7 mV at ff, 414.4 mV at sf and 416.4 mV at tt. At ss eleven samples stay under 100 mV, and eight of them read the old value after a write of 0 (samples 29 at -160.8 mV, 7 at -150.3 mV, 37 at -132.3 mV, 12 at -121.6 mV, 30, 18, 34 and 3); the next smallest is 101.9 mV (sample 25). In sample 29 the write of 0 into column 1 leaves QB of the written cell at 0.54 V when the word lines fall and 0.60 V when the read starts, because M4 lifts it only to about VDD less the lvt threshold at ss and M5 finishes the job slowly. M1 then cannot pull the 16-row BL under VDD/2 within the 40 ns strobe, and BL ends at 0.561 V (``.ci/run`` at commit 92f19f1, and the run's deck with measurements of QB added). With blb_driver as a schematic beside the array (commit 9ecdb8f) four samples at ss failed, the worst sample 36 at -263.5 mV with QB at 0.53 V. The placed driver's extracted netlist changes the order in which the kit draws mismatch, so other samples fail now, and its BLB rises 0.23 ns later at ss. The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
+Row write_read_16x2 is not met. Row 15 of both columns is written through the array's own blb_driver row and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.6 mV at fs, 406.4 mV at ff, 415.5 mV at sf and 417.5 mV at tt. At ss six samples stay under 100 mV, and two of them read the old value after a write of 0 (samples 39 at -151.6 mV and 37 at -99.1 mV). A write of 0 leaves QB of the written cell near 0.54 V when the word lines fall at ss, because M4 lifts it only to about VDD less the lvt threshold and M5 finishes the job slowly. M1 then cannot pull the 16-row BL under VDD/2 within the 40 ns strobe (with the previous driver, sample 29 left BL at 0.561 V, ``.ci/run`` at commit 92f19f1 and that run's deck with measurements of QB added). The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
+
+The kit draws mismatch device by device in netlist order, so each new driver moves the samples that fail. Over 200 samples at ss, which compare the rates better than 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver
+     - under 100 mV
+     - old value read
+     - worst
+   * - previous (commit 576bd25)
+     - 46
+     - 34
+     - -223.8 mV
+   * - shipped
+     - 31
+     - 20
+     - -278.3 mV
 
 Attempts on write_read_16x2
 ---------------------------
@@ -198,7 +345,7 @@ The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written th
 Floorplan of the drivers
 ------------------------
 
-In the orientation of a standard cell, with vertical gates, one contacted gate pitch of 0.39 um leaves room for the li and met1 of both the gate contact and the neighbouring diffusion contact. A 5T column is 5.29 um wide, so a row holds at most thirteen columns of contacts and gates, or fewer with a diffusion break. The eight pfets of blb_driver alone need nineteen, in three diffusions about 7.4 um long together. The driver is therefore drawn as two rows of bands over the top tap row: the lower row holds the DIN and WE inverters and the NAND, each gate on one column through its p and n bands, and the upper row the BL stack and the BLB drive (design note Arrays, section Driver row of the 5T arrays). The tap row's n-well strip and its VDD, VSS, BL and BLB lines end on the row's lower edge, so the bands are free to take their own wells, rails and lines. The row is 15.080 um high, and the lines that pass the lower row bound it to columns of 5.070 um or wider. We planned to leave out MP6 and MP7 and with them the WE inverter, which leaves eleven devices. At 27 C every read after a write of 1 kept at least 426.9 mV of margin in samples 1 to 8 at tt, ss and fs without them. The review of that plan found it fails at -40 C (design note Design review table, section Review of a write driver without the BL pull-up), so the driver keeps its fifteen devices.
+A 5T column is narrow and the driver row's height is free, so blb_driver is drawn like the bitcell, with its gates running across the column and its devices stacked along it in three diffusion strips: an n strip under the BL line, a p strip in the column's n well and an n strip under the BLB line (design note Arrays, section Driver row of the 5T arrays). Each strip sets one width for its devices, and the strips fill a 3.910 um column, the 6T peer's pitch. The p strip's eight gates of 0.35 um set the row's height of 6.690 um. The previous driver, drawn as two rows of standard-cell bands with vertical gates across the column, was 15.080 um high and fitted no column under 5.070 um, because the lines that passed its lower row bounded it. We planned once to leave out MP6 and MP7 and the WE inverter, which the review of that plan found to fail at -40 C (design note Design review table, section Review of a write driver without the BL pull-up), so the driver keeps its BL pull-up.
 
 Device widths
 -------------
@@ -321,3 +468,21 @@ Runs
    * - peer_write_read through the placed write_driver_6t
      - ``signoff run signoff/sram.toml``
      - 3e5ed08
+   * - the study of the driver's topology and widths, ``benches/driver_study.txt`` and ``benches/driver_study_mc.txt`` (written by the commands)
+     - ``make views && signoff run signoff/sram.toml --only pex``, then ``python3 benches/driver_study.py --jobs 7 > benches/driver_study.txt`` and ``python3 benches/driver_study.py --jobs 7 --seeds 20 --corners fs:27 fs:-40 ss:-40 sf:-40 > benches/driver_study_mc.txt``
+     - f827a62
+   * - the on-current of nfet_01v8_lvt against its width, ``benches/nfet_lvt_width.txt``
+     - ``ngspice -b`` on ``benches/nfet_lvt_width.sp`` with $PDK_ROOT replaced by its value
+     - f827a62
+   * - the driver bench of the shipped driver, nominal and with 40 samples
+     - ``signoff sim signoff/sram.toml driver``, and with ``--corner CORNER --samples 40``, each also with ``--at temp=-40`` at ss, sf and fs
+     - f827a62
+   * - the previous driver at fs and -40 C
+     - ``signoff sim signoff/sram.toml driver --corner fs --at temp=-40``
+     - 576bd25
+   * - BL as WE rises at -40 C
+     - the deck of ``signoff sim signoff/sram.toml driver --corner CORNER --at temp=-40``, rerun with ngspice and the start-up file that signoff writes, with a measure of v(bl0) at each rise of WE added
+     - f827a62
+   * - write_read_16x2 over 40 samples, and over 200 at ss
+     - ``signoff sim signoff/sram.toml write_read --samples 40``, and ``--corner ss --samples 200``
+     - f827a62, and 576bd25 for the previous driver

@@ -477,7 +477,7 @@ With the precharge row in the arrays, BL carries the drains and gate overlap of 
 
 The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 is shipped as the smallest attempt that meets rows 1 to 3 with the precharge row in place. Every planted fault is still caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs). A cell that keeps the read after a write of 0 at ss without the leakage of an lvt M1 is open.
 
-With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gained 30 devices, and a Monte Carlo run of the bitcell bench took 20.6 CPU seconds against 14.9 before, because each of its sixteen deck loads sets up every device's mismatch. The bench therefore leaves the write drivers of both arrays out of its copy of the netlist (``without_drivers`` in ``purl_tiles/benches/rewrite.py``, commit 92f19f1): with WE low they reach the cell only through the bit lines, which the bench drives itself. It checks that it took out exactly 15 devices for each column of array_2x2_5t and 6 for each of array_2x2_6t. With the drivers in and out, every nominal figure of the bench at the five corners agrees within 0.03 percent, but for the 6T's leakage at ss (1.7 percent, 0.1 fA) and snm_gap_mv at ss (0.0001 mV) (``signoff sim signoff/sram.toml bitcell --samples 0`` against ``.ci/run`` at commit dce05ba). A Monte Carlo run now takes 16.0 CPU seconds (fs, sample 1, under Python's process timer). The kit draws mismatch device by device in netlist order, so without the drivers the 5T's samples are those of the arrays before the driver row, and the least halfselect_duty_max is again 0.9586 (fs, sample 18). The 6T's samples changed with its own driver's, and the means of leak_ratio_q1 are 10.75 at tt, 10.67 at ss, 6.92 at ff, 6.40 at sf and 0.24 at fs (``.ci/run`` at commit 92f19f1). Every row of the bitcell bench stays met.
+With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gained 30 devices, and a Monte Carlo run of the bitcell bench took 20.6 CPU seconds against 14.9 before, because each of its sixteen deck loads sets up every device's mismatch. The bench therefore leaves the write drivers of both arrays out of its copy of the netlist (``without_drivers`` in ``purl_tiles/benches/rewrite.py``, commit 92f19f1): with WE low they reach the cell only through the bit lines, which the bench drives itself. It checks that it took out exactly the driver's devices for each column, 15 for each column of array_2x2_5t at that commit (18 with the driver drawn across the column, commit f827a62) and 6 for each of array_2x2_6t. With the drivers in and out, every nominal figure of the bench at the five corners agrees within 0.03 percent, but for the 6T's leakage at ss (1.7 percent, 0.1 fA) and snm_gap_mv at ss (0.0001 mV) (``signoff sim signoff/sram.toml bitcell --samples 0`` against ``.ci/run`` at commit dce05ba). A Monte Carlo run now takes 16.0 CPU seconds (fs, sample 1, under Python's process timer). The kit draws mismatch device by device in netlist order, so without the drivers the 5T's samples are those of the arrays before the driver row, and the least halfselect_duty_max is again 0.9586 (fs, sample 18). The 6T's samples changed with its own driver's, and the means of leak_ratio_q1 are 10.75 at tt, 10.67 at ss, 6.92 at ff, 6.40 at sf and 0.24 at fs (``.ci/run`` at commit 92f19f1). Every row of the bitcell bench stays met.
 
 Other topologies
 ~~~~~~~~~~~~~~~~
