@@ -1,10 +1,11 @@
 from dataclasses import dataclass
 
 from purl_tiles import netlist, tech
-from purl_tiles.cells import bitcell_5t, driver, edge
+from purl_tiles.cells import bitcell_5t, driver
+from purl_tiles.cells.precharge import RING_GAP
+from purl_tiles.cells.thin_cell import CONTACT_TO_END as END
 from purl_tiles.cells.thin_cell import HALF_LICON, MET1_LINE, MET2_LINE
 from purl_tiles.primitives import box, boundary, diff_licon, mcon, poly_contact, via1
-from purl_tiles.primitives.guard_ring import RING_WIDTH
 
 NAME = "blb_driver"
 FILL = "blb_driver_fill"         # in the dummy columns
@@ -32,7 +33,6 @@ GAP_RIGHT = PAD_TO_N + PAD_TO_P
 # From a gate row's centre to the contact rows beside it: a pad's li on the
 # gate row keeps li.3 to a contact's li that crosses the same gap
 ROW_TO_CONTACT = HALF_LICON + tech.LI_SPACE + HALF_LICON
-END = HALF_LICON + tech.LICON_DIFF_ENCLOSURE_END
 THIN = tech.POLY_WIDTH        # poly that joins gates across a gap
 # The lowest diffusion keeps difftap.9 to the tap row's n well, which ends on
 # the row's lower edge
@@ -43,10 +43,7 @@ BOTTOM = tech.NDIFF_NWELL_SPACE + END
 PAD_HALF = HALF_LICON + tech.LICON_POLY_ENCLOSURE
 WE_OVER_DINB = THIN // 2 + tech.POLY_SPACE + PAD_HALF
 WE_UNDER_CONTACT = ROW_TO_CONTACT
-# The guard ring's implant starts this far over the row, and the p strip's
-# psdm runs up into it
-RING_GAP = edge.MARGIN - RING_WIDTH
-LI_REACH = HALF_LICON + tech.LI_ENCLOSURE_END
+LI_REACH = driver.REACH
 PLATE = HALF_LICON + tech.MET1_MCON_ENCLOSURE_END
 
 
@@ -345,6 +342,7 @@ def draw(layout, sizing, sized=None):
     bottom = y["L0"] - END - grow
     box(cell, tech.NWELL, p_low - tech.NWELL_PDIFF_ENCLOSURE, 0,
         p_high + tech.NWELL_PDIFF_ENCLOSURE, H)
+    # The guard ring's implant starts RING_GAP over the row, and the p strip's psdm runs into it
     box(cell, tech.PSDM, p_low - grow, bottom, p_high + grow, H + RING_GAP)
     box(cell, tech.NSDM, 0, bottom, p_low - grow, H)
     box(cell, tech.NSDM, p_high + grow, bottom, W, H)
