@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from purl_tiles import netlist, sizing, tech, tiler
+from purl_tiles import build, tech, tiler
 from purl_tiles.cells import edge
 from purl_tiles.primitives import guard_ring
 
@@ -13,9 +13,7 @@ TERMINALS = ("drain", "gate", "source", "bulk")
 
 
 def read_sizing(recipe):
-    name = recipe.bitcell.NAME
-    path = recipe.sizing or f"sizing/{name}.toml"
-    return sizing.read(ROOT / path, netlist.TOPOLOGIES[name].device_names)
+    return build.recipe_sizing(recipe, ROOT)[1]
 
 
 @pytest.fixture(scope="module")

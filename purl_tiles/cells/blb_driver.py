@@ -53,7 +53,6 @@ class Geometry:
     height: int
     x: dict                   # strip edges, pads and met1 tracks, by name
     y: dict                   # gate and contact rows, by name
-    w: dict                   # drawn width of each device, nm
     l: dict                   # drawn length of each device, nm
     wordlines: dict           # the met2 line of the row: {"WE": y}
     din: tuple                # x, y of the DIN port on its pad
@@ -165,7 +164,7 @@ def fit(cell, sized):
     height = -(-(top + tech.NWELL_PDIFF_ENCLOSURE) // 10) * 10
     y["WE"] = (y["L4"] + y["b2"]) // 2
     y["VSS_STRAP"] = y["a0"]
-    return Geometry(W, height, x, y, w, length, {"WE": y["WE"]}, (x["PAD_L"], y["c1"]), lines)
+    return Geometry(W, height, x, y, length, {"WE": y["WE"]}, (x["PAD_L"], y["c1"]), lines)
 
 
 # DRAWING
