@@ -3,7 +3,7 @@ PYTHON := $(VENV)/bin/python
 # The bench commands that signoff starts call python3, so the venv comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test signoff sizer clean
 
 all: views
 
@@ -17,6 +17,12 @@ $(VENV)/installed-test: | $(VENV)/installed
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	touch $@
 
+# The sizer's search and plot; Optuna is pinned, because its sampler's
+# draws for a fixed seed follow its version
+$(VENV)/installed-sizer: | $(VENV)/installed
+	$(PYTHON) -m pip install -q --disable-pip-version-check optuna==5.1.0 matplotlib
+	touch $@
+
 # Every layout and netlist, from the sizing files
 views: | $(VENV)/installed
 	$(PYTHON) -m purl_tiles.build build
@@ -26,6 +32,10 @@ test: views | $(VENV)/installed-test
 
 signoff: views
 	signoff run signoff/sram.toml
+
+# Tiers 1 and 2 of the recorded search, written to tests/cases/sizer
+sizer: views | $(VENV)/installed-sizer
+	$(PYTHON) -m purl_tiles.sizer search --trials 320 --batch 16 --seed 1
 
 check: test signoff
 

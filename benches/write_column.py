@@ -5,7 +5,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from purl_tiles import tiler                       # noqa: E402
-from purl_tiles.benches import timing              # noqa: E402
+from purl_tiles.benches import recovery, timing    # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
 PEER = tiler.RECIPES["array_8x8_6t"]
@@ -131,6 +131,40 @@ def write_read_deck(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     return "\n".join(lines) + "\n"
 
 
+def recovery_deck(delays=recovery.DELAYS_NS, cycle=timing.WriteCycle(), read=timing.ReadCycle()):
+    """For each delay: row 15 restored (column 0 to 1, column 1 to 0), then
+    written (column 0 to 0, column 1 to 1) and read back that long after WE
+    falls, with BL precharged in between. The other cells store 1 in column
+    0 and 0 in column 1, as in write_read_deck."""
+    timing.check_write(cycle)
+    waves = inputs(cycle, din0=1, din1=0)
+    measures, at = [], START_NS
+    for index, wait in enumerate(delays):
+        for din0, din1, last in ((1, 0, False), (0, 1, True)):
+            waves["din0"].to(at - cycle.din_setup, din0)
+            waves["din1"].to(at - cycle.din_setup, din1)
+            we_fall = write_cycle(waves, at, cycle)
+            at = we_fall + cycle.we_low
+        rise = we_fall + wait
+        strobe = rise + read.strobe
+        waves["pchg_b"].to(rise, 1).to(strobe, 0)
+        waves["rwl"].to(rise, 1).to(strobe, 0)
+        measures += [f".meas tran start{index} find v(bl0) at={rise - cycle.edge / 2:.4g}n",
+                     f".meas tran low{index} find v(bl0) at={strobe:.4g}n",
+                     f".meas tran margin0_{index} param='1000*(vsup/2 - low{index})'",
+                     f".meas tran high{index} find v(bl1) at={strobe:.4g}n",
+                     f".meas tran margin1_{index} param='1000*(high{index} - vsup/2)'"]
+        at = strobe + read.precharge + read.pchg_lead
+    delays_text = ", ".join(f"{value:g}" for value in delays)
+    lines = header(f"write recovery bench: row {ADDRESSED} of {RECIPE.name} read back "
+                   f"{delays_text} ns after WE falls",
+                   [waves[name].source(name, name) for name in waves])
+    lines += array({("RWL", ADDRESSED): "rwl", ("WWL", ADDRESSED): "wwl"})
+    lines += states(lambda row, column: 1 - column)
+    lines += [f".tran 0.05n {at:.4g}n 0 0.5n", *measures, ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def delay(name, trigger, trigger_edge, target, level, target_edge):
     """A delay in the last cycle from TRIGGER's 50 percent point to TARGET
     crossing LEVEL, printed in ns."""
@@ -224,3 +258,4 @@ if __name__ == "__main__":
     (here / "write_read.sp").write_text(write_read_deck())
     (here / "driver.sp").write_text(driver_deck())
     (here / "peer_write_read.sp").write_text(peer_write_read_deck())
+    (here / "write_recovery.sp").write_text(recovery_deck())

@@ -24,7 +24,7 @@ import pytest
 from purl_tiles import build, netlist, sizing, tech, tiler
 from purl_tiles.cells import edge
 from purl_tiles.benches import bitcell, sweep, timing
-from purl_tiles.benches.rewrite import flatten
+from purl_tiles.benches.flatten import flatten
 from purl_tiles.benches.spice import Ngspice, SpiceError
 
 ROOT = Path(__file__).resolve().parents[1]

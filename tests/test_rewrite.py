@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from purl_tiles import netlist, sizing, tiler
-from purl_tiles.benches.rewrite import RewriteError, flatten, rewrite, without_drivers
+from purl_tiles.benches.flatten import flatten
+from purl_tiles.benches.rewrite import RewriteError, rewrite, without_drivers
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = (ROOT / "tests" / "cases" / "rewrite_array.spice").read_text()

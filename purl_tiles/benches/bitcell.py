@@ -9,6 +9,7 @@ from purl_tiles import netlist as topologies
 from purl_tiles import tech
 
 from . import timing
+from .flatten import flat_subckt
 from .rewrite import RewriteError, rewrite, without_drivers
 from .spice import Ngspice, SpiceError, checked
 
@@ -38,23 +39,6 @@ class BenchError(RuntimeError):
 
 
 # NETLIST
-def subckt_text(netlist, name):
-    """The lines of subcircuit NAME, continuation lines included."""
-    lines, inside = [], False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not inside and len(words) >= 2 and words[0].lower() == ".subckt" \
-                and words[1].lower() == name.lower():
-            inside = True
-        if inside:
-            lines.append(line)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(lines) + "\n"
-    if inside:
-        raise BenchError(f"subcircuit {name} has no .ends line")
-    raise BenchError(f"no subcircuit {name} in the netlist")
-
-
 def _top_node(port):
     lowered = port.lower()
     for prefix in ("blb", "bl", "rwl", "wwl", "wl"):
@@ -180,7 +164,9 @@ class Bench:
     own precharge row stays off (PCHG_B at VDD) and loads BL. Its write
     drivers are left out of the bench's copy: with WE low they reach the
     cell only through the bit lines, which the bench drives itself, and
-    their devices' mismatch would lengthen every deck's load.
+    their devices' mismatch would lengthen every deck's load. A schematic
+    netlist is flattened first, which names its devices and cell nets as
+    extraction does.
     """
 
     ARRAY = ARRAY
@@ -194,7 +180,7 @@ class Bench:
     def __init__(self, header, netlist, vdd, ngspice=None, log=None):
         self.header = header
         self.vdd = float(vdd)
-        array, cut, columns = without_drivers(subckt_text(netlist, self.ARRAY))
+        array, cut, columns = without_drivers(flat_subckt(netlist, self.ARRAY))
         expected = columns * len(self.DRIVER.devices)
         if cut != expected:
             raise BenchError(f"{self.ARRAY}: {cut} devices of its write drivers found, "

@@ -53,12 +53,14 @@ write drivers' row at the top, over the top tap row.
 The library needs Python 3.11 and the SKY130A process kit under `$PDK_ROOT`
 with Magic, Netgen, ngspice (with libngspice) and `signoff` on the path. `make`
 makes a virtual environment in `.venv` and installs the Python packages that
-the project imports (klayout and numpy, and pytest for the tests).
+the project imports (klayout and numpy, pytest for the tests, and Optuna and
+matplotlib for the sizer).
 
 | command | what it does |
 |---|---|
 | `make` | builds the default views (GDS in `build/gds`, SPICE in `build/spice`) |
 | `make check` | builds, runs the tests and then the sign-off |
+| `make sizer` | installs Optuna and matplotlib into `.venv` and runs the recorded search of the sizer |
 
 `make check` is the test command that CI runs (`.ci/run`).
 
@@ -105,9 +107,12 @@ The driver, write_read and peer_write_read benches (`benches/driver.sp`,
 and array_8x8_6t. The driver bench runs back-to-back
 writes at the widest WE and prints the BLB-high fraction, the driver's
 delays and BLB's level in hold. The write_read benches write 0 and 1 into the row farthest from the
-periphery and read each back one precharge interval later. Every write and
-read follows the cycle at the array's ports in `timing.py`, whose check refuses
-a cycle that breaks a rule.
+periphery and read each back one precharge interval later. At ss without
+mismatch the write_read bench's post script (`purl_tiles/benches/recovery.py`,
+deck `benches/write_recovery.sp`) also prints write_recovery_ns, the least
+delay after WE falls from which the read returns the written value with the
+read margin; no row limits it. Every write and read follows the cycle at the
+array's ports in `timing.py`, whose check refuses a cycle that breaks a rule.
 
 While sizing, the sweep measures a few of these figures for a changed sizing
 file over the same fixed seeds, without touching the shipped file:
@@ -116,6 +121,18 @@ file over the same fixed seeds, without touching the shipped file:
 
 The sizings tried so far and their figures are in the design note Bitcell
 sizing, section Attempts.
+
+## Sizer
+
+The sizer (`purl_tiles/sizer`) searches the 5T cell's sizing for the least
+drawn area and hold-1 leakage that meet the rows, on Optuna's NSGA-II sampler
+with a fixed seed and number of trials. It judges a trial in tiers, cheapest
+first: the geometry code and a screen of the kit's bins, nominal figures at
+the five corners on the cell with a lumped 16-row column, mismatch copies,
+and the candidate's own extracted arrays. Every trial is kept as a case in
+`tests/cases/sizer`. `python3 -m purl_tiles.sizer --help` lists its commands
+(search, copies, extract, signoff, front); the design note Bitcell sizing,
+section Sizer, gives the recorded run and its front.
 
 ## Leaf cells and DRC
 
@@ -135,7 +152,8 @@ degrees), so each abutment that a larger array can form is checked.
 | `purl_tiles/tiler.py` | recipes, arrays and array netlists |
 | `purl_tiles/netlist.py` | topology tables and the SPICE writer |
 | `purl_tiles/sizing.py` | the sizing reader |
-| `purl_tiles/benches/` | the bitcell bench, netlist rewriting, cycle times and the sizing sweep |
+| `purl_tiles/benches/` | the bitcell bench, netlist flattening and rewriting, cycle times, the write recovery and the sizing sweep |
+| `purl_tiles/sizer/` | the sizer: its space, grid screen, batch decks, tiers, cases and front |
 | `purl_tiles/rules/` | the tap rule |
 | `sizing/` | sizing files, and in `sizing/attempts` the earlier sizings kept to repeat their runs |
 | `signoff/` | `sram.toml`, the locked `sram.limits.toml` and `pending` |
