@@ -310,7 +310,7 @@ To fit blb_driver into a 5T column we planned to leave out its BL pull-up for a 
 Review of the sizer, the driver pair cell and the bench at one load a sample
 ----------------------------------------------------------------------------
 
-The third review of the plan (main at 576bd25) gives five serious and five minor cases. The column driver's issue answers S5 and m18, and the entries of the other cases follow with the sizer and the pattern bench.
+The third review of the plan (main at 576bd25) gives five serious and five minor cases. The column driver's issue answers S5 and m18, the sizer answers S1, S2, S4, m16 and m17, and the entries of S3, m14 and m15 follow with the pattern bench.
 
 .. list-table::
    :header-rows: 1
@@ -331,6 +331,31 @@ The third review of the plan (main at 576bd25) gives five serious and five minor
      - minor
      - Fixed. The bench takes the count from the driver's topology, now 18 devices a column.
      - The bench's test, which refuses 35 and 37 driver devices in the two columns of array_2x2_5t, and the rewrite tests, which count 36 devices cut from the shipped and the extracted array.
+   * - S1
+     - The shipped sizing passes tiers 2 and 3 when their read-back uses the 2x2 array's short bit line, yet fails write_read_16x2 at ss in 8 of 40 samples.
+     - serious
+     - Fixed. Tiers 2 and 3 write each value through the column's blb_driver and read it back one precharge interval after WE falls on a lumped 16-row column, and write_t0, write_t1 and write_read_16x2 are constraints of every trial (Bitcell sizing, section Sizer). Attempt 8 passes tier 2, as its extracted column does without mismatch (414 mV at ss on the lumped column, 418 mV extracted). Tier 3 refuses it: copy 3 of deck 0 (seed 1001) reads the old value at ss (-102.9 mV).
+     - tests/test_sizer.py, which rebuilds that deck and finds tier 3 refusing attempt 8. The recorded search, whose screen of tier 3 refuses attempt 8 with 2 of 24 copies missing at ss (case trial_0002).
+   * - S2
+     - An lvt left column pays lvtn.9 against M3 (0.22 um of width) as well as the height of a longer M1, and the cost of a cell in cycle time is not measured.
+     - serious
+     - Fixed. Tier 1 prices the left column's type through the geometry code. The write_read bench prints write_recovery_ns at ss without mismatch (post script), and tier 4 prints it for each candidate.
+     - The test of the tier-1 width of the minimum cell with an lvt left column against the hand sum (4.350 um), and tests/test_recovery.py, which also compares the recovery deck's read at 5 ns with the write_read bench on the extracted column.
+   * - S4
+     - Tier 3's copies are other draws than signoff's, and at a 2 percent failure rate a sizing passes 40 copies 45 percent of the time and then fails sign-off.
+     - serious
+     - Fixed. Tier 3 runs 240 copies a corner; a two-valued row passes only with no copy missing, a continuous row only with mean less 3 sigma inside its limit (the read's delay for write_read_16x2). Tier 4 measures the guard band of each candidate, and a sizing is shipped only after a whole signoff run.
+     - Tier 3 of trial 319 at ss with seeds 1001 and 5001: one copy of 240 misses with either (copies 9 and 19), against 2 of 40 samples of signoff on its extracted arrays (Bitcell sizing, section Sizer, which lists this optimism of the copies as open).
+   * - m16
+     - Mismatch draws follow the deck's order, so a trial's tier-3 figures depend on its place in the batch.
+     - minor
+     - Fixed. A case records its generation, deck and place for tier 2 and the seed of its first deck for tier 3, whose decks hold copies of one sizing only, eight to a deck with seeds counting up from it.
+     - The replay test of three recorded cases, and the S1 test, which rebuilds deck 0 of seed 1001 and finds the failing copy in place 3 as recorded.
+   * - m17
+     - Optuna's pruners serve single-objective studies only.
+     - minor
+     - Fixed. Every row is a constraint of the trial (Trial.set_constraint), with the screen of tier 3 as one more. Only trials that the geometry or the grid screen refuses, or whose figures cannot be read, are told to Optuna as failed.
+     - The recorded search: of 320 trials, 298 were told with their area, leakage and constraints and 22 as failed by the grid screen (tests/cases/sizer).
 
 Review of the driver at any column pitch
 ----------------------------------------

@@ -565,11 +565,225 @@ The leakage ratio row (leak_hold1_vs_6t, a stretch row) compares the 5T storing 
 
 The row is met only at fs. At ss the peer's minimum nfets leak very little, while the 5T's lvt M4 still carries the leakage of the M5 pull-up and of its drain junction. With attempt 6 the means of leak_ratio_q1 were 0.958 at tt, 1.888 at ss, 0.210 at ff, 0.560 at sf and 0.046 at fs (the run of attempts 4 to 6), so the row was met at ff and fs. With the shipped attempt 8 it is met only at fs (section Attempt 8).
 
+Sizer
+-----
+
+The sizer (``python3 -m purl_tiles.sizer``) searches the sizing of bitcell_5t for the least drawn area and the least hold-1 leakage that meet the rows of the bitcell bench and the two project rows that the arrays add (halfselect_duty and write_read_16x2). Unlike the sections above, its tiers 2 and 3 measure schematic figures on a model of the column, and tier 4 measures the candidate's own extracted arrays.
+
+Search space
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - variable
+     - range (every value on the 5 nm grid)
+   * - type of the left column (M1 and M2)
+     - nfet_01v8 or nfet_01v8_lvt
+   * - width of the left column (M4 is twice as wide, drawn as two fingers of this width)
+     - 0.42 to 0.84 um
+   * - length of M1, M2, M3, M4 and M5, each
+     - 0.15 to 0.35 um
+   * - width of M3 and of M5
+     - 0.42 to 1.2 um
+
+The two objectives are the drawn boundary area of bitcell_5t, which the geometry code gives without a simulation, and leak_ratio_q1 at tt without mismatch. Optuna's NSGA-II sampler (Optuna 5.1.0) drives the search in generations of 16 trials with a fixed seed. The first generation starts from attempts 6, 7 and 8 and from attempt 8 with a 0.25 um M1 (the lever of the device probe on the pull-down at a low gate). Every row is passed to Optuna as a constraint with its violation scaled (100 mV, 50 ns or 0.1 of the duty limit), so that a trial that misses a row still returns its area and leakage.
+
+Tiers
+~~~~~
+
+A trial stops at the first tier it fails, and every trial is written as a case in ``tests/cases/sizer`` with its sizing, the last tier it passed, the reason it was refused, its drawn width and height, its figures at the five corners, the hold SNM of state 1 of the planted single-width fault for its sizing, and the generation, deck and place it was simulated in.
+
+1. Geometry and grid screen. The geometry code gives the cell's width and height or refuses a cell that cannot be drawn. The grid screen then runs the on-current (|VGS| = |VDS| = 0.8 V) and off-current (VGS = 0) of every device size of the trial, as the schematic gives it and as it is drawn (M4 once at twice the left width and once as a finger), and of its neighbours one grid step (5 nm) away in W and in L, at the five corners. A size is refused where a step moves the on-current by more than 1.25 times or the off-current by more than 2 times at any corner, or where the model fails. This refuses pfet_01v8_hvt at W = 0.42 um and L = 0.4 um, where the on-current at ss jumps 20 times against W = 0.425 um, and accepts L = 0.3 um (test). The kit's bin edges make some single points jump too: nfet_01v8_lvt at W = 0.42 um between L = 0.18 and 0.185 um (1.28 times at ss), and pfet_01v8_hvt between L = 0.15 and 0.155 um at some widths.
+2. Nominal figures at the five corners on the schematic cell with a lumped 16-row column. The column holds the addressed cell, the access devices of the 15 other cells of BL and BLB (storing 1, the hard case for reading a 0), precharge_5t as the geometry code draws it for the cell's width, the column's blb_driver from its sizing file, and the wire of BL and BLB as capacitors to VSS (7.57 and 6.63 fF, the coupling of the extracted array_16x2_5t, scaled with the cell's height). The cell carries the wiring of Q and QB as capacitors to VSS (0.585 and 0.778 fF, what extraction gives a cell of the shipped array_16x2_5t, scaled with the cell's width). The write of each value goes through the driver with the cycle of ``timing.py`` and is read back one precharge interval after WE falls, so that write_t0, write_t1 and write_read_16x2 are all judged on the 16-row column (design review S1). The hold SNM of both states comes from the butterfly, the read disturb from the DC solution with RWL high and BL held at VDD followed by the retention check, the half-select duty limit and held level from the forced-QB sweeps of the bitcell bench, and the hold-1 leakage from a continuation into state 1.
+3. Mismatch copies. Each corner's decks hold eight copies of the candidate each, and deck k draws its mismatch with seed 1001 + k, so a copy is known by its deck and place (design review m16). The sizer checks that the copies of a deck differ (no two within 1e-6 of each other in either hold SNM) before it scores them. A row on a figure that takes two values (a held level, a write time) passes only when no copy misses it. A continuous row judged on the worst sample passes only when its mean less 3 sigma meets the limit. The margin of write_read_16x2 saturates near 415 mV once BL is discharged, so its sigma is taken on the read's delay after the write of 0 instead (RWL at 50 percent to BL at VDD/2 less the read margin), whose mean plus 3 sigma must lie within the 40 ns strobe. The search itself runs the first stage of this tier on every trial that passes tier 2: 24 copies at ss (seed 2001), the corner where the shipped cells fail. The full tier takes 240 copies a corner, at ss, fs, sf, tt and ff in that order, and stops at the first corner that fails.
+4. The candidate's arrays built from its sizing in a copy of the sources, extracted by signoff, and run through ``signoff sim signoff/sram.toml bitcell write_read --samples 0``: the read after a write on the extracted 16-row column at the five corners, the write recovery at ss, and the guard band of each schematic figure (extracted less schematic). A sizing is shipped only after a whole ``signoff run`` of its copy.
+
+The plan put every trial of a generation into one deck a corner. A deck's trials share every analysis's steps, so a trial that is hard to solve slows the others, and with the planted fault's loop closed a deck of seven trials took 145 s against about 25 s for the same trials in decks of their own (fs, schematic, while the sizer was written at commit 5448770). The fault's cell now keeps its loop open on the sweep node, and the sizer puts four trials in a deck a corner, which loads the models once for every four trials and fills the eight cores.
+
+A DC analysis that follows a transient in the same load finds every cell leaking about 10 fA more when the transient was the load's first analysis (the 6T peer at ss: 18 fA against 6.6 fA in a deck of its own). The DC analyses therefore come first in every deck.
+
+The recorded search
+~~~~~~~~~~~~~~~~~~~
+
+``python3 -m purl_tiles.sizer search --trials 320 --batch 16 --seed 1`` (``make sizer``), run on the sources of commit 5448770, wrote the 320 cases in ``tests/cases/sizer``. It took 2952 s of wall time and 20370 s of CPU time on eight cores, about 390 trials an hour (56 a CPU hour).
+
+.. list-table::
+   :header-rows: 1
+
+   * - outcome
+     - trials
+   * - refused by the grid screen (pfet_01v8_hvt at L = 0.15 to 0.185 um and some widths, nfet_01v8 at L = 0.185 um, nfet_01v8_lvt at W = 0.42 um and L = 0.18 um)
+     - 22
+   * - refused at tier 2 by write_t0 and write_read_16x2, the read after the write of 0 (all at ss, 14 of them at sf and 7 at tt too)
+     - 49
+   * - refused at tier 2 by halfselect_duty and halfselect_held1 (at fs), two of them by hold_snm1 too
+     - 13
+   * - refused by the screen of tier 3 (24 copies at ss), every one by the read after the write of 0 (one of them only by the read's delay with its sigma margin)
+     - 57
+   * - passed the screen of tier 3
+     - 179
+
+The screen refuses the three attempts that keep today's topology: attempt 6 and attempt 7 miss the write of 0 in 4 of 24 copies at ss, and attempt 8, the shipped cell, in 2 of 24 (cases trial_0000 to trial_0002). The lever of the device probe (attempt 8 with M1 0.25 um long, trial_0003) passes the screen at 5.502 um2 and leak_ratio_q1 7.54.
+
+.. image:: sizer_front.png
+
+The plot (``python3 -m purl_tiles.sizer front --plot doc/sizer_front.png`` at commit 5448770) gives every simulated trial by its area and its nominal leak_ratio_q1 at tt, marked by the last tier it passed. The dashed line is the shipped cell's 5.078 um2. The front of the trials that passed the screen is below. The widths and heights are in um, and a point's name gives the left column's type, then the left width, L1 to L5, W3 and W5 in nm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - point
+     - cell
+     - area (um2)
+     - leak_ratio_q1 at tt
+     - SNM1 at fs (mV)
+     - least duty limit
+     - fault SNM1 at fs (mV)
+   * - 217
+     - svt_530_210_275_215_255_195_445_835
+     - 4.790 x 1.070
+     - 5.1253
+     - 3.20
+     - 84.1
+     - 0.9257
+     - 32.1
+   * - 319
+     - svt_535_185_260_200_160_200_470_1035
+     - 5.025 x 1.020
+     - 5.1255
+     - 2.27
+     - 98.9
+     - 0.9558
+     - 0.0
+   * - 314
+     - svt_535_185_250_200_160_200_555_1035
+     - 5.110 x 1.010
+     - 5.1611
+     - 2.27
+     - 98.3
+     - 0.9544
+     - 0.0
+   * - 302
+     - svt_530_185_275_215_255_195_555_835
+     - 4.900 x 1.070
+     - 5.2430
+     - 2.06
+     - 84.1
+     - 0.9252
+     - 32.1
+   * - 250
+     - svt_730_185_250_200_160_195_555_990
+     - 5.455 x 1.010
+     - 5.5095
+     - 0.875
+     - 106.0
+     - 0.9670
+     - 0.0
+   * - 288
+     - svt_730_185_250_200_215_200_555_1035
+     - 5.500 x 1.010
+     - 5.5550
+     - 0.874
+     - 113.5
+     - 0.9724
+     - 0.2
+   * - 259
+     - svt_730_185_260_215_190_200_445_1035
+     - 5.390 x 1.040
+     - 5.6056
+     - 0.874
+     - 113.5
+     - 0.9728
+     - 0.0
+   * - 229
+     - svt_730_185_260_200_255_200_445_1035
+     - 5.390 x 1.070
+     - 5.7673
+     - 0.874
+     - 113.5
+     - 0.9718
+     - 23.4
+   * - 317
+     - svt_775_185_260_200_255_200_445_1025
+     - 5.470 x 1.070
+     - 5.8529
+     - 0.714
+     - 115.8
+     - 0.9738
+     - 19.4
+   * - 308
+     - svt_775_185_320_200_255_200_445_1035
+     - 5.480 x 1.080
+     - 5.9184
+     - 0.714
+     - 116.4
+     - 0.9750
+     - 20.0
+   * - 297
+     - svt_775_185_310_285_255_200_470_1025
+     - 5.495 x 1.160
+     - 6.3742
+     - 0.714
+     - 113.7
+     - 0.9710
+     - 16.9
+
+Every point of the front has an nfet_01v8 left column, a long access device M2 (0.25 to 0.32 um) and an M1 of 0.185 to 0.21 um, which lifts the cell to 1.01 to 1.16 um. The planted single-width fault stays under 60 mV of hold SNM1 at fs on every point, so hold_snm1 would still catch it. The leakage falls by a factor of 5 to 22 against attempt 8 (16.04 in its case), but no point of the front reaches the shipped cell's 5.078 um2.
+
+Tiers 3 and 4 on the front
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m purl_tiles.sizer copies CASE --copies 240 --seed 1001`` and ``python3 -m purl_tiles.sizer extract CASE`` ran on the three smallest distinct points, on the sources of commit 5448770.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - tier 3 at ss (240 copies)
+     - write_read_16x2 extracted, nominal (mV)
+     - guard band, extracted less schematic
+     - write recovery at ss (ns)
+   * - 319
+     - copy 9 misses the write of 0 (-39.9 mV)
+     - 402.4 (fs) to 421.2 (sf)
+     - SNM1 -17.9 mV at fs and -16.3 mV at ss, SNM0 -16.2 mV at sf, duty limit -0.030 at fs, leak_ratio_q1 +0.016 at tt
+     - 5
+   * - 217
+     - one copy misses the write of 0
+     - 402.5 (fs) to 421.0 (sf)
+     - SNM1 -6.7 mV at fs, SNM0 -19.7 mV at sf, duty limit -0.018 at fs; the extracted duty limit at fs is 0.9073, under the row's 0.9119
+     - 5
+   * - 250
+     - one copy misses the write of 0
+     - 403.8 (fs) to 422.1 (sf)
+     - SNM1 -16.3 mV at fs, SNM0 -6.0 mV at sf, duty limit -0.021 at fs
+     - 5
+
+The write times of the guard band differ by definition (the bitcell bench writes with 0.1 ns edges on the 2x2 array's short bit line, tier 2 through the driver with 1 ns edges), so they are not a band, and the schematic gives about 0.5 ns more for the write of 1. A write recovery of 5 ns is the least delay of the recovery deck at which BL is precharged to 90 percent, so each of these cells recovers as soon as BL does, as attempt 8 does (5 ns, ``signoff sim signoff/sram.toml write_read --corner ss,tt --samples 0`` at commit 5448770).
+
+Tier 3 of trial 319 was run again with seed 5001 (design review S4). Again one copy of 240 misses the write of 0 at ss (copy 19, 23.3 mV), against copy 9 with seed 1001.
+
+Trial 319 was then run on its own extracted arrays with 40 samples at ss and fs (``signoff sim signoff/sram.toml write_read --corner ss --samples 40`` and ``bitcell --corner fs,ss --samples 40`` in the sizer's copy of the sources). write_read_16x2 misses 2 of 40 samples at ss (-128.7 mV, sample 8), against 6 of 40 for attempt 8. At fs it loses the held 1 under back-to-back write-0 cycles in 11 of 40 samples (halfselect_held1 -800 mV, halfselect_duty down to 0.7373 in sample 5), and the sigma over mean of SNM1 is 0.1943 against 1/6. The mean of leak_ratio_q1 at ss is 3.08. Tier 3 stopped at ss, where the copy missed, so it never reached fs, and the guard band of the duty limit at fs (-0.03) lies under the margin that tier 2 leaves (0.9558 against 0.9119).
+
+The shipped sizing
+~~~~~~~~~~~~~~~~~~
+
+The rule for a new sizing is a point of the front that, after extraction at the five corners and 40 seeds, meets rows 1 to 3 and every project row that attempt 8 meets, misses write_read_16x2 in no more samples at ss than attempt 8, and is no larger than 5.078 um2, with the least hold-1 leakage. No point qualifies, so attempt 8 stays. Every point of the front is larger than 5.078 um2, by 0.9 percent for trials 217 and 319. The three attempts at or under that area (6, 7 and 8) fail the screen of tier 3 at ss. Trial 319 would also miss halfselect_held1, halfselect_duty and hold_snm1_mc at fs, which attempt 8 meets.
+
+Two weaknesses of the sizer were found on the way, and both make the schematic tiers kinder than extraction.
+
+- The schematic draws M4 as one device of twice the left width, and the layout as two fingers of the left width. With two fingers in the lumped deck at ss, attempt 8's SNM1 falls from 247.9 to 239.1 mV and the delay of the read after the write of 0 rises from 5.42 to 6.71 ns, and trial 319's SNM1 falls from 240.4 to 224.9 mV (a deck of each sizing at ss without mismatch, at commit 5448770). This is about the guard band that tier 4 measures for SNM1.
+- Tier 3's copies miss the write of 0 at ss less often than signoff's samples: attempt 8 misses in 1 of 40 copies (seed 1001) and 2 of 24 (seed 2001) against 6 of 40 samples extracted, and trial 319 in 1 of 240 against 2 of 40.
+
+A next search should write M4 as the layout draws it and carry the measured guard band of SNM1 and of the duty limit into tier 2.
+
 Still open
 ----------
 
-- Row area_ratio is missed. The shipped cell (attempt 8) is 5.078 um2 against a 5T budget of 3.941 um2, a ratio of 1.353. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer is open.
-- The shipped cell's lvt M1 leaks in hold 1, and leak_ratio_q1 rises to 11.8 at tt (section Attempt 8).
+- Row area_ratio is missed. The shipped cell (attempt 8) is 5.078 um2 against a 5T budget of 3.941 um2, a ratio of 1.353. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer's front (section Sizer) starts at 5.125 um2.
+- The shipped cell's lvt M1 leaks in hold 1, and leak_ratio_q1 rises to 11.8 at tt (section Attempt 8). The sizer's front leaks 5 to 20 times less, but at more area, and its smallest point misses the half-select rows at fs after extraction (section Sizer).
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
 
 Runs
@@ -614,5 +828,18 @@ Runs
    * - sweep of 200 samples of attempt 8 with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set M1.type=nfet_01v8_lvt --set M2.type=nfet_01v8_lvt write0@ss write0@fs``
      - 4b0f8f6
+
+   * - the sizer's search (section Sizer)
+     - ``python3 -m purl_tiles.sizer search --trials 320 --batch 16 --seed 1``
+     - 5448770
+   * - tiers 3 and 4 of the front, and trial 319 again with a second seed
+     - ``python3 -m purl_tiles.sizer copies tests/cases/sizer/trial_0319.toml --copies 240 --seed 1001`` (and ``--seed 5001 --corners ss``), ``python3 -m purl_tiles.sizer extract tests/cases/sizer/trial_0319.toml``, the same for trials 217 and 250
+     - 5448770
+   * - trial 319 with 40 samples on its extracted arrays
+     - ``signoff sim signoff/sram.toml write_read --corner ss --samples 40`` and ``signoff sim signoff/sram.toml bitcell --corner fs,ss --samples 40`` in build/sizer/extract_trial_0319
+     - 5448770
+   * - the front's table and plot
+     - ``python3 -m purl_tiles.sizer front --plot doc/sizer_front.png``
+     - 5448770
 
 The drawn sizes come from the boundary layer of build/gds/bitcell_5t.gds after ``make`` with each sizing. The per-corner counts of failed writes and the least duty limit of attempts 1 and 2 were read from the runs' logs under build/signoff/sram/spec/bitcell.

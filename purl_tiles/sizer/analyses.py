@@ -31,7 +31,7 @@ class Run:
     def settle(self, states, steps=bitcell.RETENTION_STEPS):
         """The DC solution of every cell in STATES ({prefix: (q, qb)}) reached by
         moving its gates from that state to the closed loop. Cells not named
-        start from the state they are given by nodeset."""
+        start from the end state they were last given."""
         for prefix, (q, qb) in states.items():
             self.alter(f"vqe_{prefix}", q)
             self.alter(f"vqbe_{prefix}", qb)
