@@ -6,6 +6,7 @@ sys.path.insert(0, str(ROOT))
 
 from purl_tiles import tiler                       # noqa: E402
 from purl_tiles.benches import recovery, timing    # noqa: E402
+from purl_tiles.benches.waves import Wave, write_cycle  # noqa: E402
 
 RECIPE = tiler.RECIPES["array_16x2_5t"]
 PEER = tiler.RECIPES["array_8x8_6t"]
@@ -14,25 +15,6 @@ NEIGHBOUR = RECIPE.rows - 2      # the row that the driver bench writes
 START_NS = 3.0
 CYCLES = 3                       # back-to-back write cycles of the driver bench
 HOLD_NS = 1.0                    # BLB's hold level, before the first write
-
-
-class Wave:
-    """A piecewise-linear input that switches between 0 and VDD with linear
-    edges whose 10 to 90 percent take EDGE, each given by its 50 percent time."""
-
-    def __init__(self, start, edge=timing.MAX_EDGE_NS):
-        self.points = [(0.0, start)]
-        self.ramp = edge / 0.8
-
-    def to(self, at, level):
-        if level == self.points[-1][1]:
-            return self
-        self.points += [(at - self.ramp / 2, self.points[-1][1]), (at + self.ramp / 2, level)]
-        return self
-
-    def source(self, name, node):
-        text = " ".join(f"{t:.4g}n {'{vsup}' if level else 0}" for t, level in self.points)
-        return f"V{name} {node} 0 PWL({text})"
 
 
 def inputs(cycle, din0, din1):
@@ -66,20 +48,6 @@ def states(stored, recipe=RECIPE):
             q, qb = ("{vsup}", "0") if stored(row, column) else ("0", "{vsup}")
             lines.append(f"+ v(xarray.xr{row}c{column}.q)={q} v(xarray.xr{row}c{column}.qb)={qb}")
     return [".nodeset"] + lines
-
-
-def write_cycle(waves, at, cycle):
-    """WE rising at AT (50 percent), then the word lines, WE's fall and
-    PCHG_B as CYCLE places them. Returns the time WE falls."""
-    rise = at + cycle.setup
-    fall = rise + cycle.wl_pulse
-    we_fall = at + cycle.we_width
-    waves["pchg_b"].to(at - cycle.pchg_lead, 1).to(we_fall, 0)
-    waves["we"].to(at, 1).to(we_fall, 0)
-    waves["rwl"].to(rise, 1).to(fall, 0)
-    if "wwl" in waves:
-        waves["wwl"].to(rise + cycle.skew, 1).to(fall + cycle.skew, 0)
-    return we_fall
 
 
 def write_then_read(waves, cycle, read):

@@ -108,8 +108,9 @@ def kit_header(pdk_root, corner, seed):
 
 
 # RUNS
-def prepare(folder, changes):
-    """Copy the sources into FOLDER, apply CHANGES, build and extract."""
+def copy_sources(folder):
+    """A fresh copy of the sources in FOLDER, which is emptied first."""
+    folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     for name in SOURCES:
@@ -118,6 +119,12 @@ def prepare(folder, changes):
             shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
         elif source.exists():
             shutil.copy(source, folder / name)
+    return folder
+
+
+def prepare(folder, changes):
+    """Copy the sources into FOLDER, apply CHANGES, build and extract."""
+    copy_sources(folder)
     path = folder / "sizing" / "bitcell_5t.toml"
     table = tomllib.loads(path.read_text())
     for name, field, value in changes:

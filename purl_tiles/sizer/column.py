@@ -2,10 +2,10 @@ import dataclasses
 
 from purl_tiles import netlist, sizing
 from purl_tiles.benches import timing
+from purl_tiles.benches.waves import Wave, write_cycle
 from purl_tiles.cells import blb_driver, driver, precharge, precharge_5t
 from purl_tiles.netlist import Transistor
 
-from .batch import VDD
 
 # Lumped 16-row column: the addressed cell, the access devices of the 15
 # other cells, the precharge device, the column's blb_driver and the wire.
@@ -98,26 +98,6 @@ def driver_subckt():
 
 
 # CYCLE
-@dataclasses.dataclass
-class Wave:
-    """A piecewise-linear input between 0 and VDD, each edge given by its 50
-    percent time and taking timing.MAX_EDGE_NS from 10 to 90 percent."""
-    level: int
-    points: list = dataclasses.field(default_factory=list)
-
-    def __post_init__(self):
-        self.points = [(0.0, self.level)]
-
-    def to(self, at, level):
-        if level != self.points[-1][1]:
-            ramp = timing.MAX_EDGE_NS / 0.8
-            self.points += [(at - ramp / 2, self.points[-1][1]), (at + ramp / 2, level)]
-        return self
-
-    def pwl(self):
-        return "PWL(" + " ".join(f"{t:.6g}n {VDD * level:g}" for t, level in self.points) + ")"
-
-
 @dataclasses.dataclass(frozen=True)
 class Schedule:
     """Times in ns of the transient that every trial of a batch shares."""
@@ -132,26 +112,19 @@ def schedule(cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     precharge device as write_read_16x2 cycles them."""
     timing.check_write(cycle)
     timing.check_read(read)
-    waves = {name: Wave(level) for name, level in
+    waves = {name: Wave(level, cycle.edge) for name, level in
              (("we", 0), ("din", 1), ("pchg_b", 0), ("rwl", 0), ("wwl", 0))}
     writes = []
     at = 4.0
     for value in (0, 1):
         waves["din"].to(at - cycle.din_setup, value)
-        waves["pchg_b"].to(at - cycle.pchg_lead, 1)
-        rise = at + cycle.setup
-        fall = rise + cycle.wl_pulse
-        we_fall = at + cycle.we_width
-        waves["we"].to(at, 1).to(we_fall, 0)
-        waves["rwl"].to(rise, 1).to(fall, 0)
-        waves["wwl"].to(rise + cycle.skew, 1).to(fall + cycle.skew, 0)
-        waves["pchg_b"].to(we_fall, 0)
+        we_fall = write_cycle(waves, at, cycle)
         waves["din"].to(we_fall + cycle.din_hold, 1)
         read_at = we_fall + read.precharge
         strobe = read_at + read.strobe
         waves["pchg_b"].to(read_at, 1).to(strobe, 0)
         waves["rwl"].to(read_at, 1).to(strobe, 0)
         end = strobe + timing.MAX_EDGE_NS + 1.0
-        writes.append((value, rise + cycle.skew, read_at, strobe, end))
+        writes.append((value, at + cycle.setup + cycle.skew, read_at, strobe, end))
         at = end + read.pchg_lead + cycle.din_setup + 1.0
     return Schedule(waves, at, tuple(writes))

@@ -63,7 +63,7 @@ def deck(entries, peer_sized, peers, faults=True):
               ".model force sw vt=0.5 vh=0.1 ron=1 roff=1e20",
               ".model closed sw vt=-0.5 vh=0.1 ron=1 roff=1e20"]
     for name, wave in schedule.waves.items():
-        lines += [f"V{name} {name} {name}_o {wave.pwl()}", f"V{name}_o {name}_o 0 0"]
+        lines += [f"V{name} {name} {name}_o {wave.pwl(VDD)}", f"V{name}_o {name}_o 0 0"]
 
     # 5T CELLS ON THEIR COLUMNS
     nodeset = []

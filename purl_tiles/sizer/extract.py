@@ -1,13 +1,11 @@
 import csv
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 from purl_tiles.benches import sweep
 
-ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/sram.toml"
 # Figures that the schematic tier and the extracted benches both print
 GUARDED = ("snm0_mv", "snm1_mv", "write0_ns", "write1_ns", "halfselect_duty_max",
@@ -20,15 +18,7 @@ class ExtractError(RuntimeError):
 
 def prepare(point, folder):
     """A copy of the sources in FOLDER with POINT as the shipped 5T sizing, built."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    for name in sweep.SOURCES:
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, folder / name, ignore=shutil.ignore_patterns("__pycache__"))
-        elif source.exists():
-            shutil.copy(source, folder / name)
+    folder = sweep.copy_sources(folder)
     (folder / "sizing" / "bitcell_5t.toml").write_text(
         "# Sizing of the 5T bitcell, written by python3 -m purl_tiles.sizer\n" + point.toml())
     _run([sys.executable, "-m", "purl_tiles.build", "build"], folder)

@@ -152,7 +152,7 @@ degrees), so each abutment that a larger array can form is checked.
 | `purl_tiles/tiler.py` | recipes, arrays and array netlists |
 | `purl_tiles/netlist.py` | topology tables and the SPICE writer |
 | `purl_tiles/sizing.py` | the sizing reader |
-| `purl_tiles/benches/` | the bitcell bench, netlist flattening and rewriting, cycle times, the write recovery and the sizing sweep |
+| `purl_tiles/benches/` | the bitcell bench, netlist flattening and rewriting, cycle times and the waves that follow them, the write recovery and the sizing sweep |
 | `purl_tiles/sizer/` | the sizer: its space, grid screen, batch decks, tiers, cases and front |
 | `purl_tiles/rules/` | the tap rule |
 | `sizing/` | sizing files, and in `sizing/attempts` the earlier sizings kept to repeat their runs |
