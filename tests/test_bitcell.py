@@ -16,6 +16,7 @@ import dataclasses
 import io
 import math
 import os
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -210,13 +211,20 @@ def write0_cycles_on_row_1(bench, cycles, qb=None):
     row 1, from the operating point or with QB started at QB volts."""
     edge, period = timing.EDGE_NS, timing.write_cycle_ns()
     high = timing.blb_high_ns() - 2 * edge
-    word = f"PULSE(0 {VDD} {1 + edge + timing.DATA_SETUP_NS}n {edge}n {edge}n " \
-           f"{timing.WL_PULSE_NS - edge}n {period}n)"
-    sources = {"bldrv": f"PULSE({VDD} 0 1n {edge}n {edge}n {high}n {period}n)",
-               "blb0": f"PULSE(0 {VDD} 1n {edge}n {edge}n {high}n {period}n)",
-               "rwl1": word, "wwl1": word}
-    bench._deck(f"{cycles} write-0 cycles on row 1", sources, bench.closed(), bench.state(1),
-                [] if qb is None else [f".ic v(qb)={qb}"])
+    rise = 1 + edge + timing.DATA_SETUP_NS
+    bl, blb, word = [(0, VDD)], [(0, 0)], [(0, 0)]
+    for cycle in range(cycles):
+        start = 1 + cycle * period
+        bl += [(start, VDD), (start + edge, 0), (start + edge + high, 0),
+               (start + 2 * edge + high, VDD)]
+        blb += [(start, 0), (start + edge, VDD), (start + edge + high, VDD),
+                (start + 2 * edge + high, 0)]
+        word += [(start + rise - 1, 0), (start + rise - 1 + edge, VDD),
+                 (start + rise - 1 + timing.WL_PULSE_NS, VDD),
+                 (start + rise - 1 + timing.WL_PULSE_NS + edge, 0)]
+    bench.load(bench.state(1), [] if qb is None else [f".ic v(qb)={qb}"])
+    bench._setup(bench.state(1), {"bldrv": bl, "blb0": blb, "rwl1": word, "wwl1": word},
+                 transient=True)
     bench.ng.command(f"tran 0.5n {cycles * period}n")
     q, qb = bench.ng.vector("q"), bench.ng.vector("qb")
     return (q[0], qb[0]), (q[-1], qb[-1])
@@ -245,6 +253,107 @@ def test_shipped_cell_at_tt_writes_both_values(tmp_path):
     bench = kit_bench(tmp_path, "tt")
     assert bench.write(0) < 50 and bench.write(1) < 50
     assert "read wrong" not in bench.log.getvalue()
+
+
+# ONE DECK A RUN
+def test_a_write_of_0_is_held_from_its_own_end_state(tmp_path):
+    # The deck loads with the cell storing 1, and the retention check of the
+    # write of 0 must start from the written state, not from that nodeset
+    bench = kit_bench(tmp_path, "tt")
+    written = bench.write_transient(0)
+    assert bench.nodeset["q"] == 0.8
+    held = bench.held(0, *written.end)
+    assert held > 700
+    assert bench.nodeset["q"] == pytest.approx(written.end[0]) and bench.nodeset["q"] < 0.1
+    assert (bench.loads, bench.resets) == (1, 1)
+
+
+def test_a_flip_forced_during_the_read_is_not_held(tmp_path):
+    copy = tmp_path / "array_2x2_5t.spice"
+    copy.write_text(schematic())
+    fault = ROOT / "tests" / "faults" / "bitcell_read_flip.patch"
+    patched = subprocess.run(["patch", "-p1", "-i", str(fault)], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    bench = bitcell.Bench(str(kit_header(tmp_path, "tt")), copy.read_text(), VDD, Ngspice(),
+                          io.StringIO())
+    held1, _ = bench.read_disturb(1)
+    assert held1 < 0
+    # the same bench reads a stored 0 and keeps it, since the extra device pulls Q low
+    held0, _ = bench.read_disturb(0)
+    assert held0 > 0
+
+
+def test_the_loop_sources_load_the_cell_as_its_own_gates_do(tmp_path):
+    # The loop's sources replaced by zero-volt sources give back the plain
+    # cell, whose gates are charged from Q and QB
+    bench = kit_bench(tmp_path, "tt")
+    plain = kit_bench(tmp_path, "tt")
+    deck = plain.deck
+
+    def shorted(nodeset, extra=()):
+        lines = [line for line in deck(nodeset, extra).splitlines()
+                 if not line.startswith(("Bq ", "Bqb "))]
+        return "\n".join(lines[:-1] + ["Vqshort qin q 0", "Vqbshort qbin qb 0", ".end"])
+    plain.deck = shorted
+    for value in (0, 1):
+        assert bench.write_transient(value).crossing == pytest.approx(
+            plain.write_transient(value).crossing, rel=1e-6)
+
+
+def test_a_reset_keeps_the_samples_mismatch(tmp_path):
+    (tmp_path / "nominal").mkdir()
+    nominal = kit_bench(tmp_path / "nominal", "tt").leakage(1)
+    bench = bitcell.Bench(str(kit_header(tmp_path, "tt", seed=3)), schematic(), VDD, Ngspice(),
+                          io.StringIO())
+    first = bench.leakage(1)
+    bench.leakage(0)
+    assert bench.resets == 1
+    assert bench.leakage(1) == first
+    assert bench.resets == 2 and bench.loads == 1
+    assert first != pytest.approx(nominal, rel=1e-3)
+
+
+def test_figures_do_not_hang_on_the_order_of_analyses(tmp_path):
+    fresh = kit_bench(tmp_path, "tt").write(1)
+    bench = kit_bench(tmp_path, "tt")
+    bench.butterfly()
+    bench.halfselect_rest()
+    bench.read_transient(0)
+    assert bench.write(1) == fresh
+
+
+def test_flip_searches_in_either_order(tmp_path):
+    first = ideal_bench(tmp_path, 0.2, 0.3)
+    searches = first.flip_search(0), first.flip_search(1)
+    second = ideal_bench(tmp_path, 0.2, 0.3)
+    assert (second.flip_search(1), second.flip_search(0)) == searches[::-1]
+
+
+def test_a_monte_carlo_run_loads_each_deck_once(tmp_path):
+    header = str(kit_header(tmp_path, "tt", seed=5))
+    log = io.StringIO()
+    bench = bitcell.Bench(header, schematic(), VDD, Ngspice(), log)
+    peer = bitcell.PeerBench(header, schematic(), VDD, Ngspice(), log)
+    figures = dict(bitcell.measure(bench, peer, (1.0, 1.0, 1.0), nominal=False, log=log))
+    assert (bench.loads, peer.loads) == (1, 1)
+    assert (bench.resets, peer.resets) == (6, 1)
+    assert figures["read_held0_mv"] > 0 and figures["read_held1_mv"] > 0
+    assert figures["write0_ns"] < 50 and figures["write1_ns"] < 50
+
+
+def test_a_continuation_that_stops_short_fails(tmp_path):
+    bench = bitcell.Bench("header.spice", schematic(), VDD, FakeSpice(values=[1.0, 0.5]),
+                          io.StringIO())
+    with pytest.raises(bitcell.BenchError, match="continuation ended"):
+        bench.retention(0.8, 0.0, {cell: (VDD, 0.0) for cell in bitcell.OTHERS})
+
+
+def test_a_pwl_in_a_dc_analysis_is_refused(tmp_path):
+    bench = bitcell.Bench("header.spice", schematic(), VDD, FakeSpice(values=[0.0]),
+                          io.StringIO())
+    with pytest.raises(bitcell.BenchError, match="PWL source in a DC analysis"):
+        bench._setup(bench.state(1), {"rwl0": [(0, 0), (1, VDD)]})
 
 
 def standalone_leakage(tmp_path, stored, name="bitcell_5t"):
@@ -342,10 +451,13 @@ class Recorder:
 
 @pytest.mark.parametrize("corner", ["tt", "fs"])
 def test_peer_write_time_matches_a_meas_on_the_same_deck(tmp_path, corner):
-    # fs has the slowest nfet, where the peer's write takes about 12 ns
+    # fs has the slowest nfet, where the peer's write takes about 12 ns. The
+    # write's deck and every command the bench gave it are replayed.
     recorder = Recorder(Ngspice())
-    figure = peer_bench(tmp_path, corner, recorder).write(0)
-    deck, commands = next(run for run in recorder.runs if "bitcell bench: write 0" in run[0])
+    bench = peer_bench(tmp_path, corner, recorder)
+    written = bench.write_transient(0)
+    figure = bench.write_time(0, written, held=1.0)
+    [(deck, commands)] = recorder.runs
     spice = Ngspice()
     spice.load(deck)
     for command in commands:

@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+from dataclasses import dataclass
 
 import klayout.db as db
 import numpy as np
@@ -156,17 +157,72 @@ def duty_limit(x, phase_a, phase_b, end=None, bisections=DUTY_BISECTIONS):
 
 
 # BENCH
+# The addressed cell's gate inputs, each a source from its storage node, so
+# that in a transient the gates load Q and QB as in the cell. With OPEN at 1
+# both follow the sweep source X (the butterfly). Otherwise QIN is Q plus SQ
+# times the noise source VN, and LAM moves it from Q_END to that (the
+# retention check's continuation). The forcing switch ties QB to FX while
+# FORCE is high.
+LOOP = ("Bq qin q V = v(open)*(v(x) - v(q)) + (1-v(open))*(v(lam)*(v(qend) - v(q)) "
+        "+ v(sq)*v(vn))",
+        "Bqb qbin qb V = v(open)*(v(x) - v(qb)) + (1-v(open))*(v(lam)*(v(qbend) - v(qb)) "
+        "+ v(sqb)*v(vn))",
+        "Sf qb fx force 0 force_switch")
+# Source of each control node, and its value unless an analysis sets it
+CONTROLS = {"open": "Vopen", "x": "Vx", "sq": "Vsq", "sqb": "Vsqb", "vn": "Vn", "lam": "Vlam",
+            "qend": "Vqend", "qbend": "Vqbend", "force": "Vforce", "fx": "Vf"}
+# Nodes that the deck's .nodeset holds, each from a parameter
+OTHER_NODES = tuple(f"xdut.{cell}_{node}" for cell in OTHERS for node in ("q", "qb"))
+NODESET = ("q", "qb") + OTHER_NODES
+# The forcing switch is 1 kOhm when on: the current through it then comes
+# from a drop that double precision resolves to about 1e-18 A, where 1 Ohm
+# left 1e-16 A of rounding in the half-select's femtoamp currents. Off, it
+# leaves at most 1 aA on QB, and its source follows QB's held level.
+SWITCHES = (".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
+            ".model force_switch sw vt=0.5 vh=0.1 ron=1e3 roff=1e18")
+
+
+def closed(sign_q=0, sign_qb=0):
+    """Loop controls: each gate input follows its storage node, plus the
+    noise source times its sign."""
+    return {"open": 0, "sq": sign_q, "sqb": sign_qb}
+
+
+def settling(q, qb):
+    """Loop controls of the retention check from the end state (Q, QB)."""
+    return {"lam": 1, "qend": q, "qbend": qb}
+
+
+@dataclass
+class Written:
+    """A write's transient: the last crossing of Q and QB, BL at the strobe,
+    the value read back, the end state and the observation window, in ns and volts."""
+    crossing: float
+    bl_strobe: float
+    read: int
+    end: tuple
+    window: float
+    start: float
+
+
 class Bench:
-    """Decks around the rewritten array_2x2_5t, run in the process's ngspice.
+    """One deck around the rewritten array_2x2_5t, loaded once in the
+    process's ngspice and biased by alter for each analysis.
 
     Cell state 1 is Q high and QB low. The hold bias is RWL = WWL = 0, BL
     at VDD through the bench's precharge switch and BLB at 0. The array's
     own precharge row stays off (PCHG_B at VDD) and loads BL. Its write
     drivers are left out of the bench's copy: with WE low they reach the
     cell only through the bit lines, which the bench drives itself, and
-    their devices' mismatch would lengthen every deck's load. A schematic
+    their devices' mismatch would lengthen the deck's load. A schematic
     netlist is flattened first, which names its devices and cell nets as
     extraction does.
+
+    A DC analysis starts from the deck's .nodeset, never from the end of
+    the transient before it. Each analysis therefore names the state it
+    starts from, and where that differs from the .nodeset in force the
+    bench sets the .nodeset's parameters with alterparam and applies them
+    with reset, which keeps the sample's mismatch but drops every alter.
     """
 
     ARRAY = ARRAY
@@ -192,24 +248,80 @@ class Bench:
         ports = line.split()[2:]
         self.instance = ("Xdut " + " ".join(_top_node(port) for port in ports)
                          + f" {self.ARRAY}_bench")
+        self.nodeset = None       # in force while this bench's deck is loaded
+        self.loads = self.resets = 0
+        self.functions = set()    # sources given a PWL since the last load or reset
 
-    # DECKS
-    def _deck(self, title, sources, loop, nodeset, analysis_lines=()):
-        lines = [f"* bitcell bench: {title}", f".include {self.header}", OPTIONS, self.sub,
+    # DECK
+    def deck(self, nodeset, extra=()):
+        """The bench's one deck, every source at the hold bias, from NODESET."""
+        lines = [f"* bitcell bench: {self.ARRAY}", f".include {self.header}", OPTIONS, self.sub,
                  self.instance,
                  f"Vvdd vdd 0 {self.vdd}", "Vvss vss 0 0",
                  "Vlvdd vdd vddc 0", "Vlvss vss vssc 0", "Vlbl bl0 blc 0", "Vlblb blb0 blbc 0",
-                 ".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15", *self.DRIVERS]
-        bias = self.hold()
-        bias.update(sources)
-        for node, value in bias.items():
-            lines.append(f"V{node} {node} 0 {value}")
-        lines += loop
-        if nodeset:
-            lines.append(".nodeset " + " ".join(f"v({node})={value:.6g}"
-                                                for node, value in nodeset.items()))
-        lines += list(analysis_lines)
-        self.ng.load("\n".join(lines) + "\n.end\n")
+                 *SWITCHES, *self.DRIVERS]
+        lines += [f"V{node} {node} 0 DC {value:.12g}" for node, value in self.hold().items()]
+        lines += LOOP
+        lines += [f"{source} {node} 0 DC {value:.12g}"
+                  for node, value in self._controls(nodeset, {}).items()
+                  for source in (CONTROLS[node],)]
+        values = self._nodeset_values(nodeset)
+        lines.append(".param " + " ".join(f"ns{index}={value:.6g}"
+                                          for index, value in enumerate(values)))
+        lines.append(".nodeset " + " ".join(f"v({node})={{ns{index}}}"
+                                            for index, node in enumerate(NODESET)))
+        return "\n".join(lines + list(extra)) + "\n.end\n"
+
+    def load(self, nodeset, extra=()):
+        self.ng.load(self.deck(nodeset, extra))
+        self.ng.circuit = self
+        self.nodeset = dict(nodeset)
+        self.loads += 1
+        self.functions = set()
+
+    def _nodeset_values(self, nodeset):
+        if set(nodeset) != set(NODESET):
+            raise BenchError(f"a nodeset of {sorted(nodeset)}, not of {list(NODESET)}")
+        return [float(nodeset[node]) for node in NODESET]
+
+    def _controls(self, nodeset, changes):
+        controls = {"open": 0, "x": 0, "sq": 0, "sqb": 0, "vn": 0, "lam": 0, "qend": 0,
+                    "qbend": 0, "force": 0, "fx": nodeset["qb"]}
+        controls.update(changes)
+        return controls
+
+    def _setup(self, nodeset, sources=None, loop=None, transient=False):
+        """Bias every source for the next analysis, which starts from NODESET.
+
+        A value is a number, or for a transient a list of (ns, V) points.
+        Every source is set each time, because reset drops the alters before it.
+        """
+        # Another bench in the same process may have loaded its own deck since
+        if getattr(self.ng, "circuit", None) is not self:
+            self.load(nodeset)
+        elif nodeset != self.nodeset:
+            for index, value in enumerate(self._nodeset_values(nodeset)):
+                self.ng.command(f"alterparam ns{index}={value:.6g}")
+            self.ng.command("reset")
+            self.nodeset = dict(nodeset)
+            self.resets += 1
+            self.functions = set()
+        bias = {f"v{node}": value for node, value in self.hold().items()}
+        bias.update({f"v{node}": value for node, value in (sources or {}).items()})
+        bias.update({CONTROLS[node].lower(): value
+                     for node, value in self._controls(nodeset, loop or {}).items()})
+        for source, value in bias.items():
+            if isinstance(value, list):
+                if not transient:
+                    raise BenchError(f"{source}: a PWL source in a DC analysis")
+                points = " ".join(f"{1e-9 * t:.9g} {v:.9g}" for t, v in value)
+                self.ng.command(f"alter @{source}[pwl] = [ {points} ]")
+                self.ng.command(f"alter {source} dc = {value[0][1]:.12g}")
+                self.functions.add(source)
+                continue
+            self.ng.command(f"alter {source} dc = {value:.12g}")
+            if transient and source in self.functions:
+                self.ng.command(f"alter @{source}[pwl] = [ 0 {value:.12g} 1 {value:.12g} ]")
 
     def hold(self):
         vdd = self.vdd
@@ -226,10 +338,6 @@ class Bench:
         """The value that the read after a write returns, or None."""
         return read_value(at_time(times, self.ng.vector("bl0"), strobe), self.vdd)
 
-    @staticmethod
-    def closed(sign_q=0, sign_qb=0):
-        return [f"Eq qin q vn 0 {sign_q}", f"Eqb qbin qb vn 0 {sign_qb}", "Vn vn 0 0"]
-
     def state(self, stored, others=None):
         """Nodesets for the addressed cell in STORED and the others storing 1."""
         vdd = self.vdd
@@ -245,8 +353,7 @@ class Bench:
 
     # HOLD
     def butterfly(self):
-        self._deck("butterfly", {}, ["Vqin qin x 0", "Vqbin qbin x 0", "Vx x 0 0"],
-                   self.state(1))
+        self._setup(self.state(1), loop={"open": 1})
         points = round(self.vdd / SWEEP_STEP_V)
         self.ng.command(f"dc vx 0 {self.vdd} {self.vdd / points}")
         x = self.ng.vector("x")
@@ -269,7 +376,7 @@ class Bench:
         there) has a margin of 0.
         """
         sign = -1 if stored else 1
-        self._deck(f"flip search, state {stored}", {}, self.closed(sign, -sign), self.state(stored))
+        self._setup(self.state(stored), loop=closed(sign, -sign))
         coarse = round(self.vdd / FLIP_COARSE_V)
         held = self._flip_held(stored, self.vdd, coarse)
         if not held[0]:
@@ -293,20 +400,19 @@ class Bench:
     def retention(self, q, qb, others):
         """Q and QB of the DC solution at the hold bias, solved from an end state.
 
-        A plain operating point from a nodeset can land on the metastable
-        solution when the end state lies between the two. The loop is
-        therefore closed by continuation: the gates first see the end state
-        (QIN = Q_end, QBIN = QB_end, one solution), and RETENTION_STEPS DC
-        steps of LAM from 1 to 0 move them to QIN = Q, QBIN = QB. Each step
-        starts from the last, so the solution follows the end state's branch
-        and drops to the other stable state only where that branch ends.
+        The .nodeset is set to the end state first. A plain operating point
+        from it can still land on the metastable solution when the end state
+        lies between the two. The loop is therefore closed by continuation:
+        the gates first see the end state (QIN = Q_end, QBIN = QB_end, one
+        solution), and RETENTION_STEPS DC steps of LAM from 1 to 0 move them
+        to QIN = Q, QBIN = QB. Each step starts from the last, so the
+        solution follows the end state's branch and drops to the other
+        stable state only where that branch ends.
         """
         nodes = {"q": q, "qb": qb}
         for cell, (cq, cqb) in others.items():
             nodes[f"xdut.{cell}_q"], nodes[f"xdut.{cell}_qb"] = cq, cqb
-        loop = [f"Bq qin 0 V = v(lam)*{q:.9g} + (1-v(lam))*v(q)",
-                f"Bqb qbin 0 V = v(lam)*{qb:.9g} + (1-v(lam))*v(qb)", "Vlam lam 0 1"]
-        self._deck("retention check", {}, loop, nodes)
+        self._setup(nodes, loop=settling(q, qb))
         self.ng.command(f"dc vlam 1 0 {-1 / RETENTION_STEPS}")
         lam = self.ng.vector("lam")
         if abs(lam[-1]) > 1e-9:
@@ -318,23 +424,27 @@ class Bench:
         return 1000 * ((rq - rqb) if stored else (rqb - rq))
 
     # READ DISTURB
-    def read_disturb(self, stored):
-        """(held differential, highest rise of Q) in mV after a 10 us RWL pulse."""
+    def read_transient(self, stored):
+        """(end state, highest rise of Q in mV) of a 10 us RWL pulse on a cell storing STORED."""
         vdd, edge = self.vdd, timing.EDGE_NS
         start = 1.0
         stop = start + edge + timing.READ_DISTURB_NS
         end = stop + edge + 5.0
-        rwl = _pwl([(0, 0), (start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)])
-        self._deck(f"read disturb, state {stored}", self.read_sources(rwl), self.closed(),
-                   self.state(stored))
+        rwl = [(0, 0), (start, 0), (start + edge, vdd), (stop, vdd), (stop + edge, 0)]
+        self._setup(self.state(stored), self.read_sources(rwl), transient=True)
         self.ng.command(f"tran 1n {end}n 0 {READ_STEP_NS}n")
         q, qb = self.ng.vector("q"), self.ng.vector("qb")
-        bump = 1000 * (max(q) - q[0])
-        return self.held(stored, q[-1], qb[-1], self._others_end()), bump
+        return (q[-1], qb[-1], self._others_end()), 1000 * (max(q) - q[0])
+
+    def read_disturb(self, stored):
+        """(held differential, highest rise of Q) in mV after a 10 us RWL pulse."""
+        end, bump = self.read_transient(stored)
+        return self.held(stored, *end), bump
 
     # WRITE
-    def write(self, value):
-        """Write time in ns, or the end of the observation window if the write fails."""
+    def write_transient(self, value):
+        """A write of VALUE into a cell storing the other value, read back one
+        precharge interval later in the same transient."""
         vdd, edge = self.vdd, timing.EDGE_NS
         bl_level, blb_level = (0.0, vdd) if value == 0 else (vdd, 0.0)
         t_data = 1.0
@@ -346,56 +456,62 @@ class Bench:
         t_strobe = t_read + edge / 2 + timing.STROBE_NS
         t_read_fall = t_strobe + 1.0
         t_end = t_read_fall + edge + 1.0
-        word = _pwl([(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd),
-                     (t_wl_fall + edge, 0)])
-        read_word = _pwl([(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd),
-                          (t_wl_fall + edge, 0), (t_read, 0), (t_read + edge, vdd),
-                          (t_read_fall, vdd), (t_read_fall + edge, 0)])
+        word = [(0, 0), (t_wl, 0), (t_wl + edge, vdd), (t_wl_fall, vdd), (t_wl_fall + edge, 0)]
+        read_word = word + [(t_read, 0), (t_read + edge, vdd), (t_read_fall, vdd),
+                            (t_read_fall + edge, 0)]
         blb_rest = self.hold()[self.BLB_SOURCE]
         sources = self.write_sources(
-            _pwl([(0, vdd), (t_data, vdd), (t_data + edge, bl_level),
-                  (t_release, bl_level), (t_release + edge, vdd)]),
-            _pwl([(0, blb_rest), (t_data, blb_rest), (t_data + edge, blb_level),
-                  (t_release, blb_level), (t_release + edge, blb_rest)]),
+            [(0, vdd), (t_data, vdd), (t_data + edge, bl_level), (t_release, bl_level),
+             (t_release + edge, vdd)],
+            [(0, blb_rest), (t_data, blb_rest), (t_data + edge, blb_level),
+             (t_release, blb_level), (t_release + edge, blb_rest)],
             word, read_word)
-        sources["pch"] = _pwl([(0, 1), (t_read, 1), (t_read + 0.01, 0)])
-        self._deck(f"write {value}", sources, self.closed(), self.state(1 - value))
+        sources["pch"] = [(0, 1), (t_read, 1), (t_read + 0.01, 0)]
+        self._setup(self.state(1 - value), sources, transient=True)
         self.ng.command(f"tran 0.05n {t_end}n 0 {WRITE_STEP_NS}n")
         times = [1e9 * t for t in self.ng.vector("time")]
         q, qb = self.ng.vector("q"), self.ng.vector("qb")
-        window = t_end - t_wl_mid
-        crossing = last_crossing(times, [a - b for a, b in zip(q, qb)], t_wl)
-        bl_strobe = at_time(times, self.ng.vector("bl0"), t_strobe)
-        read_ok = self.read_back(times, t_strobe) == value
-        held = self.held(value, q[-1], qb[-1], self._others_end())
-        ok = crossing is not None and read_ok and held > 0
-        print(f"{self.ARRAY} write {value}: crossing {crossing} ns, BL at strobe "
-              f"{bl_strobe:.4f} V, read {'right' if read_ok else 'wrong'}, held {held:.1f} mV",
-              file=self.log)
-        return (crossing - t_wl_mid) if ok else window
+        return Written(crossing=last_crossing(times, [a - b for a, b in zip(q, qb)], t_wl),
+                       bl_strobe=at_time(times, self.ng.vector("bl0"), t_strobe),
+                       read=self.read_back(times, t_strobe),
+                       end=(q[-1], qb[-1], self._others_end()),
+                       window=t_end - t_wl_mid, start=t_wl_mid)
+
+    def write_time(self, value, written, held):
+        """Write time in ns, or the end of the observation window if the write
+        fails: no crossing, a wrong read-back or a state not held."""
+        read_ok = written.read == value
+        ok = written.crossing is not None and read_ok and held > 0
+        print(f"{self.ARRAY} write {value}: crossing {written.crossing} ns, BL at strobe "
+              f"{written.bl_strobe:.4f} V, read {'right' if read_ok else 'wrong'}, "
+              f"held {held:.1f} mV", file=self.log)
+        return (written.crossing - written.start) if ok else written.window
+
+    def write(self, value):
+        """Write time in ns, or the end of the observation window if the write fails."""
+        written = self.write_transient(value)
+        return self.write_time(value, written, self.held(value, *written.end))
 
     # HALF-SELECT
-    def _forced_qb(self, sources, title):
+    def _forced_qb(self, sources):
         points = round(self.vdd / SWEEP_STEP_V)
-        self._deck(title, sources, self.closed() + ["Vf qb 0 0"], self.state(1))
+        self._setup(self.state(1), sources, loop={"force": 1})
         self.ng.command(f"dc vf 0 {self.vdd} {self.vdd / points}")
-        return self.ng.vector("qb"), self.ng.vector("q"), self.ng.vector("i(vf)")
+        return self.ng.vector("fx"), self.ng.vector("q"), self.ng.vector("i(vf)")
 
-    def halfselect(self):
-        """A hold-1 cell whose column takes back-to-back write-0 cycles on row 1.
+    def halfselect_rest(self):
+        """(Q and QB at the rest of a hold-1 cell under back-to-back write-0
+        cycles on row 1, or a lost state if it has none; the largest BLB-high
+        fraction of a cycle that still has a rest).
 
         QB moves by picoamps on a femtofarad, far slower than a cycle, so it
         settles where its cycle-averaged current is zero: phase A (BL low,
         BLB high, row 1 selected) for timing.blb_high_duty() of the shortest
-        cycle and the hold bias for the rest. The retention check starts from
-        that equilibrium, or from a lost state if there is none. Returns the
-        held differential and QB at the equilibrium in mV, and the largest
-        BLB-high fraction of a cycle that still has an equilibrium.
+        cycle and the hold bias for the rest.
         """
         vdd = self.vdd
-        x, q_a, current_a = self._forced_qb({"bldrv": 0.0, "blb0": vdd, "rwl1": vdd, "wwl1": vdd},
-                                          "half-select, phase A")
-        x_b, q_b, current_b = self._forced_qb({}, "half-select, phase B (hold)")
+        x, q_a, current_a = self._forced_qb({"bldrv": 0.0, "blb0": vdd, "rwl1": vdd, "wwl1": vdd})
+        x_b, q_b, current_b = self._forced_qb({})
         if len(x) != len(x_b):
             raise BenchError("half-select: the two forced-QB sweeps differ in length")
         # i(vf) is the current from QB into the forcing source: the cells' current into QB.
@@ -405,26 +521,28 @@ class Bench:
         duty = timing.blb_high_duty()
         average = [duty * a + (1 - duty) * b for a, b in zip(current_a, current_b)]
         qb_eq = first_equilibrium(x, average, end)
-        others = {cell: (vdd, 0.0) for cell in OTHERS}
-        if qb_eq is None:
-            held = self.held(1, 0.0, vdd, others)
-            qb_eq = vdd
-        else:
-            q_eq = at_time(x_b, q_b, qb_eq)
-            held = self.held(1, q_eq, qb_eq, others)
-        return held, 1000 * qb_eq, duty_limit(x, current_a, current_b, end)
+        rest = (0.0, vdd) if qb_eq is None else (at_time(x_b, q_b, qb_eq), qb_eq)
+        return rest, duty_limit(x, current_a, current_b, end)
+
+    def halfselect(self):
+        """The held differential after the retention check from the rest (or
+        from a lost state if there is none) and QB at the rest, in mV, and the
+        largest BLB-high fraction of a cycle that still has a rest."""
+        (q, qb), duty_max = self.halfselect_rest()
+        others = {cell: (self.vdd, 0.0) for cell in OTHERS}
+        return self.held(1, q, qb, others), 1000 * qb, duty_max
 
     # LEAKAGE
     def leakage(self, stored):
         """Power-supply leakage of the addressed cell in pA: the current that
         its terminals at VDD draw at the hold bias."""
-        self._deck(f"leakage, state {stored}", {}, self.closed(), self.state(stored))
+        self._setup(self.state(stored))
         self.ng.command("op")
         return 1e12 * sum(self.ng.vector(name)[0] for name in self.SUPPLY)
 
 
 class PeerBench(Bench):
-    """The same decks around the rewritten array_2x2_6t. Its hold bias is
+    """The same deck around the rewritten array_2x2_6t. Its hold bias is
     WL = 0 with BL and BLB both at VDD through precharge switches, and a read
     raises WL with both lines precharged."""
 
@@ -463,10 +581,6 @@ def read_value(bl, vdd):
     return None
 
 
-def _pwl(points):
-    return "PWL(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")"
-
-
 # AREA
 def leaf_area_um2(path, name):
     """Area of the one boundary box of cell NAME in the GDS file PATH."""
@@ -495,39 +609,66 @@ def areas(folder="build/gds"):
 
 # FIGURES
 def measure(bench, peer, area, nominal, log=sys.stderr):
-    """Every figure of one run, as (name, value) pairs in print order."""
-    figures = []
+    """Every figure of one run, as (name, value) pairs in print order.
+
+    The analyses run grouped by the state they start from, so that the
+    .nodeset changes as seldom as it can: those from state 1, then those
+    from state 0, then the retention checks, each from its own end state.
+    """
+    # 5T FROM STATE 1
+    leak_q1 = bench.leakage(1)
     snm0, snm1 = bench.butterfly()
-    figures += [("snm0_mv", snm0), ("snm1_mv", snm1)]
+    search1 = bench.flip_search(1) if nominal else None
+    rest, duty_max = bench.halfselect_rest()
+    read1, _ = bench.read_transient(1)
+    written0 = bench.write_transient(0)
+
+    # 5T FROM STATE 0
+    leak_q0 = bench.leakage(0)
+    search0 = bench.flip_search(0) if nominal else None
+    read0, bump = bench.read_transient(0)
+    written1 = bench.write_transient(1)
+
+    # 5T RETENTION CHECKS
+    held_read0 = bench.held(0, *read0)
+    write1 = bench.write_time(1, written1, bench.held(1, *written1.end))
+    held_read1 = bench.held(1, *read1)
+    write0 = bench.write_time(0, written0, bench.held(0, *written0.end))
+    held_halfselect = bench.held(1, *rest, {cell: (bench.vdd, 0.0) for cell in OTHERS})
+
+    figures = [("snm0_mv", snm0), ("snm1_mv", snm1)]
     if nominal:
-        search0, search1 = bench.flip_search(0), bench.flip_search(1)
         figures += [("snm0_search_mv", search0), ("snm1_search_mv", search1),
                     ("snm_gap_mv", max(abs(search0 - snm0), abs(search1 - snm1)))]
     else:
         print("flip search left out: in a Monte Carlo sample no row reads snm_gap_mv", file=log)
-    for stored in (0, 1):
-        held, bump = bench.read_disturb(stored)
-        figures.append((f"read_held{stored}_mv", held))
-        if stored == 0:
-            figures.append(("read_bump_mv", bump))
-    figures += [("write0_ns", bench.write(0)), ("write1_ns", bench.write(1))]
-    held, qb_eq, duty_max = bench.halfselect()
-    figures += [("halfselect_held1_mv", held), ("halfselect_qb_mv", qb_eq),
-                ("halfselect_duty_max", duty_max)]
-    leak_q1 = bench.leakage(1)
-    figures += [("leak_q0_pa", bench.leakage(0)), ("leak_q1_pa", leak_q1)]
+    figures += [("read_held0_mv", held_read0), ("read_bump_mv", bump),
+                ("read_held1_mv", held_read1), ("write0_ns", write0), ("write1_ns", write1),
+                ("halfselect_held1_mv", held_halfselect), ("halfselect_qb_mv", 1000 * rest[1]),
+                ("halfselect_duty_max", duty_max), ("leak_q0_pa", leak_q0),
+                ("leak_q1_pa", leak_q1)]
 
     # THE 6T PEER
+    peer_leak1 = peer.leakage(1)
     if nominal:
         peer_snm0, peer_snm1 = peer.butterfly()
-        figures += [("peer_snm0_mv", peer_snm0), ("peer_snm1_mv", peer_snm1)]
-        for stored in (0, 1):
-            figures.append((f"peer_read_held{stored}_mv", peer.read_disturb(stored)[0]))
-        figures += [("peer_write0_ns", peer.write(0)), ("peer_write1_ns", peer.write(1))]
+        peer_read1, _ = peer.read_transient(1)
+        peer_written0 = peer.write_transient(0)
     else:
         print("6T hold, read and write left out: in a Monte Carlo sample no row reads them",
               file=log)
-    peer_leak = (peer.leakage(0) + peer.leakage(1)) / 2
+    peer_leak0 = peer.leakage(0)
+    if nominal:
+        peer_read0, _ = peer.read_transient(0)
+        peer_written1 = peer.write_transient(1)
+        figures += [("peer_snm0_mv", peer_snm0), ("peer_snm1_mv", peer_snm1),
+                    ("peer_read_held0_mv", peer.held(0, *peer_read0)),
+                    ("peer_read_held1_mv", peer.held(1, *peer_read1)),
+                    ("peer_write0_ns", peer.write_time(0, peer_written0,
+                                                       peer.held(0, *peer_written0.end))),
+                    ("peer_write1_ns", peer.write_time(1, peer_written1,
+                                                       peer.held(1, *peer_written1.end)))]
+    peer_leak = (peer_leak0 + peer_leak1) / 2
     if not peer_leak > 0:
         raise BenchError(f"the 6T's mean leakage is {peer_leak} pA, so no ratio can be formed")
     figures += [("peer_leak_pa", peer_leak), ("leak_ratio_q1", leak_q1 / peer_leak)]
@@ -537,6 +678,8 @@ def measure(bench, peer, area, nominal, log=sys.stderr):
     for name, value in figures:
         if not math.isfinite(value):
             raise BenchError(f"{name} is {value}")
+    print(f"deck loads {bench.loads} ({bench.ARRAY}) and {peer.loads} ({peer.ARRAY}), "
+          f"resets {bench.resets} and {peer.resets}", file=log)
     return figures
 
 

@@ -51,6 +51,7 @@ class Ngspice:
     """The process's ngspice. Use run() for each deck, then vector()."""
 
     _instance = None
+    circuit = None      # the bench whose deck is loaded
 
     def __new__(cls):
         if cls._instance is None:
@@ -111,6 +112,7 @@ class Ngspice:
             self.lib.ngSpice_Command(b"destroy all")
             self.lib.ngSpice_Command(b"remcirc")
         self.loaded = True
+        self.circuit = None
         start = len(self.lines)
         lines = deck.splitlines()
         if not lines or lines[-1].strip().lower() != ".end":
