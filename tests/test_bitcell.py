@@ -673,3 +673,27 @@ def test_a_driver_of_the_wrong_size_is_refused(change, found):
     with pytest.raises(bitcell.BenchError, match=f"{found} devices of its write drivers found, "
                                                  f"expected 36"):
         bitcell.Bench("header.spice", "\n".join(lines) + "\n", VDD, None, io.StringIO())
+
+
+class Commands(FakeSpice):
+    """A stand-in for ngspice that keeps every command."""
+
+    def __init__(self):
+        super().__init__(values=[0.0])
+        self.commands = []
+
+    def command(self, text):
+        self.commands.append(text)
+
+
+def test_a_pwl_starts_at_its_dc_value_and_a_later_transient_holds_it_constant(tmp_path):
+    spice = Commands()
+    bench = bitcell.Bench("header.spice", schematic(), VDD, spice, io.StringIO())
+    bench._setup(bench.state(1), {"rwl0": [(0, 0.3), (1, VDD)]}, transient=True)
+    assert "alter @vrwl0[pwl] = [ 0 0.3 1e-09 0.8 ]" in spice.commands
+    assert spice.commands[spice.commands.index("alter @vrwl0[pwl] = [ 0 0.3 1e-09 0.8 ]") + 1] \
+        == "alter vrwl0 dc = 0.3"
+    spice.commands.clear()
+    bench._setup(bench.state(1), transient=True)
+    assert "alter @vrwl0[pwl] = [ 0 0 1 0 ]" in spice.commands
+    assert not any(command.startswith("alter @vwwl0[pwl]") for command in spice.commands)
