@@ -59,24 +59,26 @@ def parse(output, delays=DELAYS_NS):
     return values
 
 
-def run(deck, folder):
-    """Run DECK with ngspice in FOLDER; its output, or RecoveryError."""
+def run(deck, folder, name="recovery", environ=None):
+    """Run DECK with ngspice in FOLDER as NAME.sp, with ENVIRON added to the
+    process's environment; its output, or RecoveryError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "recovery.sp").write_text(deck)
+    (folder / f"{name}.sp").write_text(deck)
     try:
-        result = subprocess.run(["ngspice", "-b", "recovery.sp"], cwd=folder, capture_output=True,
-                                text=True, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                                text=True,
+                                env={**os.environ, **(environ or {}), "OMP_NUM_THREADS": "1"})
     except FileNotFoundError as error:
         raise RecoveryError("ngspice is not installed") from error
-    (folder / "recovery.log").write_text(result.stdout + result.stderr)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RecoveryError(f"ngspice exited with {result.returncode}")
     return result.stdout
 
 
-def deck_from_run(run_deck, body, folder):
-    """The recovery deck on the run's own models and cells: the run deck's
+def deck_from_run(run_deck, body, folder, title="* write recovery"):
+    """BODY on the run's own models and cells under TITLE: the run deck's
     lines up to its cells' include, then BODY past its own title lines. A
     relative include is taken from FOLDER, the run's own."""
     lines = []
@@ -94,7 +96,7 @@ def deck_from_run(run_deck, body, folder):
     # Extraction flattens the cells, so their inner nets are named as the run deck names them
     if re.search(r"xarray\.xr\d+c\d+_q", run_deck):
         own = [re.sub(r"xarray\.(xr\d+c\d+)\.", r"xarray.\1_", line) for line in own]
-    return "\n".join(["* write recovery", *lines[1:cut + 1], *own]) + "\n"
+    return "\n".join([title, *lines[1:cut + 1], *own]) + "\n"
 
 
 def main(environ=None, out=None, log=None, body_path=None):

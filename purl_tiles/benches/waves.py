@@ -15,9 +15,10 @@ class Wave:
         self.points += [(at - self.ramp / 2, self.points[-1][1]), (at + self.ramp / 2, level)]
         return self
 
-    def source(self, name, node):
-        """A source line whose high level is the deck's parameter vsup."""
-        text = " ".join(f"{t:.4g}n {'{vsup}' if level else 0}" for t, level in self.points)
+    def source(self, name, node, digits=4):
+        """A source line whose high level is the deck's parameter vsup, with
+        times to DIGITS significant digits."""
+        text = " ".join(f"{t:.{digits}g}n {'{vsup}' if level else 0}" for t, level in self.points)
         return f"V{name} {node} 0 PWL({text})"
 
     def pwl(self, vdd):
