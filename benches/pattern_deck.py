@@ -27,8 +27,8 @@ def net(port):
 
 
 def schedule(operations, rows, columns, cycle, read):
-    """The input waves and the strobe of each read, every operation starting
-    as soon as the cycle rules allow after the one before."""
+    """The input waves and (RWL's rise, the strobe) of each read, every
+    operation starting as soon as the cycle rules allow after the one before."""
     names = ["pchg_b", "we", *(f"din{c}" for c in range(columns)),
              *(f"{line}{r}" for r in range(rows) for line in ("rwl", "wwl"))]
     waves = {name: Wave(0, cycle.edge) for name in names}
@@ -47,7 +47,7 @@ def schedule(operations, rows, columns, cycle, read):
             strobe = rise + read.strobe
             waves["pchg_b"].to(rise, 1).to(strobe, 0)
             waves[f"rwl{operation.row}"].to(rise, 1).to(strobe, 0)
-            strobes[index] = strobe
+            strobes[index] = (rise, strobe)
             next_write = strobe + read.precharge + read.pchg_lead
             next_read = strobe + read.precharge
     return waves, strobes, next_read
@@ -66,8 +66,8 @@ def source(wave, name):
 
 def deck(operations, title, recipe=RECIPE, cycle=timing.WriteCycle(), read=timing.ReadCycle()):
     """A deck that runs OPERATIONS on RECIPE's array through its own
-    precharge and blb_driver rows, and measures every bit line at the strobe
-    of every read. Every cell starts at 0."""
+    precharge and blb_driver rows, and measures every bit line as RWL rises
+    and at the strobe of every read. Every cell starts at 0."""
     timing.check_write(cycle)
     timing.check_read(read)
     waves, strobes, end = schedule(operations, recipe.rows, recipe.columns, cycle, read)
@@ -86,8 +86,10 @@ def deck(operations, title, recipe=RECIPE, cycle=timing.WriteCycle(), read=timin
             lines.append(f"+ v({cell}.q)=0 v({cell}.qb)={{vsup}}")
     lines.append(".save " + " ".join(f"v(bl{c})" for c in range(recipe.columns)))
     lines.append(f".tran 0.05n {end:.{DIGITS}g}n 0 {MAX_STEP_NS:g}n")
-    for index, strobe in strobes.items():
+    for index, (rise, strobe) in strobes.items():
         for column in range(recipe.columns):
+            lines.append(f".meas tran {pattern.start_name(index, column)} find v(bl{column}) "
+                         f"at={rise - cycle.edge / 2:.{DIGITS}g}n")
             lines.append(f".meas tran {pattern.measure_name(index, column)} find v(bl{column}) "
                          f"at={strobe:.{DIGITS}g}n")
     lines.append(".end")

@@ -120,9 +120,10 @@ def test_times_late_in_the_run_keep_the_picosecond():
                                               timing.ReadCycle())
     found = strobes(pattern_deck.bench_deck())
     assert end > 10000
-    assert len(found) == 8 * len(scheduled)
-    for index, strobe in scheduled.items():
+    assert len(found) == 2 * 8 * len(scheduled)
+    for index, (rise, strobe) in scheduled.items():
         assert found[f"op{index}_bl5"] == pytest.approx(strobe, abs=1e-6)
+        assert found[f"op{index}_pre5"] == pytest.approx(rise - 0.5, abs=1e-6)
     assert "13932.375n" in pattern_deck.bench_deck()
 
 
@@ -143,7 +144,7 @@ def test_the_deck_follows_the_shape_of_an_odd_array():
         "rwl0", "rwl1", "rwl2", "wwl0", "wwl1", "wwl2", "pchg_b", "we",
         "din0", "din1", "din2", "din3", "din4", "vdd", "0"]
     assert instance.split()[-1] == "array_3x5_5t"
-    assert len(strobes(deck)) == 5 * sum(op.kind == "read" for op in operations)
+    assert len(strobes(deck)) == 2 * 5 * sum(op.kind == "read" for op in operations)
     assert deck.count("+ v(xarray.xr") == 15
     assert "v(xarray.xr2c4.q)=0 v(xarray.xr2c4.qb)={vsup}" in deck
 
@@ -152,8 +153,10 @@ def test_the_deck_follows_the_shape_of_an_odd_array():
 ONE, ZERO = Operation("read", 0, (1,), "all1"), Operation("read", 0, (0,), "all0")
 
 
-def figures(reads, levels, vdd=0.8):
-    volts = {(index, 0): level for index, level in enumerate(levels)}
+def figures(reads, levels, vdd=0.8, starts=None):
+    starts = starts or [vdd] * len(levels)
+    volts = {(index, 0): (start, level) for index, (start, level)
+             in enumerate(zip(starts, levels))}
     return pattern.figures(pattern.bits(reads, volts, vdd))
 
 
@@ -182,10 +185,23 @@ def test_a_wrong_or_undecided_value_is_an_error_with_a_signed_margin():
     assert found["margin_mv"] == pytest.approx(-300.0)
 
 
+def test_a_read_from_a_bl_not_precharged_is_an_error():
+    # A read of 0 that BL, still low from a write, passes unread
+    least = pattern.PRECHARGED * 0.8
+    assert figures([ZERO], [0.1], starts=[least])["errors_all0"] == 0
+    assert figures([ZERO], [0.1], starts=[least - 1e-6])["errors_all0"] == 1
+    found = figures([ZERO, ONE], [0.1, 0.8], starts=[0.8, 0.5])
+    assert (found["errors_all0"], found["errors_all1"]) == (0, 1)
+    assert found["margin_mv"] == pytest.approx(300.0)
+    found = figures([ONE, ZERO], [0.8, 0.1], starts=[0.5, 0.8])
+    assert (found["errors_all0"], found["errors_all1"]) == (0, 1)
+
+
 def test_each_group_counts_its_own_errors():
     reads = [Operation("read", 0, (1, 0), group) for group in pattern.GROUPS]
-    volts = {(0, 0): 0.8, (0, 1): 0.8, (1, 0): 0.0, (1, 1): 0.0,
-             (2, 0): 0.8, (2, 1): 0.0, (3, 0): 0.0, (3, 1): 0.8}
+    levels = {(0, 0): 0.8, (0, 1): 0.8, (1, 0): 0.0, (1, 1): 0.0,
+              (2, 0): 0.8, (2, 1): 0.0, (3, 0): 0.0, (3, 1): 0.8}
+    volts = {place: (0.8, level) for place, level in levels.items()}
     found = pattern.figures(pattern.bits(reads, volts, 0.8))
     assert found == {"errors_all0": 1, "errors_all1": 1, "errors_checker": 0,
                      "errors_walk1": 2, "errors_total": 4, "margin_mv": -400.0}
@@ -197,6 +213,7 @@ def complete_log(operations, vdd=0.8):
     for index, operation in enumerate(operations):
         if operation.kind == "read":
             for column, bit in enumerate(operation.word):
+                lines.append(f"{pattern.start_name(index, column)} = {vdd:e}")
                 lines.append(f"{pattern.measure_name(index, column)} = {vdd * bit:e}")
     return "\n".join(lines) + "\n"
 
@@ -223,6 +240,7 @@ GOOD = complete_log(pattern.operations(2, 2))
 
 @pytest.mark.parametrize("text, message", [
     (GOOD.replace("op28_bl1 = 8.000000e-01\n", ""), "op28_bl1 0 times"),
+    (GOOD.replace("op28_pre1 = 8.000000e-01\n", ""), "op28_pre1 0 times"),
     (GOOD.replace("op28_bl1 = 8.000000e-01", "op28_bl1 = 8.0000x0e-01"), "not a number"),
     (GOOD.replace("op28_bl1 = 8.000000e-01", "op28_bl1 = failed"), "not a number"),
     (GOOD.replace("op28_bl1 = 8.000000e-01", "op28_bl1 = nan"), "not a level"),

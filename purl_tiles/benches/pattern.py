@@ -15,6 +15,9 @@ FULL_DECK = "benches/pattern_full.sp"
 # ngspice prints BL to ten digits, so margins are kept to the nanovolt and a
 # level printed exactly at the read margin is not taken for one a hair under it
 DIGITS_MV = 6
+# BL must stand above this fraction of VDD as RWL rises, or the read counts
+# as wrong: a BL still low from a write of 0 would pass a read of 0 unread
+PRECHARGED = recovery.PRECHARGED
 
 
 class PatternError(RuntimeError):
@@ -37,6 +40,8 @@ class Bit:
     group: str
     value: int          # the bit the read must return
     margin: float       # mV on the right side of VDD/2, negative for a wrong value
+    start: float        # BL in volts as RWL rises
+    precharged: bool    # BL stood above PRECHARGED of VDD as RWL rose
 
 
 # OPERATION LISTS
@@ -110,16 +115,35 @@ def full_walk(rows, columns):
 
 
 def measure_name(index, column):
+    """The measure of BL at the strobe of read INDEX."""
     return f"op{index}_bl{column}"
 
 
+def start_name(index, column):
+    """The measure of BL as RWL rises for read INDEX."""
+    return f"op{index}_pre{column}"
+
+
 # JUDGING
+def _level(printed, name):
+    values = printed.pop(name, [])
+    if len(values) != 1:
+        raise PatternError(f"ngspice printed {name} {len(values)} times, not once")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise PatternError(f"{name} = {values[0]} is not a number") from None
+    if not math.isfinite(value):
+        raise PatternError(f"{name} = {values[0]} is not a level")
+    return value
+
+
 def parse(output, operations):
-    """{(index, column): BL at the strobe in volts} for every read of
-    OPERATIONS, from ngspice's printed measures."""
+    """{(index, column): (BL as RWL rises, BL at the strobe) in volts} for
+    every read of OPERATIONS, from ngspice's printed measures."""
     printed = {}
     for line in output.splitlines():
-        match = re.match(r"\s*(op\d+_bl\d+)\s*=\s*(\S*)", line, re.I)
+        match = re.match(r"\s*(op\d+_(?:bl|pre)\d+)\s*=\s*(\S*)", line, re.I)
         if match:
             printed.setdefault(match[1].lower(), []).append(match[2])
     volts = {}
@@ -127,17 +151,8 @@ def parse(output, operations):
         if operation.kind != "read":
             continue
         for column in range(len(operation.word)):
-            name = measure_name(index, column)
-            values = printed.pop(name, [])
-            if len(values) != 1:
-                raise PatternError(f"ngspice printed {name} {len(values)} times, not once")
-            try:
-                value = float(values[0])
-            except ValueError:
-                raise PatternError(f"{name} = {values[0]} is not a number") from None
-            if not math.isfinite(value):
-                raise PatternError(f"{name} = {values[0]} is not a level")
-            volts[(index, column)] = value
+            volts[(index, column)] = (_level(printed, start_name(index, column)),
+                                      _level(printed, measure_name(index, column)))
     if printed:
         raise PatternError(f"the run measured {sorted(printed)[0]}, which no read of the list "
                            "asks for")
@@ -151,17 +166,17 @@ def bits(operations, volts, vdd):
         if operation.kind != "read":
             continue
         for column, value in enumerate(operation.word):
-            level = volts[(index, column)]
+            start, level = volts[(index, column)]
             margin = 1000 * (level - vdd / 2) if value else 1000 * (vdd / 2 - level)
             found.append(Bit(index, operation.row, column, operation.group, value,
-                             round(margin, DIGITS_MV)))
+                             round(margin, DIGITS_MV), start, start >= PRECHARGED * vdd))
     if not found:
         raise PatternError("the list holds no read")
     return found
 
 
 def is_error(bit):
-    return not bit.margin >= timing.READ_MARGIN_MV
+    return not bit.margin >= timing.READ_MARGIN_MV or not bit.precharged
 
 
 def figures(read):
@@ -176,7 +191,8 @@ def figures(read):
 
 def describe(bit):
     return (f"{bit.group}, operation {bit.index}, row {bit.row}, column {bit.column}, "
-            f"expects {bit.value}, margin {bit.margin:.1f} mV")
+            f"expects {bit.value}, margin {bit.margin:.1f} mV, BL {bit.start:.3f} V as RWL rises"
+            + ("" if bit.precharged else " (not precharged)"))
 
 
 def judge(output, operations, vdd, out, log):
