@@ -212,19 +212,16 @@ def write0_cycles_on_row_1(bench, cycles, qb=None):
     edge, period = timing.EDGE_NS, timing.write_cycle_ns()
     high = timing.blb_high_ns() - 2 * edge
     rise = 1 + edge + timing.DATA_SETUP_NS
-    bl, blb, word = [(0, VDD)], [(0, 0)], [(0, 0)]
-    for cycle in range(cycles):
-        start = 1 + cycle * period
-        bl += [(start, VDD), (start + edge, 0), (start + edge + high, 0),
-               (start + 2 * edge + high, VDD)]
-        blb += [(start, 0), (start + edge, VDD), (start + edge + high, VDD),
-                (start + 2 * edge + high, 0)]
-        word += [(start + rise - 1, 0), (start + rise - 1 + edge, VDD),
-                 (start + rise - 1 + timing.WL_PULSE_NS, VDD),
-                 (start + rise - 1 + timing.WL_PULSE_NS + edge, 0)]
+    pulses = {"bldrv": (VDD, 0, 1, high), "blb0": (0, VDD, 1, high),
+              "rwl1": (0, VDD, rise, timing.WL_PULSE_NS - edge),
+              "wwl1": (0, VDD, rise, timing.WL_PULSE_NS - edge)}
     bench.load(bench.state(1), [] if qb is None else [f".ic v(qb)={qb}"])
-    bench._setup(bench.state(1), {"bldrv": bl, "blb0": blb, "rwl1": word, "wwl1": word},
-                 transient=True)
+    bench._setup(bench.state(1), transient=True)
+    # A PULSE each: a PWL of this many cycles would pass ngspice's command length
+    for node, (first, second, delay, width) in pulses.items():
+        bench.ng.command(f"alter @v{node}[pulse] = [ {first} {second} {delay * 1e-9:.9g} "
+                         f"{edge * 1e-9:.9g} {edge * 1e-9:.9g} {width * 1e-9:.9g} "
+                         f"{period * 1e-9:.9g} ]")
     bench.ng.command(f"tran 0.5n {cycles * period}n")
     q, qb = bench.ng.vector("q"), bench.ng.vector("qb")
     return (q[0], qb[0]), (q[-1], qb[-1])
@@ -697,3 +694,12 @@ def test_a_pwl_starts_at_its_dc_value_and_a_later_transient_holds_it_constant(tm
     bench._setup(bench.state(1), transient=True)
     assert "alter @vrwl0[pwl] = [ 0 0 1 0 ]" in spice.commands
     assert not any(command.startswith("alter @vwwl0[pwl]") for command in spice.commands)
+
+
+def test_a_pwl_too_long_for_one_command_is_refused(tmp_path):
+    bench = bitcell.Bench("header.spice", schematic(), VDD, Commands(), io.StringIO())
+    points = [(k + 0.123, VDD * (k % 2)) for k in range(80)]
+    with pytest.raises(bitcell.BenchError, match="characters"):
+        bench._setup(bench.state(1), {"rwl0": points}, transient=True)
+    bench._setup(bench.state(1), {"rwl0": points[:40]}, transient=True)
+    assert max(len(command) for command in bench.ng.commands) <= bitcell.COMMAND_CHARACTERS
