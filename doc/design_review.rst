@@ -19,7 +19,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A row written with 0 and read 5 ns later returns 1, because M5 needs about 1 us to finish lifting QB.
      - serious
      - A write counts only when a read of the same row one precharge interval later returns the written value with 100 mV of swing and the retention check holds it. The pattern test reads each row right after writing it, and the sizer uses the same criterion.
-     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. The same mechanism returned when the precharge row loaded BL: attempts 3 to 7 then miss the read after a write of 0 at ss, and the shipped attempt 8 meets it with an lvt M1 and M2 (design note Bitcell sizing, section Attempt 8). Open is the pattern bench.
+     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. The same mechanism returned when the precharge row loaded BL: attempts 3 to 7 then miss the read after a write of 0 at ss, and the shipped attempt 8 meets it with an lvt M1 and M2 (design note Bitcell sizing, section Attempt 8). The pattern bench reads each row one precharge interval after its write on the extracted array_8x8_5t, and at the five corners it reads every bit right (design note Pattern test).
    * - R2
      - A single dummy cell with its word lines tied to VSS, placed in a dummy column, shorts every live RWL and WWL to VSS.
      - serious
@@ -59,7 +59,7 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s).
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s). With the bitcell bench at one load an array and the pattern bench in, ``.ci/run`` on a fresh clone of commit c932341 took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system; tests 239 s, spec 509 s, faults 66 s).
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
@@ -74,7 +74,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A BLB clamp that returns before WWL falls rewrites a fresh 0 as 1 within a nanosecond.
      - minor
      - BL and BLB hold their write levels until both word lines are low, in the driver and in every bench.
-     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. blb_driver clamps BLB again only after WE falls, at least 1 ns after the later word line, and the write_read bench runs that at the limits of the cycle, through the driver drawn in array_16x2_5t. Open is the pattern bench.
+     - The bitcell bench holds BL and BLB at their write levels until 1 ns after both word lines are low. blb_driver clamps BLB again only after WE falls, at least 1 ns after the later word line, and the write_read bench runs that at the limits of the cycle, through the driver drawn in array_16x2_5t. The pattern bench writes through the same driver on array_8x8_5t and reads every row right after its write without a wrong bit at the five corners.
    * - m3
      - A periphery that clamps BLB low turns a 6T read into a write.
      - minor
@@ -124,7 +124,7 @@ An entry marked open names the part that will cover the case once that part is b
      - At 0.6 V and fs a written 0 returns to 1, and BL moves only 25 to 44 mV in 20 ns.
      - minor
      - The 0.6 V stretch rows are measured and printed, and the pattern bench scales its read window with the supply.
-     - The bitcell bench prints the low_* stretch rows. At 0.6 V the shipped cell meets all of them but low_write0, which it misses at every corner. Open is the pattern bench (row pattern_0v6).
+     - The bitcell bench prints the low_* stretch rows. At 0.6 V the shipped cell meets all of them but low_write0, which it misses at every corner. The pattern bench does not scale its read window. It uses the one cycle of timing.py at every supply, and at 0.6 V and tt it reads 1079 of 1280 bits wrong (stretch row pattern_0v6, listed), because the precharge does not restore BL in 5 ns and a write of 0 over a stored 1 fails (design note Pattern test).
    * - m13
      - With M1 at 0.84 um the 5T leaks 2.3 times as much as the 6T at tt, against a limit of 0.5.
      - minor
@@ -310,7 +310,7 @@ To fit blb_driver into a 5T column we planned to leave out its BL pull-up for a 
 Review of the sizer, the driver pair cell and the bench at one load a sample
 ----------------------------------------------------------------------------
 
-The third review of the plan (main at 576bd25) gives five serious and five minor cases. The column driver's issue answers S5 and m18, the sizer answers S1, S2, S4, m16 and m17, and the entries of S3, m14 and m15 follow with the pattern bench.
+The third review of the plan (main at 576bd25) gives five serious and five minor cases. The column driver's issue answers S5 and m18, the sizer answers S1, S2, S4, m16 and m17, and the bitcell bench at one load an array with the pattern bench answers S3, m14 and m15.
 
 .. list-table::
    :header-rows: 1
@@ -346,6 +346,21 @@ The third review of the plan (main at 576bd25) gives five serious and five minor
      - serious
      - Fixed. Tier 3 runs 240 copies a corner; a two-valued row passes only with no copy missing, a continuous row only with mean less 3 sigma inside its limit (the read's delay for write_read_16x2). Tier 4 measures the guard band of each candidate, and a sizing is shipped only after a whole signoff run.
      - Tier 3 of trial 319 at ss with seeds 1001 and 5001: one copy of 240 misses with either (copies 9 and 19), against 2 of 40 samples of signoff on its extracted arrays (Bitcell sizing, section Sizer, which lists this optimism of the copies as open).
+   * - S3
+     - After a transient wrote 0, an operating point in the same load returned the deck's .nodeset, so a bench at one load a sample that moves its sources with alter would report held states that were never held.
+     - serious
+     - Fixed. Each write and its read-back stay in one transient. Every analysis names the state it starts from, and where that differs from the .nodeset in force the bench sets the .nodeset's parameters with alterparam and applies them with reset, which keeps the sample's mismatch (design note Bitcell bench).
+     - tests/test_bitcell.py: on a deck loaded with the cell storing 1, the write of 0 is held as 0 (more than 700 mV) from its own end state, and a read flip planted by tests/faults/bitcell_read_flip.patch gives a negative read_held1 while read_held0 stays positive.
+   * - m14
+     - The CPU table fitted only because other lines were padded. The bench's analyses alone cost 4.9 s a sample, and the 0.6 V runs had no line.
+     - minor
+     - Measured. A Monte Carlo run of the bitcell bench takes 7.0 CPU seconds, 4.1 of them in its analyses (tt, design note Bitcell bench), and the six pattern runs take 23.8 CPU minutes of ngspice analysis time. ``.ci/run`` on a fresh clone of commit c932341 took 73.5 CPU minutes with both, under the 80 of the table, which is about 39 minutes of wall time on two cores (estimated from the measured CPU, design note Pattern test).
+     - The CPU and wall time that ``.ci/run`` logs.
+   * - m15
+     - A bare model load takes 2.4 s, so sixteen loads cannot cost only 10 of a sample's 15 CPU seconds.
+     - minor
+     - Measured before the bench was rewritten. In the bench's own process a load took 0.44 to 0.61 s, and the sixteen loads took 8.49 of a Monte Carlo run's 12.65 CPU seconds, the analyses 4.13 (tt, sample 1, commit 525758d). With one deck an array the run takes 7.01 s: two loads 1.14 s, seven resets 1.62 s and the analyses 4.07 s (commit b13bb6e).
+     - ``benches/bitcell_cpu.py`` and its tests (design note Bitcell bench, section Cost).
    * - m16
      - Mismatch draws follow the deck's order, so a trial's tier-3 figures depend on its place in the batch.
      - minor
@@ -398,3 +413,83 @@ The plan for the new blb_driver changes the devices and the layout of the column
      - Not a failure. The filler is drawn from the driver's geometry and carries only the WE line, and DRC passes for every array, at 3.910 um and five other pitches.
 
 The reviewer found these parts sound: the device sizes lie in smooth bins of the kit's models at every corner, the BLB-high fraction and BLB's rise at fs and 27 C with mismatch, BL in a write of 1 at every temperature, the reordered stacks (a write of 1 right after a write of 0 glitched BLB by 2.8 mV against 160 mV before), the cell's width at 3.910 um, the latch-up reach and the odd column counts.
+
+Review of the bitcell bench at one load an array
+------------------------------------------------
+
+The plan for the bitcell bench at one load a sample went to a reviewer who had no part in it and got only the specification and the plan. The plan gave the measured split of a sample's CPU time, chose one deck for each array over one deck for both, and described the deck's sources, the .nodeset parameters and the order of the analyses. The reviewer ran short ngspice decks on a schematic 5T at tt and found seven serious and six minor cases. The plan's choice of one deck an array and its cost estimate stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - status
+     - covered by
+   * - T1
+     - Loop sources from ground charge the gates themselves, so QB loses the gate load of its inverter. The reviewer's write of 0 came 28 percent early.
+     - serious
+     - Fixed. The sources float from Q and QB, as the closed loop did before. With sources from ground the bench's write of 0 at tt on the extracted array came out 26 percent early (0.114 against 0.154 ns), and with floating sources every nominal figure of the five corners agrees with the sixteen decks (design note Bitcell bench).
+     - The test that replaces the loop's sources by zero-volt sources and finds the same write crossings within 1e-6.
+   * - T2
+     - An option set by a command is lost at reset, so gmin would return to 1e-12 after the first reset.
+     - serious
+     - Does not arise. Every option stands on an ``.option`` line of the deck or of signoff's header, and the bench sets none by command.
+     - The test in which the hold-1 leakage of a Monte Carlo sample is the same in every digit after two resets.
+   * - T3
+     - A seed given by ``set rndseed`` draws again at reset.
+     - serious
+     - Does not arise. The seed is signoff's ``.option seed`` in the header, which the deck includes.
+     - The same test, and the Monte Carlo runs at tt of both benches, whose 5T figures agree in every printed digit.
+   * - T4
+     - A DC sweep that stops at a fold leaves its source at the failing value, and a continuation that stopped short would give a held state that was never held.
+     - serious
+     - Does not arise. Any error line of ngspice voids the run, and a retention check whose continuation does not end at lam = 0 fails.
+     - The test of a continuation that stops at lam = 0.5, and the tests in which a crashed analysis prints no figure.
+   * - T5
+     - Values set by alter last until the next reset, so an analysis could run with an earlier one's mode, switch or PWL.
+     - serious
+     - Fixed. Every source is set before every analysis, and a source that had a PWL in an earlier transient gets a constant PWL in a later one.
+     - The test in which a write of 1 after the butterfly, the half-select sweeps and a read gives the figure of a fresh deck, and the test of the constant PWL.
+   * - T6
+     - The half-select figure comes from DC sweeps and a cycle-averaged equilibrium, not from a transient of write cycles.
+     - serious
+     - Not changed here. The cycle-averaged method has been the bench's since the second review (case 1), with the BLB-high fraction of the shortest cycle.
+     - The tests in which the rest matches the drift of 200-cycle transients from both sides, and in which 100 cycles keep a 1 that the averaged bench loses.
+   * - T7
+     - A flip search run under the other state's .nodeset prints 0.
+     - serious
+     - Does not arise. Each search names its own state, whose .nodeset the bench applies before it.
+     - The test that runs the two searches of the hand-written cell in both orders.
+   * - T8
+     - Both decks load with the sample's seed, so the 6T's devices take the same sequence of draws as the 5T's, and the two arrays' mismatch may be linked within a sample.
+     - minor
+     - Open. This held for the sixteen decks as well, and the bench uses the seed that signoff gives, as the specification asks. The link was not measured.
+     - None yet.
+   * - T9
+     - 200 samples at 6.9 s exceed the bench's line of 20 CPU minutes, and two loads a sample depart from the specification's one.
+     - minor
+     - Measured. A Monte Carlo run takes 7.0 s and a nominal run 13.3 s (tt), so the bench's 200 samples, 5 nominal runs and 5 runs at 0.6 V take about 25 CPU minutes. The departure is recorded in the design note Bitcell bench.
+     - The CPU time that ``.ci/run`` logs (design review R9).
+   * - T10
+     - The write-recovery time is missing from the plan.
+     - minor
+     - Does not arise. The write recovery is printed by the write_read bench's post script, not by the bitcell bench.
+     - tests/test_recovery.py.
+   * - T11
+     - A transient starts from a PWL's first point while an operating point uses the DC value.
+     - minor
+     - Does not arise. The bench sets each PWL source's DC value to its first point.
+     - The test of the alter commands for a PWL source.
+   * - T12
+     - A DC source on every bias node would hold BL during the read-back.
+     - minor
+     - Does not arise. BL is driven through the precharge switch, which opens as the read starts, and BL then floats.
+     - The write tests, which read back 0 and 1 with the read margin.
+   * - T13
+     - The plan's tests drop the long M5 of R1 and the minimum cell at fs of R6.
+     - minor
+     - Both tests stay and pass on the new bench.
+     - tests/test_bitcell.py.

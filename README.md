@@ -93,7 +93,10 @@ the extracted array_2x2_6t, and the area of both leaf cells from their
 boundaries in `build/gds`. It leaves the arrays' write drivers, idle with WE
 low, out of its copy of each netlist and drives the bit lines itself. signoff
 runs it once for each corner and Monte Carlo sample, and each run is one
-ngspice process with one thread. The cycle times that
+ngspice process with one thread, in which each array's deck loads once and
+`alter` sets its sources for each analysis (design note Bitcell bench).
+`python3 benches/bitcell_cpu.py RUN` splits a run's CPU time between loads,
+resets and analyses. The cycle times that
 every bench uses are set once in `purl_tiles/benches/timing.py`.
 
 The column bench (`benches/column.sp`, typed out by `benches/column.py`) is
@@ -113,6 +116,19 @@ deck `benches/write_recovery.sp`) also prints write_recovery_ns, the least
 delay after WE falls from which the read returns the written value with the
 read margin; no row limits it. Every write and read follows the cycle at the
 array's ports in `timing.py`, whose check refuses a cycle that breaks a rule.
+
+The pattern bench (`benches/pattern.sp`, typed out by `benches/pattern_deck.py`)
+runs 264 operations on the extracted array_8x8_5t through its own precharge
+and driver rows: all 1, the checkerboard, its inverse and all 0, each row read
+right after its write, and a walking 1. Its post script
+(`python3 -m purl_tiles.benches.pattern`) prints errors_all0, errors_all1,
+errors_checker, errors_walk1, errors_total and margin_mv. The full walking 1,
+which reads every row after every write, runs outside CI on a run folder of
+the bench:
+
+    python3 -m purl_tiles.benches.pattern full --run build/signoff/sram/spec/pattern/tt
+
+The design note Pattern test gives the list, the runs and their figures.
 
 While sizing, the sweep measures a few of these figures for a changed sizing
 file over the same fixed seeds, without touching the shipped file:
@@ -152,7 +168,7 @@ degrees), so each abutment that a larger array can form is checked.
 | `purl_tiles/tiler.py` | recipes, arrays and array netlists |
 | `purl_tiles/netlist.py` | topology tables and the SPICE writer |
 | `purl_tiles/sizing.py` | the sizing reader |
-| `purl_tiles/benches/` | the bitcell bench, netlist flattening and rewriting, cycle times and the waves that follow them, the write recovery and the sizing sweep |
+| `purl_tiles/benches/` | the bitcell bench, netlist flattening and rewriting, cycle times and the waves that follow them, the write recovery, the pattern bench's list and post script, and the sizing sweep |
 | `purl_tiles/sizer/` | the sizer: its space, grid screen, batch decks, tiers, cases and front |
 | `purl_tiles/rules/` | the tap rule |
 | `sizing/` | sizing files, and in `sizing/attempts` the earlier sizings kept to repeat their runs |
