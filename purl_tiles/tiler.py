@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -365,3 +366,22 @@ def array_ports(recipe):
     if recipe.leaves.driver is not None:
         ports += ["WE"] + [f"DIN[{c}]" for c in range(recipe.columns)]
     return ports + ["VDD", "VSS"]
+
+
+def read_array(gds_path, name, error=ValueError):
+    """(layout, top cell NAME) of an array's GDS, or ERROR with the reason."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise error(f"{name}: no GDS file {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{name}: {path} cannot be read: {failure}") from failure
+    if abs(layout.dbu - tech.DBU_UM) > 1e-9:
+        raise error(f"{name}: {path} has a database unit of {layout.dbu} um, "
+                    f"not {tech.DBU_UM} um")
+    top = layout.cell(name)
+    if top is None:
+        raise error(f"{name}: {path} has no top cell {name}")
+    return layout, top

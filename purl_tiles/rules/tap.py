@@ -77,21 +77,7 @@ def expected_rows(recipe, names):
 
 # LAYOUT
 def read_top(recipe, gds_path):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise TapRuleError(f"{recipe.name}: no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise TapRuleError(f"{recipe.name}: {path} cannot be read: {error}") from error
-    if abs(layout.dbu - tech.DBU_UM) > 1e-9:
-        raise TapRuleError(f"{recipe.name}: {path} has a database unit of {layout.dbu} um, "
-                           f"not {tech.DBU_UM} um")
-    top = layout.cell(recipe.name)
-    if top is None:
-        raise TapRuleError(f"{recipe.name}: {path} has no top cell {recipe.name}")
-    return layout, top
+    return tiler.read_array(gds_path, recipe.name, TapRuleError)
 
 
 def found_rows(layout, top, skipped):

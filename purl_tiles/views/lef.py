@@ -58,21 +58,7 @@ def direction(port):
 
 # LAYOUT
 def read_top(gds_path, name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise LefError(f"{name}: no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise LefError(f"{name}: {path} cannot be read: {error}") from error
-    if abs(layout.dbu - tech.DBU_UM) > 1e-9:
-        raise LefError(f"{name}: {path} has a database unit of {layout.dbu} um, "
-                       f"not {tech.DBU_UM} um")
-    top = layout.cell(name)
-    if top is None:
-        raise LefError(f"{name}: {path} has no top cell {name}")
-    return layout, top
+    return tiler.read_array(gds_path, name, LefError)
 
 
 def boundary(layout, top):
