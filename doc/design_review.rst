@@ -157,9 +157,9 @@ A second review of the plan gives three cases. We ran the shortest simulation th
      - Rows write_t0 and write_t1 and the read-margin test, and row write_read_16x2 through the driver and precharge on the extracted array_16x2_5t. That row is missed. At ss four of 40 samples read the old value after a write of 0 (worst -263.5 mV, sample 36), although the same cell meets write_t0 on the 2x2 array (design note Column periphery, section Results of the write drivers).
    * - 3
      - The drivers act while WE is high, so WE held as a level with DIN at 0 keeps BLB at VDD, and WE dropped just before the word lines lets the clamp return while WWL is high and turns a fresh 0 into a 1.
-     - fixed in the timing, views not built yet
+     - fixed in the timing and the Verilog model, datasheet not built yet
      - WE is a pulse. With the cycle restated at 50 percent points it is at most 58.5 ns wide with at least 10 ns low between pulses, DIN is valid 1 ns before it rises, and it falls at least 1 ns after both word lines are low. The timing check refuses a cycle that breaks a rule, and the datasheet and the Verilog model are on the pending list.
-     - The timing check and its tests, the driver bench (rows driver_*) and write_read_16x2. Open are the pending rows purl:view:datasheet and purl:view:verilog, which also carry the further checks of the write-timing review (W3 to W5).
+     - The timing check and its tests, the driver bench (rows driver_*) and write_read_16x2. The Verilog model flags every rule of the cycle and the further checks of the write-timing review (W3 to W5 and W9), each with a test just inside and just past it (design note Views). Open is the pending row purl:view:datasheet.
 
 Review of the write-timing plan
 -------------------------------
@@ -189,17 +189,17 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - WE high during a read (RWL only, DIN at 0) drives BL low and writes 0 into a stored 1 through M2, 2 to 9 ns after RWL rises at tt, ss, ff and sf.
      - serious
      - The Verilog model flags RWL high while WE is high and WWL low, and the datasheet allows WE only around a write.
-     - Open. The pending row purl:view:verilog.
+     - Fixed. The Verilog model flags it, and tests/test_verilog.py holds a case just inside and one just past the rule for the 5T and the 6T (design note Views, section Verilog model).
    * - W4
      - WWL high while WE is low gives the write-1 bias through the clamp and the precharged BL. A stored 0 became 1 within 0.2 ns at all five corners.
      - serious
      - The Verilog model flags WWL high while WE is low and a WE setup under 0.5 ns.
-     - Open. The pending row purl:view:verilog.
+     - Fixed. The Verilog model flags it, and tests/test_verilog.py holds a case just inside and one just past the rule for the 5T and the 6T (design note Views, section Verilog model).
    * - W5
      - DIN changing while WE and WWL are high is an early release. BL at VDD and BLB at 0 for 0.3 ns before WWL falls rewrote a fresh 0 as 1 at all five corners.
      - serious
      - The Verilog model flags DIN changing while WE is high, and the datasheet says so.
-     - Open. The pending row purl:view:verilog.
+     - Fixed. The Verilog model flags it, and tests/test_verilog.py holds a case just inside and one just past the rule for the 5T and the 6T (design note Views, section Verilog model).
    * - W6
      - The 51.7 ns maximum leaves no slack for slower word-line edges or skew between RWL and WWL, so the word line would have to be shorter than the 50 ns at which the write rows are met.
      - serious
@@ -219,7 +219,7 @@ The fixes for cases 1 to 3 change the plan's operation, so they went to a review
      - PCHG_B is free while WE is high, so precharge can fight the BL driver, and the read cycle has no RWL width or precharge time after a read.
      - minor
      - Give the read cycle, and flag PCHG_B low while WE is high or while RWL is high after release.
-     - The read cycle is given and checked (timing check). Open are the flags, in the pending rows purl:view:datasheet and purl:view:verilog.
+     - The read cycle is given and checked (timing check), and the Verilog model flags both cases (rules w9_pchg_we and w9_pchg_read, design note Views). Open is the datasheet, in the pending row purl:view:datasheet.
    * - W10
      - The read rule (BL at least 100 mV from VDD/2) differs from the write figure's 100 mV of BL swing and from bl_swing (100 mV drop in 20 ns).
      - minor

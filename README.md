@@ -58,7 +58,9 @@ matplotlib for the sizer).
 
 | command | what it does |
 |---|---|
-| `make` | builds the default views (GDS in `build/gds`, SPICE in `build/spice`) |
+| `make` | builds the default views of the seven arrays (GDS in `build/gds`, SPICE in `build/spice`, LEF in `build/lef`, Verilog in `build/verilog`) |
+| `make ARRAY=12x7` | builds one array of 12 rows and 7 columns (each from 2 to 16), array_12x7_5t, with its four views; `CELL=6t` takes the 6T and `SIZING=file` another sizing file |
+| `make signoff ARRAY=12x7` | runs signoff's drc, lvs, pex and lef checks on that array alone (`signoff/array.toml`) |
 | `make check` | builds, runs the tests and then the sign-off |
 | `make sizer` | installs Optuna and matplotlib into `.venv` and runs the recorded search of the sizer |
 
