@@ -25,6 +25,7 @@ import pytest
 from purl_tiles import build, netlist, sizing, tech, tiler
 from purl_tiles.cells import edge
 from purl_tiles.benches import bitcell, sweep, timing
+from purl_tiles.benches import spice as spice_module
 from purl_tiles.benches.flatten import flatten
 from purl_tiles.benches.spice import Ngspice, SpiceError
 
@@ -696,10 +697,13 @@ def test_a_pwl_starts_at_its_dc_value_and_a_later_transient_holds_it_constant(tm
     assert not any(command.startswith("alter @vwwl0[pwl]") for command in spice.commands)
 
 
-def test_a_pwl_too_long_for_one_command_is_refused(tmp_path):
-    bench = bitcell.Bench("header.spice", schematic(), VDD, Commands(), io.StringIO())
-    points = [(k + 0.123, VDD * (k % 2)) for k in range(80)]
-    with pytest.raises(bitcell.BenchError, match="characters"):
-        bench._setup(bench.state(1), {"rwl0": points}, transient=True)
-    bench._setup(bench.state(1), {"rwl0": points[:40]}, transient=True)
-    assert max(len(command) for command in bench.ng.commands) <= bitcell.COMMAND_CHARACTERS
+def test_a_command_too_long_for_ngspice_is_refused():
+    # The PWL of a long transient, such as 80 points, passes the length at which ngspice cuts
+    points = " ".join(f"{1e-9 * (k + 0.123):.9g} {VDD * (k % 2):.9g}" for k in range(80))
+    spice = Ngspice()
+    with pytest.raises(SpiceError, match="characters"):
+        spice.command(f"alter @vrwl0[pwl] = [ {points} ]")
+    longest = "echo " + "x" * (spice_module.COMMAND_CHARACTERS - 5)
+    spice.command(longest)
+    with pytest.raises(SpiceError, match="characters"):
+        spice.command(longest + "x")

@@ -180,9 +180,6 @@ NODESET = ("q", "qb") + OTHER_NODES
 # leaves at most 1 aA on QB, and its source follows QB's held level.
 SWITCHES = (".model bench_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15",
             ".model force_switch sw vt=0.5 vh=0.1 ron=1e3 roff=1e18")
-# ngspice cuts a command line of about 1 kB without a word, and an alter of a
-# longer PWL then ends the source's waveform early
-COMMAND_CHARACTERS = 960
 
 
 def closed(sign_q=0, sign_qb=0):
@@ -318,11 +315,7 @@ class Bench:
                 if not transient:
                     raise BenchError(f"{source}: a PWL source in a DC analysis")
                 points = " ".join(f"{1e-9 * t:.9g} {v:.9g}" for t, v in value)
-                command = f"alter @{source}[pwl] = [ {points} ]"
-                if len(command) > COMMAND_CHARACTERS:
-                    raise BenchError(f"{source}: a PWL of {len(value)} points makes a command "
-                                     f"of {len(command)} characters")
-                self.ng.command(command)
+                self.ng.command(f"alter @{source}[pwl] = [ {points} ]")
                 self.ng.command(f"alter {source} dc = {value[0][1]:.12g}")
                 self.functions.add(source)
                 continue

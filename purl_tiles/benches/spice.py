@@ -34,6 +34,10 @@ _SEND_STAT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctype
 _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool,
                          ctypes.c_int, ctypes.c_void_p)
 
+# ngspice cuts a command line of about 1 kB without a word, so an alter of a
+# longer PWL would end the source's waveform early
+COMMAND_CHARACTERS = 960
+
 # Words in a stderr line that void a run.
 ERROR_WORDS = ("error", "singular", "timestep too small", "no convergence", "aborted",
                "unknown", "not found", "failed")
@@ -99,6 +103,9 @@ class Ngspice:
                 raise SpiceError(f"{what}: {text}")
 
     def command(self, text):
+        if len(text) > COMMAND_CHARACTERS:
+            raise SpiceError(f"a command of {len(text)} characters, which ngspice would cut "
+                             f"at about 1 kB: {text[:60]}...")
         start = len(self.lines)
         status = self.lib.ngSpice_Command(text.encode())
         if status != 0:
