@@ -64,10 +64,11 @@ def source(wave, name):
     return lines
 
 
-def deck(operations, title, recipe=RECIPE, cycle=timing.WriteCycle(), read=timing.ReadCycle()):
+def deck(operations, title, recipe=RECIPE, cycle=timing.WriteCycle(), read=timing.ReadCycle(),
+         start=0):
     """A deck that runs OPERATIONS on RECIPE's array through its own
     precharge and blb_driver rows, and measures every bit line as RWL rises
-    and at the strobe of every read. Every cell starts at 0."""
+    and at the strobe of every read. Every cell starts at START."""
     timing.check_write(cycle)
     timing.check_read(read)
     waves, strobes, end = schedule(operations, recipe.rows, recipe.columns, cycle, read)
@@ -79,11 +80,13 @@ def deck(operations, title, recipe=RECIPE, cycle=timing.WriteCycle(), read=timin
         lines += source(wave, name)
     ports = tiler.array_ports(recipe)
     lines.append("Xarray " + " ".join(net(port) for port in ports) + f" {recipe.name}")
+    high, low = "{vsup}", "0"
+    q, qb = (high, low) if start else (low, high)
     lines.append(".nodeset")
     for row in range(recipe.rows):
         for column in range(recipe.columns):
             cell = f"xarray.xr{row}c{column}"
-            lines.append(f"+ v({cell}.q)=0 v({cell}.qb)={{vsup}}")
+            lines.append(f"+ v({cell}.q)={q} v({cell}.qb)={qb}")
     lines.append(".save " + " ".join(f"v(bl{c})" for c in range(recipe.columns)))
     lines.append(f".tran 0.05n {end:.{DIGITS}g}n 0 {MAX_STEP_NS:g}n")
     for index, (rise, strobe) in strobes.items():
@@ -106,7 +109,14 @@ def full_deck():
     return deck(operations, f"full walking 1: {len(operations)} operations on {RECIPE.name}")
 
 
+def over1_deck():
+    operations = pattern.over1(RECIPE.rows, RECIPE.columns)
+    return deck(operations, f"write 0 over 1: {len(operations)} operations on {RECIPE.name}",
+                start=1)
+
+
 if __name__ == "__main__":
     here = Path(__file__).resolve().parent
     (here / "pattern.sp").write_text(bench_deck())
     (here / "pattern_full.sp").write_text(full_deck())
+    (here / "write0_over1.sp").write_text(over1_deck())

@@ -28,6 +28,7 @@ CASE = replace(tiler.RECIPES["array_2x2_5t"], name="pattern_2x2")
 def test_the_committed_decks_are_the_generators_output():
     assert (ROOT / "benches" / "pattern.sp").read_text() == pattern_deck.bench_deck()
     assert (ROOT / "benches" / "pattern_full.sp").read_text() == pattern_deck.full_deck()
+    assert (ROOT / "benches" / "write0_over1.sp").read_text() == pattern_deck.over1_deck()
 
 
 def test_the_bench_runs_on_the_cell_and_shape_of_the_post_script():
@@ -37,6 +38,16 @@ def test_the_bench_runs_on_the_cell_and_shape_of_the_post_script():
                      "post": "python3 -m purl_tiles.benches.pattern"}
     recipe = tiler.RECIPES[pattern.CELL]
     assert (recipe.rows, recipe.columns) == pattern.SHAPE
+
+
+def test_the_write0_over1_bench_runs_its_own_list_on_the_same_array():
+    table = tomllib.loads((ROOT / "signoff" / "sram.toml").read_text())
+    bench = next(entry for entry in table["bench"] if entry["name"] == "write0_over1")
+    assert bench == {"name": "write0_over1", "deck": "benches/write0_over1.sp",
+                     "cell": pattern.CELL, "post": "python3 -m purl_tiles.benches.pattern over1"}
+    row = next(entry for entry in table["spec"] if entry["name"] == "write0_over1_8x8")
+    assert (row["figure"], row["max"], row["samples"], row["corners"]) == \
+        ("write0_over1.errors_total", 0, 40, ["ss"])
 
 
 def test_the_2x2_list_by_hand():
@@ -73,6 +84,14 @@ def test_the_full_walk_on_2x2_by_hand():
     found = pattern.full_walk(2, 2)
     assert [(op.kind, op.row, op.word) for op in found] == expected
     assert [op.group for op in found] == ["all0"] * 4 + ["walk1"] * 18
+
+
+def test_the_over1_list_on_2x2_by_hand():
+    expected = [("write", 0, (0, 0)), ("read", 0, (0, 0)),
+                ("write", 1, (0, 0)), ("read", 1, (0, 0))]
+    found = pattern.over1(2, 2)
+    assert [(op.kind, op.row, op.word) for op in found] == expected
+    assert {op.group for op in found} == {"over1"}
 
 
 def test_the_8x8_lists_count_as_planned():
@@ -149,6 +168,18 @@ def test_the_deck_follows_the_shape_of_an_odd_array():
     assert "v(xarray.xr2c4.q)=0 v(xarray.xr2c4.qb)={vsup}" in deck
 
 
+def test_the_over1_deck_starts_every_cell_at_1():
+    deck = pattern_deck.over1_deck()
+    starts = re.findall(r"(?m)^\+ v\(xarray\.xr(\d)c(\d)\.q\)=(\S+) v\(xarray\.xr\1c\2\.qb\)=(\S+)$",
+                        deck)
+    assert len(starts) == 64
+    assert {(q, qb) for _, _, q, qb in starts} == {("{vsup}", "0")}
+    # Eight writes of all 0, each read 5 ns after WE falls and strobed 40 ns on
+    assert len(strobes(deck)) == 2 * 8 * 8
+    assert strobes(deck)["op1_bl0"] == 3 + 58.5 + 5 + 40
+    assert deck.count("Vdin") == 8 and "Vdin3 din3 0 PWL(0n 0)" in deck
+
+
 # COUNTING
 ONE, ZERO = Operation("read", 0, (1,), "all1"), Operation("read", 0, (0,), "all0")
 
@@ -200,11 +231,12 @@ def test_a_read_from_a_bl_not_precharged_is_an_error():
 def test_each_group_counts_its_own_errors():
     reads = [Operation("read", 0, (1, 0), group) for group in pattern.GROUPS]
     levels = {(0, 0): 0.8, (0, 1): 0.8, (1, 0): 0.0, (1, 1): 0.0,
-              (2, 0): 0.8, (2, 1): 0.0, (3, 0): 0.0, (3, 1): 0.8}
+              (2, 0): 0.8, (2, 1): 0.0, (3, 0): 0.0, (3, 1): 0.8, (4, 0): 0.8, (4, 1): 0.8}
     volts = {place: (0.8, level) for place, level in levels.items()}
     found = pattern.figures(pattern.bits(reads, volts, 0.8))
     assert found == {"errors_all0": 1, "errors_all1": 1, "errors_checker": 0,
-                     "errors_walk1": 2, "errors_total": 4, "margin_mv": -400.0}
+                     "errors_walk1": 2, "errors_over1": 1, "errors_total": 5,
+                     "margin_mv": -400.0}
 
 
 # FAILURES: a run that can't be judged prints no figure
@@ -255,6 +287,32 @@ def test_a_broken_run_fails_and_prints_no_figure(tmp_path, text, message):
     assert status == 1
     assert out == ""
     assert "pattern bench failed" in log and message in log
+
+
+def test_the_over1_post_script_counts_its_own_list(tmp_path):
+    operations = pattern.over1(2, 2)
+    text = complete_log(operations).replace("op3_bl1 = 0.000000e+00", "op3_bl1 = 3.500000e-01")
+    (tmp_path / "run.log").write_text(text)
+    out, log = io.StringIO(), io.StringIO()
+    status = pattern.post({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.8"}, out, log,
+                          shape=(2, 2), listing="over1")
+    assert status == 0, log.getvalue()
+    assert out.getvalue().splitlines() == ["errors_over1 = 1", "errors_total = 1",
+                                           "margin_mv = 50"]
+    assert "operation 3, row 1, column 1" in log.getvalue()
+    # The bench's own list does not fit this log
+    status, out, log = post(tmp_path, None)
+    assert (status, out) == (1, "")
+
+
+def test_the_over1_post_script_fails_on_a_broken_run(tmp_path):
+    text = complete_log(pattern.over1(2, 2)).replace("op1_pre0 = 8.000000e-01\n", "")
+    (tmp_path / "run.log").write_text(text)
+    out, log = io.StringIO(), io.StringIO()
+    status = pattern.post({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.8"}, out, log,
+                          shape=(2, 2), listing="over1")
+    assert (status, out.getvalue()) == (1, "")
+    assert "op1_pre0 0 times" in log.getvalue()
 
 
 def test_a_run_without_its_supply_fails(tmp_path):
@@ -312,10 +370,15 @@ def bench_2x2():
     return pattern_deck.deck(pattern.operations(2, 2), "pattern bench on the 2x2 case", CASE)
 
 
-def judged(folder):
+def over1_2x2():
+    return pattern_deck.deck(pattern.over1(2, 2), "write 0 over 1 on the 2x2 case", CASE,
+                             start=1)
+
+
+def judged(folder, listing="bench"):
     out, log = io.StringIO(), io.StringIO()
     status = pattern.post({"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "0.8"}, out, log,
-                          shape=(2, 2))
+                          shape=(2, 2), listing=listing)
     values = {name: float(value) for name, value in
               (line.split(" = ") for line in out.getvalue().splitlines())}
     return status, values, log.getvalue()
@@ -336,19 +399,23 @@ def test_the_2x2_case_reads_every_bit_right(clean_run):
     assert "wrong read" not in log
 
 
-def test_a_cell_stuck_at_0_gives_exactly_its_reads_of_1(tmp_path):
-    copy = tmp_path / "copy"
+def patched_case(folder, fault):
+    """The 2x2 case with the planted bug FAULT applied, in a copy under FOLDER."""
+    copy = folder / "copy"
     (copy / "tests" / "cases").mkdir(parents=True)
     (copy / "tests" / "cases" / "pattern_2x2.spice").write_text(
         (CASES / "pattern_2x2.spice").read_text())
     try:
-        patched = subprocess.run(["patch", "-p1", "-i",
-                                  str(ROOT / "tests" / "faults" / "pattern_stuck0.patch")],
+        patched = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / fault)],
                                  cwd=copy, capture_output=True, text=True)
     except FileNotFoundError:
         pytest.fail("patch is not installed")
     assert patched.returncode == 0, patched.stdout + patched.stderr
-    case = (copy / "tests" / "cases" / "pattern_2x2.spice").read_text()
+    return (copy / "tests" / "cases" / "pattern_2x2.spice").read_text()
+
+
+def test_a_cell_stuck_at_0_gives_exactly_its_reads_of_1(tmp_path):
+    case = patched_case(tmp_path, "pattern_stuck0.patch")
     assert "bitcell_stuck0" in case
 
     simulate(tmp_path, case, bench_2x2())
@@ -365,6 +432,28 @@ def test_a_cell_stuck_at_0_gives_exactly_its_reads_of_1(tmp_path):
     wrong = [line for line in log.splitlines() if line.startswith("wrong read:")]
     assert [re.search(r"operation (\d+), row (\d), column (\d)", line).groups()
             for line in wrong] == [("3", "1", "0"), ("11", "1", "0"), ("24", "1", "0")]
+    assert values["margin_mv"] < -200
+
+
+def test_the_2x2_case_takes_a_0_over_a_1_in_every_cell(tmp_path):
+    simulate(tmp_path, (CASES / "pattern_2x2.spice").read_text(), over1_2x2())
+    status, values, log = judged(tmp_path, "over1")
+    assert status == 0, log
+    assert values["errors_over1"] == values["errors_total"] == 0
+    assert values["margin_mv"] > timing.READ_MARGIN_MV
+
+
+def test_a_cell_stuck_at_1_gives_exactly_its_read_of_0(tmp_path):
+    case = patched_case(tmp_path, "pattern_stuck1.patch")
+    assert "bitcell_stuck1" in case
+    simulate(tmp_path, case, over1_2x2())
+    status, values, log = judged(tmp_path, "over1")
+    assert status == 0, log
+    # r1c0 keeps its 1 through the write of row 1 (operation 2) and is read at 3
+    assert values["errors_over1"] == values["errors_total"] == 1
+    wrong = [line for line in log.splitlines() if line.startswith("wrong read:")]
+    assert [re.search(r"operation (\d+), row (\d), column (\d)", line).groups()
+            for line in wrong] == [("3", "1", "0")]
     assert values["margin_mv"] < -200
 
 

@@ -10,7 +10,7 @@ from . import recovery, timing
 
 CELL = "array_8x8_5t"
 SHAPE = (8, 8)                  # rows and columns of CELL
-GROUPS = ("all0", "all1", "checker", "walk1")
+GROUPS = ("all0", "all1", "checker", "walk1", "over1")
 FULL_DECK = "benches/pattern_full.sp"
 # ngspice prints BL to ten digits, so margins are kept to the nanovolt and a
 # level printed exactly at the read margin is not taken for one a hair under it
@@ -47,10 +47,10 @@ class Bit:
 # OPERATION LISTS
 class _Array:
     """The list being built, with the word each row holds; every cell starts
-    at 0, as the decks set it."""
+    at START, as the decks set it."""
 
-    def __init__(self, rows, columns):
-        self.stored = [(0,) * columns for _ in range(rows)]
+    def __init__(self, rows, columns, start=0):
+        self.stored = [(start,) * columns for _ in range(rows)]
         self.operations = []
 
     def write(self, group, row, word):
@@ -112,6 +112,19 @@ def full_walk(rows, columns):
             for other in [row] + [other for other in range(rows) if other != row]:
                 array.read("walk1", other)
     return array.operations
+
+
+def over1(rows, columns):
+    """Every cell at 1, then each row written 0 and read right after."""
+    array = _Array(rows, columns, start=1)
+    for row in range(rows):
+        array.write("over1", row, (0,) * columns)
+        array.read("over1", row)
+    return array.operations
+
+
+# The lists that a deck runs, and the bit every cell holds as it starts
+LISTS = {"bench": (operations, 0), "over1": (over1, 1)}
 
 
 def measure_name(index, column):
@@ -222,14 +235,14 @@ def check_run(output):
         raise PatternError(f"ngspice failed: {line.strip()}")
 
 
-def post(environ, out, log, shape=SHAPE):
+def post(environ, out, log, shape=SHAPE, listing="bench"):
     """The bench's post script: the figures of the run in SIGNOFF_DIR on an
-    array of SHAPE."""
+    array of SHAPE, which ran the list LISTING."""
     try:
         output = (Path(environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
         vdd = float(environ["SIGNOFF_VDD"])
         check_run(output)
-        judge(output, operations(*shape), vdd, out, log)
+        judge(output, LISTS[listing][0](*shape), vdd, out, log)
     except (PatternError, OSError, KeyError, ValueError) as error:
         print(f"pattern bench failed: {error}", file=log)
         return 1
@@ -279,9 +292,13 @@ def main(argv=None, environ=None, out=None, log=None):
                                             "and cells")
     walk.add_argument("--run", required=True, help="a run folder of the pattern bench")
     walk.add_argument("--deck", default=FULL_DECK)
+    commands.add_parser("over1", help="the post script of the write0_over1 bench: every row "
+                                      "written 0 over 1 and read right after")
     arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
     if arguments.command == "full":
         return full(arguments.run, arguments.deck, out, log)
+    if arguments.command == "over1":
+        return post(environ, out, log, listing="over1")
     return post(environ, out, log)
 
 
