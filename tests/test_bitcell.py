@@ -235,8 +235,9 @@ def test_averaged_half_select_loses_a_1_that_100_cycles_keep(tmp_path, extracted
     # cycles followed by a retention check with BLB at 0 still hold it. The
     # kit draws mismatch device by device in netlist order, so the sample that
     # shows the case moves whenever the array gains devices.
-    attempt3 = extracted(M1={"w": 0.64, "type": "nfet_01v8"}, M2={"w": 0.64, "type": "nfet_01v8"},
-                         M4={"w": 1.28}, M5={"w": 0.84, "l": 0.2})
+    attempt3 = extracted(M1={"w": 0.64, "l": 0.15, "type": "nfet_01v8"},
+                         M2={"w": 0.64, "l": 0.15, "type": "nfet_01v8"},
+                         M4={"w": 1.28, "l": 0.15}, M5={"w": 0.84, "l": 0.2})
     bench = extracted_bench(tmp_path, "fs", attempt3, seed=29)
     held, _, duty_max = bench.halfselect()
     assert duty_max < timing.blb_high_duty()

@@ -36,7 +36,7 @@ def narrower(cell, by):
 
 def test_the_driver_fits_the_peers_pitch_and_the_shipped_column(cell_sizing, shipped,
                                                                narrowest):
-    for sized, column in ((narrowest, 3910), (cell_sizing, 5290)):
+    for sized, column in ((narrowest, 3910), (cell_sizing, 6190)):
         assert bitcell_5t.geometry(sized).width == column
         assert blb_driver.geometry(sized, shipped).width == column
 

@@ -34,12 +34,21 @@ def test_6t_size_is_the_sum_of_its_rules():
 def test_5t_size_is_the_sum_of_its_rules():
     sized = read("bitcell_5t")
     w = {name: sized[name].w_nm for name in sized}
+    l = {name: sized[name].l_nm for name in sized}
     # lvt M1 and M2 face the hvt M3, and lvt M4 faces the hvt M5
     width = (EDGE_TO_NDIFF + w["M2"] + tech.LVT_HVT_FET_SPACE + w["M3"] + PAD_GAP + w["M5"]
              + tech.LVT_HVT_FET_SPACE + w["M4"] // 2 + EDGE_TO_NDIFF)
+    # The long M1 raises the QB gate row: from the RWL pad, shared with the
+    # mirrored neighbour across the bottom edge, poly.2 to M1's gate, then
+    # licon.11 and half a licon of the contact row on the top edge, rounded
+    # up to 10 nm so that the mirrored cells stay on the grid
+    pad_long = tech.LICON_SIZE + 2 * tech.LICON_POLY_ENCLOSURE_END
+    height = ((pad_long + tech.POLY_SPACE) // 2 + pad_long // 2 + tech.POLY_SPACE + l["M1"]
+              + tech.LICON_GATE_SPACE + tech.LICON_SIZE // 2)
+    height = -(-height // 10) * 10
     geometry = bitcell_5t.geometry(sized)
-    assert (geometry.width, geometry.height) == (width, 2 * (PAD + tech.POLY_SPACE))
-    assert width == 5290
+    assert (geometry.width, geometry.height) == (width, height)
+    assert (width, height) == (6190, 1040)
 
 
 def test_5t_with_a_standard_m4_drops_the_lvt_spacing():

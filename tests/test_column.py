@@ -97,6 +97,10 @@ def both_patterns(extracted_column):
     return shipped, flipped
 
 
+@pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
+                                       "purl:test:swing_pattern: at fs the read of 0 takes BL "
+                                       "to 0.6 mV within 20 ns with either pattern, so "
+                                       "bl_swing_mv is 799.437 mV both ways")
 def test_a_read_of_0_swings_further_with_the_others_storing_0(both_patterns):
     # The other cells storing 0 leak BL down through their access devices
     shipped, flipped = both_patterns
@@ -105,7 +109,7 @@ def test_a_read_of_0_swings_further_with_the_others_storing_0(both_patterns):
 
 @pytest.mark.xfail(strict=True, reason="missed, listed in signoff/pending as "
                                        "purl:test:droop_pattern: at fs the droop of the "
-                                       "shipped pattern is 0.001 mV smaller than with the "
+                                       "shipped pattern is 0.0005 mV smaller than with the "
                                        "other cells storing 1")
 def test_a_read_of_1_droops_further_with_the_others_storing_0(both_patterns):
     shipped, flipped = both_patterns

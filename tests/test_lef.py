@@ -175,7 +175,7 @@ def test_size_is_the_drawn_boundary(array_gds, array_lef):
     top = layout.cell(RECIPE.name)
     box = db.Region(top.shapes(layout.layer(*tech.BOUNDARY))).bbox()
     assert array_lef["SIZE"] == [f"{tech.um(box.width()):g}", "BY", f"{tech.um(box.height()):g}"]
-    assert array_lef["SIZE"] == ["38.42", "BY", "17.24"]
+    assert array_lef["SIZE"] == ["44.72", "BY", "17.64"]
     assert array_lef["ORIGIN"] == ["0", "0"]
     assert array_lef["CLASS"] == ["BLOCK"]
 

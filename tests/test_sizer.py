@@ -3,13 +3,16 @@ from pathlib import Path
 
 import pytest
 
-from purl_tiles import build, tech
+from purl_tiles import build, netlist, sizing, tech
 from purl_tiles.benches import bitcell, timing
 from purl_tiles.sizer import batch, cases, deck, evaluate, front, rows, screen, space
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "sizer"
-SHIPPED = space.Point("nfet_01v8_lvt", 550, 150, 150, 150, 150, 220, 420, 1100)
+# Attempt 8, a point of the recorded search's space, and the shipped attempt
+# 9, whose 2.0 um M5 lies outside it
+ATTEMPT8 = space.Point("nfet_01v8_lvt", 550, 150, 150, 150, 150, 220, 420, 1100)
+SHIPPED = space.Point("nfet_01v8_lvt", 550, 250, 200, 150, 200, 220, 420, 2000)
 
 
 # TIER 1
@@ -23,10 +26,19 @@ def test_the_minimum_cell_with_an_lvt_left_column_is_the_hand_sum_wide():
     assert space.geometry(dict_point(low, left_type="nfet_01v8")) == (3910 + extra, 960)
 
 
-def test_the_shipped_sizing_is_a_point_of_the_space():
+def test_attempt_8_is_a_point_of_the_space():
+    sized = sizing.read(ROOT / "sizing" / "attempts" / "bitcell_5t_attempt8.toml",
+                        netlist.BITCELL_5T.polarities)
+    assert space.from_sizing(sized) == ATTEMPT8
+    assert space.area_um2(ATTEMPT8) == pytest.approx(5.29 * 0.96)
+
+
+def test_the_shipped_sizing_lies_outside_the_space_by_the_width_of_m5():
     sized = build.read_sizings(ROOT)["bitcell_5t"]
-    assert space.from_sizing(sized) == SHIPPED
-    assert space.area_um2(SHIPPED) == pytest.approx(5.29 * 0.96)
+    with pytest.raises(space.SpaceError, match="w5 = 2000 nm lies outside 420 to 1200 nm"):
+        space.from_sizing(sized)
+    assert SHIPPED.sizing() == sized
+    assert space.area_um2(SHIPPED) == pytest.approx(6.19 * 1.04)
 
 
 def dict_point(point, **changes):
@@ -39,11 +51,11 @@ def dict_point(point, **changes):
     ({"left_type": "nfet_nokit"}, "not one of"), ({"w5": 0.5}, "whole number")])
 def test_a_point_off_the_space_is_refused(changes, message):
     with pytest.raises(space.SpaceError, match=message):
-        dict_point(SHIPPED, **changes).check()
+        dict_point(ATTEMPT8, **changes).check()
 
 
 def test_the_points_devices_hold_m4_as_drawn_and_as_the_schematic_gives_it():
-    devices = SHIPPED.devices()
+    devices = ATTEMPT8.devices()
     assert ("nfet_01v8_lvt", 1100, 150) in devices and ("nfet_01v8_lvt", 550, 150) in devices
 
 
@@ -174,7 +186,7 @@ def test_the_copy_check_fails_on_copies_that_are_equal():
 
 def test_the_copy_check_fails_on_a_deck_without_mismatch(tmp_path):
     peer = build.read_sizings(ROOT)["bitcell_6t"]
-    entries = [deck.Entry(SHIPPED.key(), SHIPPED.sizing())] * 2
+    entries = [deck.Entry(ATTEMPT8.key(), ATTEMPT8.sizing())] * 2
     text = deck.deck(entries, peer, 2, faults=False)
     cells, _ = batch.run_one(evaluate.analyses.measure, "tt", 0, text, (2, 0, 2), str(tmp_path))
     with pytest.raises(evaluate.EvaluateError, match="no mismatch"):
@@ -196,15 +208,15 @@ def test_a_garbled_or_missing_case_fails(tmp_path):
 
 
 def test_a_case_is_written_and_read_back(tmp_path):
-    case = {"trial": 3, "tier": 2, "area_um2": 5.0784, "point": SHIPPED.as_dict(),
+    case = {"trial": 3, "tier": 2, "area_um2": 5.0784, "point": ATTEMPT8.as_dict(),
             "nominal": {"tt": {"snm1_mv": 251.2}}}
     cases.write(tmp_path / "trial_0003.toml", case, "test")
     found = cases.read(tmp_path / "trial_0003.toml")
-    assert found["point"] == SHIPPED and found["nominal"]["tt"]["snm1_mv"] == 251.2
+    assert found["point"] == ATTEMPT8 and found["nominal"]["tt"]["snm1_mv"] == 251.2
 
 
 def _case(trial, area, leak, tier=2):
-    return {"trial": trial, "tier": tier, "area_um2": area, "point": SHIPPED,
+    return {"trial": trial, "tier": tier, "area_um2": area, "point": ATTEMPT8,
             "nominal": {"tt": {"leak_ratio_q1": leak}}}
 
 
@@ -300,11 +312,11 @@ def test_the_sizers_write_time_against_the_write_read_deck_on_the_extracted_colu
 
 
 # DESIGN REVIEW S1
-def test_tier_3_refuses_the_shipped_sizing_which_fails_write_read_16x2_at_ss(tmp_path):
+def test_tier_3_refuses_attempt_8_which_fails_write_read_16x2_at_ss(tmp_path):
     # Deck 0 of the recorded check of attempt 8 at ss (seed 1001): its copy 3
     # reads the old value after a write of 0, as signoff's samples do
     found, statistics = rows.load(ROOT)
-    jobs = evaluate._deck_jobs([SHIPPED] * evaluate.COPY_DECK_CELLS, "ss", 1001,
+    jobs = evaluate._deck_jobs([ATTEMPT8] * evaluate.COPY_DECK_CELLS, "ss", 1001,
                                evaluate.peer_sizing(ROOT), False, evaluate.COPY_DECK_CELLS)
     cells, _ = batch.run_one(*jobs[0], str(tmp_path))
     evaluate.check_copies(cells)
@@ -315,7 +327,7 @@ def test_tier_3_refuses_the_shipped_sizing_which_fails_write_read_16x2_at_ss(tmp
 
 
 # REPLAYS OF RECORDED CASES
-REPLAYS = (("trial_0002.toml", "fs", "snm1_mv"),             # attempt 8, the shipped sizing
+REPLAYS = (("trial_0002.toml", "fs", "snm1_mv"),             # attempt 8
            ("trial_0319.toml", "tt", "leak_ratio_q1"),       # a point of the front
            ("trial_0005.toml", "ss", "write0_margin_mv"))    # refused at tier 2
 

@@ -203,13 +203,13 @@ def test_array_size_by_hand(name, columns, rows, taps, tmp_path):
 
 
 def test_3x5_and_16x16_in_nanometres():
-    # 5.290 x 0.960 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
+    # 6.190 x 1.040 um bitcells, 1.620 um tap rows, a 1.500 um precharge row,
     # a 6.690 um driver row, 0.695 um edges and 0.505 um margins
     sized = read_sizing(RECIPE)
     assert tiler.floorplan(tiler.RECIPES["array_3x5_5t"], sized)[1] == (
-        2 * 695 + 7 * 5290, 2 * 505 + 1500 + 5 * 960 + 2 * 1620 + 6690)
+        2 * 695 + 7 * 6190, 2 * 505 + 1500 + 5 * 1040 + 2 * 1620 + 6690)
     assert tiler.floorplan(tiler.RECIPES["array_16x16_5t"], sized)[1] == (
-        2 * 695 + 18 * 5290, 2 * 505 + 1500 + 18 * 960 + 3 * 1620 + 6690)
+        2 * 695 + 18 * 6190, 2 * 505 + 1500 + 18 * 1040 + 3 * 1620 + 6690)
 
 
 def test_placements_tile_array(tiled):
@@ -320,13 +320,13 @@ def test_tap_rows_at_the_pitch():
 
 # RECIPE CHECKS
 # A pitch of P rows leaves P + 1 rows (one a dummy) between two tap rows.
-# With 0.960 um rows and 0.955 um from a tap row's edge into its farther
-# tap, 29 rows reach 14.875 um and 30 rows 15.355 um.
-@pytest.mark.parametrize("pitch, fits", [(28, True), (29, False), (27, True)])
+# With 1.040 um rows and 0.955 um from a tap row's edge into its farther
+# tap, 27 rows reach 14.995 um and 28 rows 15.515 um.
+@pytest.mark.parametrize("pitch, fits", [(26, True), (27, False), (25, True)])
 def test_tap_pitch_against_the_latchup_reach(pitch, fits):
     recipe = tiler.Recipe("reach", rows=16, columns=2, tap_pitch=pitch)
     sized = read_sizing(recipe)
-    assert tiler.latchup_distance(recipe, sized) == 29 * 480 + 955 + (pitch - 28) * 480
+    assert tiler.latchup_distance(recipe, sized) == 27 * 520 + 955 + (pitch - 26) * 520
     if fits:
         tiler.floorplan(recipe, sized)
     else:

@@ -15,7 +15,7 @@ BL_WIRE_FF = 7.57             # per 960 nm of cell height, summed over 16 rows
 BLB_WIRE_FF = 6.63
 CELL_HEIGHT_NM = 960
 # The wiring of Q and QB inside the cell, to VSS: what extraction gives each
-# node of a cell of the shipped array_16x2_5t (5.290 um wide), scaled with the
+# node of a cell of attempt 8's array_16x2_5t (5.290 um wide), scaled with the
 # cell's width, since the li of both nodes runs across the cell. The guard
 # band of tier 4 measures what this estimate misses.
 Q_WIRE_FF = 0.585

@@ -10,14 +10,14 @@ MACRO array_2x2_5t
   CLASS BLOCK ;
   FOREIGN array_2x2_5t ;
   ORIGIN 0 0 ;
-  SIZE 22.55 BY 16.28 ;
+  SIZE 26.15 BY 16.6 ;
   SYMMETRY X Y ;
   PIN BL[0]
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 6.42 4.95 6.65 5.18 ;
+        RECT 7.32 5.07 7.55 5.3 ;
     END
   END BL[0]
   PIN BL[1]
@@ -25,7 +25,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 15.9 4.95 16.13 5.18 ;
+        RECT 18.6 5.07 18.83 5.3 ;
     END
   END BL[1]
   PIN BLB[0]
@@ -33,7 +33,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 10.61 4.95 10.84 5.18 ;
+        RECT 12.41 5.07 12.64 5.3 ;
     END
   END BLB[0]
   PIN BLB[1]
@@ -41,7 +41,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 11.71 4.95 11.94 5.18 ;
+        RECT 13.51 5.07 13.74 5.3 ;
     END
   END BLB[1]
   PIN RWL[0]
@@ -49,7 +49,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.12 4.725 0.38 4.985 ;
+        RECT 0.12 4.805 0.38 5.065 ;
     END
   END RWL[0]
   PIN RWL[1]
@@ -57,7 +57,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.12 6.105 0.38 6.365 ;
+        RECT 0.12 6.345 0.38 6.605 ;
     END
   END RWL[1]
   PIN WWL[0]
@@ -65,7 +65,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.12 5.13 0.38 5.39 ;
+        RECT 0.12 5.25 0.38 5.51 ;
     END
   END WWL[0]
   PIN WWL[1]
@@ -73,7 +73,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.12 5.7 0.38 5.96 ;
+        RECT 0.12 5.9 0.38 6.16 ;
     END
   END WWL[1]
   PIN PCHG_B
@@ -89,7 +89,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0.12 12.33 0.38 12.59 ;
+        RECT 0.12 12.65 0.38 12.91 ;
     END
   END WE
   PIN DIN[0]
@@ -97,7 +97,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 7.87 14.995 8.1 15.225 ;
+        RECT 9.22 15.315 9.45 15.545 ;
     END
   END DIN[0]
   PIN DIN[1]
@@ -105,7 +105,7 @@ MACRO array_2x2_5t
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 14.45 14.995 14.68 15.225 ;
+        RECT 16.7 15.315 16.93 15.545 ;
     END
   END DIN[1]
   PIN VDD
@@ -126,455 +126,455 @@ MACRO array_2x2_5t
   END VSS
   OBS
     LAYER li1 ;
-      RECT 0.165 0.165 0.335 16.115 ;
-      RECT 0.335 0.165 22.215 0.335 ;
-      RECT 22.215 0.165 22.385 16.115 ;
-      RECT 3.175 0.61 3.505 0.78 ;
-      RECT 19.045 0.61 19.375 0.78 ;
-      RECT 7.595 0.915 9.645 1.085 ;
-      RECT 12.905 0.915 14.955 1.085 ;
-      RECT 6.37 1.345 9.645 1.515 ;
-      RECT 12.905 1.345 16.18 1.515 ;
-      RECT 7.595 1.775 9.645 1.945 ;
-      RECT 12.905 1.775 14.955 1.945 ;
-      RECT 2.645 2.46 4.375 2.63 ;
-      RECT 7.595 2.46 9.325 2.63 ;
-      RECT 13.225 2.46 14.955 2.63 ;
-      RECT 18.175 2.46 19.905 2.63 ;
+      RECT 0.165 0.165 0.335 16.435 ;
+      RECT 0.335 0.165 25.815 0.335 ;
+      RECT 25.815 0.165 25.985 16.435 ;
+      RECT 3.625 0.61 3.955 0.78 ;
+      RECT 22.195 0.61 22.525 0.78 ;
+      RECT 8.455 0.915 11.505 1.085 ;
+      RECT 14.645 0.915 17.695 1.085 ;
+      RECT 7.27 1.345 11.505 1.515 ;
+      RECT 14.645 1.345 18.88 1.515 ;
+      RECT 8.455 1.775 11.505 1.945 ;
+      RECT 14.645 1.775 17.695 1.945 ;
+      RECT 3.095 2.46 5.275 2.63 ;
+      RECT 8.495 2.46 10.675 2.63 ;
+      RECT 15.475 2.46 17.655 2.63 ;
+      RECT 20.875 2.46 23.055 2.63 ;
       RECT 0.53 3 1.625 3.17 ;
-      RECT 4.705 3 5.385 3.17 ;
-      RECT 6.585 3 7.265 3.17 ;
-      RECT 10.345 3 12.205 3.17 ;
-      RECT 15.285 3 15.965 3.17 ;
-      RECT 17.165 3 17.845 3.17 ;
-      RECT 20.925 3 22.02 3.17 ;
+      RECT 5.605 3 6.285 3.17 ;
+      RECT 7.485 3 8.165 3.17 ;
+      RECT 12.145 3 14.005 3.17 ;
+      RECT 17.985 3 18.665 3.17 ;
+      RECT 19.865 3 20.545 3.17 ;
+      RECT 24.525 3 25.62 3.17 ;
       RECT 1.08 3.54 1.41 3.71 ;
-      RECT 4.045 3.54 4.375 3.71 ;
-      RECT 4.705 3.54 5.6 3.71 ;
-      RECT 6.37 3.54 7.265 3.71 ;
-      RECT 7.595 3.54 7.925 3.71 ;
-      RECT 10.56 3.54 10.89 3.71 ;
-      RECT 11.66 3.54 11.99 3.71 ;
-      RECT 14.625 3.54 14.955 3.71 ;
-      RECT 15.285 3.54 16.18 3.71 ;
-      RECT 16.95 3.54 17.845 3.71 ;
-      RECT 18.175 3.54 18.505 3.71 ;
-      RECT 21.14 3.54 21.47 3.71 ;
-      RECT 0.61 3.745 0.78 4.075 ;
-      RECT 11.19 3.745 11.36 4.075 ;
-      RECT 21.77 3.745 21.94 4.075 ;
-      RECT 2.725 3.78 2.895 4.25 ;
-      RECT 2.895 3.78 3.845 3.95 ;
-      RECT 8.125 3.78 9.075 3.95 ;
-      RECT 9.075 3.78 9.245 4.25 ;
-      RECT 13.305 3.78 13.475 4.25 ;
-      RECT 13.475 3.78 14.425 3.95 ;
-      RECT 18.705 3.78 19.655 3.95 ;
-      RECT 19.655 3.78 19.825 4.25 ;
-      RECT 1.08 4 2.725 4.17 ;
-      RECT 9.245 4 10.89 4.17 ;
-      RECT 11.66 4 13.305 4.17 ;
-      RECT 19.825 4 21.47 4.17 ;
-      RECT 4.045 4.07 4.295 4.43 ;
-      RECT 4.295 4.07 5.6 4.24 ;
-      RECT 6.37 4.07 7.675 4.24 ;
-      RECT 7.675 4.07 7.925 4.43 ;
-      RECT 14.625 4.07 14.875 4.43 ;
-      RECT 14.875 4.07 16.18 4.24 ;
-      RECT 16.95 4.07 18.255 4.24 ;
-      RECT 18.255 4.07 18.505 4.43 ;
-      RECT 5.9 4.15 6.07 4.48 ;
-      RECT 16.48 4.15 16.65 4.48 ;
-      RECT 3.515 4.26 4.045 4.43 ;
-      RECT 7.925 4.26 8.455 4.43 ;
-      RECT 14.095 4.26 14.625 4.43 ;
-      RECT 18.505 4.26 19.035 4.43 ;
-      RECT 1.08 4.5 1.41 4.67 ;
-      RECT 2.645 4.5 2.975 4.67 ;
-      RECT 5.27 4.5 5.6 4.67 ;
-      RECT 6.37 4.5 6.7 4.67 ;
-      RECT 8.995 4.5 9.325 4.67 ;
-      RECT 10.56 4.5 10.89 4.67 ;
-      RECT 11.66 4.5 11.99 4.67 ;
-      RECT 13.225 4.5 13.555 4.67 ;
-      RECT 15.85 4.5 16.18 4.67 ;
-      RECT 16.95 4.5 17.28 4.67 ;
-      RECT 19.575 4.5 19.905 4.67 ;
-      RECT 21.14 4.5 21.47 4.67 ;
-      RECT 5.9 4.69 6.07 5.02 ;
-      RECT 16.48 4.69 16.65 5.02 ;
-      RECT 3.515 4.74 4.045 4.91 ;
-      RECT 4.045 4.74 4.295 5.1 ;
-      RECT 7.675 4.74 7.925 5.1 ;
-      RECT 7.925 4.74 8.455 4.91 ;
-      RECT 14.095 4.74 14.625 4.91 ;
-      RECT 14.625 4.74 14.875 5.1 ;
-      RECT 18.255 4.74 18.505 5.1 ;
-      RECT 18.505 4.74 19.035 4.91 ;
-      RECT 2.725 4.92 2.895 5.39 ;
-      RECT 9.075 4.92 9.245 5.39 ;
-      RECT 13.305 4.92 13.475 5.39 ;
-      RECT 19.655 4.92 19.825 5.39 ;
-      RECT 4.295 4.93 5.6 5.1 ;
-      RECT 6.37 4.93 7.675 5.1 ;
-      RECT 14.875 4.93 16.18 5.1 ;
-      RECT 16.95 4.93 18.255 5.1 ;
-      RECT 1.08 5 2.725 5.17 ;
-      RECT 9.245 5 10.89 5.17 ;
-      RECT 11.66 5 13.305 5.17 ;
-      RECT 19.825 5 21.47 5.17 ;
-      RECT 0.61 5.095 0.78 5.425 ;
-      RECT 11.19 5.095 11.36 5.425 ;
-      RECT 21.77 5.095 21.94 5.425 ;
-      RECT 2.895 5.22 3.845 5.39 ;
-      RECT 8.125 5.22 9.075 5.39 ;
-      RECT 13.475 5.22 14.425 5.39 ;
-      RECT 18.705 5.22 19.655 5.39 ;
-      RECT 1.08 5.46 1.41 5.63 ;
-      RECT 4.045 5.46 4.375 5.63 ;
-      RECT 4.705 5.46 5.6 5.63 ;
-      RECT 6.37 5.46 7.265 5.63 ;
-      RECT 7.595 5.46 7.925 5.63 ;
-      RECT 10.56 5.46 10.89 5.63 ;
-      RECT 11.66 5.46 11.99 5.63 ;
-      RECT 14.625 5.46 14.955 5.63 ;
-      RECT 15.285 5.46 16.18 5.63 ;
-      RECT 16.95 5.46 17.845 5.63 ;
-      RECT 18.175 5.46 18.505 5.63 ;
-      RECT 21.14 5.46 21.47 5.63 ;
-      RECT 0.61 5.665 0.78 5.995 ;
-      RECT 11.19 5.665 11.36 5.995 ;
-      RECT 21.77 5.665 21.94 5.995 ;
-      RECT 2.725 5.7 2.895 6.17 ;
-      RECT 2.895 5.7 3.845 5.87 ;
-      RECT 8.125 5.7 9.075 5.87 ;
-      RECT 9.075 5.7 9.245 6.17 ;
-      RECT 13.305 5.7 13.475 6.17 ;
-      RECT 13.475 5.7 14.425 5.87 ;
-      RECT 18.705 5.7 19.655 5.87 ;
-      RECT 19.655 5.7 19.825 6.17 ;
-      RECT 1.08 5.92 2.725 6.09 ;
-      RECT 9.245 5.92 10.89 6.09 ;
-      RECT 11.66 5.92 13.305 6.09 ;
-      RECT 19.825 5.92 21.47 6.09 ;
-      RECT 4.045 5.99 4.295 6.35 ;
-      RECT 4.295 5.99 5.6 6.16 ;
-      RECT 6.37 5.99 7.675 6.16 ;
-      RECT 7.675 5.99 7.925 6.35 ;
-      RECT 14.625 5.99 14.875 6.35 ;
-      RECT 14.875 5.99 16.18 6.16 ;
-      RECT 16.95 5.99 18.255 6.16 ;
-      RECT 18.255 5.99 18.505 6.35 ;
-      RECT 5.9 6.07 6.07 6.4 ;
-      RECT 16.48 6.07 16.65 6.4 ;
-      RECT 3.515 6.18 4.045 6.35 ;
-      RECT 7.925 6.18 8.455 6.35 ;
-      RECT 14.095 6.18 14.625 6.35 ;
-      RECT 18.505 6.18 19.035 6.35 ;
-      RECT 1.08 6.42 1.41 6.59 ;
-      RECT 2.645 6.42 2.975 6.59 ;
-      RECT 5.27 6.42 5.6 6.59 ;
-      RECT 6.37 6.42 6.7 6.59 ;
-      RECT 8.995 6.42 9.325 6.59 ;
-      RECT 10.56 6.42 10.89 6.59 ;
-      RECT 11.66 6.42 11.99 6.59 ;
-      RECT 13.225 6.42 13.555 6.59 ;
-      RECT 15.85 6.42 16.18 6.59 ;
-      RECT 16.95 6.42 17.28 6.59 ;
-      RECT 19.575 6.42 19.905 6.59 ;
-      RECT 21.14 6.42 21.47 6.59 ;
-      RECT 5.9 6.61 6.07 6.94 ;
-      RECT 16.48 6.61 16.65 6.94 ;
-      RECT 3.515 6.66 4.045 6.83 ;
-      RECT 4.045 6.66 4.295 7.02 ;
-      RECT 7.675 6.66 7.925 7.02 ;
-      RECT 7.925 6.66 8.455 6.83 ;
-      RECT 14.095 6.66 14.625 6.83 ;
-      RECT 14.625 6.66 14.875 7.02 ;
-      RECT 18.255 6.66 18.505 7.02 ;
-      RECT 18.505 6.66 19.035 6.83 ;
-      RECT 2.725 6.84 2.895 7.31 ;
-      RECT 9.075 6.84 9.245 7.31 ;
-      RECT 13.305 6.84 13.475 7.31 ;
-      RECT 19.655 6.84 19.825 7.31 ;
-      RECT 4.295 6.85 5.6 7.02 ;
-      RECT 6.37 6.85 7.675 7.02 ;
-      RECT 14.875 6.85 16.18 7.02 ;
-      RECT 16.95 6.85 18.255 7.02 ;
-      RECT 1.08 6.92 2.725 7.09 ;
-      RECT 9.245 6.92 10.89 7.09 ;
-      RECT 11.66 6.92 13.305 7.09 ;
-      RECT 19.825 6.92 21.47 7.09 ;
-      RECT 0.61 7.015 0.78 7.345 ;
-      RECT 11.19 7.015 11.36 7.345 ;
-      RECT 21.77 7.015 21.94 7.345 ;
-      RECT 2.895 7.14 3.845 7.31 ;
-      RECT 8.125 7.14 9.075 7.31 ;
-      RECT 13.475 7.14 14.425 7.31 ;
-      RECT 18.705 7.14 19.655 7.31 ;
-      RECT 1.08 7.38 1.41 7.55 ;
-      RECT 4.045 7.38 4.375 7.55 ;
-      RECT 4.705 7.38 5.6 7.55 ;
-      RECT 6.37 7.38 7.265 7.55 ;
-      RECT 7.595 7.38 7.925 7.55 ;
-      RECT 10.56 7.38 10.89 7.55 ;
-      RECT 11.66 7.38 11.99 7.55 ;
-      RECT 14.625 7.38 14.955 7.55 ;
-      RECT 15.285 7.38 16.18 7.55 ;
-      RECT 16.95 7.38 17.845 7.55 ;
-      RECT 18.175 7.38 18.505 7.55 ;
-      RECT 21.14 7.38 21.47 7.55 ;
-      RECT 0.53 7.92 1.625 8.09 ;
-      RECT 4.705 7.92 5.385 8.09 ;
-      RECT 6.585 7.92 7.265 8.09 ;
-      RECT 10.345 7.92 12.205 8.09 ;
-      RECT 15.285 7.92 15.965 8.09 ;
-      RECT 17.165 7.92 17.845 8.09 ;
-      RECT 20.925 7.92 22.02 8.09 ;
-      RECT 2.645 8.46 4.375 8.63 ;
-      RECT 7.595 8.46 9.325 8.63 ;
-      RECT 13.225 8.46 14.955 8.63 ;
-      RECT 18.175 8.46 19.905 8.63 ;
-      RECT 8.295 9.485 8.965 9.655 ;
-      RECT 10.285 9.485 12.265 9.655 ;
-      RECT 13.585 9.485 14.255 9.655 ;
-      RECT 9.765 9.825 10.095 9.995 ;
-      RECT 12.455 9.825 12.785 9.995 ;
-      RECT 8.295 10.165 10.955 10.335 ;
-      RECT 11.595 10.165 14.255 10.335 ;
-      RECT 6.325 10.845 6.995 11.015 ;
-      RECT 8.295 10.845 8.965 11.015 ;
-      RECT 10.285 10.845 12.265 11.015 ;
-      RECT 13.585 10.845 14.255 11.015 ;
-      RECT 15.555 10.845 16.225 11.015 ;
-      RECT 5.82 11.185 6.15 11.355 ;
-      RECT 16.4 11.185 16.73 11.355 ;
-      RECT 8.295 11.525 9.845 11.695 ;
-      RECT 9.845 11.525 10.015 12.375 ;
-      RECT 12.535 11.525 12.705 12.375 ;
-      RECT 12.705 11.525 14.255 11.695 ;
-      RECT 6.325 12.205 7.345 12.375 ;
-      RECT 8.295 12.205 8.965 12.375 ;
-      RECT 10.015 12.205 10.955 12.375 ;
-      RECT 11.595 12.205 12.535 12.375 ;
-      RECT 13.585 12.205 14.255 12.375 ;
-      RECT 15.205 12.205 16.225 12.375 ;
-      RECT 9.765 12.545 10.095 12.715 ;
-      RECT 12.455 12.545 12.785 12.715 ;
-      RECT 5.82 12.965 6.15 13.135 ;
-      RECT 16.4 12.965 16.73 13.135 ;
-      RECT 9.765 13.105 9.845 13.275 ;
-      RECT 9.845 13.105 10.015 14.175 ;
-      RECT 10.015 13.105 10.095 13.275 ;
-      RECT 12.455 13.105 12.535 13.275 ;
-      RECT 12.535 13.105 12.705 14.175 ;
-      RECT 12.705 13.105 12.785 13.275 ;
-      RECT 6.325 13.445 8.965 13.615 ;
-      RECT 13.585 13.445 16.225 13.615 ;
-      RECT 8.295 14.005 9.845 14.175 ;
-      RECT 10.015 14.005 10.955 14.175 ;
-      RECT 11.595 14.005 12.535 14.175 ;
-      RECT 12.705 14.005 14.255 14.175 ;
-      RECT 5.82 14.345 6.15 14.515 ;
-      RECT 16.4 14.345 16.73 14.515 ;
-      RECT 8.295 14.685 8.965 14.855 ;
-      RECT 10.285 14.685 12.265 14.855 ;
-      RECT 13.585 14.685 14.255 14.855 ;
-      RECT 7.82 15.025 8.15 15.195 ;
-      RECT 14.4 15.025 14.73 15.195 ;
-      RECT 8.295 15.365 10.955 15.535 ;
-      RECT 11.595 15.365 14.255 15.535 ;
-      RECT 0.335 15.945 22.215 16.115 ;
+      RECT 4.945 3.54 5.275 3.71 ;
+      RECT 5.605 3.54 6.5 3.71 ;
+      RECT 7.27 3.54 8.165 3.71 ;
+      RECT 8.495 3.54 8.825 3.71 ;
+      RECT 12.36 3.54 12.69 3.71 ;
+      RECT 13.46 3.54 13.79 3.71 ;
+      RECT 17.325 3.54 17.655 3.71 ;
+      RECT 17.985 3.54 18.88 3.71 ;
+      RECT 19.65 3.54 20.545 3.71 ;
+      RECT 20.875 3.54 21.205 3.71 ;
+      RECT 24.74 3.54 25.07 3.71 ;
+      RECT 0.61 3.785 0.78 4.115 ;
+      RECT 12.99 3.785 13.16 4.115 ;
+      RECT 25.37 3.785 25.54 4.115 ;
+      RECT 3.175 3.81 3.345 4.33 ;
+      RECT 3.345 3.81 4.745 3.98 ;
+      RECT 9.025 3.81 10.425 3.98 ;
+      RECT 10.425 3.81 10.595 4.33 ;
+      RECT 15.555 3.81 15.725 4.33 ;
+      RECT 15.725 3.81 17.125 3.98 ;
+      RECT 21.405 3.81 22.805 3.98 ;
+      RECT 22.805 3.81 22.975 4.33 ;
+      RECT 1.08 4.08 3.175 4.25 ;
+      RECT 10.595 4.08 12.69 4.25 ;
+      RECT 13.46 4.08 15.555 4.25 ;
+      RECT 22.975 4.08 25.07 4.25 ;
+      RECT 4.945 4.1 5.195 4.51 ;
+      RECT 5.195 4.1 6.5 4.27 ;
+      RECT 7.27 4.1 8.575 4.27 ;
+      RECT 8.575 4.1 8.825 4.51 ;
+      RECT 17.325 4.1 17.575 4.51 ;
+      RECT 17.575 4.1 18.88 4.27 ;
+      RECT 19.65 4.1 20.955 4.27 ;
+      RECT 20.955 4.1 21.205 4.51 ;
+      RECT 6.8 4.23 6.97 4.56 ;
+      RECT 19.18 4.23 19.35 4.56 ;
+      RECT 4.415 4.34 4.945 4.51 ;
+      RECT 8.825 4.34 9.355 4.51 ;
+      RECT 16.795 4.34 17.325 4.51 ;
+      RECT 21.205 4.34 21.735 4.51 ;
+      RECT 1.08 4.58 1.41 4.75 ;
+      RECT 3.095 4.58 3.425 4.75 ;
+      RECT 6.17 4.58 6.5 4.75 ;
+      RECT 7.27 4.58 7.6 4.75 ;
+      RECT 10.345 4.58 10.675 4.75 ;
+      RECT 12.36 4.58 12.69 4.75 ;
+      RECT 13.46 4.58 13.79 4.75 ;
+      RECT 15.475 4.58 15.805 4.75 ;
+      RECT 18.55 4.58 18.88 4.75 ;
+      RECT 19.65 4.58 19.98 4.75 ;
+      RECT 22.725 4.58 23.055 4.75 ;
+      RECT 24.74 4.58 25.07 4.75 ;
+      RECT 6.8 4.77 6.97 5.1 ;
+      RECT 19.18 4.77 19.35 5.1 ;
+      RECT 4.415 4.82 4.945 4.99 ;
+      RECT 4.945 4.82 5.195 5.23 ;
+      RECT 8.575 4.82 8.825 5.23 ;
+      RECT 8.825 4.82 9.355 4.99 ;
+      RECT 16.795 4.82 17.325 4.99 ;
+      RECT 17.325 4.82 17.575 5.23 ;
+      RECT 20.955 4.82 21.205 5.23 ;
+      RECT 21.205 4.82 21.735 4.99 ;
+      RECT 3.175 5 3.345 5.52 ;
+      RECT 10.425 5 10.595 5.52 ;
+      RECT 15.555 5 15.725 5.52 ;
+      RECT 22.805 5 22.975 5.52 ;
+      RECT 5.195 5.06 6.5 5.23 ;
+      RECT 7.27 5.06 8.575 5.23 ;
+      RECT 17.575 5.06 18.88 5.23 ;
+      RECT 19.65 5.06 20.955 5.23 ;
+      RECT 1.08 5.08 3.175 5.25 ;
+      RECT 10.595 5.08 12.69 5.25 ;
+      RECT 13.46 5.08 15.555 5.25 ;
+      RECT 22.975 5.08 25.07 5.25 ;
+      RECT 0.61 5.215 0.78 5.545 ;
+      RECT 12.99 5.215 13.16 5.545 ;
+      RECT 25.37 5.215 25.54 5.545 ;
+      RECT 3.345 5.35 4.745 5.52 ;
+      RECT 9.025 5.35 10.425 5.52 ;
+      RECT 15.725 5.35 17.125 5.52 ;
+      RECT 21.405 5.35 22.805 5.52 ;
+      RECT 1.08 5.62 1.41 5.79 ;
+      RECT 4.945 5.62 5.275 5.79 ;
+      RECT 5.605 5.62 6.5 5.79 ;
+      RECT 7.27 5.62 8.165 5.79 ;
+      RECT 8.495 5.62 8.825 5.79 ;
+      RECT 12.36 5.62 12.69 5.79 ;
+      RECT 13.46 5.62 13.79 5.79 ;
+      RECT 17.325 5.62 17.655 5.79 ;
+      RECT 17.985 5.62 18.88 5.79 ;
+      RECT 19.65 5.62 20.545 5.79 ;
+      RECT 20.875 5.62 21.205 5.79 ;
+      RECT 24.74 5.62 25.07 5.79 ;
+      RECT 0.61 5.865 0.78 6.195 ;
+      RECT 12.99 5.865 13.16 6.195 ;
+      RECT 25.37 5.865 25.54 6.195 ;
+      RECT 3.175 5.89 3.345 6.41 ;
+      RECT 3.345 5.89 4.745 6.06 ;
+      RECT 9.025 5.89 10.425 6.06 ;
+      RECT 10.425 5.89 10.595 6.41 ;
+      RECT 15.555 5.89 15.725 6.41 ;
+      RECT 15.725 5.89 17.125 6.06 ;
+      RECT 21.405 5.89 22.805 6.06 ;
+      RECT 22.805 5.89 22.975 6.41 ;
+      RECT 1.08 6.16 3.175 6.33 ;
+      RECT 10.595 6.16 12.69 6.33 ;
+      RECT 13.46 6.16 15.555 6.33 ;
+      RECT 22.975 6.16 25.07 6.33 ;
+      RECT 4.945 6.18 5.195 6.59 ;
+      RECT 5.195 6.18 6.5 6.35 ;
+      RECT 7.27 6.18 8.575 6.35 ;
+      RECT 8.575 6.18 8.825 6.59 ;
+      RECT 17.325 6.18 17.575 6.59 ;
+      RECT 17.575 6.18 18.88 6.35 ;
+      RECT 19.65 6.18 20.955 6.35 ;
+      RECT 20.955 6.18 21.205 6.59 ;
+      RECT 6.8 6.31 6.97 6.64 ;
+      RECT 19.18 6.31 19.35 6.64 ;
+      RECT 4.415 6.42 4.945 6.59 ;
+      RECT 8.825 6.42 9.355 6.59 ;
+      RECT 16.795 6.42 17.325 6.59 ;
+      RECT 21.205 6.42 21.735 6.59 ;
+      RECT 1.08 6.66 1.41 6.83 ;
+      RECT 3.095 6.66 3.425 6.83 ;
+      RECT 6.17 6.66 6.5 6.83 ;
+      RECT 7.27 6.66 7.6 6.83 ;
+      RECT 10.345 6.66 10.675 6.83 ;
+      RECT 12.36 6.66 12.69 6.83 ;
+      RECT 13.46 6.66 13.79 6.83 ;
+      RECT 15.475 6.66 15.805 6.83 ;
+      RECT 18.55 6.66 18.88 6.83 ;
+      RECT 19.65 6.66 19.98 6.83 ;
+      RECT 22.725 6.66 23.055 6.83 ;
+      RECT 24.74 6.66 25.07 6.83 ;
+      RECT 6.8 6.85 6.97 7.18 ;
+      RECT 19.18 6.85 19.35 7.18 ;
+      RECT 4.415 6.9 4.945 7.07 ;
+      RECT 4.945 6.9 5.195 7.31 ;
+      RECT 8.575 6.9 8.825 7.31 ;
+      RECT 8.825 6.9 9.355 7.07 ;
+      RECT 16.795 6.9 17.325 7.07 ;
+      RECT 17.325 6.9 17.575 7.31 ;
+      RECT 20.955 6.9 21.205 7.31 ;
+      RECT 21.205 6.9 21.735 7.07 ;
+      RECT 3.175 7.08 3.345 7.6 ;
+      RECT 10.425 7.08 10.595 7.6 ;
+      RECT 15.555 7.08 15.725 7.6 ;
+      RECT 22.805 7.08 22.975 7.6 ;
+      RECT 5.195 7.14 6.5 7.31 ;
+      RECT 7.27 7.14 8.575 7.31 ;
+      RECT 17.575 7.14 18.88 7.31 ;
+      RECT 19.65 7.14 20.955 7.31 ;
+      RECT 1.08 7.16 3.175 7.33 ;
+      RECT 10.595 7.16 12.69 7.33 ;
+      RECT 13.46 7.16 15.555 7.33 ;
+      RECT 22.975 7.16 25.07 7.33 ;
+      RECT 0.61 7.295 0.78 7.625 ;
+      RECT 12.99 7.295 13.16 7.625 ;
+      RECT 25.37 7.295 25.54 7.625 ;
+      RECT 3.345 7.43 4.745 7.6 ;
+      RECT 9.025 7.43 10.425 7.6 ;
+      RECT 15.725 7.43 17.125 7.6 ;
+      RECT 21.405 7.43 22.805 7.6 ;
+      RECT 1.08 7.7 1.41 7.87 ;
+      RECT 4.945 7.7 5.275 7.87 ;
+      RECT 5.605 7.7 6.5 7.87 ;
+      RECT 7.27 7.7 8.165 7.87 ;
+      RECT 8.495 7.7 8.825 7.87 ;
+      RECT 12.36 7.7 12.69 7.87 ;
+      RECT 13.46 7.7 13.79 7.87 ;
+      RECT 17.325 7.7 17.655 7.87 ;
+      RECT 17.985 7.7 18.88 7.87 ;
+      RECT 19.65 7.7 20.545 7.87 ;
+      RECT 20.875 7.7 21.205 7.87 ;
+      RECT 24.74 7.7 25.07 7.87 ;
+      RECT 0.53 8.24 1.625 8.41 ;
+      RECT 5.605 8.24 6.285 8.41 ;
+      RECT 7.485 8.24 8.165 8.41 ;
+      RECT 12.145 8.24 14.005 8.41 ;
+      RECT 17.985 8.24 18.665 8.41 ;
+      RECT 19.865 8.24 20.545 8.41 ;
+      RECT 24.525 8.24 25.62 8.41 ;
+      RECT 3.095 8.78 5.275 8.95 ;
+      RECT 8.495 8.78 10.675 8.95 ;
+      RECT 15.475 8.78 17.655 8.95 ;
+      RECT 20.875 8.78 23.055 8.95 ;
+      RECT 9.645 9.805 10.315 9.975 ;
+      RECT 12.085 9.805 14.065 9.975 ;
+      RECT 15.835 9.805 16.505 9.975 ;
+      RECT 11.565 10.145 11.895 10.315 ;
+      RECT 14.255 10.145 14.585 10.315 ;
+      RECT 9.645 10.485 12.755 10.655 ;
+      RECT 13.395 10.485 16.505 10.655 ;
+      RECT 7.225 11.165 7.895 11.335 ;
+      RECT 9.645 11.165 10.315 11.335 ;
+      RECT 12.085 11.165 14.065 11.335 ;
+      RECT 15.835 11.165 16.505 11.335 ;
+      RECT 18.255 11.165 18.925 11.335 ;
+      RECT 6.72 11.505 7.05 11.675 ;
+      RECT 19.1 11.505 19.43 11.675 ;
+      RECT 9.645 11.845 11.645 12.015 ;
+      RECT 11.645 11.845 11.815 12.695 ;
+      RECT 14.335 11.845 14.505 12.695 ;
+      RECT 14.505 11.845 16.505 12.015 ;
+      RECT 7.225 12.525 8.245 12.695 ;
+      RECT 9.645 12.525 10.315 12.695 ;
+      RECT 11.815 12.525 12.755 12.695 ;
+      RECT 13.395 12.525 14.335 12.695 ;
+      RECT 15.835 12.525 16.505 12.695 ;
+      RECT 17.905 12.525 18.925 12.695 ;
+      RECT 11.565 12.865 11.895 13.035 ;
+      RECT 14.255 12.865 14.585 13.035 ;
+      RECT 6.72 13.285 7.05 13.455 ;
+      RECT 19.1 13.285 19.43 13.455 ;
+      RECT 11.565 13.425 11.645 13.595 ;
+      RECT 11.645 13.425 11.815 14.495 ;
+      RECT 11.815 13.425 11.895 13.595 ;
+      RECT 14.255 13.425 14.335 13.595 ;
+      RECT 14.335 13.425 14.505 14.495 ;
+      RECT 14.505 13.425 14.585 13.595 ;
+      RECT 7.225 13.765 10.315 13.935 ;
+      RECT 15.835 13.765 18.925 13.935 ;
+      RECT 9.645 14.325 11.645 14.495 ;
+      RECT 11.815 14.325 12.755 14.495 ;
+      RECT 13.395 14.325 14.335 14.495 ;
+      RECT 14.505 14.325 16.505 14.495 ;
+      RECT 6.72 14.665 7.05 14.835 ;
+      RECT 19.1 14.665 19.43 14.835 ;
+      RECT 9.645 15.005 10.315 15.175 ;
+      RECT 12.085 15.005 14.065 15.175 ;
+      RECT 15.835 15.005 16.505 15.175 ;
+      RECT 9.17 15.345 9.5 15.515 ;
+      RECT 16.65 15.345 16.98 15.515 ;
+      RECT 9.645 15.685 12.755 15.855 ;
+      RECT 13.395 15.685 16.505 15.855 ;
+      RECT 0.335 16.265 25.815 16.435 ;
     LAYER met1 ;
-      RECT 0.135 0.135 0.365 16.145 ;
-      RECT 0.365 0.135 22.185 0.365 ;
-      RECT 22.185 0.135 22.415 16.145 ;
-      RECT 6.42 0.505 6.65 4.81 ;
-      RECT 7.065 0.505 7.295 12.435 ;
-      RECT 7.645 0.505 7.875 9.315 ;
-      RECT 9.045 0.505 9.275 9.315 ;
-      RECT 10.61 0.505 10.84 4.81 ;
-      RECT 11.71 0.505 11.94 4.81 ;
-      RECT 13.275 0.505 13.505 9.315 ;
-      RECT 14.675 0.505 14.905 9.315 ;
-      RECT 15.255 0.505 15.485 12.435 ;
-      RECT 15.9 0.505 16.13 4.81 ;
-      RECT 3.18 0.565 3.5 0.825 ;
-      RECT 19.05 0.565 19.37 0.825 ;
-      RECT 1.13 2.005 1.36 9.085 ;
-      RECT 2.695 2.005 2.925 9.085 ;
-      RECT 4.095 2.005 4.325 9.085 ;
-      RECT 4.675 2.005 4.905 9.085 ;
-      RECT 5.32 2.005 5.55 9.085 ;
-      RECT 17 2.005 17.23 9.085 ;
-      RECT 17.645 2.005 17.875 9.085 ;
-      RECT 18.225 2.005 18.455 9.085 ;
-      RECT 19.625 2.005 19.855 9.085 ;
-      RECT 21.19 2.005 21.42 9.085 ;
-      RECT 2.68 2.385 2.695 2.705 ;
-      RECT 2.925 2.385 2.94 2.705 ;
-      RECT 4.08 2.385 4.095 2.705 ;
-      RECT 4.325 2.385 4.34 2.705 ;
-      RECT 7.63 2.385 7.645 2.705 ;
-      RECT 7.875 2.385 7.89 2.705 ;
-      RECT 9.03 2.385 9.045 2.705 ;
-      RECT 9.275 2.385 9.29 2.705 ;
-      RECT 13.26 2.385 13.275 2.705 ;
-      RECT 13.505 2.385 13.52 2.705 ;
-      RECT 14.66 2.385 14.675 2.705 ;
-      RECT 14.905 2.385 14.92 2.705 ;
-      RECT 18.21 2.385 18.225 2.705 ;
-      RECT 18.455 2.385 18.47 2.705 ;
-      RECT 19.61 2.385 19.625 2.705 ;
-      RECT 19.855 2.385 19.87 2.705 ;
-      RECT 4.66 2.925 4.675 3.245 ;
-      RECT 4.905 2.925 4.92 3.245 ;
-      RECT 7.05 2.925 7.065 3.245 ;
-      RECT 7.295 2.925 7.31 3.245 ;
-      RECT 15.24 2.925 15.255 3.245 ;
-      RECT 15.485 2.925 15.5 3.245 ;
-      RECT 17.63 2.925 17.645 3.245 ;
-      RECT 17.875 2.925 17.89 3.245 ;
+      RECT 0.135 0.135 0.365 16.465 ;
+      RECT 0.365 0.135 25.785 0.365 ;
+      RECT 25.785 0.135 26.015 16.465 ;
+      RECT 7.32 0.505 7.55 4.93 ;
+      RECT 7.965 0.505 8.195 12.755 ;
+      RECT 8.545 0.505 8.775 9.635 ;
+      RECT 10.395 0.505 10.625 9.635 ;
+      RECT 12.41 0.505 12.64 4.93 ;
+      RECT 13.51 0.505 13.74 4.93 ;
+      RECT 15.525 0.505 15.755 9.635 ;
+      RECT 17.375 0.505 17.605 9.635 ;
+      RECT 17.955 0.505 18.185 12.755 ;
+      RECT 18.6 0.505 18.83 4.93 ;
+      RECT 3.63 0.565 3.95 0.825 ;
+      RECT 22.2 0.565 22.52 0.825 ;
+      RECT 1.13 2.005 1.36 9.405 ;
+      RECT 3.145 2.005 3.375 9.405 ;
+      RECT 4.995 2.005 5.225 9.405 ;
+      RECT 5.575 2.005 5.805 9.405 ;
+      RECT 6.22 2.005 6.45 9.405 ;
+      RECT 19.7 2.005 19.93 9.405 ;
+      RECT 20.345 2.005 20.575 9.405 ;
+      RECT 20.925 2.005 21.155 9.405 ;
+      RECT 22.775 2.005 23.005 9.405 ;
+      RECT 24.79 2.005 25.02 9.405 ;
+      RECT 3.13 2.385 3.145 2.705 ;
+      RECT 3.375 2.385 3.39 2.705 ;
+      RECT 4.98 2.385 4.995 2.705 ;
+      RECT 5.225 2.385 5.24 2.705 ;
+      RECT 8.53 2.385 8.545 2.705 ;
+      RECT 8.775 2.385 8.79 2.705 ;
+      RECT 10.38 2.385 10.395 2.705 ;
+      RECT 10.625 2.385 10.64 2.705 ;
+      RECT 15.51 2.385 15.525 2.705 ;
+      RECT 15.755 2.385 15.77 2.705 ;
+      RECT 17.36 2.385 17.375 2.705 ;
+      RECT 17.605 2.385 17.62 2.705 ;
+      RECT 20.91 2.385 20.925 2.705 ;
+      RECT 21.155 2.385 21.17 2.705 ;
+      RECT 22.76 2.385 22.775 2.705 ;
+      RECT 23.005 2.385 23.02 2.705 ;
+      RECT 5.56 2.925 5.575 3.245 ;
+      RECT 5.805 2.925 5.82 3.245 ;
+      RECT 7.95 2.925 7.965 3.245 ;
+      RECT 8.195 2.925 8.21 3.245 ;
+      RECT 17.94 2.925 17.955 3.245 ;
+      RECT 18.185 2.925 18.2 3.245 ;
+      RECT 20.33 2.925 20.345 3.245 ;
+      RECT 20.575 2.925 20.59 3.245 ;
       RECT 0.09 2.955 0.135 3.215 ;
       RECT 0.365 2.955 0.855 3.215 ;
-      RECT 11.115 2.955 11.435 3.215 ;
-      RECT 21.695 2.955 22.185 3.215 ;
-      RECT 22.415 2.955 22.46 3.215 ;
-      RECT 0.55 3.75 0.84 4.07 ;
-      RECT 11.13 3.75 11.42 4.07 ;
-      RECT 21.71 3.75 22 4.07 ;
-      RECT 4.63 3.78 4.675 4.04 ;
-      RECT 4.905 3.78 4.95 4.04 ;
-      RECT 7.02 3.78 7.065 4.04 ;
-      RECT 7.295 3.78 7.34 4.04 ;
-      RECT 15.21 3.78 15.255 4.04 ;
-      RECT 15.485 3.78 15.53 4.04 ;
-      RECT 17.6 3.78 17.645 4.04 ;
-      RECT 17.875 3.78 17.92 4.04 ;
-      RECT 5.84 4.155 6.13 4.475 ;
-      RECT 16.42 4.155 16.71 4.475 ;
-      RECT 4.63 4.185 4.675 4.445 ;
-      RECT 4.905 4.185 4.95 4.445 ;
-      RECT 7.02 4.185 7.065 4.445 ;
-      RECT 7.295 4.185 7.34 4.445 ;
-      RECT 15.21 4.185 15.255 4.445 ;
-      RECT 15.485 4.185 15.53 4.445 ;
-      RECT 17.6 4.185 17.645 4.445 ;
-      RECT 17.875 4.185 17.92 4.445 ;
-      RECT 1.36 4.585 2.695 6.505 ;
-      RECT 4.905 4.585 5.32 6.505 ;
-      RECT 17.23 4.585 17.645 6.505 ;
-      RECT 19.855 4.585 21.19 6.505 ;
-      RECT 5.84 4.695 6.13 5.015 ;
-      RECT 16.42 4.695 16.71 5.015 ;
-      RECT 0.55 5.1 0.84 5.42 ;
-      RECT 11.13 5.1 11.42 5.42 ;
-      RECT 21.71 5.1 22 5.42 ;
-      RECT 6.42 5.32 6.65 13.675 ;
-      RECT 10.61 5.32 10.84 10.395 ;
-      RECT 11.71 5.32 11.94 10.395 ;
-      RECT 15.9 5.32 16.13 13.675 ;
-      RECT 0.55 5.67 0.84 5.99 ;
-      RECT 11.13 5.67 11.42 5.99 ;
-      RECT 21.71 5.67 22 5.99 ;
-      RECT 5.84 6.075 6.13 6.395 ;
-      RECT 16.42 6.075 16.71 6.395 ;
-      RECT 5.84 6.615 6.13 6.935 ;
-      RECT 16.42 6.615 16.71 6.935 ;
-      RECT 4.63 6.645 4.675 6.905 ;
-      RECT 4.905 6.645 4.95 6.905 ;
-      RECT 7.02 6.645 7.065 6.905 ;
-      RECT 7.295 6.645 7.34 6.905 ;
-      RECT 15.21 6.645 15.255 6.905 ;
-      RECT 15.485 6.645 15.53 6.905 ;
-      RECT 17.6 6.645 17.645 6.905 ;
-      RECT 17.875 6.645 17.92 6.905 ;
-      RECT 0.55 7.02 0.84 7.34 ;
-      RECT 11.13 7.02 11.42 7.34 ;
-      RECT 21.71 7.02 22 7.34 ;
-      RECT 4.63 7.05 4.675 7.31 ;
-      RECT 4.905 7.05 4.95 7.31 ;
-      RECT 7.02 7.05 7.065 7.31 ;
-      RECT 7.295 7.05 7.34 7.31 ;
-      RECT 15.21 7.05 15.255 7.31 ;
-      RECT 15.485 7.05 15.53 7.31 ;
-      RECT 17.6 7.05 17.645 7.31 ;
-      RECT 17.875 7.05 17.92 7.31 ;
-      RECT 4.66 7.845 4.675 8.165 ;
-      RECT 4.905 7.845 4.92 8.165 ;
-      RECT 7.05 7.845 7.065 8.165 ;
-      RECT 7.295 7.845 7.31 8.165 ;
-      RECT 15.24 7.845 15.255 8.165 ;
-      RECT 15.485 7.845 15.5 8.165 ;
-      RECT 17.63 7.845 17.645 8.165 ;
-      RECT 17.875 7.845 17.89 8.165 ;
-      RECT 0.09 7.875 0.135 8.135 ;
-      RECT 0.365 7.875 0.855 8.135 ;
-      RECT 11.115 7.875 11.435 8.135 ;
-      RECT 21.695 7.875 22.185 8.135 ;
-      RECT 22.415 7.875 22.46 8.135 ;
-      RECT 2.68 8.385 2.695 8.705 ;
-      RECT 2.925 8.385 2.94 8.705 ;
-      RECT 4.08 8.385 4.095 8.705 ;
-      RECT 4.325 8.385 4.34 8.705 ;
-      RECT 7.63 8.385 7.645 8.705 ;
-      RECT 7.875 8.385 7.89 8.705 ;
-      RECT 9.03 8.385 9.045 8.705 ;
-      RECT 9.275 8.385 9.29 8.705 ;
-      RECT 13.26 8.385 13.275 8.705 ;
-      RECT 13.505 8.385 13.52 8.705 ;
-      RECT 14.66 8.385 14.675 8.705 ;
-      RECT 14.905 8.385 14.92 8.705 ;
-      RECT 18.21 8.385 18.225 8.705 ;
-      RECT 18.455 8.385 18.47 8.705 ;
-      RECT 19.61 8.385 19.625 8.705 ;
-      RECT 19.855 8.385 19.87 8.705 ;
-      RECT 7.875 9.085 8.515 9.315 ;
-      RECT 8.515 9.085 8.745 14.915 ;
-      RECT 8.745 9.085 9.045 9.315 ;
-      RECT 13.505 9.085 13.805 9.315 ;
-      RECT 13.805 9.085 14.035 14.915 ;
-      RECT 14.035 9.085 14.675 9.315 ;
-      RECT 11.16 9.425 11.39 14.915 ;
-      RECT 9.815 9.765 10.045 11.755 ;
-      RECT 12.505 9.765 12.735 11.755 ;
-      RECT 7.02 9.78 7.065 10.04 ;
-      RECT 7.295 9.78 7.34 10.04 ;
-      RECT 11.115 9.78 11.16 10.04 ;
-      RECT 11.39 9.78 11.435 10.04 ;
-      RECT 15.21 9.78 15.255 10.04 ;
-      RECT 15.485 9.78 15.53 10.04 ;
-      RECT 5.87 11.125 6.1 14.575 ;
-      RECT 16.45 11.125 16.68 14.575 ;
-      RECT 5.855 12.3 5.87 12.62 ;
-      RECT 6.1 12.3 6.115 12.62 ;
-      RECT 16.435 12.3 16.45 12.62 ;
-      RECT 16.68 12.3 16.695 12.62 ;
-      RECT 9.815 12.485 10.045 15.595 ;
-      RECT 12.505 12.485 12.735 15.595 ;
-      RECT 0.365 15.915 22.185 16.145 ;
+      RECT 12.915 2.955 13.235 3.215 ;
+      RECT 25.295 2.955 25.785 3.215 ;
+      RECT 26.015 2.955 26.06 3.215 ;
+      RECT 0.55 3.79 0.84 4.11 ;
+      RECT 12.93 3.79 13.22 4.11 ;
+      RECT 25.31 3.79 25.6 4.11 ;
+      RECT 5.53 3.82 5.575 4.08 ;
+      RECT 5.805 3.82 5.85 4.08 ;
+      RECT 7.92 3.82 7.965 4.08 ;
+      RECT 8.195 3.82 8.24 4.08 ;
+      RECT 17.91 3.82 17.955 4.08 ;
+      RECT 18.185 3.82 18.23 4.08 ;
+      RECT 20.3 3.82 20.345 4.08 ;
+      RECT 20.575 3.82 20.62 4.08 ;
+      RECT 6.74 4.235 7.03 4.555 ;
+      RECT 19.12 4.235 19.41 4.555 ;
+      RECT 5.53 4.265 5.575 4.525 ;
+      RECT 5.805 4.265 5.85 4.525 ;
+      RECT 7.92 4.265 7.965 4.525 ;
+      RECT 8.195 4.265 8.24 4.525 ;
+      RECT 17.91 4.265 17.955 4.525 ;
+      RECT 18.185 4.265 18.23 4.525 ;
+      RECT 20.3 4.265 20.345 4.525 ;
+      RECT 20.575 4.265 20.62 4.525 ;
+      RECT 1.36 4.665 3.145 6.745 ;
+      RECT 5.805 4.665 6.22 6.745 ;
+      RECT 19.93 4.665 20.345 6.745 ;
+      RECT 23.005 4.665 24.79 6.745 ;
+      RECT 6.74 4.775 7.03 5.095 ;
+      RECT 19.12 4.775 19.41 5.095 ;
+      RECT 0.55 5.22 0.84 5.54 ;
+      RECT 12.93 5.22 13.22 5.54 ;
+      RECT 25.31 5.22 25.6 5.54 ;
+      RECT 7.32 5.44 7.55 13.995 ;
+      RECT 12.41 5.44 12.64 10.715 ;
+      RECT 13.51 5.44 13.74 10.715 ;
+      RECT 18.6 5.44 18.83 13.995 ;
+      RECT 0.55 5.87 0.84 6.19 ;
+      RECT 12.93 5.87 13.22 6.19 ;
+      RECT 25.31 5.87 25.6 6.19 ;
+      RECT 6.74 6.315 7.03 6.635 ;
+      RECT 19.12 6.315 19.41 6.635 ;
+      RECT 6.74 6.855 7.03 7.175 ;
+      RECT 19.12 6.855 19.41 7.175 ;
+      RECT 5.53 6.885 5.575 7.145 ;
+      RECT 5.805 6.885 5.85 7.145 ;
+      RECT 7.92 6.885 7.965 7.145 ;
+      RECT 8.195 6.885 8.24 7.145 ;
+      RECT 17.91 6.885 17.955 7.145 ;
+      RECT 18.185 6.885 18.23 7.145 ;
+      RECT 20.3 6.885 20.345 7.145 ;
+      RECT 20.575 6.885 20.62 7.145 ;
+      RECT 0.55 7.3 0.84 7.62 ;
+      RECT 12.93 7.3 13.22 7.62 ;
+      RECT 25.31 7.3 25.6 7.62 ;
+      RECT 5.53 7.33 5.575 7.59 ;
+      RECT 5.805 7.33 5.85 7.59 ;
+      RECT 7.92 7.33 7.965 7.59 ;
+      RECT 8.195 7.33 8.24 7.59 ;
+      RECT 17.91 7.33 17.955 7.59 ;
+      RECT 18.185 7.33 18.23 7.59 ;
+      RECT 20.3 7.33 20.345 7.59 ;
+      RECT 20.575 7.33 20.62 7.59 ;
+      RECT 5.56 8.165 5.575 8.485 ;
+      RECT 5.805 8.165 5.82 8.485 ;
+      RECT 7.95 8.165 7.965 8.485 ;
+      RECT 8.195 8.165 8.21 8.485 ;
+      RECT 17.94 8.165 17.955 8.485 ;
+      RECT 18.185 8.165 18.2 8.485 ;
+      RECT 20.33 8.165 20.345 8.485 ;
+      RECT 20.575 8.165 20.59 8.485 ;
+      RECT 0.09 8.195 0.135 8.455 ;
+      RECT 0.365 8.195 0.855 8.455 ;
+      RECT 12.915 8.195 13.235 8.455 ;
+      RECT 25.295 8.195 25.785 8.455 ;
+      RECT 26.015 8.195 26.06 8.455 ;
+      RECT 3.13 8.705 3.145 9.025 ;
+      RECT 3.375 8.705 3.39 9.025 ;
+      RECT 4.98 8.705 4.995 9.025 ;
+      RECT 5.225 8.705 5.24 9.025 ;
+      RECT 8.53 8.705 8.545 9.025 ;
+      RECT 8.775 8.705 8.79 9.025 ;
+      RECT 10.38 8.705 10.395 9.025 ;
+      RECT 10.625 8.705 10.64 9.025 ;
+      RECT 15.51 8.705 15.525 9.025 ;
+      RECT 15.755 8.705 15.77 9.025 ;
+      RECT 17.36 8.705 17.375 9.025 ;
+      RECT 17.605 8.705 17.62 9.025 ;
+      RECT 20.91 8.705 20.925 9.025 ;
+      RECT 21.155 8.705 21.17 9.025 ;
+      RECT 22.76 8.705 22.775 9.025 ;
+      RECT 23.005 8.705 23.02 9.025 ;
+      RECT 8.775 9.405 9.865 9.635 ;
+      RECT 9.865 9.405 10.095 15.235 ;
+      RECT 10.095 9.405 10.395 9.635 ;
+      RECT 15.755 9.405 16.055 9.635 ;
+      RECT 16.055 9.405 16.285 15.235 ;
+      RECT 16.285 9.405 17.375 9.635 ;
+      RECT 12.96 9.745 13.19 15.235 ;
+      RECT 11.615 10.085 11.845 12.075 ;
+      RECT 14.305 10.085 14.535 12.075 ;
+      RECT 7.92 10.1 7.965 10.36 ;
+      RECT 8.195 10.1 8.24 10.36 ;
+      RECT 12.915 10.1 12.96 10.36 ;
+      RECT 13.19 10.1 13.235 10.36 ;
+      RECT 17.91 10.1 17.955 10.36 ;
+      RECT 18.185 10.1 18.23 10.36 ;
+      RECT 6.77 11.445 7 14.895 ;
+      RECT 19.15 11.445 19.38 14.895 ;
+      RECT 6.755 12.62 6.77 12.94 ;
+      RECT 7 12.62 7.015 12.94 ;
+      RECT 19.135 12.62 19.15 12.94 ;
+      RECT 19.38 12.62 19.395 12.94 ;
+      RECT 11.615 12.805 11.845 15.915 ;
+      RECT 14.305 12.805 14.535 15.915 ;
+      RECT 0.365 16.235 25.785 16.465 ;
     LAYER met2 ;
-      RECT 0.52 0.565 22.55 0.825 ;
+      RECT 0.52 0.565 26.15 0.825 ;
       RECT 0 2.415 0.077 2.675 ;
-      RECT 0.617 2.415 22.55 2.675 ;
+      RECT 0.617 2.415 26.15 2.675 ;
       RECT 0 2.955 0.077 3.215 ;
-      RECT 0.617 2.955 22.55 3.215 ;
-      RECT 0 3.78 22.55 4.04 ;
-      RECT 0 4.185 22.55 4.445 ;
-      RECT 0.52 4.725 22.55 4.985 ;
-      RECT 0.52 5.13 22.55 5.39 ;
-      RECT 0.52 5.7 22.55 5.96 ;
-      RECT 0.52 6.105 22.55 6.365 ;
-      RECT 0 6.645 22.55 6.905 ;
-      RECT 0 7.05 22.55 7.31 ;
-      RECT 0 7.875 22.55 8.135 ;
-      RECT 0 8.415 22.55 8.675 ;
-      RECT 7.02 9.78 15.53 10.04 ;
-      RECT 5.855 12.3 6.115 12.33 ;
-      RECT 16.435 12.3 16.695 12.33 ;
-      RECT 0.52 12.33 22.55 12.59 ;
-      RECT 5.855 12.59 6.115 12.62 ;
-      RECT 16.435 12.59 16.695 12.62 ;
+      RECT 0.617 2.955 26.15 3.215 ;
+      RECT 0 3.82 26.15 4.08 ;
+      RECT 0 4.265 26.15 4.525 ;
+      RECT 0.52 4.805 26.15 5.065 ;
+      RECT 0.52 5.25 26.15 5.51 ;
+      RECT 0.52 5.9 26.15 6.16 ;
+      RECT 0.52 6.345 26.15 6.605 ;
+      RECT 0 6.885 26.15 7.145 ;
+      RECT 0 7.33 26.15 7.59 ;
+      RECT 0 8.195 26.15 8.455 ;
+      RECT 0 8.735 26.15 8.995 ;
+      RECT 7.92 10.1 18.23 10.36 ;
+      RECT 6.755 12.62 7.015 12.65 ;
+      RECT 19.135 12.62 19.395 12.65 ;
+      RECT 0.52 12.65 26.15 12.91 ;
+      RECT 6.755 12.91 7.015 12.94 ;
+      RECT 19.135 12.91 19.395 12.94 ;
   END
 END array_2x2_5t
 

@@ -132,6 +132,13 @@ the bench:
 
 The design note Pattern test gives the list, the runs and their figures.
 
+The write0_over1 bench (`benches/write0_over1.sp`, typed out by the same
+generator) starts every cell of the extracted array_8x8_5t at 1, writes all 0
+into each row in turn and reads the row one precharge interval after WE
+falls. Its post script (`python3 -m purl_tiles.benches.pattern over1`) judges
+each bit as the pattern bench does, and the project row write0_over1_8x8
+allows no wrong bit over the 40 mismatch samples at ss.
+
 While sizing, the sweep measures a few of these figures for a changed sizing
 file over the same fixed seeds, without touching the shipped file:
 
