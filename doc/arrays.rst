@@ -138,9 +138,9 @@ Sizes
      - area per bit (um2)
      - tap rows
    * - array_2x2_5t
-     - 22.550 x 16.280
-     - 367.11
-     - 91.78
+     - 26.150 x 16.600
+     - 434.09
+     - 108.52
      - 2
    * - array_2x2_6t
      - 17.030 x 17.450
@@ -148,14 +148,14 @@ Sizes
      - 74.29
      - 2
    * - array_16x2_5t
-     - 22.550 x 31.340
-     - 706.72
-     - 22.09
+     - 26.150 x 32.780
+     - 857.20
+     - 26.79
      - 3
    * - array_8x8_5t
-     - 54.290 x 22.040
-     - 1196.55
-     - 18.70
+     - 63.290 x 22.840
+     - 1445.54
+     - 22.59
      - 2
    * - array_8x8_6t
      - 40.490 x 23.210
@@ -163,14 +163,14 @@ Sizes
      - 14.68
      - 2
    * - array_16x16_5t
-     - 96.610 x 31.340
-     - 3027.76
-     - 11.83
+     - 112.810 x 32.780
+     - 3697.91
+     - 14.44
      - 3
    * - array_3x5_5t
-     - 38.420 x 17.240
-     - 662.36
-     - 44.16
+     - 44.720 x 17.640
+     - 788.86
+     - 52.59
      - 2
    * - array_3x5_5t_min
      - 30.300 x 17.340
@@ -178,7 +178,7 @@ Sizes
      - 35.03
      - 2
 
-The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the driver row 6.690 um in the 5T arrays and 6.140 um in the 6T arrays. With dummies, tap rows, precharge and driver rows, edges and ring a 5T bit costs 91.78 um2 in a 2x2 and 11.83 um2 in a 16x16, against the bitcell's own 5.078 um2 (attempt 8). With the 15.080 um driver row that this one replaces they were 139.08 and 14.99 um2, and before any driver row was placed (commit dce05ba) 54.06 and 9.30 um2. array_3x5_5t_min is built from the minimum 5T (4.130 x 0.980 um). The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
+The areas are the figures CELL.area_um2 of signoff's LVS. Each dimension is the sum of the leaf boundaries, two edge columns of 0.695 um and two margins of 0.505 um (tests/test_tiler.py compares 3x5, 16x16 and the 6T 2x2 with a hand calculation). The precharge row is 1.500 um high in the 5T arrays and 3.220 um in the 6T arrays, and the driver row 6.690 um in the 5T arrays and 6.140 um in the 6T arrays. With dummies, tap rows, precharge and driver rows, edges and ring a 5T bit costs 108.52 um2 in a 2x2 and 14.44 um2 in a 16x16, against the bitcell's own 6.438 um2 (attempt 9). With attempt 8 (5.078 um2) they were 91.78 and 11.83 um2, with the 15.080 um driver row that this one replaces 139.08 and 14.99 um2, and before any driver row was placed (commit dce05ba) 54.06 and 9.30 um2. array_3x5_5t_min is built from the minimum 5T (4.130 x 0.980 um). The 6T areas include the driver row since commit 3e5ed08 and the six-gate precharge row since the commit that follows it. With neither they were 177.96 and 656.34 um2.
 
 Bitcell rows on the new 2x2 arrays
 ----------------------------------
@@ -268,7 +268,7 @@ No recorded sizing keeps the read after a write 0 at ss with this load. Sweeps o
      - 0 of 200
      - 0 of 200
 
-Before the precharge row, attempt 6 missed one of 400 at ss and attempt 3 none (design note Bitcell sizing, section Write yield). The 16-row column carries more BL still, so the case will be worse there (the write-then-read row of the second review). The fix belongs to the cell and its read path. Attempt 8 draws M1 and M2 as lvt devices, misses no write of 0 in 200 samples at ss or fs with the precharge row, and meets every row, at 220 nm more width and about ten times the hold-1 leakage (design note Bitcell sizing, section Attempt 8). It is the shipped sizing.
+Before the precharge row, attempt 6 missed one of 400 at ss and attempt 3 none (design note Bitcell sizing, section Write yield). The 16-row column carries more BL still, so the case will be worse there (the write-then-read row of the second review). The fix belongs to the cell and its read path. Attempt 8 draws M1 and M2 as lvt devices, misses no write of 0 in 200 samples at ss or fs with the precharge row, and meets every row of the 2x2 array, at 220 nm more width and about ten times the hold-1 leakage (design note Bitcell sizing, section Attempt 8). On the 16-row column and the 8x8 array it still misses the read after a write of 0 at ss with mismatch, which the shipped attempt 9 meets (design note Bitcell sizing, section Attempt 9).
 
 Runs
 ----
@@ -291,6 +291,9 @@ Runs
    * - DRC, LVS and extraction of the eight arrays with the driver drawn across the column, and the sizes with it
      - ``make views && signoff run signoff/sram.toml --only drc,lvs,pex``
      - f827a62
+   * - sizes (LVS area_um2) with attempt 9, and DRC, LVS and extraction of the eight arrays with it
+     - ``.ci/run`` on a fresh clone
+     - 623becf
    * - DRC and LVS of the eight arrays with the driver at 3.910, 4.130, 4.350, 4.610, 4.990 and 5.970 um columns
      - ``python3 -m purl_tiles.build build && signoff run signoff/sram.toml --only drc,lvs`` in copies with ``sizing/bitcell_5t.toml`` replaced (by ``tests/cases/m4_single_width.toml`` for 3.910 um)
      - f827a62

@@ -5,6 +5,7 @@ The design review of the first plan gives ten serious and thirteen minor cases i
 Each case is listed here with the fix the project carries and the test or run that covers it.
 At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan and into array_3x5_5t_min, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery, the precharge rows and the two write drivers, is drawn, placed in every array and signed off inside them (design note Column periphery, and design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays).
 An entry marked open names the part that will cover the case once that part is built.
+Case A1, at the end of the table, was found by the project's own runs and not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -19,7 +20,7 @@ An entry marked open names the part that will cover the case once that part is b
      - A row written with 0 and read 5 ns later returns 1, because M5 needs about 1 us to finish lifting QB.
      - serious
      - A write counts only when a read of the same row one precharge interval later returns the written value with 100 mV of swing and the retention check holds it. The pattern test reads each row right after writing it, and the sizer uses the same criterion.
-     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. The same mechanism returned when the precharge row loaded BL: attempts 3 to 7 then miss the read after a write of 0 at ss, and the shipped attempt 8 meets it with an lvt M1 and M2 (design note Bitcell sizing, section Attempt 8). The pattern bench reads each row one precharge interval after its write on the extracted array_8x8_5t, and at the five corners it reads every bit right (design note Pattern test).
+     - Rows write_t0 and write_t1 of the bitcell bench, and its test in which the starting cell's M5 drawn 1.0 um long fails write_t0 at ss through its read. With the 1.2 um wide M5 of sizing attempt 3 even a 1.0 um length still wrote at ss. The same mechanism returned when the precharge row loaded BL: attempts 3 to 7 then miss the read after a write of 0 at ss, and attempt 8 meets it with an lvt M1 and M2 (design note Bitcell sizing, section Attempt 8). On the 16-row column and the 8x8 array attempt 8 misses it at ss with mismatch, and the shipped attempt 9 meets it there (case A1). The pattern bench reads each row one precharge interval after its write on the extracted array_8x8_5t, and at the five corners it reads every bit right (design note Pattern test).
    * - R2
      - A single dummy cell with its word lines tied to VSS, placed in a dummy column, shorts every live RWL and WWL to VSS.
      - serious
@@ -29,12 +30,12 @@ An entry marked open names the part that will cover the case once that part is b
      - The planted single-width M4 fault is refused by the sizing check, so it never builds, and when built it is caught only with a short M5.
      - serious
      - The sizing reader checks device types, minimum sizes, missing devices and parse errors, but no longer the rule that M4 is lvt at twice the width of M2. That rule belongs to the sizer and to a test of the shipped sizing. A fault that escapes stays listed as a miss.
-     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3, 4.2 mV at fs on attempt 6 and 0.0000006 mV at fs on the shipped attempt 8). Open is the sizer with its recorded cases.
+     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3, 4.2 mV at fs on attempt 6 and 0.0000006 mV at fs on attempt 8). On the shipped attempt 9 the fault leaves hold_snm1 at 78.0 mV at fs, a miss that the pending list holds, and fails halfselect_duty_nominal at fs (0.8326), which a second fault entry checks. Open is the sizer with its recorded cases.
    * - R4
      - A command bench with no cell cannot run in kind analog, so a separate area bench would leave area_ratio failing.
      - serious
      - The bitcell bench holds both 2x2 arrays and reads the boundaries of both leaf cells.
-     - Row area_ratio, printed by the bitcell bench from the boundaries of bitcell_5t and bitcell_6t at every corner and sample (1.368, not met), and the test that compares both areas with the bitcell pitch of their arrays.
+     - Row area_ratio, printed by the bitcell bench from the boundaries of bitcell_5t and bitcell_6t at every corner and sample (1.715, not met), and the test that compares both areas with the bitcell pitch of their arrays.
    * - R5
      - Swapping BL and BLB in the leaf's subcircuit line reaches no signed-off block, because arrays were written flat and netgen matches ports by name.
      - serious
@@ -59,12 +60,12 @@ An entry marked open names the part that will cover the case once that part is b
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s). With the bitcell bench at one load an array and the pattern bench in, ``.ci/run`` on a fresh clone of commit c932341 took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system; tests 239 s, spec 509 s, faults 66 s).
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s). With the bitcell bench at one load an array and the pattern bench in, ``.ci/run`` on a fresh clone of commit c932341 took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system; tests 239 s, spec 509 s, faults 66 s). With attempt 9 and the write0_over1 bench, ``.ci/run`` on a fresh clone of commit 623becf took 2074 s of wall time and 174.0 CPU minutes (171.1 user and 2.9 system; tests 743 s, spec 1195 s, faults 107 s) on a slower machine, on which attempt 8's pattern run at tt took 504 s against 249 s at commit c932341. Of the 174 minutes, the 40 write0_over1 runs took 24.1, the six pattern runs 47.8 and the 200 write_read runs 23.8. The other work took 150 minutes there against 64 at commit 6647536, so the new bench costs about 10 CPU minutes on the machine of the earlier runs and brings CI to about 74 there. On the slower machine CI is over the 90 CPU minutes of the budget with or without the new bench.
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious
      - The area budget of the plan (the architecture plan, Area budget) folds M4 into two gate slots, keeps M5 short enough (about 0.36 um) for a one-gate column and saves 0.07 um more of width by placement. The sizer holds the drawn ratio, and three recorded topologies come before area_ratio may stand unmet.
-     - Row area_ratio stands unmet after three recorded attempts and an analysis (Bitcell sizing, section Area). The peer is 3.910 x 0.960 um (3.754 um2), so the 5T budget is 3.941 um2. The floor of the thin cell is 4.130 x 0.960 um (ratio 1.056), all of the excess from lvtn.9, and that floor fails hold_snm1 at fs. Attempt 6 (5.070 x 0.960 um, 4.867 um2, ratio 1.297) met every other row until the precharge row loaded BL. The shipped attempt 8, with an lvt left column, meets every other row with the precharge row in place (5.290 x 0.960 um, 5.078 um2, ratio 1.353). Arrangements that keep M4 away from the hvt columns, merge the pad gap with the lvtn.9 gap or fold M5 have higher floors, because Q or QB must then cross a column for which 0.96 um leaves no routing track. The lvt-to-hvt spacing is drawn only where an lvt gate faces an hvt gate, with a test that a 5T with an nfet_01v8 M4 is 220 nm narrower.
+     - Row area_ratio stands unmet after three recorded attempts and an analysis (Bitcell sizing, section Area). The peer is 3.910 x 0.960 um (3.754 um2), so the 5T budget is 3.941 um2. The floor of the thin cell is 4.130 x 0.960 um (ratio 1.056), all of the excess from lvtn.9, and that floor fails hold_snm1 at fs. Attempt 6 (5.070 x 0.960 um, 4.867 um2, ratio 1.297) met every other row until the precharge row loaded BL. Attempt 8, with an lvt left column, met every other row with the precharge row in place (5.290 x 0.960 um, 5.078 um2, ratio 1.353). The shipped attempt 9, with longer lvt M1, M2 and M4 and a 2.0 um M5, also reads back a 0 written over a 1 on the 16-row column and the 8x8 array at ss (6.190 x 1.040 um, 6.438 um2, ratio 1.715). Arrangements that keep M4 away from the hvt columns, merge the pad gap with the lvtn.9 gap or fold M5 have higher floors, because Q or QB must then cross a column for which 0.96 um leaves no routing track. The lvt-to-hvt spacing is drawn only where an lvt gate faces an hvt gate, with a test that a 5T with an nfet_01v8 M4 is 220 nm narrower.
    * - m1
      - The specification's wording on BLB contradicts the paper's write description and would make the leaky state hold 1.
      - minor
@@ -124,12 +125,17 @@ An entry marked open names the part that will cover the case once that part is b
      - At 0.6 V and fs a written 0 returns to 1, and BL moves only 25 to 44 mV in 20 ns.
      - minor
      - The 0.6 V stretch rows are measured and printed, and the pattern bench scales its read window with the supply.
-     - The bitcell bench prints the low_* stretch rows. At 0.6 V the shipped cell meets all of them but low_write0, which it misses at every corner. The pattern bench does not scale its read window. It uses the one cycle of timing.py at every supply, and at 0.6 V and tt it reads 1079 of 1280 bits wrong (stretch row pattern_0v6, listed), because the precharge does not restore BL in 5 ns and a write of 0 over a stored 1 fails (design note Pattern test).
+     - The bitcell bench prints the low_* stretch rows. At 0.6 V the shipped cell meets all of them but low_write0, which it misses at every corner. The pattern bench does not scale its read window. It uses the one cycle of timing.py at every supply, and at 0.6 V and tt it reads 1080 of 1280 bits wrong (stretch row pattern_0v6, listed), because the precharge does not restore BL in 5 ns and a write of 0 over a stored 1 fails (design note Pattern test).
    * - m13
      - With M1 at 0.84 um the 5T leaks 2.3 times as much as the 6T at tt, against a limit of 0.5.
      - minor
      - Left to the sizer, and the stretch row prints the ratio.
-     - Open. The sizer. Row leak_hold1_vs_6t is printed and met only at fs. With the shipped attempt 8, whose lvt M1 is off with VDD across it in hold 1, the means of 40 samples run from 0.28 at fs to 11.79 at tt (Bitcell sizing, section Attempt 8).
+     - Open. The sizer. Row leak_hold1_vs_6t is printed and met only at fs. With the shipped attempt 9, whose lvt M1 is off with VDD across it in hold 1, the means of 40 samples run from 0.21 at fs to 10.39 at ss (Bitcell sizing, section Attempt 9).
+   * - A1
+     - Attempt 8 reads 67 of 2560 bits written 0 over 1 in array_8x8_5t as 1 at ss with mismatch.
+     - serious
+     - Attempt 9 draws M1 0.25 um long, M2 and M4 0.20 um long and M5 2.0 um wide.
+     - Row write0_over1_8x8, met.
 
 Second review of the plan
 -------------------------

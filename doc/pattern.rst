@@ -23,7 +23,7 @@ Every cell starts at 0 from the deck's nodesets.
 
 That is 264 operations and 1280 bits read. The checkerboard counts with its inverse in errors_checker.
 
-A bit is read right when BL at the strobe lies on the written value's side of VDD/2 by at least the read margin (100 mV), and BL stood at 0.9 of VDD or more as RWL rose, the criterion of the write-recovery bench. Without the second condition a read of 0 right after a write of 0 passes when the precharge has left BL low. At 0.8 V the lowest BL as RWL rises is 0.794 V (sf), so the condition decides no bit there, and at 0.6 V it fails 1064 of the 1280 bits.
+A bit is read right when BL at the strobe lies on the written value's side of VDD/2 by at least the read margin (100 mV), and BL stood at 0.9 of VDD or more as RWL rose, the criterion of the write-recovery bench. Without the second condition a read of 0 right after a write of 0 passes when the precharge has left BL low. At 0.8 V the lowest BL as RWL rises is 0.810 V (fs), so the condition decides no bit there, and at 0.6 V it fails 1019 of the 1280 bits.
 
 .. list-table::
    :header-rows: 1
@@ -61,45 +61,45 @@ Results
    * - tt
      - 0, 0, 0, 0
      - 0
-     - 398.7
-     - 35, 1, 2 (checkerboard, a 1)
-     - 249 s
+     - 404.9
+     - 94, 1, 2 (walking 1, a 1)
+     - 479 s
    * - ss
      - 0, 0, 0, 0
      - 0
-     - 400.5
-     - 94, 1, 2 (walking 1, a 1)
-     - 216 s
+     - 408.1
+     - 121, 2, 3 (walking 1, a 1)
+     - 470 s
    * - ff
      - 0, 0, 0, 0
      - 0
-     - 385.2
-     - 244, 7, 2 (walking 1, a 1)
-     - 262 s
+     - 386.1
+     - 94, 1, 2 (walking 1, a 1)
+     - 492 s
    * - sf
      - 0, 0, 0, 0
      - 0
-     - 400.6
-     - 148, 3, 4 (walking 1, a 1)
-     - 223 s
+     - 407.0
+     - 31, 7, 3 (checkerboard, a 1)
+     - 469 s
    * - fs
      - 0, 0, 0, 0
      - 0
-     - 376.5
-     - 192, 5, 1 (walking 1, a 1)
-     - 234 s
+     - 374.1
+     - 242, 7, 1 (walking 1, a 1)
+     - 497 s
    * - tt at 0.6 V
-     - 64, 0, 64, 951
-     - 1079
-     - -318.4
-     - 87, 7, 2 (walking 1, a 0)
-     - 244 s
+     - 64, 0, 64, 952
+     - 1080
+     - -326.8
+     - 112, 7, 4 (walking 1, a 0)
+     - 443 s
 
-Rows pattern_all0, pattern_all1, pattern_checker and pattern_walk1 are met at the five corners.
+Rows pattern_all0, pattern_all1, pattern_checker and pattern_walk1 are met at the five corners with the shipped cell (attempt 9). The analysis times are those of the machine that ran ``.ci/run`` at commit 623becf, on which the same deck with attempt 8 took 504 s at tt (``signoff sim signoff/sram.toml pattern --corner tt --samples 0`` at commit 1725d9b). The runs of commit c932341 took 216 to 262 s on the machine of that time.
 
 Every corner at 0.8 V reads every bit right. The least margin is taken by a read of 1, whose BL droops by the leakage of the column's other cells and starts the read above VDD from the charge that PCHG_B and RWL couple in.
 
-At 0.6 V (stretch row pattern_0v6, tt) the array fails 1079 of its 1280 bits. Every read of 1 is right and nearly every read of 0 is wrong, for two reasons. The 5 ns of precharge does not restore BL at 0.6 V: after a write of 0 BL still stands at 0.17 V as RWL rises, and after a read of 0 at 0.29 to 0.45 V, so 1064 bits are read from a BL under 0.9 of VDD. The write of 0 over a stored 1 also fails, as low_write0 shows on the 2x2 array: row 1 kept the 1s of the inverse checkerboard in its even columns after all 0 was written over it, and its read after row 0's walk leaves those columns' BL at 0.41 to 0.44 V while the odd columns fall to -0.02 V. The least margin is -318.4 mV (operation 87, row 7, column 2, expecting 0). The row stays listed with low_vdd in the pending list.
+At 0.6 V (stretch row pattern_0v6, tt) the array fails 1080 of its 1280 bits. Nearly every read of 0 is wrong, for two reasons. The 5 ns of precharge does not restore BL at 0.6 V. After a write of 0 BL still stands at 0.19 V as RWL rises, so 1019 bits are read from a BL under 0.9 of VDD, seven reads of 1 among them. The write of 0 over a stored 1 also fails, as low_write0 shows on the 2x2 array. The other 61 wrong bits are reads of 0 from a precharged BL in the walking 1, from row 1 on, which return the 1 that the cell kept when all 0 was written over it. The least margin is -326.8 mV (operation 112, row 7, column 4, expecting 0). The row stays listed with low_vdd in the pending list.
 
 Full walking 1
 --------------
@@ -116,26 +116,69 @@ The full walking 1 writes all 0 row by row and reads each row back, then for eac
      - CPU
    * - tt
      - 0 and 0
-     - 399.3
-     - 125, 1, 3 (a 1)
-     - 322 s
+     - 404.9
+     - 116, 1, 2 (a 1)
+     - 904 s
    * - ss
      - 0 and 0
-     - 400.5
-     - 116, 1, 2 (a 1)
-     - 305 s
+     - 408.1
+     - 206, 2, 3 (a 1)
+     - 864 s
 
-At 0.8 V the full walking 1 reads every bit right at tt and ss. At 2 ns it costs about 300 s a corner, close to a run of the CI list, but it is not part of CI.
+At 0.8 V the full walking 1 reads every bit right at tt and ss with the shipped cell (attempt 9). It costs about as much as a run of the CI list, and it is not part of CI. Attempt 8 also read every bit right (399.3 and 400.5 mV at commit dfaa7dd, in 322 and 305 s on the machine of that time).
+
+Write of 0 over 1 with mismatch
+-------------------------------
+
+The pattern rows run without mismatch. A write of 0 over a stored 1 is the operation that mismatch makes hardest, because M4 and the hvt M5 lift QB slowly and M1, whose gate is QB, must then discharge BL within the strobe. The write0_over1 bench (``benches/write0_over1.sp``, typed out by ``benches/pattern_deck.py``) runs that case on the extracted array_8x8_5t with its precharge and driver rows. Every cell starts at 1 from the deck's nodesets, and each row in turn is written all 0 and read one precharge interval after WE falls, on the cycle and with the read criterion of the pattern bench. That is 8 writes, 8 reads and 64 bits a run. The post script (``python3 -m purl_tiles.benches.pattern over1``) prints errors_over1, errors_total and margin_mv.
+
+Row write0_over1_8x8 holds errors_total at 0 in each of the 40 samples at ss. The other four corners run outside CI, because a run costs about as much as a Monte Carlo sample of the bitcell bench and the pattern bench together.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - samples
+     - bits not read right
+     - least margin (mV)
+   * - ss
+     - 40
+     - 0 of 2560
+     - 337.4 (sample 18)
+   * - tt
+     - 40
+     - 0 of 2560
+     - 400.9 (sample 4)
+   * - ff
+     - 40
+     - 0 of 2560
+     - 368.6 (sample 5)
+   * - sf
+     - 40
+     - 0 of 2560
+     - 413.6 (sample 15)
+   * - fs
+     - 40
+     - 0 of 2560
+     - 374.2 (sample 14)
+   * - ss, seed 7717
+     - 100
+     - 1 of 6400, read as 0
+     - 87.0 (sample 77170041)
+
+The shipped cell (attempt 9) reads every bit of the fixed samples right at every corner, with BL at the strobe no higher than 63 mV at ss. A second seed of 100 samples at ss, a score and not a gate, finds one bit whose BL stands at 0.313 V at the strobe, on the right side of VDD/2 but inside the read margin. The tail comes from samples in which QB is still near 0.5 V when the word lines fall (design note Bitcell sizing, section Attempt 9).
 
 Second simulation
 -----------------
 
-A plain deck in tests/test_pattern.py writes the checkerboard's row 1 into the hand-written 2x2 array (tests/cases/pattern_2x2.spice, four bitcell_5t with their precharge_5t and blb_driver) and reads it back with its own ``.meas``. Its two margins agree with those of the pattern bench's read of the same row within 1 mV. The same 2x2 array with one cell stuck at 0 (tests/faults/pattern_stuck0.patch) gives exactly the three wrong reads that the list holds for that cell's reads of 1 (operations 3, 11 and 24), which the test names one by one. The comparison runs on the 2x2, not on the extracted 8x8.
+A plain deck in tests/test_pattern.py writes the checkerboard's row 1 into the hand-written 2x2 array (tests/cases/pattern_2x2.spice, four bitcell_5t with their precharge_5t and blb_driver) and reads it back with its own ``.meas``. Its two margins agree with those of the pattern bench's read of the same row within 1 mV. The same 2x2 array with one cell stuck at 0 (tests/faults/pattern_stuck0.patch) gives exactly the three wrong reads that the list holds for that cell's reads of 1 (operations 3, 11 and 24), which the test names one by one. On the write0_over1 list the 2x2 reads every bit right, and with one cell stuck at 1 (tests/faults/pattern_stuck1.patch) exactly that cell's one read of 0 (operation 3) is wrong. The comparison runs on the 2x2, not on the extracted 8x8.
 
 Cost
 ----
 
-In ``.ci/run`` at commit c932341 the six pattern runs took 216 to 262 s of ngspice analysis time each, 1426 s (23.8 CPU minutes) in all, with eight runs sharing the eight cores. The 20-operation probe had predicted about 290 s a run at 0.5 ns. The whole of ``.ci/run`` took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system), under the 80 of the plan (design review m14). On two cores the same work would take about 39 minutes of wall time, estimated from the measured CPU: the tests run in one process for 4 minutes, and the sign-off's other 69 CPU minutes spread over both cores.
+In ``.ci/run`` at commit c932341 the six pattern runs took 216 to 262 s of ngspice analysis time each, 1426 s (23.8 CPU minutes) in all, with eight runs sharing the eight cores. The 20-operation probe had predicted about 290 s a run at 0.5 ns. The whole of ``.ci/run`` took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system), under the 80 of the plan (design review m14).
+
+The write0_over1 bench adds 40 runs at ss of 36 s each. In ``.ci/run`` at commit 623becf they took 24.1 CPU minutes of 174 (14 percent), the six pattern runs 47.8 and the tests 12.4. That machine is slower than the one of commit c932341. Attempt 8's pattern run at tt took 504 s on it against 249 s there. The design review's budget row (R9) gives the split.
 
 Runs
 ----
@@ -151,5 +194,17 @@ Runs
      - probe decks typed out by ``pattern_deck.deck`` while the bench was written, not kept, on the extracted array_8x8_5t of the sources of commit aca7c4c
    * - the full walking 1 at tt and ss
      - ``python3 -m purl_tiles.benches.pattern full --run build/signoff/sram.sim.pattern/spec/pattern/tt`` (and ``ss``) on the run folders of ``signoff sim signoff/sram.toml pattern --corner tt,ss,ff,sf,fs --samples 0``, under ``/usr/bin/time``, at commit dfaa7dd
+   * - the full walking 1 at tt and ss with attempt 9
+     - ``python3 -m purl_tiles.benches.pattern full --run build/signoff/sram/spec/pattern/tt`` (and ``ss``) on the run folders of ``.ci/run`` at commit 623becf, under ``/usr/bin/time -v``
    * - the plain deck and the stuck cell
      - tests/test_pattern.py, at commit c932341
+   * - the pattern rows with attempt 9, write0_over1_8x8 at ss and the cost of both benches
+     - ``.ci/run`` on a fresh clone, at commit 623becf (the post scripts' logs and the run logs of build/signoff/sram/spec)
+   * - write0_over1 at tt, ff, sf and fs
+     - ``signoff sim signoff/sram.toml write0_over1 --corner tt,ff,sf,fs --samples 40`` in a copy of the sources of commit 1725d9b with the sizing of attempt 9, which commit 623becf ships
+   * - write0_over1 with a second seed
+     - ``signoff sim signoff/sram.toml write0_over1 --corner ss --samples 100 --seed 7717``, in the same copy
+   * - attempt 8 on write0_over1 at ss
+     - ``signoff sim signoff/sram.toml write0_over1 --corner ss --samples 40``, at commit 1725d9b
+   * - the stuck cell on the write0_over1 list
+     - tests/test_pattern.py, at commit 1725d9b

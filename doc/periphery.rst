@@ -210,7 +210,7 @@ The bitcell bench drives the bit lines itself, as the driver leaves them when th
 Results of the write drivers
 ----------------------------
 
-The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at the nominal points (times from the 50 percent point of WE):
+The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at the nominal points (times from the 50 percent point of WE). The rows at 27 C are those of the shipped cell (attempt 9), and the rows at -40 C were run with attempt 8 in the column:
 
 .. list-table::
    :header-rows: 1
@@ -223,39 +223,39 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
      - lowest BL in a write of 1, mV
      - BLB in hold, mV
    * - tt
-     - 0.8631
-     - 1.90
-     - 1.25
-     - 1.55
-     - 780.6
+     - 0.8630
+     - 1.93
+     - 1.34
+     - 1.56
+     - 779.1
      - 0.008
    * - ss
-     - 0.8662
-     - 2.97
-     - 2.12
-     - 2.33
-     - 778.5
+     - 0.8661
+     - 3.01
+     - 2.30
+     - 2.38
+     - 777.3
      - 0.0004
    * - ff
-     - 0.8620
-     - 1.31
-     - 0.80
-     - 1.08
-     - 783.0
+     - 0.8614
+     - 1.34
+     - 0.82
+     - 1.09
+     - 781.2
      - 0.094
    * - sf
-     - 0.8683
-     - 2.17
-     - 0.78
-     - 1.81
-     - 777.4
-     - 0.0001
+     - 0.8686
+     - 2.19
+     - 0.81
+     - 1.85
+     - 776.2
+     - 0.00004
    * - fs
      - 0.8652
-     - 2.50
-     - 2.67
-     - 2.00
-     - 784.9
+     - 2.53
+     - 2.85
+     - 2.02
+     - 783.1
      - 0.987
    * - ss, -40 C
      - 0.8695
@@ -279,11 +279,13 @@ The driver bench on the extracted array_16x2_5t, with its own blb_driver row, at
      - 782.9
      - 0.057
 
-Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8683 at sf, lies 0.090 under the least halfselect_duty_max of the shipped cell (0.9586, fs, sample 18). With mismatch (40 samples at each corner) the worst figures at 27 C are a fraction of 0.8724 (sf), BLB at 90 percent after 3.47 ns (ss), BL at 10 percent after 3.47 ns (fs) and BL at 776.5 mV in a write of 1 (sf), all within the rows. At -40 C they are 0.8910 (sf), 5.53 ns (ss), 7.19 ns (fs) and 773.0 mV (sf): BL misses its 7 ns setup in one sample at fs and -40 C, which no row names (the crossings study, in signoff/pending). At ss and sf and -40 C the precharge row does not restore BL in the 10 ns that WE is low (BL stands at 0.142 and 0.110 V as WE rises for the third write, against 0.834 V at fs), so the bench's BL fall there starts from a low BL (design review D1 and P2). The previous driver (commit 576bd25) had a fraction of 0.8664 (fs), BLB at 90 percent after 2.22 ns (ss) and BL at 10 percent after 3.87 ns (fs) at 27 C, and missed BL's setup at fs and -40 C without mismatch (7.87 ns). BLB's level in hold is the clamp against the leakage of MP5; it reaches 1.70 mV at fs with mismatch, and the hold rows of the bitcell bench, which drive BLB themselves, do not see it.
+Rows driver_blb_fraction (at most 0.9018), driver_blb_setup and driver_bl_setup (at most 7 ns) and driver_write1_bl (at least 700 mV) are met at every corner. The largest fraction, 0.8686 at sf, lies 0.073 under the least halfselect_duty_max of the shipped cell (0.942, fs, sample 40). With attempt 8 in the column, the least duty limit was 0.9586 (fs, sample 18), and with mismatch (40 samples at each corner) the worst figures at 27 C were a fraction of 0.8724 (sf), BLB at 90 percent after 3.47 ns (ss), BL at 10 percent after 3.47 ns (fs) and BL at 776.5 mV in a write of 1 (sf), all within the rows. At -40 C they are 0.8910 (sf), 5.53 ns (ss), 7.19 ns (fs) and 773.0 mV (sf): BL misses its 7 ns setup in one sample at fs and -40 C, which no row names (the crossings study, in signoff/pending). At ss and sf and -40 C the precharge row does not restore BL in the 10 ns that WE is low (BL stands at 0.142 and 0.110 V as WE rises for the third write, against 0.834 V at fs), so the bench's BL fall there starts from a low BL (design review D1 and P2). The previous driver (commit 576bd25) had a fraction of 0.8664 (fs), BLB at 90 percent after 2.22 ns (ss) and BL at 10 percent after 3.87 ns (fs) at 27 C, and missed BL's setup at fs and -40 C without mismatch (7.87 ns). BLB's level in hold is the clamp against the leakage of MP5; it reaches 1.70 mV at fs with mismatch, and the hold rows of the bitcell bench, which drive BLB themselves, do not see it.
 
-Row write_read_16x2 is not met. Row 15 of both columns is written through the array's own blb_driver row and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 392.6 mV at fs, 406.4 mV at ff, 415.5 mV at sf and 417.5 mV at tt. At ss six samples stay under 100 mV, and two of them read the old value after a write of 0 (samples 39 at -151.6 mV and 37 at -99.1 mV). A write of 0 leaves QB of the written cell near 0.54 V when the word lines fall at ss, because M4 lifts it only to about VDD less the lvt threshold and M5 finishes the job slowly. M1 then cannot pull the 16-row BL under VDD/2 within the 40 ns strobe (with the previous driver, sample 29 left BL at 0.561 V, ``.ci/run`` at commit 92f19f1 and that run's deck with measurements of QB added). The same cell passes write_t0 on the 2x2 array, whose short BL the weak 0 still discharges. This is the case that the second review's case 2 foresaw, and it calls for a sizing attempt judged by this row.
+Row write_read_16x2 is met with the shipped cell (attempt 9). Row 15 of both columns is written through the array's own blb_driver row and read back twice, so that each column takes a 0 and a 1 against its old value, with the other cells of column 0 storing 1 and those of column 1 storing 0. The smallest read margin over the 40 samples is 393.8 mV at fs (sample 37), 409.3 mV at ff, 419.5 mV at sf, 421.3 mV at ss and 421.4 mV at tt.
 
-The kit draws mismatch device by device in netlist order, so each new driver moves the samples that fail. Over 200 samples at ss, which compare the rates better than 40:
+Attempt 8 missed the row at ss in 6 of 40 samples (``.ci/run`` at commit 6647536). A write of 0 left QB near 0.54 V when the word lines fell, and M1 then could not pull the 16-row BL under VDD/2 within the 40 ns strobe, though the same cell passed write_t0 on the 2x2 array's short BL. This is the case that the second review's case 2 foresaw, and attempt 9 answers it (design note Bitcell sizing, section Attempt 9).
+
+The kit draws mismatch device by device in netlist order, so each new driver moved the samples that fail. Over 200 samples at ss, which compare the rates better than 40, attempt 8 gave:
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +298,7 @@ The kit draws mismatch device by device in netlist order, so each new driver mov
      - 46
      - 34
      - -223.8 mV
-   * - shipped
+   * - drawn across the column (commit f827a62)
      - 31
      - 20
      - -278.3 mV
@@ -304,7 +306,7 @@ The kit draws mismatch device by device in netlist order, so each new driver mov
 Attempts on write_read_16x2
 ---------------------------
 
-Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy of the sources, and runs write_read at ss over the 40 samples, with blb_driver as a schematic beside the array (commit 3e5ed08, before the driver was drawn). The two that meet it also ran the bitcell bench at fs over the 40 samples.
+Each attempt changes one sizing of attempt 8, is built and extracted in a copy of the sources, and runs write_read at ss over the 40 samples, with blb_driver as a schematic beside the array (commit 3e5ed08, before the driver was drawn). The two that meet it also ran the bitcell bench at fs over the 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +315,7 @@ Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy 
      - samples of 40 under 100 mV at ss
      - worst at ss
      - at fs
-   * - shipped (M5 1.1/0.22 um)
+   * - attempt 8 (M5 1.1/0.22 um)
      - 4
      - -263.5 mV (sample 36)
      - every row met
@@ -338,7 +340,7 @@ Each attempt changes one sizing of bitcell_5t, is built and extracted in a copy 
      - 418.5 mV (sample 10)
      - halfselect_held1 lost in 5 samples, least halfselect_duty_max 0.8946 (sample 18)
 
-A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8664 at 27 C with the drawn driver, or 0.8764 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182 and the row stays missed.
+A stronger M5 finishes the write of 0 at ss, where it is slowest, but lets QB of a hold-1 cell rise at fs, where it is fastest, under back-to-back writes of 0 in its column. No length of M5 meets both at these widths. The half-select bench still uses the fraction 0.91182 of the old ideal cycle. With the driver and the reviewed timing the fraction is at most 0.8664 at 27 C with the drawn driver, or 0.8764 with the margin for BLB's edges, and at fs, the only corner at which its half-select was run, the 0.205 um M5 keeps a least duty limit of 0.9055, above that. Taking the driver's fraction in the bench would however ease halfselect_held1 and halfselect_duty, so the bench keeps 0.91182. The shipped attempt 9 keeps M5 at 0.22 um and lifts QB with a wider M5 and longer lvt devices instead (design note Bitcell sizing, section Attempt 9).
 
 The peer's stretch row peer_write_read is met. Row 7 of array_8x8_6t, written through the array's own write_driver_6t and read back through precharge_6t 5 ns after WE falls, gives at least 150.6 mV of differential margin (fs), and 372.7 mV or more at the other corners (``signoff sim signoff/sram.toml peer_write_read --corner CORNER``). With the driver as a schematic beside the array (commit ba6cfb1) the figures were 251.4 and 387.7 mV, and with the placed driver and the four-gate precharge_6t 185.4 and 366.2 mV (commit 3e5ed08). The placed driver's junctions and the wider precharge load BL and BLB, which slows the read at fs, the corner of the slowest nfet. precharge_6t now restores BL to VDD - 10 mV in 3.925 ns at sf on the 8-row 6T column (design note Arrays, section Precharge row).
 
@@ -375,7 +377,7 @@ We sized the line drivers on the extracted array_16x2_5t, which has the longest 
 Results of the width study
 --------------------------
 
-The placed precharge row, in ns from the fall of PCHG_B, with the shipped cells (attempt 8) in the column:
+The placed precharge row, in ns from the fall of PCHG_B, with the cells of attempt 8 in the column:
 
 .. list-table::
    :header-rows: 1
@@ -486,3 +488,6 @@ Runs
    * - write_read_16x2 over 40 samples, and over 200 at ss
      - ``signoff sim signoff/sram.toml write_read --samples 40``, and ``--corner ss --samples 200``
      - f827a62, and 576bd25 for the previous driver
+   * - the driver bench at 27 C and write_read_16x2 over 40 samples, with attempt 9
+     - ``.ci/run`` on a fresh clone (its report's spec/values.csv and each run's log)
+     - 623becf

@@ -34,7 +34,7 @@ Three sizings were carried through the whole specification. Each was run with th
      - 0.42/0.25
      - 4.970 x 0.980
      - 4.871
-   * - 3 (shipped)
+   * - 3
      - 0.64/0.15
      - 0.42/0.15
      - 1.28/0.15
@@ -354,7 +354,7 @@ Five more sizings were carried through ``signoff run signoff/sram.toml``, each w
      - 21.3 ns (fs, sample 15)
      - 0.962 (sample 22)
      - all met
-   * - 8 (shipped)
+   * - 8
      - 0.55/0.15 lvt
      - 1.10/0.15
      - 1.10/0.22
@@ -365,8 +365,19 @@ Five more sizings were carried through ``signoff run signoff/sram.toml``, each w
      - 0.97 ns (fs, sample 29)
      - 0.959 (sample 18)
      - all met, with the precharge row in the arrays
+   * - 9 (shipped)
+     - M1 0.55/0.25 lvt, M2 0.55/0.20 lvt
+     - 1.10/0.20
+     - 2.00/0.22
+     - 6.190 x 1.040
+     - 6.438
+     - 1.715
+     - 137.6 mV
+     - 0.61 ns (fs, sample 38)
+     - 0.942 (sample 40)
+     - all met, with write_read_16x2 and write0_over1_8x8
 
-M1 and M2 are nfet_01v8 in attempts 3 to 7 and nfet_01v8_lvt in attempt 8. M3 is 0.42/0.15 um in every attempt but 7, where it is 0.42/0.18 um. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
+M1 and M2 are nfet_01v8 in attempts 3 to 7 and nfet_01v8_lvt in attempts 8 and 9. M3 is 0.42/0.15 um in every attempt but 7, where it is 0.42/0.18 um. Attempt 3 is the earlier shipped sizing (section Attempts), run again at commit 0ad0dc9 with the same figures.
 
 Attempt 4 has no hold-1 state left at fs in sample 10 and loses the 1 under write-0 traffic in its column in 33 of 200 runs. Its nominal hold_snm1 at fs is 50.7 mV. The narrow M5 leaks about as much as the minimum M4 can sink (7.6 fA against about 6.7 fA in the device probes), so the floor of the topology fails the rows before it fails row 5. Attempt 5 misses one write of a 0 at ss (sample 30), where BL is still at 0.53 V at the strobe of the read after the write. Attempt 6 gives M5 0.1 um more width and meets every row. It was shipped until the precharge row joined the arrays and is 0.269 um2 (5.2 percent) smaller than attempt 3. The planted single-width M4 still fails hold_snm1 on it (4.2 mV at fs, ``signoff sim signoff/sram.toml bitcell --corner fs --samples 0`` on a copy with the fault's patch applied, commit 912c33f).
 
@@ -440,7 +451,7 @@ The rows hold every sample of 40 fixed seeds. A sweep of 400 samples of write 0 
      - 0 of 400
      - 0 of 400
      - 16.1 ns (fs, sample 174)
-   * - attempt 6 (shipped)
+   * - attempt 6
      - 5.070 x 0.960
      - 1 of 400 (sample 306)
      - 2 of 400 (samples 122 and 306)
@@ -475,9 +486,27 @@ Attempt 8
 
 With the precharge row in the arrays, BL carries the drains and gate overlap of the 4.32 um precharge device, and every sizing up to attempt 7 misses writes of 0 at ss within the fixed seeds. The write completes, but the read one precharge interval later is too slow. M4 lifts QB only to about VDD less the lvt threshold, M5 is slow at ss, and M1 therefore conducts weakly (design review R1, design note Arrays, section The precharge row's load). Attempt 8 draws M1 and M2 as nfet_01v8_lvt. With QB at about VDD less the lvt threshold an lvt M1 still conducts well, and the lvt M2 also pulls Q down faster in the write. Over 200 samples with the precharge row it misses no write of 0 at ss or fs (slowest 0.58 ns at ss and 1.04 ns at fs), where attempt 6 misses 8 at ss and attempt 3 misses 5.
 
-The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 is shipped as the smallest attempt that meets rows 1 to 3 with the precharge row in place. Every planted fault is still caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs). A cell that keeps the read after a write of 0 at ss without the leakage of an lvt M1 is open.
+The lvt left column costs lvtn.9 on the left gap as well (0.74 um from the lvt gates to the hvt M3 against 0.52 um), so the cell is 220 nm wider, 5.290 x 0.960 um and an area ratio of 1.353. It costs leakage too. In hold 1 the lvt M1 is off with VDD across it, and the means of leak_ratio_q1 rise to 11.79 at tt, 10.79 at ss, 7.75 at ff, 6.95 at sf and 0.28 at fs, against 1.01, 2.15, 0.22, 0.56 and 0.05 with attempt 6 on the same arrays. Row leak_hold1_vs_6t is a stretch row, and rows 1 to 3 are the specification's, so attempt 8 was shipped as the smallest attempt that met rows 1 to 3 with the precharge row in place, until the read after a write of 0 on the 16-row column and on the 8x8 array replaced it (section Attempt 9). Every planted fault is caught on it (right access single width fails hold_snm1 at 0.0000006 mV at fs).
 
 With blb_driver placed in the 5T arrays (commit dce05ba) array_2x2_5t gained 30 devices, and a Monte Carlo run of the bitcell bench took 20.6 CPU seconds against 14.9 before, because each of its sixteen deck loads sets up every device's mismatch. The bench therefore leaves the write drivers of both arrays out of its copy of the netlist (``without_drivers`` in ``purl_tiles/benches/rewrite.py``, commit 92f19f1): with WE low they reach the cell only through the bit lines, which the bench drives itself. It checks that it took out exactly the driver's devices for each column, 15 for each column of array_2x2_5t at that commit (18 with the driver drawn across the column, commit f827a62) and 6 for each of array_2x2_6t. With the drivers in and out, every nominal figure of the bench at the five corners agrees within 0.03 percent, but for the 6T's leakage at ss (1.7 percent, 0.1 fA) and snm_gap_mv at ss (0.0001 mV) (``signoff sim signoff/sram.toml bitcell --samples 0`` against ``.ci/run`` at commit dce05ba). A Monte Carlo run now takes 16.0 CPU seconds (fs, sample 1, under Python's process timer). The kit draws mismatch device by device in netlist order, so without the drivers the 5T's samples are those of the arrays before the driver row, and the least halfselect_duty_max is again 0.9586 (fs, sample 18). The 6T's samples changed with its own driver's, and the means of leak_ratio_q1 are 10.75 at tt, 10.67 at ss, 6.92 at ff, 6.40 at sf and 0.24 at fs (``.ci/run`` at commit 92f19f1). Every row of the bitcell bench stays met.
+
+Attempt 9
+~~~~~~~~~
+
+Attempt 8 passes write_t0 on the 2x2 array's short bit line, but at ss with mismatch it misses write_read_16x2 on the 16-row column and write0_over1_8x8 on the 8x8 array, where it reads 67 of 2560 bits written 0 over 1 as 1 (``signoff sim signoff/sram.toml write0_over1 --corner ss --samples 40`` at commit 1725d9b). When the word lines fall, M4 (a source follower, whose current falls to about 1 nA with QB at 0.35 V at ss) and the slow hvt M5 have lifted QB only to about 0.5 V. In the read that follows, Q rises to about 0.2 V (in two failing samples of the sizings below, probed with QB and Q saved), so M2 (gate at VDD, source at Q) and M1 (gate at QB) both work near their threshold, and BL is not low enough at the strobe.
+
+The kit's lvt nfet carries more at a low gate when it is longer, and attempt 9 takes that lever on three devices. The currents below are channel currents of one 0.55 um device at ss, from a probe that is not kept, but where another source or corner is named.
+
+- M1 at 0.25 um. With its gate at 0.54 V it carries 145 nA against 50 nA at 0.15 um (the device probes), and it lifts the cell to 1.040 um.
+- M2 at 0.20 um. With its gate at VDD and Q at 0.2 V it carries 152 nA against 83 nA. It shares the left column with M1 and costs no height beside a 0.25 um M1.
+- M4 at 0.20 um, the same length in the right column's gate slots. As a follower with QB at 0.35 V it carries 1.5 nA against 0.96 nA, so QB stands higher when the word lines fall. With QB near 0 at fs it leaks as much into BLB (7.5 against 7.4 fA), so the hold-1 state keeps its sink.
+- M5 at 2.0/0.22 um, which lifts QB after M4 has stopped. It costs 0.9 um of width.
+
+Other sizings were tried at ss over the 40 samples, each built and extracted in a copy of the sources with only the sizing file changed. Of those no larger than attempt 9, every one with M2 and M4 at 0.15 um, with M1 at 0.20 um, with M2 and M4 at 0.20 um and M5 under 2.0 um, or with M1, M2 and M4 at 0.25 um and M5 under 1.6 um misses write_read_16x2 or write0_over1_8x8, and M1 alone at 0.30 um does not make up for a 1.1 um M5. With M1, M2 and M4 all at 0.25 um and M5 at 1.6 um (6.137 um2) both rows are met over the fixed samples, but with seed 7717 the array read one bit written 0 over 1 as 1 in its first 43 samples at ss, where attempt 9 reads all 6400 bits of 100 samples with the right value (design note Pattern test). Attempt 9 is the smallest sizing tried that meets every row over the fixed samples and reads no bit wrong over that second seed.
+
+On its own arrays (``.ci/run`` at commit 623becf) attempt 9 meets every row of the specification and of the project at the five corners with 40 samples, but area_ratio (1.715), which stays out of reach. Its worst figures are hold_snm1 137.6 mV (fs), hold_snm1_mc 0.1085 (fs), write_t0 0.61 ns (fs, sample 38), halfselect_duty 0.942 (fs, sample 40) and write_read_16x2 393.8 mV (fs, sample 37). The means of leak_ratio_q1 are 5.53 at tt, 10.39 at ss, 2.04 at ff, 1.97 at sf and 0.21 at fs, against 10.75, 10.67, 6.92, 6.40 and 0.24 with attempt 8, because the longer M1 leaks less.
+
+The planted fault right access single width no longer fails hold_snm1 on this cell. With M4 a standard nfet at M2's width, SNM1 at fs is 78.0 mV (137.6 mV without the fault), because the 2.0 um M5 leaks less into QB than the 1.1 um M5 of attempt 8. The faulted cell loses its 1 under write-0 traffic in its column at fs without mismatch (halfselect_duty_max 0.8326 against at least 0.9119), so the fault's second entry fails the nominal row halfselect_duty_nominal. The miss of hold_snm1 stays listed.
 
 Other topologies
 ~~~~~~~~~~~~~~~~
@@ -488,7 +517,7 @@ Three other arrangements were worked through from the rule values. None was draw
 - The pad gap merged with the lvtn.9 gap, so that M3 and M5 stand side by side (270 nm apart) and the pads sit in one 795 nm gap before M4 (lvtn.9 would allow 740 nm, but the pads keep licon.9 to M5 and poly.2 to the endcaps of M4). This saves 315 nm of width, but Q must then cross the column of M5 between its VDD and QB contacts. There is no room for an li track there, and both met2 tracks that 0.960 um allows carry the word lines (a line with a via1 on it needs 260 nm plus 140 nm of space). Crossing in poly under M3 instead needs a pad in the 520 nm gap between the n and p columns, where a pad needs 595 nm, and lifts the cell to at least 0.940 um with a 0.15 um M5. No sizing that holds a 1 at fs fits.
 - M5 folded into both gate slots of its column. The kit bins pfet_01v8_hvt by finger width, so two 0.42 um fingers at 0.22 um leak as two narrow devices (7.6 fA each at fs, against 1.8 fA for one 0.84 um device in the device probes), and the QB contact between the fingers, which must reach the QB pad under the VDD contact on the top edge, lifts the cell to at least 1.080 um.
 
-Row area_ratio therefore stands unmet. Its best figure among the attempts that met rows 1 to 3 on the arrays without periphery is 1.297 (attempt 6), and with the precharge row in place 1.353 (attempt 8, shipped). The limit stays at 1.05.
+Row area_ratio therefore stands unmet. Its best figure among the attempts that met rows 1 to 3 on the arrays without periphery is 1.297 (attempt 6), with the precharge row in place 1.353 (attempt 8), and with the read after a write of 0 on the 16-row column and the 8x8 array 1.715 (attempt 9, shipped). The limit stays at 1.05.
 
 The 6T peer
 -----------
@@ -624,7 +653,7 @@ The recorded search
    * - passed the screen of tier 3
      - 179
 
-The screen refuses the three attempts that keep today's topology: attempt 6 and attempt 7 miss the write of 0 in 4 of 24 copies at ss, and attempt 8, the shipped cell, in 2 of 24 (cases trial_0000 to trial_0002). The lever of the device probe (attempt 8 with M1 0.25 um long, trial_0003) passes the screen at 5.502 um2 and leak_ratio_q1 7.54.
+The screen refuses the three attempts that keep today's topology: attempt 6 and attempt 7 miss the write of 0 in 4 of 24 copies at ss, and attempt 8, the shipped cell of that time, in 2 of 24 (cases trial_0000 to trial_0002). The lever of the device probe (attempt 8 with M1 0.25 um long, trial_0003) passes the screen at 5.502 um2 and leak_ratio_q1 7.54.
 
 .. image:: sizer_front.png
 
@@ -770,7 +799,7 @@ Trial 319 was then run on its own extracted arrays with 40 samples at ss and fs 
 The shipped sizing
 ~~~~~~~~~~~~~~~~~~
 
-The rule for a new sizing is a point of the front that, after extraction at the five corners and 40 seeds, meets rows 1 to 3 and every project row that attempt 8 meets, misses write_read_16x2 in no more samples at ss than attempt 8, and is no larger than 5.078 um2, with the least hold-1 leakage. No point qualifies, so attempt 8 stays. Every point of the front is larger than 5.078 um2, by 0.9 percent for trials 217 and 319. The three attempts at or under that area (6, 7 and 8) fail the screen of tier 3 at ss. Trial 319 would also miss halfselect_held1, halfselect_duty and hold_snm1_mc at fs, which attempt 8 meets.
+The rule for a new sizing was a point of the front that, after extraction at the five corners and 40 seeds, meets rows 1 to 3 and every project row that attempt 8 meets, misses write_read_16x2 in no more samples at ss than attempt 8, and is no larger than 5.078 um2, with the least hold-1 leakage. No point qualified, so attempt 8 stayed until attempt 9 replaced it. Attempt 9 was not found by the sizer but by the runs of section Attempt 9, and its 2.0 um M5 lies outside the sizer's space (M5 at most 1.2 um wide), which the pending list holds. Every point of the front is larger than 5.078 um2, by 0.9 percent for trials 217 and 319. The three attempts at or under that area (6, 7 and 8) fail the screen of tier 3 at ss. Trial 319 would also miss halfselect_held1, halfselect_duty and hold_snm1_mc at fs, which attempt 8 meets.
 
 Two weaknesses of the sizer were found on the way, and both make the schematic tiers kinder than extraction.
 
@@ -782,9 +811,10 @@ A next search should write M4 as the layout draws it and carry the measured guar
 Still open
 ----------
 
-- Row area_ratio is missed. The shipped cell (attempt 8) is 5.078 um2 against a 5T budget of 3.941 um2, a ratio of 1.353. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. The sizer's front (section Sizer) starts at 5.125 um2.
-- The shipped cell's lvt M1 leaks in hold 1, and leak_ratio_q1 rises to 11.8 at tt (section Attempt 8). The sizer's front leaks 5 to 20 times less, but at more area, and its smallest point misses the half-select rows at fs after extraction (section Sizer).
-- At 0.6 V the cell misses the stretch row low_write0 at every corner. At fs the cell is not written, and at the other corners the read 40 ns after RWL leaves BL at 0.40 to 0.52 V.
+- Row area_ratio is missed. The shipped cell (attempt 9) is 6.438 um2 against a 5T budget of 3.941 um2, a ratio of 1.715. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. No sizing under 6.438 um2 that was tried reads back a 0 written over a 1 at ss with mismatch (section Attempt 9).
+- The shipped cell's lvt M1 leaks in hold 1, and the mean of leak_ratio_q1 is 10.39 at ss and 5.53 at tt (section Attempt 9). The sizer's front leaks 5 to 20 times less, but its smallest point misses the half-select rows at fs after extraction (section Sizer), and no point of it was run on the 8x8 array.
+- At 0.6 V the cell misses the stretch row low_write0 at every corner. At ss and sf the cell is not written while the word lines are high, and at tt, ff and fs the read 40 ns after RWL leaves BL at 0.50 to 0.57 V.
+- The sizer's space does not hold the shipped cell, and the planted single-width M4 no longer fails hold_snm1 on it (section Attempt 9). Both stand in the pending list.
 
 Runs
 ----
@@ -828,7 +858,24 @@ Runs
    * - sweep of 200 samples of attempt 8 with the precharge row
      - ``python3 -m purl_tiles.benches.sweep --tag TAG --seeds 200 --set M1.type=nfet_01v8_lvt --set M2.type=nfet_01v8_lvt write0@ss write0@fs``
      - 4b0f8f6
-
+   * - attempt 8 on the 8x8 array (write0_over1_8x8)
+     - ``signoff sim signoff/sram.toml write0_over1 --corner ss --samples 40``
+     - 1725d9b
+   * - the sizings tried for attempt 9
+     - ``signoff sim signoff/sram.toml write_read write0_over1 --corner ss --samples 40`` in copies of the sources with ``sizing/bitcell_5t.toml`` changed
+     - 1725d9b
+   * - the sizings of attempt 9 and of 6.137 um2 with a second seed
+     - ``signoff sim signoff/sram.toml write0_over1 --corner ss --samples 100 --seed 7717`` in the same copies
+     - 1725d9b
+   * - attempt 9, every row, and the faults
+     - ``.ci/run`` on a fresh clone
+     - 623becf
+   * - the single-width M4 on attempt 9 (hold_snm1 and halfselect_duty_max at the five corners)
+     - ``signoff run signoff/sram.toml --only faults`` in a copy of the sources of attempt 9, the fault's run folder
+     - 623becf
+   * - the currents of one device (section Attempt 9)
+     - ngspice operating points of one nfet_01v8_lvt, 0.55 um wide, with the kit's sky130.lib.spice at ss and fs, not kept
+     - none
    * - the sizer's search (section Sizer)
      - ``python3 -m purl_tiles.sizer search --trials 320 --batch 16 --seed 1``
      - 5448770

@@ -52,11 +52,11 @@ Every port of the array becomes a PIN whose PORT is the pin shape under the port
      - INOUT
      - GROUND
 
-The OBS holds the rest of li1, met1 and met2. Each layer is merged, then cut back by one spacing of that metal around every pin on it, so that a router can reach the pin, and the remainder is cut into rectangles in a fixed order. The file is therefore the same byte for byte from any build of the same layout. array_16x16_5t's abstract holds 5,314 rectangles in 205 kB. The writer refuses a GDS without the array's top cell, a top cell without a boundary, a port without a label, a label that names no port and a label with no pin shape under it.
+The OBS holds the rest of li1, met1 and met2. Each layer is merged, then cut back by one spacing of that metal around every pin on it, so that a router can reach the pin, and the remainder is cut into rectangles in a fixed order. The file is therefore the same byte for byte from any build of the same layout. array_16x16_5t's abstract holds 5,314 rectangles in 207 kB. The writer refuses a GDS without the array's top cell, a top cell without a boundary, a port without a label, a label that names no port and a label with no pin shape under it.
 
 With ``lef = "build/lef/{cell}.lef"`` in signoff/sram.toml, signoff's lef check passes on the eight arrays (24 items: size, pins and metal under no PIN or OBS). tests/test_lef.py compares the pins with the port list in both directions on array_3x5_5t, and the SIZE with the GDS boundary.
 
-OpenROAD reads each LEF after the kit's sky130_fd_sc_hd__nom.tlef (tests/cases/place_macro.tcl, run as ``openroad -exit -no_init``). The script links a top with one instance of the array, initialises a floorplan 10 um larger than the macro on every side on site unithd, makes the routing tracks and places the instance with ``place_macro``. The placed box equals the LEF SIZE on all eight arrays, and check_placement reports nothing. OpenROAD warns that the arrays have no Liberty cell, and that it could align only two thirds of the met1 pins with its track grid (10 of 15 on array_3x5_5t). The DIN labels lie 11.005 um above the BL labels, which is not a whole number of 0.34 um met1 tracks. Moving the DIN labels onto the track grid is left open.
+OpenROAD reads each LEF after the kit's sky130_fd_sc_hd__nom.tlef (tests/cases/place_macro.tcl, run as ``openroad -exit -no_init``). The script links a top with one instance of the array, initialises a floorplan 10 um larger than the macro on every side on site unithd, makes the routing tracks and places the instance with ``place_macro``. The placed box equals the LEF SIZE on all eight arrays, and check_placement reports nothing. OpenROAD warns that the arrays have no Liberty cell, and that it could align only two thirds of the met1 pins with its track grid (10 of 15 on array_3x5_5t). The DIN labels of array_3x5_5t lie 11.285 um above its BL labels, which is not a whole number of 0.34 um met1 tracks. Moving the DIN labels onto the track grid is left open.
 
 Verilog model
 -------------
@@ -169,3 +169,6 @@ Runs
    * - OpenROAD's placement, Icarus Verilog's runs and Yosys's reads
      - tests/test_lef.py and tests/test_verilog.py
      - de7cd33
+   * - the lef and rebuilt checks, the size of array_16x16_5t's abstract, and OpenROAD's alignment of array_3x5_5t's pins, with attempt 9
+     - ``.ci/run`` on a fresh clone, and ``openroad -exit -no_init tests/cases/place_macro.tcl`` with TECH_LEF, ARRAY_LEF and ARRAY set
+     - 623becf

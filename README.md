@@ -26,7 +26,7 @@ write drivers' row at the top, over the top tap row.
 | array_2x2_5t | 2 x 2 | the bitcell bench |
 | array_2x2_6t | 2 x 2 | the 6T peer in the same bench |
 | array_16x2_5t | 16 x 2 | bit-line development on a 16-row column |
-| array_8x8_5t | 8 x 8 | the pattern test |
+| array_8x8_5t | 8 x 8 | the pattern test and the write of 0 over 1 |
 | array_8x8_6t | 8 x 8 | the peer's array area |
 | array_16x16_5t | 16 x 16 | the largest shape |
 | array_3x5_5t | 3 x 5 | an odd shape |
