@@ -32,6 +32,8 @@ write drivers' row at the top, over the top tap row.
 | array_3x5_5t | 3 x 5 | an odd shape |
 | array_3x5_5t_min | 3 x 5 | the odd shape with the minimum 5T (`sizing/bitcell_5t_min.toml`, a 4.130 um column), for the periphery at a narrow pitch |
 
+The arrays are specified and signed off at 0.8 V and 27 C only. On the 16-row column a read of a 1 right after a write of 0 in the same column fails at -40 C, and at 0.72 V and 27 C at ss and sf. A read of a 0 right after its write there also misses the read margin at fs and -40 C, and at ss and 0.72 V.
+
 | leaf cell | contents |
 |---|---|
 | bitcell_5t, bitcell_6t | the storage cells |
