@@ -123,8 +123,8 @@ def over1(rows, columns):
     return array.operations
 
 
-# The lists that a deck runs, and the bit every cell holds as it starts
-LISTS = {"bench": (operations, 0), "over1": (over1, 1)}
+# The lists that a post script judges, by the command that names them
+LISTS = {"bench": operations, "over1": over1}
 
 
 def measure_name(index, column):
@@ -242,7 +242,7 @@ def post(environ, out, log, shape=SHAPE, listing="bench"):
         output = (Path(environ["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
         vdd = float(environ["SIGNOFF_VDD"])
         check_run(output)
-        judge(output, LISTS[listing][0](*shape), vdd, out, log)
+        judge(output, LISTS[listing](*shape), vdd, out, log)
     except (PatternError, OSError, KeyError, ValueError) as error:
         print(f"pattern bench failed: {error}", file=log)
         return 1
