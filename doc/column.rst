@@ -47,7 +47,7 @@ With the shipped cell (attempt 9, whose M1 and M2 are lvt devices 0.25 and 0.20 
      - -46.4
      - bl_swing_fs (stretch), met
 
-A cell storing 0 discharges BL within 1 mV of VSS within 20 ns at every corner. With attempt 8 (lvt M1 and M2 0.15 um long) the figures were 799.99, 800.00 and 799.09 mV, and the droops -52.1, -47.3 and -35.6 mV (commit 92f19f1). Before blb_driver was placed (commit 9ecdb8f) they were 800.0, 800.0 and 799.98 mV, and the droops -71.5, -63.4 and -79.5 mV. With attempt 6 (nfet_01v8 in the left column) BL had fallen by only 480 mV at fs (commit 61a68c4), and by 604 mV with an ideal precharge switch in place of precharge_5t (commit 6b0c425). BL of the copy reading a 1 ends 46 to 69 mV above VDD. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, through the gate overlap of the 4.32 um precharge device and of the 16 access devices, and the same kick starts the read of a 0 above VDD. The 0.20 um M2 of attempt 9 has more overlap than attempt 8's, whose BL ended 36 to 52 mV above VDD. At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
+A cell storing 0 discharges BL within 1 mV of VSS within 20 ns at every corner. With attempt 8 (lvt M1 and M2 0.15 um long) the figures were 799.99, 800.00 and 799.09 mV, and the droops -52.1, -47.3 and -35.6 mV (commit 92f19f1). Before blb_driver was placed (commit 9ecdb8f) they were 800.0, 800.0 and 799.98 mV, and the droops -71.5, -63.4 and -79.5 mV. With attempt 6 (nfet_01v8 in the left column) BL had fallen by only 480 mV at fs (commit 61a68c4), and by 604 mV with an ideal precharge switch in place of precharge_5t (commit 6b0c425). BL of the copy reading a 1 ends 46 to 69 mV above VDD. That is the charge that PCHG_B and RWL couple into the floating BL as they rise, mostly through the gate overlap of the 4.32 um precharge device, and the same kick starts the read of a 0 above VDD. With attempt 8 BL ended 36 to 52 mV above VDD. We take the difference to come from the longer channel of attempt 9's 0.20 um M2, whose charge the rise of RWL couples into BL (reasoned, not shown). At 27 C the 15 cells storing 0 leak far too little in 20 ns to pull BL down.
 
 The patterns make no difference that the figures can show. With the other cells storing 0 instead of 1, bl_swing_mv at fs is 799.437 mV either way, because BL has reached VSS. With attempt 6, whose BL was still moving, the swing grew from 479.683 to 479.700 mV. With the other cells storing 1 instead of 0, bl_droop1_mv at fs is -46.4138 mV against -46.4143 mV, so more cells storing 0 do not droop BL further within 20 ns. Both tests that ask for the growth stay in, marked as known failures, and the cases are listed in the pending list.
 
