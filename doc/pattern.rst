@@ -132,7 +132,7 @@ Write of 0 over 1 with mismatch
 
 The pattern rows run without mismatch. A write of 0 over a stored 1 is the operation that mismatch makes hardest, because M4 and the hvt M5 lift QB slowly and M1, whose gate is QB, must then discharge BL within the strobe. The write0_over1 bench (``benches/write0_over1.sp``, typed out by ``benches/pattern_deck.py``) runs that case on the extracted array_8x8_5t with its precharge and driver rows. Every cell starts at 1 from the deck's nodesets, and each row in turn is written all 0 and read one precharge interval after WE falls, on the cycle and with the read criterion of the pattern bench. That is 8 writes, 8 reads and 64 bits a run. The post script (``python3 -m purl_tiles.benches.pattern over1``) prints errors_over1, errors_total and margin_mv.
 
-Row write0_over1_8x8 holds errors_total at 0 in each of the 40 samples at ss. The other four corners run outside CI, because a run costs about as much as a Monte Carlo sample of the bitcell bench and the pattern bench together.
+Row write0_over1_8x8 holds errors_total at 0 in each of the 40 samples at ss. The other four corners run outside CI, because each would add 40 runs of about 36 s (24.1 CPU minutes at ss in ``.ci/run`` at commit 623becf).
 
 .. list-table::
    :header-rows: 1
@@ -166,7 +166,7 @@ Row write0_over1_8x8 holds errors_total at 0 in each of the 40 samples at ss. Th
      - 1 of 6400, read as 0
      - 87.0 (sample 77170041)
 
-The shipped cell (attempt 9) reads every bit of the fixed samples right at every corner, with BL at the strobe no higher than 63 mV at ss. A second seed of 100 samples at ss, a score and not a gate, finds one bit whose BL stands at 0.313 V at the strobe, on the right side of VDD/2 but inside the read margin. The tail comes from samples in which QB is still near 0.5 V when the word lines fall (design note Bitcell sizing, section Attempt 9).
+The shipped cell (attempt 9) reads every bit of the fixed samples right at every corner, with BL at the strobe no higher than 63 mV at ss. A second seed of 100 samples at ss, a score and not a gate, finds one bit whose BL stands at 0.313 V at the strobe, on the right side of VDD/2 but inside the read margin. We take the tail to come from samples in which QB is still near 0.5 V when the word lines fall, as in the failing samples of attempt 8 and of the sizings tried (design note Bitcell sizing, section Attempt 9). Attempt 9's sample was not probed.
 
 Second simulation
 -----------------

@@ -811,7 +811,7 @@ A next search should write M4 as the layout draws it and carry the measured guar
 Still open
 ----------
 
-- Row area_ratio is missed. The shipped cell (attempt 9) is 6.438 um2 against a 5T budget of 3.941 um2, a ratio of 1.715. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. No sizing under 6.438 um2 that was tried reads back a 0 written over a 1 at ss with mismatch (section Attempt 9).
+- Row area_ratio is missed. The shipped cell (attempt 9) is 6.438 um2 against a 5T budget of 3.941 um2, a ratio of 1.715. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. No sizing under 6.438 um2 that was tried reads back every 0 written over a 1 at ss over both the fixed samples and the samples of seed 7717 (section Attempt 9).
 - The shipped cell's lvt M1 leaks in hold 1, and the mean of leak_ratio_q1 is 10.39 at ss and 5.53 at tt (section Attempt 9). The sizer's front leaks 5 to 20 times less, but its smallest point misses the half-select rows at fs after extraction (section Sizer), and no point of it was run on the 8x8 array.
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At ss and sf the cell is not written while the word lines are high, and at tt, ff and fs the read 40 ns after RWL leaves BL at 0.50 to 0.57 V.
 - The sizer's space does not hold the shipped cell, and the planted single-width M4 no longer fails hold_snm1 on it (section Attempt 9). Both stand in the pending list.
@@ -871,7 +871,7 @@ Runs
      - ``.ci/run`` on a fresh clone
      - 623becf
    * - the single-width M4 on attempt 9 (hold_snm1 and halfselect_duty_max at the five corners)
-     - ``signoff run signoff/sram.toml --only faults`` in a copy of the sources of attempt 9, the fault's run folder
+     - ``.ci/run`` on a fresh clone, the run folders of the two faults under build/signoff/sram/faults
      - 623becf
    * - the currents of one device (section Attempt 9)
      - ngspice operating points of one nfet_01v8_lvt, 0.55 um wide, with the kit's sky130.lib.spice at ss and fs, not kept
