@@ -5,7 +5,7 @@ The design review of the first plan gives ten serious and thirteen minor cases i
 Each case is listed here with the fix the project carries and the test or run that covers it.
 At present bitcell_5t, bitcell_6t, their tap rows, dummies and edge cells and the guard ring are built into the seven arrays of the plan and into array_3x5_5t_min, signoff passes DRC, LVS and extraction (pex) of every array and the tap rule, and the bitcell bench meets every hold, read, write and half-select row of the 5T and every peer row of the 6T on the extracted 2x2 arrays (Bitcell sizing, sections Attempts and The 6T peer, and the design note Arrays give the runs). The column periphery, the precharge rows and the two write drivers, is drawn, placed in every array and signed off inside them (design note Column periphery, and design note Arrays, sections Driver row of the 5T arrays and Driver row of the 6T arrays).
 An entry marked open names the part that will cover the case once that part is built.
-Case A1, at the end of the table, was found by the project's own runs and not by a review.
+Cases A1 and A2, at the end of the table, were found by the project's own runs and not by a review.
 
 .. list-table::
    :header-rows: 1
@@ -136,6 +136,11 @@ Case A1, at the end of the table, was found by the project's own runs and not by
      - serious
      - Attempt 9 draws M1 0.25 um long, M2 and M4 0.20 um long and M5 2.0 um wide.
      - Row write0_over1_8x8, met.
+   * - A2
+     - array_3x5_5t_min gave nine leaf cells the shipped cells' names with other contents.
+     - serious
+     - The leaf cells of another sizing carry its name.
+     - Tests of one content for each cell and subcircuit name.
 
 Second review of the plan
 -------------------------

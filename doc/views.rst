@@ -6,7 +6,7 @@ A team that integrates an array gives a sizing file, a supply and a shape, and t
 One array from the user's inputs
 --------------------------------
 
-``make ARRAY=RxC`` builds one array of R rows and C columns (``python3 -m purl_tiles.build build --array RxC``). ``CELL=6t`` takes the 6T in place of the 5T and ``SIZING=file`` another sizing file. The recipe is that of the shipped arrays (a tap row every 8 rows, one dummy row and column on each side, the precharge and driver rows, the guard ring). The array is named array_RxC_5t or array_RxC_6t. Another sizing file adds its name after the shipped file's stem, as array_3x5_5t_min has with bitcell_5t_min.toml, so that it never replaces a shipped array's views. ``make signoff ARRAY=RxC`` runs signoff's drc, lvs, pex and lef checks on that array alone (signoff/array.toml).
+``make ARRAY=RxC`` builds one array of R rows and C columns (``python3 -m purl_tiles.build build --array RxC``). ``CELL=6t`` takes the 6T in place of the 5T and ``SIZING=file`` another sizing file. The recipe is that of the shipped arrays (a tap row every 8 rows, one dummy row and column on each side, the precharge and driver rows, the guard ring). The array is named array_RxC_5t or array_RxC_6t. Another sizing file adds its name after the shipped file's stem, as array_3x5_5t_min has with bitcell_5t_min.toml, so that it never replaces a shipped array's views. Every leaf cell of such an array carries the same name in the GDS and in the SPICE netlist (bitcell_5t_min, dummy_row_5t_min, dummy_col_5t_min, strap_5t_min, precharge_5t_min, precharge_fill_5t_min, the three edge cells, blb_driver_min, blb_driver_fill_min and edge_driver_5t_min in array_3x5_5t_min), so that a shipped array and one of another sizing can be read into one layout or one deck. ``make signoff ARRAY=RxC`` runs signoff's drc, lvs, pex and lef checks on that array alone (signoff/array.toml).
 
 .. list-table::
    :header-rows: 1

@@ -91,16 +91,15 @@ def user_recipe(shape, cell="5t", sizing_path=None, root="."):
         raise BuildError(f"CELL={cell} is not one of {', '.join(CELLS)}")
     if sizing_path and not (Path(root) / sizing_path).is_file():
         raise BuildError(f"SIZING={sizing_path} is not a file")
-    name = f"array_{rows}x{columns}_{cell}"
     leaves = CELLS[cell]
-    shipped = Path(SIZING[leaves.bitcell.NAME])
-    if sizing_path and Path(sizing_path).resolve() != (Path(root) / shipped).resolve():
-        # Another sizing gets its own name, as array_3x5_5t_min has, so that
-        # it never takes the place of a shipped array's views
-        stem = Path(sizing_path).stem
-        name += "_" + stem.removeprefix(f"{shipped.stem}_")
+    shipped = Path(root) / SIZING[leaves.bitcell.NAME]
+    if not sizing_path or (Path(root) / sizing_path).resolve() == shipped.resolve():
+        sizing_path = None
+    # Another sizing's array and leaf cells carry its name, as array_3x5_5t_min
+    # and bitcell_5t_min do, so that they never take the place of shipped ones
+    name = tiler.tagged(f"array_{rows}x{columns}_{cell}", tiler.sizing_tag(leaves, sizing_path))
     recipe = tiler.Recipe(name, rows=rows, columns=columns, tap_pitch=TAP_PITCH, leaves=leaves,
-                          sizing=sizing_path or None)
+                          sizing=sizing_path)
     recipe_sizing(recipe, root)
     return recipe
 

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as db
@@ -49,6 +49,19 @@ LEAVES_6T = Leaves(bitcell_6t, strap_6t, dummy_row_6t, dummy_col_6t, edge_6t, pr
                    BITCELL_6T_PINS, write_driver_6t)
 
 
+def sizing_tag(leaves, path):
+    """The part of another sizing file's name that an array and its leaf
+    cells carry: its stem less the bitcell's name. The shipped file (None)
+    gives none."""
+    if path is None:
+        return ""
+    return Path(path).stem.removeprefix(f"{leaves.bitcell.NAME}_")
+
+
+def tagged(name, tag):
+    return f"{name}_{tag}" if tag else name
+
+
 @dataclass(frozen=True)
 class Recipe:
     """An array of ROWS x COLUMNS bitcells with one dummy row and column on
@@ -67,6 +80,16 @@ class Recipe:
             raise ValueError(f"{self.name}: rows and columns must lie from 2 to 16")
         if self.tap_pitch < 1:
             raise ValueError(f"{self.name}: the tap pitch must be one row or more")
+        if self.tag and not self.name.endswith(f"_{self.tag}"):
+            raise ValueError(f"{self.name}: an array of {self.sizing} must end in _{self.tag}")
+
+    @property
+    def tag(self):
+        return sizing_tag(self.leaves, self.sizing)
+
+    def leaf_name(self, name):
+        """NAME of a leaf cell as this array's GDS and netlist hold it."""
+        return tagged(name, self.tag)
 
     @property
     def bitcell(self):
@@ -206,15 +229,16 @@ def _trans(placement, width, height):
     return db.Trans(placement.x, placement.y)
 
 
-def draw_leaves(layout, leaves, sizing):
-    """Each of LEAVES drawn once into LAYOUT, by placement kind."""
+def draw_leaves(layout, leaves, sizing, tag=""):
+    """Each of LEAVES drawn once into LAYOUT, by placement kind, each name
+    carrying TAG."""
     side, tap, beside_precharge = leaves.edge.draw(layout, sizing)
     driver_cells = {}
     if leaves.driver is not None:
         driver_cells = {"driver": leaves.driver.draw(layout, sizing),
-                   "driver_fill": leaves.driver.draw_fill(layout, sizing),
-                   "edge_driver": leaves.driver.draw_edge(layout, sizing)}
-    return {
+                        "driver_fill": leaves.driver.draw_fill(layout, sizing),
+                        "edge_driver": leaves.driver.draw_edge(layout, sizing)}
+    cells = {
         **driver_cells,
         "precharge": leaves.precharge.draw(layout, sizing),
         "precharge_fill": leaves.precharge.draw_fill(layout, sizing),
@@ -226,11 +250,14 @@ def draw_leaves(layout, leaves, sizing):
         "edge_side": side,
         "edge_tap": tap,
     }
+    for cell in cells.values():
+        cell.name = tagged(cell.name, tag)
+    return cells
 
 
 def draw(layout, recipe, sizing, placements=None):
     """RECIPE drawn into LAYOUT; PLACEMENTS may replace the floorplan's own."""
-    cells = draw_leaves(layout, recipe.leaves, sizing)
+    cells = draw_leaves(layout, recipe.leaves, sizing, recipe.tag)
     planned, (width, height) = floorplan(recipe, sizing)
     placements = planned if placements is None else placements
     top = layout.create_cell(recipe.name)
@@ -304,15 +331,18 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
     """The array's netlist: the leaf subcircuits, then the array that places
     them by position. leaf_ports may reorder the bitcell's .subckt line."""
     leaves = recipe.leaves
-    topology = netlist.TOPOLOGIES[leaves.bitcell.NAME]
-    dummy_row = leaves.dummy_row.TOPOLOGY
-    dummy_col = leaves.dummy_col.TOPOLOGY
+    topology, dummy_row, dummy_col = (
+        replace(table, name=recipe.leaf_name(table.name))
+        for table in (netlist.TOPOLOGIES[leaves.bitcell.NAME], leaves.dummy_row.TOPOLOGY,
+                      leaves.dummy_col.TOPOLOGY))
     charge = leaves.precharge
-    charge_text = precharge.subckt(charge.NAME, charge.geometry(sizing))
+    charge_name = recipe.leaf_name(charge.NAME)
+    charge_text = precharge.subckt(charge_name, charge.geometry(sizing))
+    driver_name = None if leaves.driver is None else recipe.leaf_name(leaves.driver.NAME)
     ports = array_ports(recipe)
     lines = [f"* {recipe.name}: written by purl_tiles.tiler from its recipe, the "
-             f"{topology.name}, {dummy_row.name} and {dummy_col.name} topology tables, "
-             f"the geometry of {charge.NAME} and {sizing_name}",
+             f"{leaves.bitcell.NAME}, {leaves.dummy_row.NAME} and {leaves.dummy_col.NAME} "
+             f"topology tables, the geometry of {charge.NAME} and {sizing_name}",
              netlist.subckt(topology, sizing, leaf_ports).rstrip("\n"),
              "",
              netlist.subckt(dummy_row, sizing).rstrip("\n"),
@@ -322,7 +352,7 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
              charge_text.rstrip("\n"),
              "",
              *([] if leaves.driver is None else
-               [drivers.subckt(leaves.driver).rstrip("\n"), ""]),
+               [drivers.subckt(leaves.driver, name=driver_name).rstrip("\n"), ""]),
              f".subckt {recipe.name} {' '.join(ports)}"]
     # A corner dummy sits on the dummy column's bit lines, tied as that column ties them
     ties = {net: supply for net, supply in dummy_col.ties if net in COLUMN_PINS}
@@ -345,13 +375,13 @@ def spice(recipe, sizing, sizing_name, leaf_ports=None):
     for column in range(recipe.columns):
         nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "PCHG_B": "PCHG_B", "VDD": "VDD"}
         wired = " ".join(nets[port] for port in charge_ports)
-        lines.append(f"{instance_name(PRECHARGE, column)} {wired} {charge.NAME}")
+        lines.append(f"{instance_name(PRECHARGE, column)} {wired} {charge_name}")
     if leaves.driver is not None:
         for column in range(recipe.columns):
             nets = {"BL": f"BL[{column}]", "BLB": f"BLB[{column}]", "WE": "WE",
                     "DIN": f"DIN[{column}]", "VDD": "VDD", "VSS": "VSS"}
             wired = " ".join(nets[port] for port in leaves.driver.TOPOLOGY.ports)
-            lines.append(f"{instance_name(DRIVER, column)} {wired} {leaves.driver.NAME}")
+            lines.append(f"{instance_name(DRIVER, column)} {wired} {driver_name}")
     lines.append(f".ends {recipe.name}")
     return "\n".join(lines) + "\n"
 

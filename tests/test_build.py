@@ -45,11 +45,21 @@ def test_the_shape_limits_themselves_are_taken():
 def test_another_sizing_gets_a_name_of_its_own():
     minimum = build.user_recipe("2x2", sizing_path="sizing/bitcell_5t_min.toml", root=ROOT)
     assert minimum.name == "array_2x2_5t_min"
+    assert minimum.leaf_name("blb_driver") == "blb_driver_min"
     shipped = build.user_recipe("2x2", sizing_path="sizing/bitcell_5t.toml", root=ROOT)
-    assert shipped.name == "array_2x2_5t"
+    assert (shipped.name, shipped.sizing) == ("array_2x2_5t", None)
+    assert shipped.leaf_name("blb_driver") == "blb_driver"
+    other = build.user_recipe("2x2", sizing_path=str(CASES / "m4_single_width.toml"), root=ROOT)
+    assert other.name == "array_2x2_5t_m4_single_width"
     assert build.user_recipe("2x2", "6t", "sizing/bitcell_6t.toml", ROOT).name == "array_2x2_6t"
     with pytest.raises(sizing.SizingError, match="M6 is missing"):
         build.user_recipe("2x2", "6t", "sizing/bitcell_5t_min.toml", ROOT)
+
+
+def test_an_array_of_another_sizing_must_carry_its_name():
+    with pytest.raises(ValueError, match="must end in _min"):
+        build.tiler.Recipe("array_3x5_5t", rows=3, columns=5, tap_pitch=8,
+                           sizing="sizing/bitcell_5t_min.toml")
 
 
 def test_a_view_that_fails_leaves_no_partial_view(tmp_path, monkeypatch):

@@ -146,8 +146,8 @@ def test_narrow_odd_array_has_a_driver_over_every_live_column(sizings, tmp_path)
     layout, top = tap.read_top(NARROW, path)
     _, skipped = tap.cell_names(NARROW)
     _, driver_row = tap.found_rows(layout, top, skipped)[-1]
-    assert driver_row == ["blb_driver_fill"] + ["blb_driver"] * NARROW.columns \
-        + ["blb_driver_fill"]
+    assert driver_row == ["blb_driver_fill_min"] + ["blb_driver_min"] * NARROW.columns \
+        + ["blb_driver_fill_min"]
     assert tap.check(NARROW, path) == []
 
 

@@ -167,7 +167,8 @@ def test_leaf_geometry_matches_boundary(tiled):
     recipe, sized, drawn = tiled
     geometry = recipe.bitcell.geometry(sized)
     for leaf in (recipe.bitcell, recipe.leaves.dummy_row, recipe.leaves.dummy_col):
-        assert boundary_box(drawn, leaf.NAME) == db.Box(0, 0, geometry.width, geometry.height)
+        assert boundary_box(drawn, recipe.leaf_name(leaf.NAME)) == \
+            db.Box(0, 0, geometry.width, geometry.height)
 
 
 # Hand counts: columns and rows with their dummies, tap rows at a pitch of 8
@@ -224,7 +225,7 @@ def test_placements_tile_array(tiled):
         names.update({"driver": recipe.leaves.driver.NAME,
                       "driver_fill": recipe.leaves.driver.FILL,
                       "edge_driver": recipe.leaves.driver.EDGE})
-    boxes = {kind: boundary_box(drawn, name) for kind, name in names.items()}
+    boxes = {kind: boundary_box(drawn, recipe.leaf_name(name)) for kind, name in names.items()}
     placements, (width, height) = tiler.floorplan(recipe, sized)
 
     # every column, bottom to top, from the lower margin to the upper one

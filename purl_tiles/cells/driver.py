@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 from purl_tiles import netlist, sizing, tech
@@ -20,9 +21,10 @@ def read_sizing(topology, path, root=None):
     return sizing.read(root / path, topology.polarities, tech.MODELS)
 
 
-def subckt(cell, root=None):
-    """The subcircuit of the write driver module CELL."""
-    return netlist.subckt(cell.TOPOLOGY, read_sizing(cell.TOPOLOGY, cell.SIZING, root))
+def subckt(cell, root=None, name=None):
+    """The subcircuit of the write driver module CELL, under NAME where given."""
+    topology = cell.TOPOLOGY if name is None else replace(cell.TOPOLOGY, name=name)
+    return netlist.subckt(topology, read_sizing(cell.TOPOLOGY, cell.SIZING, root))
 
 
 def cell_file(cell, root=None):

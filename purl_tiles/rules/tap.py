@@ -49,7 +49,8 @@ def cell_names(recipe):
             raise TapRuleError(f"{name}: the recipe's leaves name no {kind} cell")
     if len({*names.values(), *edges.values()}) < len(names) + len(edges):
         raise TapRuleError(f"{name}: the recipe's leaves give one cell name to two kinds")
-    return names, {*edges.values(), f"{name}_ring"}
+    names = {kind: recipe.leaf_name(cell) for kind, cell in names.items()}
+    return names, {*(recipe.leaf_name(cell) for cell in edges.values()), f"{name}_ring"}
 
 
 def expected_rows(recipe, names):
