@@ -30,7 +30,7 @@ Cases A1 and A2, at the end of the table, were found by the project's own runs a
      - The planted single-width M4 fault is refused by the sizing check, so it never builds, and when built it is caught only with a short M5.
      - serious
      - The sizing reader checks device types, minimum sizes, missing devices and parse errors, but no longer the rule that M4 is lvt at twice the width of M2. That rule belongs to the sizer and to a test of the shipped sizing. A fault that escapes stays listed as a miss.
-     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3, 4.2 mV at fs on attempt 6 and 0.0000006 mV at fs on attempt 8). On the shipped attempt 9 the fault leaves hold_snm1 at 78.0 mV at fs, a miss that the pending list holds, and fails halfselect_duty_nominal at fs (0.8326), which a second fault entry checks. Open is the sizer with its recorded cases.
+     - The sizing tests, which build a single-width nfet_01v8 M4 and hold the shipped sizing to the M4 rule, and the fault "right access single width", which fails hold_snm1 (29.2 mV at fs on sizing attempt 3, 4.2 mV at fs on attempt 6 and 0.0000006 mV at fs on attempt 8). On the shipped attempt 9 the fault meets hold_snm1 (78.0 mV at fs) and fails row 1 through hold_snm1_mc at fs (0.4280 against at most 1/6), and a second fault entry fails halfselect_duty_nominal at fs (0.8326). Open is the sizer with its recorded cases.
    * - R4
      - A command bench with no cell cannot run in kind analog, so a separate area bench would leave area_ratio failing.
      - serious

@@ -506,7 +506,7 @@ Other sizings were tried at ss over the 40 samples, each built and extracted in 
 
 On its own arrays (``.ci/run`` at commit 623becf) attempt 9 meets every row of the specification and of the project at the five corners with 40 samples, but area_ratio (1.715), which stays out of reach. Its worst figures are hold_snm1 137.6 mV (fs), hold_snm1_mc 0.1085 (fs), write_t0 0.61 ns (fs, sample 38), halfselect_duty 0.942 (fs, sample 40) and write_read_16x2 393.8 mV (fs, sample 37). The means of leak_ratio_q1 are 5.53 at tt, 10.39 at ss, 2.04 at ff, 1.97 at sf and 0.21 at fs, against 10.75, 10.67, 6.92, 6.40 and 0.24 with attempt 8, because the longer M1 leaks less.
 
-The planted fault right access single width no longer fails hold_snm1 on this cell. With M4 a standard nfet at M2's width, SNM1 at fs is 78.0 mV (137.6 mV without the fault), because the 2.0 um M5 leaks less into QB than the 1.1 um M5 of attempt 8. The faulted cell loses its 1 under write-0 traffic in its column at fs without mismatch (halfselect_duty_max 0.8326 against at least 0.9119), so the fault's second entry fails the nominal row halfselect_duty_nominal. The miss of hold_snm1 stays listed.
+The planted fault right access single width fails row 1 on this cell through its Monte Carlo part. With M4 a standard nfet at M2's width, hold_snm1_mc at fs is 0.4280 (at most 1/6), with a mean SNM1 of 74.3 mV, a sigma of 31.8 mV and a least sample of -0.16 mV. The nominal part is met (SNM1 at fs 78.0 mV against 137.6 mV without the fault), because the 2.0 um M5 leaks less into QB than the 1.1 um M5 of attempt 8. The faulted cell also loses its 1 under write-0 traffic in its column at fs without mismatch (halfselect_duty_max 0.8326 against at least 0.9119), so the fault's second entry fails the nominal row halfselect_duty_nominal.
 
 Other topologies
 ~~~~~~~~~~~~~~~~
@@ -814,7 +814,7 @@ Still open
 - Row area_ratio is missed. The shipped cell (attempt 9) is 6.438 um2 against a 5T budget of 3.941 um2, a ratio of 1.715. The floor of the thin-cell topology is 1.056 and fails the hold rows, and the other topologies of section Area have higher floors. No sizing under 6.438 um2 that was tried reads back every 0 written over a 1 at ss over both the fixed samples and the samples of seed 7717 (section Attempt 9).
 - The shipped cell's lvt M1 leaks in hold 1, and the mean of leak_ratio_q1 is 10.39 at ss and 5.53 at tt (section Attempt 9). The sizer's front leaks 5 to 20 times less, but its smallest point misses the half-select rows at fs after extraction (section Sizer), and no point of it was run on the 8x8 array.
 - At 0.6 V the cell misses the stretch row low_write0 at every corner. At ss and sf the cell is not written while the word lines are high, and at tt, ff and fs the read 40 ns after RWL leaves BL at 0.50 to 0.57 V.
-- The sizer's space does not hold the shipped cell, and the planted single-width M4 no longer fails hold_snm1 on it (section Attempt 9). Both stand in the pending list.
+- The sizer's space does not hold the shipped cell (section Attempt 9), which stands in the pending list. The planted single-width M4 meets hold_snm1 on the shipped cell and fails row 1 through hold_snm1_mc at fs (0.4280).
 
 Runs
 ----
@@ -873,6 +873,9 @@ Runs
    * - the single-width M4 on attempt 9 (hold_snm1 and halfselect_duty_max at the five corners)
      - ``.ci/run`` on a fresh clone, the run folders of the two faults under build/signoff/sram/faults
      - 623becf
+   * - the single-width M4 on attempt 9 (hold_snm1_mc, its mean, sigma and least sample at fs)
+     - ``make views && signoff sim signoff/sram.toml bitcell --corner fs --samples 40`` in a copy with tests/faults/right_access_single_width.patch applied
+     - 87dbcfd
    * - the currents of one device (section Attempt 9)
      - ngspice operating points of one nfet_01v8_lvt, 0.55 um wide, with the kit's sky130.lib.spice at ss and fs, not kept
      - none
