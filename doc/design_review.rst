@@ -60,7 +60,7 @@ Cases A1 and A2, at the end of the table, were found by the project's own runs a
      - The planned runs add up to 88 CPU minutes, and ten pattern runs with a classic walking 1 on an 8x8 take about 125 CPU minutes alone.
      - serious
      - The budget is 90 CPU minutes with simulations in parallel. One bitcell bench run does a whole sample. The CI pattern list has about 250 operations timed on the extracted 8x8, the 0.6 V pattern runs at tt only, and the full walking 1 runs outside CI.
-     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s). With the bitcell bench at one load an array and the pattern bench in, ``.ci/run`` on a fresh clone of commit c932341 took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system; tests 239 s, spec 509 s, faults 66 s). With attempt 9 and the write0_over1 bench, ``.ci/run`` on a fresh clone of commit 623becf took 2074 s of wall time and 174.0 CPU minutes (171.1 user and 2.9 system; tests 743 s, spec 1195 s, faults 107 s) on a slower machine, on which attempt 8's pattern run at tt took 504 s against 249 s at commit c932341. Of the 174 minutes, the 40 write0_over1 runs took 24.1, the six pattern runs 47.8 and the 200 write_read runs 23.8. The other work took 150 minutes there against 64 at commit 6647536, so the new bench costs about 10 CPU minutes on the machine of the earlier runs and brings CI to about 74 there. On the slower machine CI is over the 90 CPU minutes of the budget with or without the new bench.
+     - The CI script logs its CPU and wall time and the time of each signoff check. With the dummies and the precharge row in the arrays, the seven arrays signed off and the column bench, ``.ci/run`` on a fresh clone of commit 4b0f8f6 took 669 s of wall time and 59.7 CPU minutes on 8 cores (tests 109 s, spec 423 s, faults 125 s). A Monte Carlo run of the bitcell bench costs 15.2 CPU seconds, ten of them in the sixteen loads of its decks (design note Arrays). This leaves about 30 CPU minutes for the pattern bench and the write-then-read row of the 16x2 column, so the bench's deck count must come down before they arrive. The budget is judged again as each bench arrives. With both write drivers drawn in the arrays and the write_read Monte Carlo, ``.ci/run`` on a fresh clone of commit dce05ba took 92.2 CPU minutes of user time and 2.0 of system time with the faults stage stopped after 17 s by a fault that did not build. The bitcell bench now leaves the drivers out of its decks (design note Bitcell sizing, section Attempt 8), and at commit 92f19f1 ``.ci/run`` took 879 s of wall time and 79.9 CPU minutes (77.9 user and 2.0 system; tests 162 s, spec 559 s, faults 144 s). About 10 CPU minutes are left for the pattern bench, so the bench's deck count must still come down before it arrives. With the driver drawn across the column and array_3x5_5t_min signed off, ``.ci/run`` on a fresh clone of commit f827a62 took 874 s of wall time and 74.5 CPU minutes (72.6 user and 1.9 system; tests 196 s, spec 511 s, faults 154 s). With the bitcell bench at one load an array and the pattern bench in, ``.ci/run`` on a fresh clone of commit c932341 took 825 s of wall time and 73.5 CPU minutes (71.6 user and 1.8 system; tests 239 s, spec 509 s, faults 66 s). With attempt 9 and the write0_over1 bench, ``.ci/run`` on a fresh clone of commit 623becf took 2074 s of wall time and 174.0 CPU minutes (171.1 user and 2.9 system; tests 743 s, spec 1195 s, faults 107 s) on a slower machine, on which attempt 8's pattern run at tt took 504 s against 249 s at commit c932341. Of the 174 minutes, the 40 write0_over1 runs took 24.1, the six pattern runs 47.8 and the 200 write_read runs 23.8. The other work took 150 minutes there against 64 at commit 6647536, so the new bench costs about 10 CPU minutes on the machine of the earlier runs and brings CI to about 74 there. On the slower machine CI is over the 90 CPU minutes of the budget with or without the new bench. With the fault right_access_single_width judged through hold_snm1_mc, whose 200 bitcell runs the faults stage takes one at a time, ``.ci/run`` on a fresh clone of commit 9226a1c took 2417 s of wall time and 121.3 CPU minutes (118.4 user and 3.0 system; tests 252 s, spec 687 s, faults 1467 s, of which that fault took 1463 s).
    * - R10
      - At minimum sizes a thin-cell 5T is 1.20 times the 6T, and 2.4 times with the long M5 of the first probe.
      - serious

@@ -876,6 +876,9 @@ Runs
    * - the single-width M4 on attempt 9 (hold_snm1_mc, its mean, sigma and least sample at fs)
      - ``make views && signoff sim signoff/sram.toml bitcell --corner fs --samples 40`` in a copy with tests/faults/right_access_single_width.patch applied
      - 87dbcfd
+   * - the single-width M4 on attempt 9 (hold_snm1_mc at the five corners, 0.4280 at fs)
+     - ``.ci/run`` on a fresh clone, the run folder of the fault right_access_single_width under build/signoff/sram/faults
+     - 9226a1c
    * - the currents of one device (section Attempt 9)
      - ngspice operating points of one nfet_01v8_lvt, 0.55 um wide, with the kit's sky130.lib.spice at ss and fs, not kept
      - none
