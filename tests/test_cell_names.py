@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from purl_tiles import build, tech
+from purl_tiles.benches import flatten
 
 ROOT = Path(__file__).resolve().parents[1]
 OTHER_SIZING = "sizing/attempts/bitcell_5t_attempt8.toml"
@@ -29,25 +30,10 @@ def gds_contents(path):
 
 
 def spice_contents(path):
-    """{subcircuit name: its .subckt line and body} of one SPICE file."""
-    contents, name, body = {}, None, []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            if name is not None:
-                raise ValueError(f"{path}: .subckt {words[1]} inside {name}")
-            name, body = words[1], [" ".join(words)]
-        elif keyword == ".ends":
-            if name is None:
-                raise ValueError(f"{path}: .ends outside a subcircuit")
-            contents[name] = tuple(body)
-            name = None
-        elif name is not None and words and not line.startswith("*"):
-            body.append(" ".join(words))
-    if name is not None:
-        raise ValueError(f"{path}: .subckt {name} has no .ends")
-    return contents
+    """{subcircuit name: its ports and statements} of one SPICE file."""
+    return {name: (tuple(ports), tuple(tail), tuple(map(tuple, statements)))
+            for name, ports, tail, statements, _ in
+            flatten._subcircuits(Path(path).read_text()).values()}
 
 
 def clashes(files, read):
@@ -119,6 +105,7 @@ def test_one_subcircuit_name_of_two_contents_is_found(tmp_path, order):
     (".subckt leaf A\nXM1 A A VSS VSS nfet_01v8 w=1 l=1\n", "no .ends"),
     (".ends leaf\n", "outside a subcircuit"),
     (".subckt leaf A\n.subckt inner A\n.ends inner\n.ends leaf\n", "inside leaf"),
+    (".subckt\n.ends\n", "no subcircuit name"),
 ])
 def test_a_garbled_netlist_fails(tmp_path, text, reason):
     (tmp_path / "bad.spice").write_text(text)
